@@ -1,0 +1,51 @@
+cal: reset, start-up and calibration of the whole circuit (architecture section 4)
+* The input is held at mid-scale (INP = INN = VREF through 1 kOhm) and only Rcal lies across P
+* and Q. RST_N is released at trel = 20 us; the run stops 1 us after DONE.
+* Prints:
+*   done_us        time from the release of RST_N to DONE
+*   idc_before_ua  |DC current through Rcal| at mid-code, before the first trial
+*   idc_after_ua   |DC current through Rcal| with the final code, CAL still high
+* The current through Rcal is V(CA,CB) over Rcal's resistance at this corner, read from a
+* replica of the same kit resistor (same W and L, so the same sheet, head and temperature terms)
+* carrying a known 1 uA; its own mismatch draw is a 1% term on the reading. DONE comes 16 clock
+* cycles after the release (calctl), so the run ends at trel + 18 us.
+.param vdd=3.3 vddd=1.8
+.param trel=20u
+.include ../circuit/destac_core.sp
+.include harness.sp
+
+* input at mid-scale: both inputs at VREF through 1 kOhm
+Rinp vref inp 1k
+Rinn vref inn 1k
+
+* Rcal replica: the dimensions of calsw's Rcal
+.include rcal_dims.sp
+Irep 0 rrep 1u
+XRrep rrep 0 0 sky130_fd_pr__res_high_po W={rcal_w} L={rcal_l}
+
+.save v(ca) v(cb) v(done) v(rst_n) v(rrep) v(xcore.ca) v(xcore.cb) v(p) v(q)
+.tran 20n 38u
+.option method=gear
+.control
+set num_threads=1
+run
+meas tran t_done when v(done)={vddd/2} rise=1
+if t_done > 0
+  meas tran vab_before find v(xcore.ca) at={trel + 3u}
+  meas tran vbb_before find v(xcore.cb) at={trel + 3u}
+  meas tran rrep_v find v(rrep) at={trel + 3u}
+  let t_after = t_done + 0.5u
+  meas tran vaa find v(xcore.ca) at=$&t_after
+  meas tran vba find v(xcore.cb) at=$&t_after
+  let rcal = rrep_v / 1u
+  let done_us = (t_done - {trel}) * 1e6
+  let idc_before_ua = abs(vab_before - vbb_before) / rcal * 1e6
+  let idc_after_ua = abs(vaa - vba) / rcal * 1e6
+  echo "done_us = $&done_us"
+  echo "idc_before_ua = $&idc_before_ua"
+  echo "idc_after_ua = $&idc_after_ua"
+else
+  echo "cal: DONE never rose"
+end
+.endc
+.end

@@ -1,0 +1,41 @@
+* harness: what every whole-circuit bench puts around destac_core (included by cal, drive,
+* ratio and swing; architecture section 4).
+*  - Supplies: VDD and VDDD from the corner; IREF 5 uA sourced from VDD (counted in the supply
+*    current) with a 20 MOhm shunt; VREF = VDD/2 through 1 kOhm.
+*  - CLK (1 MHz) and RST_N on VDDD through 50 Ohm with 5 ns edges; RST_N is released at {trel},
+*    after the core has started (startup row: 20 us).
+*  - The calibration controller rtl/calctl.sv, built by Verilator into build/cosim/, runs in
+*    d_cosim. Its outputs are restored and buffered by kit sky130_fd_sc_hd cells on VDDD, as the
+*    routed logic would drive them; CAL and T5 arrive inverted (all-zero cosim output = reset).
+* The bench defines: .param trel, and the input sources on inp, inn.
+Vvdd vdd 0 {vdd}
+Vvddd vddd 0 {vddd}
+Iiref vdd iref 5u
+Riref vdd iref 20meg
+Vvref vref0 0 {vdd/2}
+Rvref vref0 vref 1k
+Vclk clk0 0 pulse(0 {vddd} 0.5u 5n 5n 495n 1u)
+Rclk clk0 clk 50
+Vrst rst0 0 pwl(0 0 {trel} 0 {trel+5n} {vddd})
+Rrst rst0 rst_n 50
+
+Xcore vdd 0 vddd iref vref inp inn p q clk en cal t0 t1 t2 t3 t4 t5 th cmp destac_core
+
+* --- calibration controller (logic) -----------------------------------------------------
+actl_in [cmp rst_n clk] [d_cmp d_rst d_clk] ctl_adc
+.model ctl_adc adc_bridge in_low={0.3*vddd} in_high={0.7*vddd}
+actl [d_cmp d_rst d_clk] [o_done o_en o_caln o_th o_t5n o_t4 o_t3 o_t2 o_t1 o_t0] null ctl_cosim
+.model ctl_cosim d_cosim simulation="$ROOT/build/cosim/calctl_cosim.so"
+actl_out [o_done o_en o_caln o_th o_t5n o_t4 o_t3 o_t2 o_t1 o_t0]
++ [a_done a_en a_caln a_th a_t5n a_t4 a_t3 a_t2 a_t1 a_t0] ctl_dac
+.model ctl_dac dac_bridge out_low=0 out_high={vddd} t_rise=1n t_fall=1n
+Xb_t0 a_t0 0 0 vddd vddd t0 sky130_fd_sc_hd__buf_2
+Xb_t1 a_t1 0 0 vddd vddd t1 sky130_fd_sc_hd__buf_2
+Xb_t2 a_t2 0 0 vddd vddd t2 sky130_fd_sc_hd__buf_2
+Xb_t3 a_t3 0 0 vddd vddd t3 sky130_fd_sc_hd__buf_2
+Xb_t4 a_t4 0 0 vddd vddd t4 sky130_fd_sc_hd__buf_2
+Xb_t5 a_t5n 0 0 vddd vddd t5 sky130_fd_sc_hd__inv_2
+Xb_th a_th 0 0 vddd vddd th sky130_fd_sc_hd__buf_2
+Xb_cal a_caln 0 0 vddd vddd cal sky130_fd_sc_hd__inv_2
+Xb_en a_en 0 0 vddd vddd en sky130_fd_sc_hd__buf_2
+Xb_done a_done 0 0 vddd vddd done sky130_fd_sc_hd__buf_2

@@ -1,0 +1,89 @@
+loops: stability of the three feedback loops of the analog core, Tian probes (F8)
+* The analog core is wired as in circuit/destac_core.sp, but with the master and the slave as
+* their _core views, whose probe pins let a Tian probe break one loop at a time:
+*   master  the replica leg's cascode drain xd into node X (Rf and the sense pair)
+*   return  the master's local class-AB return output yd into node Y (holds Y at VREF)
+*   slave   the class-AB output drains qd into node Q (breaks both paths of finding F8: through
+*           the slave's pair and through the load back to P)
+* Three copies of the core each carry one probe; the other probes are closed. The load {rload}
+* lies between P and Q (1 kOhm: P follows Q through it; 100 kOhm). CAL low, trim at mid-code.
+* Tian (two AC runs, voltage then current injection):
+*   T = -1 / (1 - 1 / (2 (I1 V2 - V1 I2) + V1 + I2)), phase margin = 180 + phase(T) at |T| = 1.
+* Prints master_pm_deg, slave_pm_deg, return_pm_deg, and the loops' DC gains and crossovers.
+.param vdd=3.3 vddd=1.8 rload=100k
+.param inj=0
+.include ../circuit/destac_core.sp
+
+Vvdd vdd 0 {vdd}
+Vvddd vddd 0 {vddd}
+Vvref vref0 0 {vdd/2}
+Rvref vref0 vref 1k
+Rinp vref inp 1k
+Rinn vref inn 1k
+
+* logic levels held by the bench: mid-code (T = 32), TH, CAL, EN, CLK low
+Vt5 t5 0 {vddd}
+Vlo lo 0 0
+
+.subckt lcore vdd vddd vref inp inn t5 lo xd x yd y qd q p
+Iiref vdd iref 5u
+Riref vdd iref 20meg
+Xbias vdd 0 iref ibm ibs ibd bias
+Xddta vdd 0 inp inn vref p fa fb ibm xd x yd y ddta_core
+Xdda vdd 0 p vref qd q ibs dda_core
+Xtrim vdd 0 vddd lo lo lo lo lo t5 lo ibd fa fb trimdac
+Xcmp vdd 0 vddd ca cb lo lo cmp comparator
+Xsw vdd 0 vddd lo vref p q ca cb calsw
+Cw_p p 0 150f
+Cw_q q 0 150f
+Cw_fa fa 0 10f
+Cw_fb fb 0 10f
+Cw_ca ca 0 15f
+Cw_cb cb 0 15f
+Rl p q {rload}
+.ends lcore
+
+* master probe
+Xm vdd vddd vref inp inn t5 lo xm xmp ym ym qm qm pm lcore
+Vim xmp xm dc 0 ac {1-inj}
+Iim 0 xmp dc 0 ac {inj}
+* return probe
+Xr vdd vddd vref inp inn t5 lo xr xr yr yrp qr qr pr lcore
+Vir yrp yr dc 0 ac {1-inj}
+Iir 0 yrp dc 0 ac {inj}
+* slave probe
+Xs vdd vddd vref inp inn t5 lo xs xs ys ys qs qsp ps lcore
+Vis qsp qs dc 0 ac {1-inj}
+Iis 0 qsp dc 0 ac {inj}
+
+.control
+set num_threads=1
+ac dec 20 10 1g
+alterparam inj=1
+reset
+ac dec 20 10 1g
+let tm = -1/(1-1/(2*(ac1.i(vim)*ac2.v(xmp)-ac1.v(xmp)*ac2.i(vim))+ac1.v(xmp)+ac2.i(vim)))
+let tr = -1/(1-1/(2*(ac1.i(vir)*ac2.v(yrp)-ac1.v(yrp)*ac2.i(vir))+ac1.v(yrp)+ac2.i(vir)))
+let ts = -1/(1-1/(2*(ac1.i(vis)*ac2.v(qsp)-ac1.v(qsp)*ac2.i(vis))+ac1.v(qsp)+ac2.i(vis)))
+let dbm = db(tm)
+let dbr = db(tr)
+let dbs = db(ts)
+let phm = 180/pi*cph(tm)
+let phr = 180/pi*cph(tr)
+let phs = 180/pi*cph(ts)
+meas ac master_ugf_hz when dbm=0 fall=1
+meas ac return_ugf_hz when dbr=0 fall=1
+meas ac slave_ugf_hz when dbs=0 fall=1
+meas ac ph_m find phm at=master_ugf_hz
+meas ac ph_r find phr at=return_ugf_hz
+meas ac ph_s find phs at=slave_ugf_hz
+let master_t0 = mag(tm[0])
+let return_t0 = mag(tr[0])
+let slave_t0 = mag(ts[0])
+let master_pm_deg = 180 + ph_m
+let return_pm_deg = 180 + ph_r
+let slave_pm_deg = 180 + ph_s
+print master_t0 return_t0 slave_t0 master_ugf_hz return_ugf_hz slave_ugf_hz
+print master_pm_deg return_pm_deg slave_pm_deg
+.endc
+.end

@@ -1,0 +1,31 @@
+noise: output current noise density of the analog core at 125 kHz, an estimate from .noise
+* ngspice has no periodic noise analysis and its devices are silent in transient, so this is the
+* small-signal noise at the drive's operating point with the trim at mid-code, CAL low, and
+* a noiseless 1 kOhm load between P and Q (Zout >> 1 kOhm: the load's voltage noise over 1 kOhm
+* is the driver's output current noise). Prints density_125k_pa_rthz.
+.param vdd=3.3 vddd=1.8
+.include ../circuit/destac_core.sp
+
+Vvdd vdd 0 {vdd}
+Vvddd vddd 0 {vddd}
+Iiref vdd iref 5u
+Riref vdd iref 20meg
+Vvref vref0 0 {vdd/2}
+Rvref vref0 vref 1k
+Vin inp0 0 dc {vdd/2} ac 1
+Rinp inp0 inp 1k
+Rinn vref inn 1k
+Vt5 t5 0 {vddd}
+Vlo lo 0 0
+
+Xcore vdd 0 vddd iref vref inp inn p q lo lo lo lo lo lo lo lo t5 lo cmp destac_core
+Rload p q 1k noisy=0
+
+.control
+set num_threads=1
+noise v(p,q) vin lin 1 125k 125k
+setplot noise1
+let density_125k_pa_rthz = onoise_spectrum[0] / 1k * 1e12
+print density_125k_pa_rthz
+.endc
+.end

@@ -1,0 +1,116 @@
+"""Waveform figures of the whole-circuit benches (a signoff `post` script).
+
+Reads the table that a deck wrote with wrdata (header of vector names, one time column) from
+$SIGNOFF_DIR, takes a window of whole periods of the 125 kHz drive, and prints figures as
+"name = number":
+  iload_uapp   peak-to-peak load current, uA
+  thd_pct      total harmonic distortion of the load current, harmonics 2 to 10, %
+  cm_mvpp      peak-to-peak common mode (V(la) + V(lb)) / 2 at the load's terminals, mV
+  deviation_pct  |Ipp(second window) / Ipp(first window) - 1| x 100 (ratio bench)
+Any missing file, column or short record raises, so the figure is missing and the row fails.
+"""
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+F_DRIVE = 125e3
+N_POINTS = 4096
+
+
+def read_table(path):
+    with open(path) as f:
+        lines = [ln.split() for ln in f if ln.strip()]
+    if len(lines) < 3:
+        raise ValueError(f"{path}: no data")
+    header = lines[0]
+    if len(set(header)) != len(header):
+        raise ValueError(f"{path}: repeated column names {header}")
+    try:
+        data = np.array([[float(x) for x in row] for row in lines[1:]])
+    except ValueError as exc:
+        raise ValueError(f"{path}: {exc}") from None
+    if data.ndim != 2 or data.shape[1] != len(header):
+        raise ValueError(f"{path}: ragged table")
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: values not finite")
+    return {name: data[:, k] for k, name in enumerate(header)}
+
+
+def window(t, y, t0, periods, f=F_DRIVE, n=N_POINTS):
+    """y resampled on n uniform points over `periods` whole periods from t0."""
+    t1 = t0 + periods / f
+    if t[0] > t0 or t[-1] < t1 * (1 - 1e-9):
+        raise ValueError(f"record {t[0]:.3g}..{t[-1]:.3g} s does not cover {t0:.3g}..{t1:.3g} s")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("time not increasing")
+    tu = t0 + (t1 - t0) * np.arange(n) / n
+    return tu, np.interp(tu, t, y)
+
+
+def harmonics(y, periods, count=10):
+    """Amplitudes of harmonics 1..count of the drive in y (whole periods, uniform samples)."""
+    spec = np.fft.rfft(y) * 2 / len(y)
+    return np.array([abs(spec[k * periods]) for k in range(1, count + 1)])
+
+
+def thd_pct(y, periods):
+    h = harmonics(y, periods)
+    if h[0] <= 0:
+        raise ValueError("no fundamental")
+    return 100 * math.sqrt(float(np.sum(h[1:] ** 2))) / h[0]
+
+
+def pp(y):
+    return float(np.max(y) - np.min(y))
+
+
+def column(tab, name):
+    if name not in tab:
+        raise ValueError(f"column {name} missing; have {sorted(tab)}")
+    return tab[name]
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("table", help="file name inside $SIGNOFF_DIR (or a path)")
+    ap.add_argument("--start", type=float, action="append", required=True,
+                    help="window start in s; give two for the ratio bench")
+    ap.add_argument("--periods", type=int, default=2)
+    ap.add_argument("--current", default="iload", help="load-current column, A")
+    ap.add_argument("--la", default="v(la)")
+    ap.add_argument("--lb", default="v(lb)")
+    args = ap.parse_args(argv)
+    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.table)
+    tab = read_table(path)
+    t = column(tab, "time")
+    i = column(tab, args.current)
+    if len(args.start) == 1:
+        _, iw = window(t, i, args.start[0], args.periods)
+        _, la = window(t, column(tab, args.la), args.start[0], args.periods)
+        _, lb = window(t, column(tab, args.lb), args.start[0], args.periods)
+        print(f"iload_uapp = {pp(iw) * 1e6:.6g}")
+        print(f"thd_pct = {thd_pct(iw, args.periods):.6g}")
+        print(f"cm_mvpp = {pp((la + lb) / 2) * 1e3:.6g}")
+    elif len(args.start) == 2:
+        _, i1 = window(t, i, args.start[0], args.periods)
+        _, i2 = window(t, i, args.start[1], args.periods)
+        a1, a2 = pp(i1), pp(i2)
+        if a1 <= 0:
+            raise ValueError("no current in the first window")
+        print(f"iload_1k_uapp = {a1 * 1e6:.6g}")
+        print(f"iload_100k_uapp = {a2 * 1e6:.6g}")
+        print(f"deviation_pct = {abs(a2 / a1 - 1) * 100:.6g}")
+    else:
+        raise ValueError("one or two windows")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (OSError, ValueError) as exc:
+        print(f"wave.py: {exc}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,35 @@
+zout: differential output impedance of the analog core, .ac (F7)
+* A 1 A ac test current enters P and leaves Q. The DC operating point needs a path between P and
+* Q: a 100 kOhm bench resistor in series with a 0 V sense source, whose ac current is subtracted:
+*   Z = V(P,Q) / (I_test - I_path)
+* so the path's value (and its res corner) does not enter the figure. CAL low (S1, S2 open),
+* trim at mid-code. Prints zdiff_125k_mohm and zdiff_300k_kohm.
+.param vdd=3.3 vddd=1.8
+.include ../circuit/destac_core.sp
+
+Vvdd vdd 0 {vdd}
+Vvddd vddd 0 {vddd}
+Iiref vdd iref 5u
+Riref vdd iref 20meg
+Vvref vref0 0 {vdd/2}
+Rvref vref0 vref 1k
+Rinp vref inp 1k
+Rinn vref inn 1k
+Vt5 t5 0 {vddd}
+Vlo lo 0 0
+
+Xcore vdd 0 vddd iref vref inp inn p q lo lo lo lo lo lo lo lo t5 lo cmp destac_core
+
+Itest q p dc 0 ac 1
+Rpath p pathm 100k
+Vpath pathm q 0
+
+.control
+set num_threads=1
+ac lin 2 125k 300k
+let z = (v(p) - v(q)) / (1 - i(vpath))
+let zdiff_125k_mohm = mag(z[0]) / 1e6
+let zdiff_300k_kohm = mag(z[1]) / 1e3
+print zdiff_125k_mohm zdiff_300k_kohm
+.endc
+.end
