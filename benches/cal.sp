@@ -18,10 +18,12 @@ cal: reset, start-up and calibration of the whole circuit (architecture section 
 Rinp vref inp 1k
 Rinn vref inn 1k
 
-* Rcal replica: the dimensions of calsw's Rcal
-.include rcal_dims.sp
+* Rcal replica: calsw's Rcal, four res_high_po segments W = 1.41 um, L = 112.4 um in series
 Irep 0 rrep 1u
-XRrep rrep 0 0 sky130_fd_pr__res_high_po W={rcal_w} L={rcal_l}
+XRrep1 rrep r1 0 sky130_fd_pr__res_high_po W=1.41 L=112.4
+XRrep2 r1 r2 0 sky130_fd_pr__res_high_po W=1.41 L=112.4
+XRrep3 r2 r3 0 sky130_fd_pr__res_high_po W=1.41 L=112.4
+XRrep4 r3 0 0 sky130_fd_pr__res_high_po W=1.41 L=112.4
 
 .save v(ca) v(cb) v(done) v(rst_n) v(rrep) v(xcore.ca) v(xcore.cb) v(p) v(q)
 .tran 20n 38u

@@ -3,7 +3,7 @@ drive: the whole circuit calibrates, then drives 40 uA pp at 125 kHz into 100 kO
 * later (calctl), at ton = 36 us, when the electrode switches close and the input sine starts;
 * one period settles and two are measured (ton + 8 us to ton + 24 us), where the run stops.
 * The deck checks that DONE did rise before ton. Prints idd_ua (mean current from the 3.3 V rail,
-* IREF included); benches/wave.py prints iload_uapp, thd_pct and cm_mvpp from the saved window.
+* IREF included); benches/waveform.py prints iload_uapp, thd_pct and cm_mvpp from the saved window.
 .param vdd=3.3 vddd=1.8
 .param trel=20u ton=36u rload=100k
 .include ../circuit/destac_core.sp

@@ -112,5 +112,5 @@ if __name__ == "__main__":
     try:
         sys.exit(main())
     except (OSError, ValueError) as exc:
-        print(f"wave.py: {exc}", file=sys.stderr)
+        print(f"waveform.py: {exc}", file=sys.stderr)
         sys.exit(1)

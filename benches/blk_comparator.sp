@@ -1,0 +1,97 @@
+blk_comparator -- StrongARM comparator: decisions on a 1 MHz clock and decision delay
+* Sequence of V(CA) - V(CB) (one value a cycle, changed on CLK's rise, during reset):
+*   +0.001, -0.001, +0.01, -0.01, +1, -1, +0.0001, -0.0001, +1.5, -1.5, +1, +1, +0.001
+* EN is low in cycles 10 and 11 (CMP must keep cycle 9's decision), high again in cycle 12; then
+* CLK stays high and EN low for three periods: idle supply current from the last of them.
+* Inputs: VREF +- d/2 through 2 kOhm (about S1's on-resistance); CLK and EN through 50 Ohm, 5 ns edges.
+* Prints: dec_k (CMP sampled 10 ns before CLK's next rise), ok_k, delay_ns_k (CLK fall to CMP at
+*         VDDD/2), delay_max_ns, decisions_ok (1/0), mid_level_flags (CMP between 0.3 and 0.7 VDDD
+*         at a sample, F5), idle_ua (VDD + VDDD).
+.param vdd=3.3 vddd=1.8
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../circuit/lvlshift.sp
+.include ../circuit/comparator.sp
+.temp 27
+
+Vdd vdd 0 {vdd}
+Vddd vddd 0 {vddd}
+* differential input d(t) and the two inputs about VREF
+Vd dn 0 PWL(0 0.001 1e-06 0.001 1.005e-06 -0.001 2e-06 -0.001 2.005e-06 0.01 3e-06 0.01 3.005e-06 -0.01 4e-06 -0.01 4.005e-06 1 5e-06 1 5.005e-06 -1 6e-06 -1 6.005e-06 0.0001 7e-06 0.0001 7.005e-06 -0.0001 8e-06 -0.0001 8.005e-06 1.5 9e-06 1.5 9.005e-06 -1.5 1e-05 -1.5 1.0005e-05 1 1.1e-05 1 1.1005e-05 1 1.2e-05 1 1.2005e-05 0.001)
+Bca cas 0 V = {vdd/2} + v(dn)/2
+Bcb cbs 0 V = {vdd/2} - v(dn)/2
+Rsa cas ca 2k
+Rsb cbs cb 2k
+* clock and enable (normalised PWL times VDDD), 50 Ohm source resistance
+Vcn cn 0 PWL(0 1 5e-07 1 5.05e-07 0 1e-06 0 1.005e-06 1 1.5e-06 1 1.505e-06 0 2e-06 0 2.005e-06 1 2.5e-06 1 2.505e-06 0 3e-06 0 3.005e-06 1 3.5e-06 1 3.505e-06 0 4e-06 0 4.005e-06 1 4.5e-06 1 4.505e-06 0 5e-06 0 5.005e-06 1 5.5e-06 1 5.505e-06 0 6e-06 0 6.005e-06 1 6.5e-06 1 6.505e-06 0 7e-06 0 7.005e-06 1 7.5e-06 1 7.505e-06 0 8e-06 0 8.005e-06 1 8.5e-06 1 8.505e-06 0 9e-06 0 9.005e-06 1 9.5e-06 1 9.505e-06 0 1e-05 0 1.0005e-05 1 1.05e-05 1 1.0505e-05 0 1.1e-05 0 1.1005e-05 1 1.15e-05 1 1.1505e-05 0 1.2e-05 0 1.2005e-05 1 1.25e-05 1 1.2505e-05 0 1.3e-05 0 1.3005e-05 1)
+Ven enn 0 PWL(0 1 1e-06 1 1.005e-06 1 2e-06 1 2.005e-06 1 3e-06 1 3.005e-06 1 4e-06 1 4.005e-06 1 5e-06 1 5.005e-06 1 6e-06 1 6.005e-06 1 7e-06 1 7.005e-06 1 8e-06 1 8.005e-06 1 9e-06 1 9.005e-06 1 1e-05 1 1.0005e-05 0 1.1e-05 0 1.1005e-05 0 1.2e-05 0 1.2005e-05 1 1.3e-05 1 1.3005e-05 0)
+Bclk clks 0 V = {vddd} * v(cn)
+Ben ens 0 V = {vddd} * v(enn)
+Rclk clks clk 50
+Ren ens en 50
+
+X1 vdd 0 vddd ca cb clk en cmp comparator
+* SR latch starts from a defined state (CMP = 0)
+.ic v(x1.q)=0 v(x1.qb)={vdd}
+
+.control
+set num_threads=1
+save v(clk) v(cmp) v(ca) v(cb) v(en) i(vdd) i(vddd) v(vddd) v(x1.xa) v(x1.xb)
+tran 0.1n 1.6e-05 0 0.5n uic
+let vh = v(vddd)[0] / 2
+let vlo = 0.3 * v(vddd)[0]
+let vhi = 0.7 * v(vddd)[0]
+let nbad = 0
+let nmid = 0
+let dmax = 0
+set exp = ( 1 0 1 0 1 0 1 0 1 0 0 0 1 )
+set enl = ( 1 1 1 1 1 1 1 1 1 1 0 0 1 )
+let k = 0
+foreach e $exp
+  let ts = (k + 1) * 1e-06 - 10n
+  let tf = k * 1e-06 + 5e-07
+  let dec = -1
+  meas tran dec find v(cmp) at=$&ts
+  if dec gt vlo
+    if dec lt vhi
+      let nmid = nmid + 1
+    end
+  end
+  let b = dec gt vh
+  let okk = b eq $e
+  if okk eq 0
+    let nbad = nbad + 1
+  end
+  echo dec_$&k = $&b
+  echo ok_$&k = $&okk
+  let k = k + 1
+end
+* delays only where EN was high and the decision flips CMP (all enabled cycles here)
+let k = 0
+foreach e $enl
+  if $e = 1
+    let tf = k * 1e-06 + 5e-07
+    let tdl = -1
+    meas tran tdl trig v(clk) val=$&vh fall=1 td=$&tf targ v(cmp) val=$&vh cross=1 td=$&tf
+    let dns = tdl / 1n
+    if tdl lt 0
+      let nbad = nbad + 1
+      echo delay_ns_$&k = failed
+    else
+      echo delay_ns_$&k = $&dns
+      if dns gt dmax
+        let dmax = dns
+      end
+    end
+  end
+  let k = k + 1
+end
+let delay_max_ns = dmax
+let decisions_ok = nbad eq 0
+let mid_level_flags = nmid
+* idle: CLK high, EN low, last period
+meas tran iddi avg i(vdd) from=1.5e-05 to=1.6e-05
+meas tran idddi avg i(vddd) from=1.5e-05 to=1.6e-05
+let idle_ua = (abs(iddi) + abs(idddi)) / 1u
+print delay_max_ns decisions_ok mid_level_flags idle_ua
+.endc
+.end

@@ -1,0 +1,106 @@
+"""benches/waveform.py: known signals, the order of the two windows, and inputs that must fail."""
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import waveform as wave  # noqa: E402
+
+F = wave.F_DRIVE
+
+
+def write(path, t, cols):
+    with open(path, "w") as f:
+        f.write(" ".join(["time"] + list(cols)) + "\n")
+        for k in range(len(t)):
+            f.write(" ".join(f"{v:.12e}" for v in [t[k]] + [c[k] for c in cols.values()]) + "\n")
+
+
+def record(tmp_path, i, la, lb, t_end=24e-6, n=3000, name="w.txt"):
+    # non-uniform time steps, as a transient writes them
+    u = np.linspace(0, 1, n)
+    t = t_end * (u + 0.02 * np.sin(2 * math.pi * 3 * u) / (2 * math.pi * 3))
+    write(tmp_path / name, t, {"iload": i(t), "v(la)": la(t), "v(lb)": lb(t)})
+    return name
+
+
+def run(tmp_path, monkeypatch, capsys, argv):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert wave.main(argv) == 0
+    out = {}
+    for line in capsys.readouterr().out.splitlines():
+        k, v = line.split(" = ")
+        out[k] = float(v)
+    return out
+
+
+def test_known_sine_with_third_harmonic(tmp_path, monkeypatch, capsys):
+    # 20 uA amplitude and 1% third harmonic; CM of 5 mV amplitude at twice the drive frequency
+    i = lambda t: 20e-6 * np.sin(2 * math.pi * F * t) + 0.2e-6 * np.sin(2 * math.pi * 3 * F * t)
+    la = lambda t: 1.65 + 1.0 * np.sin(2 * math.pi * F * t) + 5e-3 * np.cos(2 * math.pi * 2 * F * t)
+    lb = lambda t: 1.65 - 1.0 * np.sin(2 * math.pi * F * t) + 5e-3 * np.cos(2 * math.pi * 2 * F * t)
+    name = record(tmp_path, i, la, lb)
+    out = run(tmp_path, monkeypatch, capsys, [name, "--start", "8e-6"])
+    assert out["thd_pct"] == pytest.approx(1.0, rel=0.02)
+    assert out["cm_mvpp"] == pytest.approx(10.0, rel=0.02)
+    # pp of the distorted sine: 2 x 20 uA less a little from the third harmonic's phase
+    assert 39.0 < out["iload_uapp"] < 40.5
+
+
+def test_pure_sine_has_no_distortion(tmp_path, monkeypatch, capsys):
+    i = lambda t: 20e-6 * np.sin(2 * math.pi * F * t)
+    z = lambda t: 1.65 + 0 * t
+    name = record(tmp_path, i, z, z)
+    out = run(tmp_path, monkeypatch, capsys, [name, "--start", "8e-6"])
+    assert out["thd_pct"] < 0.01
+    assert out["iload_uapp"] == pytest.approx(40.0, rel=1e-3)
+    assert out["cm_mvpp"] < 1e-6
+
+
+@pytest.mark.parametrize("a1,a2,dev", [(20e-6, 18e-6, 10.0), (18e-6, 20e-6, 100 * (20 / 18 - 1))])
+def test_ratio_windows_in_both_orders(tmp_path, monkeypatch, capsys, a1, a2, dev):
+    i = lambda t: np.where(t < 24e-6, a1, a2) * np.sin(2 * math.pi * F * t)
+    z = lambda t: 0 * t
+    name = record(tmp_path, i, z, z, t_end=48e-6, n=6000)
+    out = run(tmp_path, monkeypatch, capsys, [name, "--start", "8e-6", "--start", "32e-6"])
+    assert out["iload_1k_uapp"] == pytest.approx(2 * a1 * 1e6, rel=1e-3)
+    assert out["iload_100k_uapp"] == pytest.approx(2 * a2 * 1e6, rel=1e-3)
+    assert out["deviation_pct"] == pytest.approx(dev, rel=1e-2)
+
+
+def test_window_beyond_record_fails(tmp_path, monkeypatch):
+    i = lambda t: 20e-6 * np.sin(2 * math.pi * F * t)
+    name = record(tmp_path, i, i, i, t_end=20e-6)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(ValueError):
+        wave.main([name, "--start", "8e-6"])
+
+
+def test_missing_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(OSError):
+        wave.main(["nothing.txt", "--start", "8e-6"])
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "time iload v(la) v(lb)\n0 1 2 3\n1e-6 1 2\n",           # ragged
+    "time iload v(la) v(lb)\n0 1 2 3\n1e-6 1 2 x3\n",        # garbled number
+    "time iload v(la) v(lb)\n0 1 2 3\n1e-6 1 nan 3\n",       # not finite
+])
+def test_garbled_table_fails(tmp_path, text):
+    p = tmp_path / "g.txt"
+    p.write_text(text)
+    with pytest.raises(ValueError):
+        wave.read_table(str(p))
+
+
+def test_missing_column_fails(tmp_path, monkeypatch):
+    t = np.linspace(0, 24e-6, 500)
+    write(tmp_path / "c.txt", t, {"iload": np.sin(2 * math.pi * F * t)})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(ValueError):
+        wave.main(["c.txt", "--start", "8e-6"])
