@@ -29,6 +29,10 @@ Iz 0 q dc 0 ac 0
 
 .control
 set num_threads=1
+op
+let idd_q_ua = -i(vdd)*1e6
+let vq_op = v(q)
+print idd_q_ua vq_op
 * ---- 100 kOhm: ac1 voltage injection, ac2 current injection
 alter Rl = 100k
 alter @Vz[acmag] = 1

@@ -3,7 +3,7 @@ blk_ddta_tran -- ddta at 125 kHz: output current and THD into 1 kOhm, 100 kOhm (
 * P drives the load to a VREF source through a 0 V ammeter. Two periods settle, two are measured.
 * Note: 40 uA pp into 100 kOhm to VREF is 4 V pp at P, beyond the rails; in the system P faces
 * 100 kOhm to Q = 2 VREF - P, i.e. 50 kOhm to VREF, so the 50 kOhm cases are the system's swing.
-* Prints iout_uapp_<amp>_<load>, thd_pct_<amp>_<load> (fft of the load current, harmonics 2..9)
+* Prints iout_uapp_<amp>_<load>, thd_pct_<amp>_<load> (Fourier sums of the load current, harmonics 2..9)
 * and idd_ua (mean supply current of the 40 mV pp, 1 kOhm copy; idd_ua_100k likewise).
 .param vdd=3.3
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -42,8 +42,8 @@ X6 i40c s40c tdut amp=40m rl=50k
 .control
 set num_threads=1
 tran 10n 32u 16u 10n
-meas tran idd_a avg s40a
-meas tran idd_b avg s40b
+meas tran idd_a avg s40a from=16u to=32u
+meas tran idd_b avg s40b from=16u to=32u
 foreach c 50a 50b 40a 40b 50c 40c
   meas tran imax_$c max i$c
   meas tran imin_$c min i$c
@@ -58,18 +58,25 @@ let iout_uapp_50_50k = (imax_50c - imin_50c)*1e6
 let iout_uapp_40_50k = (imax_40c - imin_40c)*1e6
 print iout_uapp_50_1k iout_uapp_50_100k iout_uapp_40_1k iout_uapp_40_100k iout_uapp_50_50k iout_uapp_40_50k idd_ua idd_ua_100k
 linearize i50a i50b i40a i40b i50c i40c
-set specwindow=none
-fft i50a i50b i40a i40b i50c i40c
-* two periods measured: the fundamental is bin 2, harmonic k is bin 2k
+* Fourier sums over exactly two periods (the last linearized point closes the window, dropped)
+let np = length(time) - 1
+let tw = time[0,np-1]
 foreach c 50a 50b 40a 40b 50c 40c
-  let h = mag(i$c)
+  let yy0 = i$c
+  let yy = yy0[0,np-1]
   let hs = 0
-  let k = 2
+  let k = 1
   while k <= 9
-    let hs = hs + h[2*k]^2
+    let ck = mean(yy*cos(2*pi*k*125e3*tw))
+    let sk = mean(yy*sin(2*pi*k*125e3*tw))
+    if k = 1
+      let h1 = sqrt(ck^2 + sk^2)
+    else
+      let hs = hs + ck^2 + sk^2
+    end
     let k = k + 1
   end
-  let thd_$c = 100*sqrt(hs)/h[2]
+  let thd_$c = 100*sqrt(hs)/h1
 end
 let thd_pct_50_1k = thd_50a
 let thd_pct_50_100k = thd_50b

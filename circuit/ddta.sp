@@ -1,0 +1,117 @@
+* ddta -- master differential-difference transconductor of Destac (sky130A, g5v0d10v5, 3.0-3.6 V)
+*
+* I(out of P) = (V(inp) - V(inn)) / Rf,  Rf = 1.00 kOhm res_high_po (head resistance included).
+* Rail-to-rail subthreshold n+p input pairs (inp, inn) and sense pairs (x, y), all at VREF +- 25 mV,
+* summed into one folded cascode whose output node mb is the dominant pole (Cc to vss).
+* mb drives two matched cascoded n legs: the replica M_rep (drain x, Rf from x to y) and the output
+* M_out (drain p).  Each leg has a cascoded p bias return of 30 uA.  A small class-AB return holds
+* y at VREF (gate-only input), so only the replica loop sees Rf; P carries only two cascode drains.
+* fa, fb: n-side folding nodes of the folded cascode (trim DAC pins).  fa is the mirror-input side:
+* extra current into fa lowers mb and raises the DC current out of P.
+* Bias: ibm sinks 5 uA out of this cell (bias cell, cascoded n mirror) into the p diode MPB;
+* every other bias voltage is derived here.  Quiescent supply current about 80 uA at tt.
+*
+* ddta_core has the replica-leg drain (xd) and the return output (yd) as separate pins so that the
+* loop benches can insert a Tian probe; ddta joins them (xd=x, yd=y).
+* Diffusions: single finger ad=as=0.5W, pd=ps=2W+1; wide devices drawn as 2 fingers with the drain
+* shared (ad=W/4, pd=W+1, as=W/2, ps=2W+2).  Matched units are separate instances (no m=).
+
+.subckt ddta vdd vss inp inn vref p fa fb ibm
+X1 vdd vss inp inn vref p fa fb ibm x x y y ddta_core
+.ends ddta
+
+.subckt ddta_core vdd vss inp inn vref p fa fb ibm xd x yd y
+
+*** bias: 5 uA from ibm; p units at 0.5 uA/um (W/L=10 at 5 uA, gm/Id ~11, Vsd,sat ~0.2 V)
+XMPB   ibm  ibm  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=20 nf=1 ad=10 as=10 pd=41 ps=41        $ master p diode, 5 uA
+XMPN   vbn  ibm  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=4 nf=1 ad=2 as=2 pd=9 ps=9            $ 1 uA into the n diode
+XMNBD  vbn  vbn  vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=4 nf=1 ad=2 as=2 pd=9 ps=9            $ n reference diode, 1 uA
+XMNVT  vbpt vbn  vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=5 nf=1 ad=2.5 as=2.5 pd=11 ps=11      $ 1.25 uA into the long p diode
+XMPVT  vbpt vbpt vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=8 W=4 nf=1 ad=2 as=2 pd=9 ps=9           $ long p diode: low gm/Id for the FC top sources
+* cascode gate references (strong-inversion long diodes at 0.5 uA; sizes set by simulation)
+XMPGO  vcno ibm  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=1 nf=1 ad=0.5 as=0.5 pd=3 ps=3        $ 0.5 uA
+XMNGO  vcno vcno vss vss sky130_fd_pr__nfet_g5v0d10v5 L=5 W=1 nf=1 ad=0.5 as=0.5 pd=3 ps=3        $ vcno ~1.05 V: leg n bottoms at Vds ~0.18 V
+XMPGF  vcnf ibm  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=1 nf=1 ad=0.5 as=0.5 pd=3 ps=3        $ 0.5 uA
+XMNGF  vcnf vcnf vss vss sky130_fd_pr__nfet_g5v0d10v5 L=20 W=1 nf=1 ad=0.5 as=0.5 pd=3 ps=3       $ vcnf ~1.4 V: fa, fb at ~0.5 V
+XMNGP  vcpo vbn  vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=1 nf=1 ad=0.5 as=0.5 pd=3 ps=3            $ 0.5 uA
+XMPGP  vcpo vcpo vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=13 W=1 nf=1 ad=0.5 as=0.5 pd=3 ps=3        $ vcpo ~vdd-1.3 V: return p bottoms at Vsd ~0.2 V
+XCDN   vcno vss  sky130_fd_pr__cap_mim_m3_1 W=12 L=12                                            $ holds the leg cascode gates against P's swing
+XMCDP  vdd  vcpo vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=10 W=10 nf=1 ad=5 as=5 pd=21 ps=21     $ MOS decoupling of vcpo (inverted, ~0.3 pF)
+XMNGQ  vcpf vbn  vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=1 nf=1 ad=0.5 as=0.5 pd=3 ps=3            $ 0.5 uA
+XMPGQ  vcpf vcpf vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=10 W=1 nf=1 ad=0.5 as=0.5 pd=3 ps=3        $ vcpf ~vdd-1.45 V: top sources at Vsd ~0.4 V
+
+*** n pairs (deep weak inversion, 0.75 uA a device; W L for 3 sigma offset): drains to the top folding nodes
+XMN1A  ta   inn  sni vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=30 nf=1 ad=7.5 as=15 pd=31 ps=62     $ input n, inn side -> a
+XMN1B  tb   inp  sni vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=30 nf=1 ad=7.5 as=15 pd=31 ps=62     $ input n, inp side -> b
+XMNT1  sni  vbn  vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=6 nf=1 ad=3 as=3 pd=13 ps=13          $ tail 1.5 uA
+XMN2A  ta   x    sns vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=30 nf=1 ad=7.5 as=15 pd=31 ps=62     $ sense n, x side -> a
+XMN2B  tb   y    sns vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=30 nf=1 ad=7.5 as=15 pd=31 ps=62     $ sense n, y side -> b
+XMNT2  sns  vbn  vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=6 nf=1 ad=3 as=3 pd=13 ps=13          $ tail 1.5 uA
+*** p pairs (own n-well at the common source): drains to the bottom folding nodes fa, fb
+XMP1A  fa   inn  spi spi sky130_fd_pr__pfet_g5v0d10v5 L=2 W=40 nf=1 ad=10 as=20 pd=41 ps=82     $ input p, inn side -> a
+XMP1B  fb   inp  spi spi sky130_fd_pr__pfet_g5v0d10v5 L=2 W=40 nf=1 ad=10 as=20 pd=41 ps=82     $ input p, inp side -> b
+XMPT1  spi  ibm  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=6 nf=1 ad=3 as=3 pd=13 ps=13        $ tail 1.5 uA
+XMP2A  fa   x    sps sps sky130_fd_pr__pfet_g5v0d10v5 L=2 W=40 nf=1 ad=10 as=20 pd=41 ps=82     $ sense p, x side -> a
+XMP2B  fb   y    sps sps sky130_fd_pr__pfet_g5v0d10v5 L=2 W=40 nf=1 ad=10 as=20 pd=41 ps=82     $ sense p, y side -> b
+XMPT2  sps  ibm  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=6 nf=1 ad=3 as=3 pd=13 ps=13        $ tail 1.5 uA
+
+*** folded cascode, 1 uA a branch (2.5 uA top and bottom: 1.5 uA of pair current + 1 uA)
+XMPTA  ta   vbpt vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=8 W=8 nf=1 ad=4 as=4 pd=17 ps=17          $ top source 2.5 uA, long: low gm/Id for offset
+XMPTB  tb   vbpt vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=8 W=8 nf=1 ad=4 as=4 pd=17 ps=17
+XMPCA  ma   vcpf ta  vdd sky130_fd_pr__pfet_g5v0d10v5 L=1 W=4 nf=1 ad=2 as=2 pd=9 ps=9           $ p cascode 1 uA
+XMPCB  mb   vcpf tb  vdd sky130_fd_pr__pfet_g5v0d10v5 L=1 W=4 nf=1 ad=2 as=2 pd=9 ps=9
+XMNCA  ma   vcnf fa  vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=4 nf=1 ad=2 as=2 pd=9 ps=9           $ n cascode 1 uA; its source is fa
+XMNCB  mb   vcnf fb  vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=4 nf=1 ad=2 as=2 pd=9 ps=9           $ its source is fb
+XMNBA  fa   ma   vss vss sky130_fd_pr__nfet_g5v0d10v5 L=8 W=4 nf=1 ad=2 as=2 pd=9 ps=9          $ low-voltage cascode mirror, input side (a)
+XMNBB  fb   ma   vss vss sky130_fd_pr__nfet_g5v0d10v5 L=8 W=4 nf=1 ad=2 as=2 pd=9 ps=9          $ output side (b)
+XCC    mb   vss  sky130_fd_pr__cap_mim_m3_1 W=4 L=4                                            $ dominant pole of the master loop (to a rail, not Miller)
+Cw_mb  mb   vss  5f   $ wire estimate
+
+*** replica leg: M_rep (4 units, same gate and size as M_out), n cascode, p return 30 uA, Rf to y
+XMR1   dnr  mb   vss vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=15 nf=1 ad=3.75 as=7.5 pd=16 ps=32   $ unit of M_rep; 4 units = W60: gm/Id ~13 at 30 uA
+XMR2   dnr  mb   vss vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=15 nf=1 ad=3.75 as=7.5 pd=16 ps=32
+XMR3   dnr  mb   vss vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=15 nf=1 ad=3.75 as=7.5 pd=16 ps=32
+XMR4   dnr  mb   vss vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=15 nf=1 ad=3.75 as=7.5 pd=16 ps=32
+XMRC   xd   vcno dnr vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=40 nf=1 ad=10 as=20 pd=41 ps=82  $ n cascode, low Vdsat at 55 uA
+XMQX1  rx   ibm  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=20 nf=1 ad=5 as=10 pd=21 ps=42      $ x return: 6 units of 5 uA (copies of MPB)
+XMQX2  rx   ibm  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=20 nf=1 ad=5 as=10 pd=21 ps=42
+XMQX3  rx   ibm  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=20 nf=1 ad=5 as=10 pd=21 ps=42
+XMQX4  rx   ibm  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=20 nf=1 ad=5 as=10 pd=21 ps=42
+XMQX5  rx   ibm  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=20 nf=1 ad=5 as=10 pd=21 ps=42
+XMQX6  rx   ibm  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=20 nf=1 ad=5 as=10 pd=21 ps=42
+XMQXC  xd   vcpo rx  vdd sky130_fd_pr__pfet_g5v0d10v5 L=1 W=60 nf=1 ad=15 as=30 pd=61 ps=122   $ p cascode of the x return
+XRF    x    y    vss sky130_fd_pr__res_high_po W=1.41 L=3.14                                      $ Rf = 1.00 kOhm with its head resistance (simulated)
+Cw_x   x    vss  5f   $ wire estimate
+Cw_y   y    vss  5f   $ wire estimate
+
+*** output leg: copy of the replica into P (only the two cascode drains touch P)
+XMO1   dno  mb   vss vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=15 nf=1 ad=3.75 as=7.5 pd=16 ps=32   $ unit of M_out
+XMO2   dno  mb   vss vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=15 nf=1 ad=3.75 as=7.5 pd=16 ps=32
+XMO3   dno  mb   vss vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=15 nf=1 ad=3.75 as=7.5 pd=16 ps=32
+XMO4   dno  mb   vss vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=15 nf=1 ad=3.75 as=7.5 pd=16 ps=32
+XMOC   p    vcno dno vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=40 nf=1 ad=10 as=20 pd=41 ps=82  $ n cascode on P
+XMQP1  rp   ibm  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=20 nf=1 ad=5 as=10 pd=21 ps=42      $ P return: 6 units of 5 uA
+XMQP2  rp   ibm  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=20 nf=1 ad=5 as=10 pd=21 ps=42
+XMQP3  rp   ibm  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=20 nf=1 ad=5 as=10 pd=21 ps=42
+XMQP4  rp   ibm  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=20 nf=1 ad=5 as=10 pd=21 ps=42
+XMQP5  rp   ibm  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=20 nf=1 ad=5 as=10 pd=21 ps=42
+XMQP6  rp   ibm  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=20 nf=1 ad=5 as=10 pd=21 ps=42
+XMQPC  p    vcpo rp  vdd sky130_fd_pr__pfet_g5v0d10v5 L=1 W=60 nf=1 ad=15 as=30 pd=61 ps=122   $ p cascode on P
+
+*** local class-AB return: holds y at VREF, carries the +-25 uA of Rf to the rails
+* error amp: n pair (vref, y), p mirror; output into ra (ra and rb move together through the battery)
+XMEA   rl   vref ret vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=8 nf=1 ad=4 as=4 pd=17 ps=17         $ 0.5 uA, weak inversion
+XMEB   ra   y    ret vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=8 nf=1 ad=4 as=4 pd=17 ps=17         $ y up -> ra, rb down -> y down
+XMET   ret  vbn  vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=4 nf=1 ad=2 as=2 pd=9 ps=9            $ tail 1 uA
+XMLA   rl   rl   vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=4 nf=1 ad=2 as=2 pd=9 ps=9            $ mirror diode
+XMLB   ra   rl   vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=4 nf=1 ad=2 as=2 pd=9 ps=9
+* battery ra -> rm -> rb: half-size replicas of the followers at 0.5 uA set 1 uA in the followers
+XMSA   ra   ibm  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=4 nf=1 ad=2 as=2 pd=9 ps=9        $ 0.5 uA into the battery
+XMND   ra   ra   rm  vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=20 nf=1 ad=5 as=10 pd=21 ps=42     $ replica of MNF (W/2)
+XMPD   rb   rb   rm  rm  sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=20 nf=1 ad=5 as=10 pd=21 ps=42     $ replica of MPF (W/2), own n-well at rm
+XMSB   rb   vbn  vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=4 nf=1 ad=2 as=2 pd=9 ps=9            $ 0.5 uA out of the battery
+* followers into y: class AB, 1 uA quiescent, exponential in weak inversion up to 25 uA
+XMNF   vdd  ra   yd  vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=40 nf=1 ad=10 as=20 pd=41 ps=82    $ sources current into y
+XMPF   vss  rb   yd  yd  sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=40 nf=1 ad=10 as=20 pd=41 ps=82    $ sinks current from y, own n-well at y
+XCR    rb   vss  sky130_fd_pr__cap_mim_m3_1 W=12 L=12                                            $ dominant pole of the return loop
+.ends ddta_core
