@@ -8,7 +8,8 @@ cal: reset, start-up and calibration of the whole circuit (architecture section 
 * The current through Rcal is V(CA,CB) over Rcal's resistance at this corner, read from a
 * replica of the same kit resistor (same W and L, so the same sheet, head and temperature terms)
 * carrying a known 1 uA; its own mismatch draw is a 1% term on the reading. DONE comes 16 clock
-* cycles after the release (calctl), so the run ends at trel + 18 us.
+* cycles after the release (calctl; DONE at trel + 16.5 us with this clock's phase), so the run
+* ends 1 us after DONE, at trel + 17.5 us, before CAL falls.
 .param vdd=3.3 vddd=1.8
 .param trel=20u
 .include ../circuit/destac_core.sp
@@ -25,22 +26,26 @@ XRrep2 r1 r2 0 sky130_fd_pr__res_high_po W=1.41 L=112.4
 XRrep3 r2 r3 0 sky130_fd_pr__res_high_po W=1.41 L=112.4
 XRrep4 r3 0 0 sky130_fd_pr__res_high_po W=1.41 L=112.4
 
-.save v(ca) v(cb) v(done) v(rst_n) v(rrep) v(xcore.ca) v(xcore.cb) v(p) v(q)
-.tran 20n 38u
+.save v(vddd) v(ptrel) v(done) v(rrep) v(xcore.ca) v(xcore.cb)
+.tran 20n 37.5u
 .option method=gear
 .control
 set num_threads=1
 run
-meas tran t_done when v(done)={vddd/2} rise=1
+let vh = v(vddd)[0] / 2
+let trel = v(ptrel)[0]
+let t_done = -1
+meas tran t_done when v(done)=$&vh rise=1
 if t_done > 0
-  meas tran vab_before find v(xcore.ca) at={trel + 3u}
-  meas tran vbb_before find v(xcore.cb) at={trel + 3u}
-  meas tran rrep_v find v(rrep) at={trel + 3u}
+  let tb = trel + 3u
+  meas tran vab_before find v(xcore.ca) at=$&tb
+  meas tran vbb_before find v(xcore.cb) at=$&tb
+  meas tran rrep_v find v(rrep) at=$&tb
   let t_after = t_done + 0.5u
   meas tran vaa find v(xcore.ca) at=$&t_after
   meas tran vba find v(xcore.cb) at=$&t_after
   let rcal = rrep_v / 1u
-  let done_us = (t_done - {trel}) * 1e6
+  let done_us = (t_done - trel) * 1e6
   let idc_before_ua = abs(vab_before - vbb_before) / rcal * 1e6
   let idc_after_ua = abs(vaa - vba) / rcal * 1e6
   echo "done_us = $&done_us"

@@ -1,11 +1,12 @@
 drive: the whole circuit calibrates, then drives 40 uA pp at 125 kHz into 100 kOhm
 * Sequence (architecture section 4): RST_N released at trel = 20 us; DONE comes 16 clock cycles
-* later (calctl), at ton = 36 us, when the electrode switches close and the input sine starts;
+* later (calctl; at 36.5 us with this clock's phase), when the electrode switches close (DONE through
+* the level shifter) and the input sine starts at ton = 36.5 us (the deck checks DONE against ton);
 * one period settles and two are measured (ton + 8 us to ton + 24 us), where the run stops.
-* The deck checks that DONE did rise before ton. Prints idd_ua (mean current from the 3.3 V rail,
+Prints idd_ua (mean current from the 3.3 V rail,
 * IREF included); benches/waveform.py prints iload_uapp, thd_pct and cm_mvpp from the saved window.
 .param vdd=3.3 vddd=1.8
-.param trel=20u ton=36u rload=100k
+.param trel=20u ton=36.5u rload=100k
 .include ../circuit/destac_core.sp
 .include harness.sp
 
@@ -16,22 +17,28 @@ Rinp inp0 inp 1k
 Rinn inn0 inn 1k
 
 * electrode switches close at ton; load with a 0 V sense source
-Von on 0 pwl(0 0 {ton} 0 {ton+5n} {vdd})
-Vonb onb 0 pwl(0 {vdd} {ton} {vdd} {ton+5n} 0)
+* the electrode switches close when DONE rises: the project's level shifter takes DONE to VDD
+Xlson vdd 0 vddd done on onb lvlshift
 .include esw.sp
+Vpton pton 0 {ton}
 Rload la lsense {rload}
 Vsense lsense lb 0
 
-.save v(done) v(la) v(lb) i(vsense) i(vvdd)
+.save v(vddd) v(pton) v(done) v(la) v(lb) i(vsense) i(vvdd)
 .tran 20n {ton+24u}
 .option method=gear
 .control
 set num_threads=1
 run
-meas tran t_done when v(done)={vddd/2} rise=1
-meas tran idd avg i(vvdd) from={ton+8u} to={ton+24u}
+let vh = v(vddd)[0] / 2
+let ton = v(pton)[0]
+let t_done = -1
+meas tran t_done when v(done)=$&vh rise=1
+let tm0 = ton + 8u
+let tm1 = ton + 24u
+meas tran idd avg i(vvdd) from=$&tm0 to=$&tm1
 if t_done > 0
-  if t_done < {ton}
+  if abs(t_done - ton) < 0.1u
     let idd_ua = abs(idd) * 1e6
     echo "idd_ua = $&idd_ua"
     let iload = i(vsense)
@@ -39,7 +46,7 @@ if t_done > 0
     set wr_vecnames
     wrdata drive_wave.txt iload v(la) v(lb)
   else
-    echo "drive: DONE rose after the drive started"
+    echo "drive: DONE did not rise within 0.1 us of ton, where the input starts"
   end
 else
   echo "drive: DONE never rose"

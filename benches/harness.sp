@@ -7,7 +7,8 @@
 *  - The calibration controller rtl/calctl.sv, built by Verilator into build/cosim/, runs in
 *    d_cosim. Its outputs are restored and buffered by kit sky130_fd_sc_hd cells on VDDD, as the
 *    routed logic would drive them; CAL and T5 arrive inverted (all-zero cosim output = reset).
-* The bench defines: .param trel, and the input sources on inp, inn.
+* The bench defines: .param trel, and the input sources on inp, inn. Control sections read the
+* corner's VDDD and the release time from the nodes vddd and ptrel (braces are not evaluated there).
 Vvdd vdd 0 {vdd}
 Vvddd vddd 0 {vddd}
 Iiref vdd iref 5u
@@ -18,6 +19,7 @@ Vclk clk0 0 pulse(0 {vddd} 0.5u 5n 5n 495n 1u)
 Rclk clk0 clk 50
 Vrst rst0 0 pwl(0 0 {trel} 0 {trel+5n} {vddd})
 Rrst rst0 rst_n 50
+Vptrel ptrel 0 {trel}
 
 Xcore vdd 0 vddd iref vref inp inn p q clk en cal t0 t1 t2 t3 t4 t5 th cmp destac_core
 

@@ -9,7 +9,8 @@ loops: stability of the three feedback loops of the analog core, Tian probes (F8
 * lies between P and Q (1 kOhm: P follows Q through it; 100 kOhm). CAL low, trim at mid-code.
 * Tian (two AC runs, voltage then current injection):
 *   T = -1 / (1 - 1 / (2 (I1 V2 - V1 I2) + V1 + I2)), phase margin = 180 + phase(T) at |T| = 1.
-* Prints master_pm_deg, slave_pm_deg, return_pm_deg, and the loops' DC gains and crossovers.
+* Prints master_pm_deg, slave_pm_deg, return_pm_deg, the loops' DC gains and crossovers, and from
+* the reference copy core_idle_ua and op_dev_mv (|V(P)| of the master-probe copy against it).
 .param vdd=3.3 vddd=1.8 rload=100k
 .param inj=0
 .include ../circuit/destac_core.sp
@@ -55,9 +56,21 @@ Iir 0 yrp dc 0 ac {inj}
 Xs vdd vddd vref inp inn t5 lo xs xs ys ys qs qsp ps lcore
 Vis qsp qs dc 0 ac {1-inj}
 Iis 0 qsp dc 0 ac {inj}
+* reference copy: destac_core itself, unprobed, on its own supply, with the same load and levels;
+* it reports the core's quiescent supply current (CAL low, mid-code, no signal) and checks that
+* the probed copies sit at its operating point
+Vvddr vddr 0 {vdd}
+Iirefr vddr irefr 5u
+Rirefr vddr irefr 20meg
+Xref vddr 0 vddd irefr vref inp inn pref qref lo lo lo lo lo lo lo lo t5 lo cmpr destac_core
+Rlr pref qref {rload}
 
 .control
 set num_threads=1
+op
+let core_idle_ua = -i(vvddr) * 1e6
+let op_dev_mv = 1e3 * abs(v(pm) - v(pref))
+print core_idle_ua op_dev_mv
 ac dec 20 10 1g
 alterparam inj=1
 reset

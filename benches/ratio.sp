@@ -1,13 +1,13 @@
 ratio: load-current amplitude into 100 kOhm against 1 kOhm, one calibration, one transient
 * No `reset` in a deck with d_cosim (F5): the controller calibrates once, then the electrodes
 * drive 1 kOhm for 1 + 2 periods and 100 kOhm for 1 + 2 periods.
-* Sequence: RST_N released at trel = 20 us; DONE and the sine at ton = 36 us; the electrode
-* switches close at ton; a 1.0101 kOhm load in parallel with the 100 kOhm one (1 kOhm together)
+* Sequence: RST_N released at trel = 20 us; DONE and the sine at ton = 36.5 us; the electrode
+* switches close at DONE; a 1.0101 kOhm load in parallel with the 100 kOhm one (1 kOhm together)
 * is switched out at ton + 24 us. Windows: ton + 8..24 us (1 kOhm), ton + 32..48 us (100 kOhm).
 * Prints code_at_done (the trim code seen at the DAC's pins, F5); benches/waveform.py prints
 * deviation_pct = |I100k / I1k - 1| x 100 and both amplitudes.
 .param vdd=3.3 vddd=1.8
-.param trel=20u ton=36u
+.param trel=20u ton=36.5u
 .include ../circuit/destac_core.sp
 .include harness.sp
 
@@ -16,9 +16,10 @@ Vinn inn0 0 sin({vdd/2} -10m 125k {ton} 0 0)
 Rinp inp0 inp 1k
 Rinn inn0 inn 1k
 
-Von on 0 pwl(0 0 {ton} 0 {ton+5n} {vdd})
-Vonb onb 0 pwl(0 {vdd} {ton} {vdd} {ton+5n} 0)
+* the electrode switches close when DONE rises: the project's level shifter takes DONE to VDD
+Xlson vdd 0 vddd done on onb lvlshift
 .include esw.sp
+Vpton pton 0 {ton}
 Rload la lsense 100k
 Vsense lsense lb 0
 * the 1 kOhm share, through its own bench switch (open from ton + 24 us)
@@ -28,15 +29,18 @@ XK1n la k1 lk 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=40 nf=1 ad=20 as=20 pd=81 p
 XK1p la k1b lk vdd sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=120 nf=1 ad=60 as=60 pd=241 ps=241
 R1k lk lsense 1.0101k
 
-.save v(done) v(la) v(lb) i(vsense) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5)
+.save v(vddd) v(pton) v(done) v(la) v(lb) i(vsense) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5)
 .tran 20n {ton+48u}
 .option method=gear
 .control
 set num_threads=1
 run
-meas tran t_done when v(done)={vddd/2} rise=1
+let vh = v(vddd)[0] / 2
+let ton = v(pton)[0]
+let t_done = -1
+meas tran t_done when v(done)=$&vh rise=1
 if t_done > 0
-  if t_done < {ton}
+  if abs(t_done - ton) < 0.1u
     let tc = t_done + 0.5u
     meas tran b0 find v(t0) at=$&tc
     meas tran b1 find v(t1) at=$&tc
@@ -44,7 +48,7 @@ if t_done > 0
     meas tran b3 find v(t3) at=$&tc
     meas tran b4 find v(t4) at=$&tc
     meas tran b5 find v(t5) at=$&tc
-    let h = {vddd/2}
+    let h = vh
     let code_at_done = (b0 > h) + 2*(b1 > h) + 4*(b2 > h) + 8*(b3 > h) + 16*(b4 > h) + 32*(b5 > h)
     print code_at_done
     let iload = i(vsense)
@@ -52,7 +56,7 @@ if t_done > 0
     set wr_vecnames
     wrdata ratio_wave.txt iload
   else
-    echo "ratio: DONE rose after the drive started"
+    echo "ratio: DONE did not rise within 0.1 us of ton, where the input starts"
   end
 else
   echo "ratio: DONE never rose"

@@ -9,7 +9,7 @@
 * fa, fb: n-side folding nodes of the folded cascode (trim DAC pins).  fa is the mirror-input side:
 * extra current into fa lowers mb and raises the DC current out of P.
 * Bias: ibm sinks 5 uA out of this cell (bias cell, cascoded n mirror) into the p diode MPB;
-* every other bias voltage is derived here.  Quiescent supply current about 80 uA at tt.
+* every other bias voltage is derived here.  Quiescent supply current about 85 uA at tt (both legs and their returns at 30 uA).
 *
 * ddta_core has the replica-leg drain (xd) and the return output (yd) as separate pins so that the
 * loop benches can insert a Tian probe; ddta joins them (xd=x, yd=y).
@@ -30,7 +30,7 @@ XMNVT  vbpt vbn  vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=5 nf=1 ad=2.5 as=2.5
 XMPVT  vbpt vbpt vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=8 W=4 nf=1 ad=2 as=2 pd=9 ps=9           $ long p diode: low gm/Id for the FC top sources
 * cascode gate references (strong-inversion long diodes at 0.5 uA; sizes set by simulation)
 XMPGO  vcno ibm  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=1 nf=1 ad=0.5 as=0.5 pd=3 ps=3        $ 0.5 uA
-XMNGO  vcno vcno vss vss sky130_fd_pr__nfet_g5v0d10v5 L=5 W=1 nf=1 ad=0.5 as=0.5 pd=3 ps=3        $ vcno ~1.05 V: leg n bottoms at Vds ~0.18 V
+XMNGO  vcno vcno vss vss sky130_fd_pr__nfet_g5v0d10v5 L=12 W=1 nf=1 ad=0.5 as=0.5 pd=3 ps=3       $ vcno ~1.2 V: leg n bottoms at Vds ~0.2 V at 50 uA (out of triode at P low)
 XMPGF  vcnf ibm  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=1 nf=1 ad=0.5 as=0.5 pd=3 ps=3        $ 0.5 uA
 XMNGF  vcnf vcnf vss vss sky130_fd_pr__nfet_g5v0d10v5 L=20 W=1 nf=1 ad=0.5 as=0.5 pd=3 ps=3       $ vcnf ~1.4 V: fa, fb at ~0.5 V
 XMNGP  vcpo vbn  vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=1 nf=1 ad=0.5 as=0.5 pd=3 ps=3            $ 0.5 uA
@@ -62,41 +62,41 @@ XMPCA  ma   vcpf ta  vdd sky130_fd_pr__pfet_g5v0d10v5 L=1 W=4 nf=1 ad=2 as=2 pd=
 XMPCB  mb   vcpf tb  vdd sky130_fd_pr__pfet_g5v0d10v5 L=1 W=4 nf=1 ad=2 as=2 pd=9 ps=9
 XMNCA  ma   vcnf fa  vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=4 nf=1 ad=2 as=2 pd=9 ps=9           $ n cascode 1 uA; its source is fa
 XMNCB  mb   vcnf fb  vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=4 nf=1 ad=2 as=2 pd=9 ps=9           $ its source is fb
-XMNBA  fa   ma   vss vss sky130_fd_pr__nfet_g5v0d10v5 L=8 W=4 nf=1 ad=2 as=2 pd=9 ps=9          $ low-voltage cascode mirror, input side (a)
-XMNBB  fb   ma   vss vss sky130_fd_pr__nfet_g5v0d10v5 L=8 W=4 nf=1 ad=2 as=2 pd=9 ps=9          $ output side (b)
+XMNBA  fa   ma   vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=1 nf=1 ad=0.5 as=0.5 pd=3 ps=3          $ low-voltage cascode mirror, input side (a); small gate: its pole (ma) was at 10 MHz with W4 L8
+XMNBB  fb   ma   vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=1 nf=1 ad=0.5 as=0.5 pd=3 ps=3          $ output side (b)
 XCC    mb   vss  sky130_fd_pr__cap_mim_m3_1 W=4 L=4                                            $ dominant pole of the master loop (to a rail, not Miller)
 Cw_mb  mb   vss  5f   $ wire estimate
 
 *** replica leg: M_rep (4 units, same gate and size as M_out), n cascode, p return 30 uA, Rf to y
-XMR1   dnr  mb   vss vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=15 nf=1 ad=3.75 as=7.5 pd=16 ps=32   $ unit of M_rep; 4 units = W60: gm/Id ~13 at 30 uA
-XMR2   dnr  mb   vss vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=15 nf=1 ad=3.75 as=7.5 pd=16 ps=32
-XMR3   dnr  mb   vss vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=15 nf=1 ad=3.75 as=7.5 pd=16 ps=32
-XMR4   dnr  mb   vss vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=15 nf=1 ad=3.75 as=7.5 pd=16 ps=32
-XMRC   xd   vcno dnr vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=40 nf=1 ad=10 as=20 pd=41 ps=82  $ n cascode, low Vdsat at 55 uA
+XMR1   dnr  mb   vss vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=8 nf=1 ad=2 as=4 pd=9 ps=18   $ unit of M_rep; 4 units = W32 L0.5: 16 um2 of gate per leg on mb sets UGF ~9 MHz, |T(125k)| ~95 (L1 W60: 3 MHz, THD 1%)
+XMR2   dnr  mb   vss vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=8 nf=1 ad=2 as=4 pd=9 ps=18
+XMR3   dnr  mb   vss vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=8 nf=1 ad=2 as=4 pd=9 ps=18
+XMR4   dnr  mb   vss vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=8 nf=1 ad=2 as=4 pd=9 ps=18
+XMRC   xd   vcno dnr vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=80 nf=2 ad=20 as=40 pd=81 ps=162  $ n cascode, low Vdsat at 50 uA; L2 for gm ro ~1000 (I(P) flat against V(P))
 XMQX1  rx   ibm  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=20 nf=1 ad=5 as=10 pd=21 ps=42      $ x return: 6 units of 5 uA (copies of MPB)
 XMQX2  rx   ibm  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=20 nf=1 ad=5 as=10 pd=21 ps=42
 XMQX3  rx   ibm  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=20 nf=1 ad=5 as=10 pd=21 ps=42
 XMQX4  rx   ibm  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=20 nf=1 ad=5 as=10 pd=21 ps=42
 XMQX5  rx   ibm  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=20 nf=1 ad=5 as=10 pd=21 ps=42
 XMQX6  rx   ibm  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=20 nf=1 ad=5 as=10 pd=21 ps=42
-XMQXC  xd   vcpo rx  vdd sky130_fd_pr__pfet_g5v0d10v5 L=1 W=60 nf=1 ad=15 as=30 pd=61 ps=122   $ p cascode of the x return
+XMQXC  xd   vcpo rx  vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=120 nf=2 ad=30 as=60 pd=121 ps=242   $ p cascode of the x return, same as P's
 XRF    x    y    vss sky130_fd_pr__res_high_po W=1.41 L=3.14                                      $ Rf = 1.00 kOhm with its head resistance (simulated)
 Cw_x   x    vss  5f   $ wire estimate
 Cw_y   y    vss  5f   $ wire estimate
 
 *** output leg: copy of the replica into P (only the two cascode drains touch P)
-XMO1   dno  mb   vss vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=15 nf=1 ad=3.75 as=7.5 pd=16 ps=32   $ unit of M_out
-XMO2   dno  mb   vss vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=15 nf=1 ad=3.75 as=7.5 pd=16 ps=32
-XMO3   dno  mb   vss vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=15 nf=1 ad=3.75 as=7.5 pd=16 ps=32
-XMO4   dno  mb   vss vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=15 nf=1 ad=3.75 as=7.5 pd=16 ps=32
-XMOC   p    vcno dno vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=40 nf=1 ad=10 as=20 pd=41 ps=82  $ n cascode on P
+XMO1   dno  mb   vss vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=8 nf=1 ad=2 as=4 pd=9 ps=18   $ unit of M_out
+XMO2   dno  mb   vss vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=8 nf=1 ad=2 as=4 pd=9 ps=18
+XMO3   dno  mb   vss vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=8 nf=1 ad=2 as=4 pd=9 ps=18
+XMO4   dno  mb   vss vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=8 nf=1 ad=2 as=4 pd=9 ps=18
+XMOC   p    vcno dno vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=80 nf=2 ad=20 as=40 pd=81 ps=162  $ n cascode on P
 XMQP1  rp   ibm  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=20 nf=1 ad=5 as=10 pd=21 ps=42      $ P return: 6 units of 5 uA
 XMQP2  rp   ibm  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=20 nf=1 ad=5 as=10 pd=21 ps=42
 XMQP3  rp   ibm  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=20 nf=1 ad=5 as=10 pd=21 ps=42
 XMQP4  rp   ibm  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=20 nf=1 ad=5 as=10 pd=21 ps=42
 XMQP5  rp   ibm  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=20 nf=1 ad=5 as=10 pd=21 ps=42
 XMQP6  rp   ibm  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=20 nf=1 ad=5 as=10 pd=21 ps=42
-XMQPC  p    vcpo rp  vdd sky130_fd_pr__pfet_g5v0d10v5 L=1 W=60 nf=1 ad=15 as=30 pd=61 ps=122   $ p cascode on P
+XMQPC  p    vcpo rp  vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=120 nf=2 ad=30 as=60 pd=121 ps=242   $ p cascode on P
 
 *** local class-AB return: holds y at VREF, carries the +-25 uA of Rf to the rails
 * error amp: n pair (vref, y), p mirror; output into ra (ra and rb move together through the battery)
