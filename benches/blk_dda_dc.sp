@@ -1,0 +1,111 @@
+blk_dda_dc -- slave DDA: odd symmetry of the DC transfer (review F2) and common mode at 125 kHz
+* Part 1, DC (instance X1): P is forced from 0.3 to 2.7 V by a source; Q carries only 1 pF, so
+* the class-AB output is Q's only DC path. The slave should give Q = 2 VREF - P, so the load's
+* common mode (P + Q)/2 - VREF is the DDA's offset plus the even part of its pairs' transfer.
+* Prints cm_dev_mv_max_3v3 and cm_dev_mv_max_3v0 (max |(P+Q)/2 - VREF| in mV over the sweep, at
+* VDD 3.3 V and 3.0 V), cm_dev_mv_max (the larger), cm_dc_mv_3v3 (the value at P = VREF, i.e. the
+* offset), and vibs_3v0_v (the ibs pin at VDD 3.0 V; the bias cell's cascoded sink needs >= 1.5 V).
+* Then, at 3.0 V, a 96 kOhm load between P and Q, so the class-AB output sinks and sources
+* +-25 uA with Q at 0.3 and 2.7 V: cm_dev_mv_max_25ua shows whether the output keeps up there.
+* Part 2, transient (instance X2, VDD 3.3 V): 40 uA pp at 125 kHz into 100 kOhm between P and Q,
+* P driven by a current source of 20 uA peak (in this block bench only, a stand-in for the
+* master's output leg: 10 MOhm to mid-supply and 1 pF on P), Q with 1 pF. One period settles,
+* two are measured. Prints cm_mvpp (peak-to-peak of (P + Q)/2 at the load terminals),
+* vq_pp_v (the swing of Q) and idd_ua_40uapp (mean supply current of X2 with the drive running).
+.param vdd=3.3
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../circuit/dda.sp
+.options reltol=1e-4 vntol=1e-7 abstol=1e-13
+
+* shared reference and bias current, as the system gives them (VREF through 1 kOhm; ibs sunk by
+* the bias cell's cascoded NMOS sink, modelled with 20 MOhm)
+Vrs vrefs 0 {vdd/2}
+Rvr vrefs vref 1k
+
+* ---- part 1: DC transfer
+Vdd1 vdd1 0 {vdd}
+Iib1 ibs1 0 5u
+Rib1 ibs1 0 20meg
+Vpf p1 0 {vdd/2}
+Cq1 q1 0 1p
+Rld1 p1 q1 1e12
+X1 vdd1 0 p1 vref q1 ibs1 dda
+
+* ---- part 2: 125 kHz drive into 100 kOhm
+Vdd2 vdd2 0 {vdd}
+Iib2 ibs2 0 5u
+Rib2 ibs2 0 20meg
+Vmid pmid 0 {vdd/2}
+Rpm p2 pmid 10meg
+Cpm p2 0 1p
+Ipm pmid p2 dc 0 sin(0 20u 125k)
+Cq2 q2 0 1p
+Rl2 p2 q2 100k
+X2 vdd2 0 p2 vref q2 ibs2 dda
+
+.control
+set num_threads=1
+* figures live in the const plot, so that later analyses see them
+let cm_dev_mv_max_3v3 = 0
+let cm_dev_mv_max_3v0 = 0
+let cm_dev_mv_max_25ua = 0
+let cm_dev_mv_max = 0
+let cm_dc_mv_3v3 = 0
+let vibs_3v0_v = 0
+let iq_ua_max = 0
+let iq_ua_min = 0
+let cm_mvpp = 0
+let vq_pp_v = 0
+let idd_ua_40uapp = 0
+* -- DC at 3.3 V
+dc Vpf 0.3 2.7 0.01
+let cm = ((v(p1) + v(q1))/2 - v(vref))*1000
+let const.cm_dev_mv_max_3v3 = vecmax(abs(cm))
+meas dc cm0 find cm at=1.65
+let const.cm_dc_mv_3v3 = cm0
+* -- DC at 3.0 V
+alter Vdd1 dc = 3.0
+alter Vdd2 dc = 3.0
+alter Vrs dc = 1.5
+alter Vmid dc = 1.5
+dc Vpf 0.3 2.7 0.01
+let cm = ((v(p1) + v(q1))/2 - v(vref))*1000
+let const.cm_dev_mv_max_3v0 = vecmax(abs(cm))
+let vibs = v(ibs1)
+meas dc vib find vibs at=1.5
+let const.vibs_3v0_v = vib
+* -- 3.0 V with +-25 uA through 96 kOhm
+alter Rld1 = 96k
+dc Vpf 0.3 2.7 0.01
+let cm = ((v(p1) + v(q1))/2 - v(vref))*1000
+let const.cm_dev_mv_max_25ua = vecmax(abs(cm))
+let iq = (v(p1) - v(q1))/96k*1e6
+let const.iq_ua_max = vecmax(iq)
+let const.iq_ua_min = vecmin(iq)
+let const.cm_dev_mv_max = const.cm_dev_mv_max_3v3
+if const.cm_dev_mv_max_3v0 > const.cm_dev_mv_max
+  let const.cm_dev_mv_max = const.cm_dev_mv_max_3v0
+end
+* -- transient at 3.3 V
+alter Rld1 = 1e12
+alter Vdd1 dc = 3.3
+alter Vdd2 dc = 3.3
+alter Vrs dc = 1.65
+alter Vmid dc = 1.65
+alter Vpf dc = 1.65
+tran 5n 24u 0 5n
+let cmt = (v(p2) + v(q2))/2
+meas tran cmt_max max cmt from=8u to=24u
+meas tran cmt_min min cmt from=8u to=24u
+meas tran vq_max max v(q2) from=8u to=24u
+meas tran vq_min min v(q2) from=8u to=24u
+meas tran idd2_avg avg i(vdd2) from=8u to=24u
+let const.cm_mvpp = (cmt_max - cmt_min)*1000
+let const.vq_pp_v = vq_max - vq_min
+let const.idd_ua_40uapp = -idd2_avg*1e6
+setplot const
+print cm_dev_mv_max_3v3 cm_dev_mv_max_3v0 cm_dev_mv_max cm_dc_mv_3v3 vibs_3v0_v
+print cm_dev_mv_max_25ua iq_ua_max iq_ua_min
+print cm_mvpp vq_pp_v idd_ua_40uapp
+.endc
+.end
