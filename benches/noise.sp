@@ -25,7 +25,7 @@ Rload p q 1k noisy=0
 set num_threads=1
 noise v(p,q) vin lin 1 125k 125k
 setplot noise1
-let density_125k_pa_rthz = onoise_spectrum[0] / 1k * 1e12
+let density_125k_pa_rthz = mag(onoise_spectrum) / 1k * 1e12
 print density_125k_pa_rthz
 .endc
 .end

@@ -49,7 +49,7 @@ if t_done > 0
     meas tran b4 find v(t4) at=$&tc
     meas tran b5 find v(t5) at=$&tc
     let h = vh
-    let code_at_done = (b0 > h) + 2*(b1 > h) + 4*(b2 > h) + 8*(b3 > h) + 16*(b4 > h) + 32*(b5 > h)
+    let code_at_done = (b0 gt h) + 2*(b1 gt h) + 4*(b2 gt h) + 8*(b3 gt h) + 16*(b4 gt h) + 32*(b5 gt h)
     print code_at_done
     let iload = i(vsense)
     set wr_singlescale

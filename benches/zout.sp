@@ -26,10 +26,12 @@ Vpath pathm q 0
 
 .control
 set num_threads=1
-ac lin 2 125k 300k
-let z = (v(p) - v(q)) / (1 - i(vpath))
-let zdiff_125k_mohm = mag(z[0]) / 1e6
-let zdiff_300k_kohm = mag(z[1]) / 1e3
+ac lin 1 125k 125k
+let z125 = (v(p) - v(q)) / (1 - i(vpath))
+ac lin 1 300k 300k
+let z300 = (v(p) - v(q)) / (1 - i(vpath))
+let zdiff_125k_mohm = mag(ac1.z125) / 1e6
+let zdiff_300k_kohm = mag(ac2.z300) / 1e3
 print zdiff_125k_mohm zdiff_300k_kohm
 .endc
 .end

@@ -13,6 +13,11 @@ Xcmp vdd vss vddd ca cb clk en cmp comparator
 Xsw vdd vss vddd cal vref p q ca cb calsw
 * wire estimates between the cells: P and Q run from the output legs to the pads (0.2 pF budget
 * on P, architecture section 3); FA, FB and CA, CB are short local routes
+* the slave's dominant pole sits at its output node Q (circuit/dda.sp): about 1 pF there, of
+* which this MIM capacitor gives 0.97 pF (W = L = 22 um); without it Q carries only ~0.3 pF and
+* the slave's loop crossed at 45 MHz with no phase margin (loops, tt). Q is driven by the slave,
+* so this capacitor does not enter the differential output impedance (2 Z_P).
+XCq q vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 Cw_p p vss 150f $ wire estimate
 Cw_q q vss 150f $ wire estimate
 Cw_fa fa vss 10f $ wire estimate

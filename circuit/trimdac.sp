@@ -46,16 +46,16 @@
 *    sees the same Vsd. With one size for all, bit 5's switch needed more Vsg than bit 0's, its
 *    source lost Vsd, and through the sources' DIBL the MSB step came out 0.90 LSB at tt.
 *    Bit 5's pair puts ~47 fF on its level shifter's outputs; 64 switch drains load fa and fb.
-*  - Start-up kick (MKS, MKR1-2, MKP, MKN, MKK): vbp couples to VDD through ~3 pF of gate (from
-*    the simulated slew); with 100 nA and no kick it settled ~30 us after the supply ramp.
-*    MKS (8 units on vbp) against the ~12 nA sink MKR pulls e low while vbp sits too high; the
-*    inverter then turns on MKK, which discharges vbp until MKS conducts again (MKS could carry
-*    ~60 nA at vbp's final value, five times MKR). Settled: e at VDD - 8 mV,
-*    k at 0, no current but MKR's 12 nA. vbp within 0.5 mV 7.3 us after a 10 us ramp, I(P) within
-*    0.02 uA 11.4 us after (code 0, tt; ss_cold and ff_hot alike).
+*  - Start-up: vbp couples to VDD through the sources' gates (~3 pF from the simulated slew), so it
+*    rose with the supply ramp and 200 nA took ~30 us to pull it down to its value. A first cut had
+*    a kick loop (sense device, 12 nA reference, inverter, pull-down) that settled in ~11 us but
+*    left the whole core without a DC operating point in ngspice (gmin and source stepping failed
+*    in every .ac bench). Instead MCV, an n-channel gate capacitor of 400 um2 (~1.2 pF) from vbp to
+*    VSS, holds vbp down during the ramp, and the diode MPR, strong at that Vsg, pulls it up:
+*    I(P) within 0.02 uA 11.3 us after a 10 us ramp (code 0, tt), no loop and no static current.
 *  - Level shifters (circuit/lvlshift.sp, static-current free) turn each VDDD bit into y, yb on VDD:
 *    the fa switch takes yb (low when the bit is 1), the fb switch takes y.
-* Static supply current: 1 uA (ibd) + 0.1 + 0.2 uA (chain) + 63.5 Iu + 12 nA = 1.81 uA simulated at
+* Static supply current: 1 uA (ibd) + 0.1 + 0.2 uA (chain) + 63.5 Iu = 1.8 uA simulated at
 * tt; VDDD only leakage. Gate area ~4800 um2 (bits 2540, MPR 1280).
 * Junction areas: each finger's diffusion strips 0.5 um long beside the gate; with nf fingers
 * (nf even) the drain has nf/2 strips and the source nf/2 + 1: ad = nd 0.5 Wf, pd = nd (2 Wf + 1).
@@ -69,13 +69,8 @@ XMND  ndn ndn vss vss sky130_fd_pr__nfet_g5v0d10v5 L=20 W=2 nf=1 ad=1 as=1 pd=5 
 XMNC  vbp ndn vss vss sky130_fd_pr__nfet_g5v0d10v5 L=20 W=4 nf=2 ad=1 as=2 pd=5 ps=10             $ two fingers: 200 nA into MPR
 XMPR  vbp vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=10 W=128 nf=64 ad=32 as=33 pd=160 ps=165     $ DAC diode: 64 fingers = 32 units, Iu 7.4 nA
 
-*** start-up kick for vbp (see the header)
-XMKS  e   vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=10 W=32 nf=16 ad=8 as=9 pd=40 ps=45           $ sense: 8 units, could carry ~60 nA at vbp's final value
-XMKR1 e   ndn nk  vss sky130_fd_pr__nfet_g5v0d10v5 L=20 W=0.5 nf=1 ad=0.25 as=0.25 pd=2 ps=2         $ reference sink (two in series): ~12 nA, 1/5 of the sense
-XMKR2 nk  ndn vss vss sky130_fd_pr__nfet_g5v0d10v5 L=20 W=0.5 nf=1 ad=0.25 as=0.25 pd=2 ps=2
-XMKP  k   e   vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=1 W=1 nf=1 ad=0.5 as=0.5 pd=3 ps=3                $ inverter: e low (vbp too high) -> k high
-XMKN  k   e   vss vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=1 nf=1 ad=0.5 as=0.5 pd=3 ps=3
-XMKK  vbp k   vss vss sky130_fd_pr__nfet_g5v0d10v5 L=20 W=0.5 nf=1 ad=0.25 as=0.25 pd=2 ps=2         $ kick: a few uA while k is high (estimate), off after
+*** start-up: vbp held towards VSS during the supply ramp (see the header)
+XMCV  vss vbp vss vss sky130_fd_pr__nfet_g5v0d10v5 L=20 W=20 nf=1 ad=10 as=10 pd=41 ps=41     $ 1.2 pF gate capacitor to VSS: vbp starts low, MPR pulls it up
 
 *** binary-weighted sources: one device a bit, 2^k units of two fingers (finger W = 2, L = 10)
 XMS0  s0 vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=10 W=4 nf=2 ad=1 as=2 pd=5 ps=10               $ bit 0: Iu, weak inversion, gm/ID ~18.6
@@ -116,6 +111,4 @@ Cw_ibd ibd vss 10f $ wire estimate, the diode's own gate line
 Cw_vbp vbp vss 30f $ wire estimate, gate line along the seven sources
 Cw_fa  fa  vss 20f $ wire estimate, to the ddta
 Cw_fb  fb  vss 20f $ wire estimate, to the ddta
-Cw_e   e   vss 2f  $ wire estimate
-Cw_k   k   vss 2f  $ wire estimate
 .ends trimdac
