@@ -45,6 +45,18 @@ signoff: build
 	  tail -n 1 build/signoff-$$(basename $$c .toml).log | grep -qE '^SIGNOFF (PASS|OPEN)' || rc=1; \
 	done; exit $$rc
 
+# Block benches for sizing and the review's checks (F1 output leg, F2 slave transfer, F3 trim
+# transfer, comparator, switches, loops of the master and the slave). They gate nothing and run at
+# typical with plain ngspice; each log goes to build/blocks/ and its figures are printed.
+PDK_ROOT ?= /opt/pdk
+BLOCKS := $(basename $(notdir $(wildcard benches/blk_*.sp)))
+blocks:
+	@mkdir -p build/blocks; rc=0; for b in $(BLOCKS); do \
+	  sed -e 's#/opt/pdk#$(PDK_ROOT)#g' -e 's#\.\./circuit/#$(CURDIR)/circuit/#g' benches/$$b.sp > build/blocks/$$b.sp; \
+	  ( cd build/blocks && ngspice -b $$b.sp > $$b.log 2>&1 ) || { echo "$$b: ngspice failed"; rc=1; }; \
+	  echo "== $$b"; grep -E '^[a-z][a-z0-9_]* += ' build/blocks/$$b.log | grep -v '^[a-z0-9_]* *= .* at=' ; \
+	done; exit $$rc
+
 pending:
 	@echo "== signoff/pending (not met or not built yet)"; cat signoff/pending
 

@@ -44,8 +44,13 @@ def window(t, y, t0, periods, f=F_DRIVE, n=N_POINTS):
     t1 = t0 + periods / f
     if t[0] > t0 or t[-1] < t1 * (1 - 1e-9):
         raise ValueError(f"record {t[0]:.3g}..{t[-1]:.3g} s does not cover {t0:.3g}..{t1:.3g} s")
-    if np.any(np.diff(t) <= 0):
+    dt = np.diff(t)
+    if np.any(dt < 0):
         raise ValueError("time not increasing")
+    if np.any(dt == 0):
+        # ngspice writes a breakpoint twice (same time, same values to its precision): keep the last
+        keep = np.append(dt > 0, True)
+        t, y = t[keep], y[keep]
     tu = t0 + (t1 - t0) * np.arange(n) / n
     return tu, np.interp(tu, t, y)
 

@@ -9,7 +9,7 @@
 * fa, fb: n-side folding nodes of the folded cascode (trim DAC pins).  fa is the mirror-input side:
 * extra current into fa lowers mb and raises the DC current out of P.
 * Bias: ibm sinks 5 uA out of this cell (bias cell, cascoded n mirror) into the p diode MPB;
-* every other bias voltage is derived here.  Quiescent supply current about 85 uA at tt (both legs and their returns at 30 uA).
+* every other bias voltage is derived here.  Quiescent supply current about 93 uA at tt (both legs and their returns at 30 uA).
 *
 * ddta_core has the replica-leg drain (xd) and the return output (yd) as separate pins so that the
 * loop benches can insert a Tian probe; ddta joins them (xd=x, yd=y).
@@ -40,31 +40,31 @@ XMCDP  vdd  vcpo vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=10 W=10 nf=1 ad=5 as=5 p
 XMNGQ  vcpf vbn  vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=1 nf=1 ad=0.5 as=0.5 pd=3 ps=3            $ 0.5 uA
 XMPGQ  vcpf vcpf vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=10 W=1 nf=1 ad=0.5 as=0.5 pd=3 ps=3        $ vcpf ~vdd-1.45 V: top sources at Vsd ~0.4 V
 
-*** n pairs (deep weak inversion, 0.75 uA a device; W L for 3 sigma offset): drains to the top folding nodes
+*** n pairs (deep weak inversion, 1.5 uA a device; W L for 3 sigma offset): drains to the top folding nodes
 XMN1A  ta   inn  sni vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=30 nf=1 ad=7.5 as=15 pd=31 ps=62     $ input n, inn side -> a
 XMN1B  tb   inp  sni vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=30 nf=1 ad=7.5 as=15 pd=31 ps=62     $ input n, inp side -> b
-XMNT1  sni  vbn  vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=6 nf=1 ad=3 as=3 pd=13 ps=13          $ tail 1.5 uA
+XMNT1  sni  vbn  vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=12 nf=1 ad=6 as=6 pd=25 ps=25          $ tail 3 uA: pair gm sets the loop gain at 125 kHz (THD)
 XMN2A  ta   x    sns vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=30 nf=1 ad=7.5 as=15 pd=31 ps=62     $ sense n, x side -> a
 XMN2B  tb   y    sns vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=30 nf=1 ad=7.5 as=15 pd=31 ps=62     $ sense n, y side -> b
-XMNT2  sns  vbn  vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=6 nf=1 ad=3 as=3 pd=13 ps=13          $ tail 1.5 uA
+XMNT2  sns  vbn  vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=12 nf=1 ad=6 as=6 pd=25 ps=25          $ tail 3 uA: pair gm sets the loop gain at 125 kHz (THD)
 *** p pairs (own n-well at the common source): drains to the bottom folding nodes fa, fb
 XMP1A  fa   inn  spi spi sky130_fd_pr__pfet_g5v0d10v5 L=2 W=40 nf=1 ad=10 as=20 pd=41 ps=82     $ input p, inn side -> a
 XMP1B  fb   inp  spi spi sky130_fd_pr__pfet_g5v0d10v5 L=2 W=40 nf=1 ad=10 as=20 pd=41 ps=82     $ input p, inp side -> b
-XMPT1  spi  ibm  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=6 nf=1 ad=3 as=3 pd=13 ps=13        $ tail 1.5 uA
+XMPT1  spi  ibm  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=12 nf=1 ad=6 as=6 pd=25 ps=25        $ tail 3 uA
 XMP2A  fa   x    sps sps sky130_fd_pr__pfet_g5v0d10v5 L=2 W=40 nf=1 ad=10 as=20 pd=41 ps=82     $ sense p, x side -> a
 XMP2B  fb   y    sps sps sky130_fd_pr__pfet_g5v0d10v5 L=2 W=40 nf=1 ad=10 as=20 pd=41 ps=82     $ sense p, y side -> b
-XMPT2  sps  ibm  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=6 nf=1 ad=3 as=3 pd=13 ps=13        $ tail 1.5 uA
+XMPT2  sps  ibm  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=12 nf=1 ad=6 as=6 pd=25 ps=25        $ tail 3 uA
 
-*** folded cascode, 1 uA a branch (2.5 uA top and bottom: 1.5 uA of pair current + 1 uA)
-XMPTA  ta   vbpt vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=8 W=8 nf=1 ad=4 as=4 pd=17 ps=17          $ top source 2.5 uA, long: low gm/Id for offset
-XMPTB  tb   vbpt vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=8 W=8 nf=1 ad=4 as=4 pd=17 ps=17
+*** folded cascode, 2 uA a branch (5 uA top and bottom: 3 uA of pair current + 2 uA)
+XMPTA  ta   vbpt vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=8 W=16 nf=1 ad=8 as=8 pd=33 ps=33          $ top source 5 uA (3 of pair + 2 of branch), long: low gm/Id for offset
+XMPTB  tb   vbpt vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=8 W=16 nf=1 ad=8 as=8 pd=33 ps=33
 XMPCA  ma   vcpf ta  vdd sky130_fd_pr__pfet_g5v0d10v5 L=1 W=4 nf=1 ad=2 as=2 pd=9 ps=9           $ p cascode 1 uA
 XMPCB  mb   vcpf tb  vdd sky130_fd_pr__pfet_g5v0d10v5 L=1 W=4 nf=1 ad=2 as=2 pd=9 ps=9
 XMNCA  ma   vcnf fa  vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=4 nf=1 ad=2 as=2 pd=9 ps=9           $ n cascode 1 uA; its source is fa
 XMNCB  mb   vcnf fb  vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=4 nf=1 ad=2 as=2 pd=9 ps=9           $ its source is fb
-XMNBA  fa   ma   vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=1 nf=1 ad=0.5 as=0.5 pd=3 ps=3          $ low-voltage cascode mirror, input side (a); small gate: its pole (ma) was at 10 MHz with W4 L8
-XMNBB  fb   ma   vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=1 nf=1 ad=0.5 as=0.5 pd=3 ps=3          $ output side (b)
-XCC    mb   vss  sky130_fd_pr__cap_mim_m3_1 W=4 L=4                                            $ dominant pole of the master loop (to a rail, not Miller)
+XMNBA  fa   ma   vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=2 nf=1 ad=1 as=1 pd=5 ps=5          $ low-voltage cascode mirror, 5 uA, input side (a); small gate: its pole (ma) was at 10 MHz with W4 L8
+XMNBB  fb   ma   vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=2 nf=1 ad=1 as=1 pd=5 ps=5          $ output side (b)
+XCC    mb   vss  sky130_fd_pr__cap_mim_m3_1 W=6 L=6                                            $ dominant pole of the master loop (to a rail, not Miller); 72 fF holds PM 53/65 deg at 1k/100k
 Cw_mb  mb   vss  5f   $ wire estimate
 
 *** replica leg: M_rep (4 units, same gate and size as M_out), n cascode, p return 30 uA, Rf to y

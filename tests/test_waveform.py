@@ -104,3 +104,26 @@ def test_missing_column_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(ValueError):
         wave.main(["c.txt", "--start", "8e-6"])
+
+
+def test_repeated_breakpoint_is_kept_once(tmp_path, monkeypatch, capsys):
+    # ngspice writes a breakpoint twice; the figure must equal that of the clean record
+    t = np.linspace(0, 24e-6, 3001)
+    i = 20e-6 * np.sin(2 * math.pi * F * t)
+    write(tmp_path / "a.txt", t, {"iload": i, "v(la)": 0 * t, "v(lb)": 0 * t})
+    t2 = np.insert(t, 1500, t[1500])
+    i2 = np.insert(i, 1500, i[1500])
+    write(tmp_path / "b.txt", t2, {"iload": i2, "v(la)": 0 * t2, "v(lb)": 0 * t2})
+    a = run(tmp_path, monkeypatch, capsys, ["a.txt", "--start", "8e-6"])
+    b = run(tmp_path, monkeypatch, capsys, ["b.txt", "--start", "8e-6"])
+    assert a["iload_uapp"] == pytest.approx(40.0, rel=1e-3)
+    assert b["iload_uapp"] == pytest.approx(a["iload_uapp"], rel=1e-9)
+
+
+def test_time_going_back_fails(tmp_path, monkeypatch):
+    t = np.linspace(0, 24e-6, 3001)
+    t[1500], t[1501] = t[1501], t[1500]
+    write(tmp_path / "w.txt", t, {"iload": np.sin(2 * math.pi * F * t), "v(la)": 0 * t, "v(lb)": 0 * t})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(ValueError):
+        wave.main(["w.txt", "--start", "8e-6"])
