@@ -47,13 +47,16 @@ signoff: build
 
 # Block benches for sizing and the review's checks (F1 output leg, F2 slave transfer, F3 trim
 # transfer, comparator, switches, loops of the master and the slave). They gate nothing and run at
-# typical with plain ngspice; each log goes to build/blocks/ and its figures are printed.
+# typical with ngspice in the kit's compatibility mode (hsa, as signoff runs it); each log goes to
+# build/blocks/ and its figures are printed.
 PDK_ROOT ?= /opt/pdk
 BLOCKS := $(basename $(notdir $(wildcard benches/blk_*.sp)))
 blocks:
-	@mkdir -p build/blocks; rc=0; for b in $(BLOCKS); do \
+	@mkdir -p build/blocks; rc=0; \
+	printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n' > build/blocks/.spiceinit; \
+	for b in $(BLOCKS); do \
 	  sed -e 's#/opt/pdk#$(PDK_ROOT)#g' -e 's#\.\./circuit/#$(CURDIR)/circuit/#g' benches/$$b.sp > build/blocks/$$b.sp; \
-	  ( cd build/blocks && ngspice -b $$b.sp > $$b.log 2>&1 ) || { echo "$$b: ngspice failed"; rc=1; }; \
+	  ( cd build/blocks && SPICE_USERINIT_DIR=$(CURDIR)/build/blocks ngspice -b $$b.sp > $$b.log 2>&1 ) || { echo "$$b: ngspice failed"; rc=1; }; \
 	  echo "== $$b"; grep -E '^[a-z][a-z0-9_]* += ' build/blocks/$$b.log | grep -v '^[a-z0-9_]* *= .* at=' ; \
 	done; exit $$rc
 
