@@ -17,7 +17,7 @@ Xsw vdd vss vddd cal vref p q ca cb calsw
 * which this MIM capacitor gives 0.97 pF (W = L = 22 um); without it Q carries only ~0.3 pF and
 * the slave's loop crossed at 45 MHz with no phase margin (loops, tt). Q is driven by the slave,
 * so this capacitor does not enter the differential output impedance (2 Z_P).
-XCq q vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22
+XCq q vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 Cw_p p vss 150f $ wire estimate
 Cw_q q vss 150f $ wire estimate
 Cw_fa fa vss 10f $ wire estimate

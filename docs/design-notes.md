@@ -1,0 +1,107 @@
+# Destac: design notes
+
+Each design failure met on the way to the first cut, with its cause and its fix. Figures are from
+the schematic (hand-written netlists with estimated wire loads; nothing is drawn yet) and name the
+bench that made them. "Block bench" means a deck in benches/blk_*.sp run with ngspice at the
+typical corner; "signoff sim" means `signoff sim signoff/destac.toml BENCH --corner C --samples 0`
+(kit compatibility mode hsa, no mismatch).
+
+## Master (ddta)
+
+1. **Master loop too slow for the THD row.** With M_rep and M_out at L = 1 um, W = 60 um (60 um2 of
+   gate a leg on mb) the loop crossed at 2.6 to 3.3 MHz, |T(125 kHz)| about 26, and the load
+   current's THD was 0.92% into 1 kOhm and 1.06% into 50 kOhm to VREF (blk_ddta_tran, tt). Cause:
+   the legs' square law at 30 +- 20 uA is divided only by the loop gain at 125 kHz. Fix: legs at
+   L = 0.5, W = 32 (four times less gate) and the folded-cascode mirror at W 1, L 2 (its pole at
+   ma had cut the phase margin to 42 deg): crossover 8.5 to 10.8 MHz, PM 57 to 68 deg.
+2. **Output leg in triode at P low.** With the shorter legs, the 1.05 V cascode gate left M_out at
+   Vds 0.09 V at 50 uA, and I(P) moved 12% over P = 0.3 to 2.7 V (dc sweep, tt). Fix: the leg
+   cascode gate raised to 1.2 V (its diode L 12 um) and the cascodes at L = 2 (gm ro about 1000).
+   Block THD at 40 uA pp: 0.41% into 1 kOhm, 0.43% into 50 kOhm to VREF.
+3. **THD over 1% at the corners, attempt 2.** drive (signoff sim) gave 1.39% at ss_cold and
+   1.00% at ff_hot (tt 0.71%). Change: the four pairs' tails doubled to 3 uA and the folded
+   cascode branches to 2 uA (+8 uA), Cc 72 fF: |T(125 kHz)| 129, PM 53 and 65 deg at 1 kOhm and
+   100 kOhm (blk_ddta_loop). drive: tt 0.60%, ff_hot 0.78%, ss_cold 1.36%: the corner that fails
+   did not move, so the loop gain is not its cause (item 5). The trim DAC's unit was doubled with
+   the pairs' gm (trimdac, item 4).
+4. **Block benches and sign-off disagreed at the slow corner.** Plain ngspice (with wnflag) gave
+   35.8 uA pp and 0.31% THD at ss_cold where signoff's runs, in the kit's hsa mode, gave 34.5 uA pp
+   and 1.29% with the same netlist and ideal switches. Cause: the compatibility mode changes the
+   devices' bins and geometry terms. Fix: `make blocks` runs every block bench in hsa mode, as
+   signoff does.
+5. **THD at ss_cold, attempt 3 (analysis, still open).** In hsa mode at ss, -20 C, 3.0 V the
+   output leg's current moves 8% over P = 0.7 to 2.7 V and its impedance at 125 kHz is 0.9 MOhm
+   (blk_ddta_leg copy at ss, hsa): the p bias returns sit at Vsd 0.17 V (source node rp at 2.83 V)
+   and are in triode. A longer diode for the p cascode gate (L 13 -> 20 um) moved the figure from
+   12.7% to 12.2% only. The return needs its own headroom design at 3.0 V and -20 C; thd_100k at
+   ss_cold stays on the pending list.
+
+## Slave (dda)
+
+6. **Slave loop unstable (PM 4 deg at 100 kOhm, -33 deg at 1 kOhm, crossover 40 MHz).** Cause:
+   cascode capacitors into 1 uA cascode nodes (about 48 kOhm) made a complex pole pair near the
+   crossover, and at 1 kOhm P follows Q, which doubles the loop gain. Fix: the dominant pole at
+   the output node, with a lag-lead network on each output gate (blk_dda_loop: PM 68 and 66 deg).
+7. **Flat loop gain from 6 to 40 MHz (gain margin 6 dB).** Cause: the degeneration resistors' own
+   capacitance bypasses them above about 6 MHz and the pairs' Gm rises. Fix then: 53 fF on each
+   output gate; removed later (item 12) once the other poles were faster.
+8. **V-shaped DC deviation from odd symmetry, 17 mV at P = 0.3 and 2.7 V (F2).** Cause: the n and
+   p halves' slope factors differ, so their 1/gm beside RS differs by about 3% of RS. Fix: the p
+   halves' RS 3% longer (1070 against 1040 um): 1.7 mV at 3.3 V, 2.5 mV at 3.0 V (blk_dda_dc, tt).
+   The ratio is set at 27 C: 4.2 mV at 85 C and 3.0 V, over the 4 mV budget.
+9. **Common-mode spike after each zero crossing (cm_mvpp 52 mV pp).** Cause: the steering hands
+   the tail over while the fading half has already clipped; the pairs' Gm fell from 5.5 to 0.8 uS
+   at 0.15 V of signal. Fix: a tail floor of 0.23 uA into each steering diode keeps each half
+   linear past the handover: cm_mvpp 19.7 mV pp (blk_dda_dc, tt, 40 uA pp into 100 kOhm).
+10. **Output conductance took 40% of the drive.** Cause: class-AB devices at L = 0.5 (ro about
+    130 kOhm). Fix: L = 1 and W doubled; the compensation was retuned after it.
+11. **Loop crossover doubled at +-25 uA into 1 kOhm (PM 20 deg).** Cause: one device of the
+    floating class-AB control turns off and the gates part. Fix: 0.52 pF between the output gates
+    and the class-AB control at twice its width and current: worst PM 52 deg at tt.
+12. **Slave unstable in the whole circuit though stable in its block bench.** The block bench put
+    1 pF on Q; in destac_core Q carried about 0.3 pF, and the loops bench found the slave crossing
+    at 45 MHz with no phase margin (signoff sim loops, tt). Cause: the slave's dominant pole is
+    its output node. Fix: a 0.97 pF MIM capacitor at Q in destac_core (Q is driven by the slave,
+    so it does not enter the output impedance): slave PM 54 and 61 deg at 100 kOhm and 1 kOhm.
+
+## Trim DAC (trimdac)
+
+13. **Bit ratios wrong because the model bin followed total width.** A 32 um device gave 0.41
+    times the current per um of the 1 um unit. Fix: each bit is 2^k fingers of the unit finger;
+    the kit's hsa mode bins by finger width (plain ngspice needs `.option wnflag=1`, or stops on a
+    negative pclm).
+14. **Half unit 0.66 Iu as a narrow finger, 0.47 Iu as a stack.** Fix: the unit is two 2 um
+    fingers and the half unit one of them: th step 0.50 LSB (blk_trim, tt).
+15. **MSB step 0.90 LSB with one switch size for all bits.** Cause: bit 5's switch needed more Vsg,
+    its source lost Vsd, and DIBL took 1%. Fix: switches scaled with their bit: DNL 0.02 LSB.
+16. **Bits not binary at ss and ff.** Cause: the kit's corner shift of Vt uses the instance's total
+    width. Fix: 2 um fingers and 2-finger units (1.2% over bits 0 to 5).
+17. **LSB 0.80 uA instead of 0.5.** Cause: the plan assumed 44 uS of sense gm, the ddta gave
+    29.5 uS. Fix: unit current from the measured gm (and doubled again with item 3: LSB 0.565 uA
+    at tt).
+18. **Gate line took 30 us to settle after the supply ramp; the kick that fixed it left the core
+    without an operating point.** A start-up loop (sense device, 12 nA reference, inverter,
+    pull-down) settled in 11 us but gmin and source stepping failed for the whole core in every
+    .ac bench. Fix: no loop; a 400 um2 n-channel gate capacitor from the gate line to VSS holds
+    it low during the ramp and the diode pulls it up: same 11 us, the operating point converges.
+
+## Benches
+
+19. **Braces in .control are not evaluated.** cal and drive measured at `{vddd/2}` and failed.
+    Fix: the decks read VDDD, the release time and ton from nodes (v(vddd), v(ptrel), v(pton)).
+20. **`>` in a .control expression is an output redirect.** ratio's code read-back failed with
+    "ambiguous output redirect". Fix: `gt`.
+21. **`ac lin 2 125k 300k` gave one point in ngspice 45.** zout failed on indexing; fix: two
+    one-point analyses. noise likewise indexed a scalar; fix: `mag(onoise_spectrum)`.
+22. **A listed cell is supplied only when the deck instantiates it by name.** The loops deck used
+    only ddta_core and dda_core; signoff did not supply their files. Fix: a reference copy of
+    destac_core in the deck, which also reports the core's quiescent current.
+23. **DONE came at 36.5 us, not 36 us, with the harness's clock phase.** drive would have
+    started its sine before DONE. Fix: the electrode switches close from DONE through the
+    project's level shifter, the sine starts at ton = 36.5 us, and the deck checks DONE against
+    ton.
+24. **Bench switches at ss_cold.** At 3.0 V and -20 C both halves of the 40/120 um transmission
+    gates are near threshold at mid-rail (drive THD 1.38% against 1.29% with ideal switches);
+    80/240 um gates read 1.50% from their larger junction currents. Kept at 40/120 um.
+25. **waveform.py rejected a record with a repeated breakpoint.** ngspice writes some time points
+    twice; the script now keeps the last of equal times and still fails when time goes back.
