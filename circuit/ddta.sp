@@ -64,7 +64,7 @@ XMNCA  ma   vcnf fa  vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=4 nf=1 ad=2 as=2 pd=
 XMNCB  mb   vcnf fb  vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=4 nf=1 ad=2 as=2 pd=9 ps=9           $ its source is fb
 XMNBA  fa   ma   vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=2 nf=1 ad=1 as=1 pd=5 ps=5          $ low-voltage cascode mirror, 5 uA, input side (a); small gate: its pole (ma) was at 10 MHz with W4 L8
 XMNBB  fb   ma   vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=2 nf=1 ad=1 as=1 pd=5 ps=5          $ output side (b)
-XCC    mb   vss  sky130_fd_pr__cap_mim_m3_1 W=7 L=7                                            $ dominant pole of the master loop (to a rail, not Miller); 72 fF holds PM 53/65 deg at 1k/100k
+XCC    mb   vss  sky130_fd_pr__cap_mim_m3_1 W=7 L=7                                            $ dominant pole of the master loop (to a rail, not Miller); 98 fF: PM >= 47 deg at ss_cold, 1 kOhm
 Cw_mb  mb   vss  5f   $ wire estimate
 
 *** replica leg: M_rep (4 units, same gate and size as M_out), n cascode, p return 30 uA, Rf to y

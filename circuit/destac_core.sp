@@ -13,11 +13,12 @@ Xcmp vdd vss vddd ca cb clk en cmp comparator
 Xsw vdd vss vddd cal vref p q ca cb calsw
 * wire estimates between the cells: P and Q run from the output legs to the pads (0.2 pF budget
 * on P, architecture section 3); FA, FB and CA, CB are short local routes
-* the slave's dominant pole sits at its output node Q (circuit/dda.sp): about 1 pF there, of
-* which this MIM capacitor gives 0.97 pF (W = L = 22 um); without it Q carries only ~0.3 pF and
-* the slave's loop crossed at 45 MHz with no phase margin (loops, tt). Q is driven by the slave,
-* so this capacitor does not enter the differential output impedance (2 Z_P).
-XCq q vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20
+* the slave's dominant pole sits at its output node Q (circuit/dda.sp): this MIM capacitor gives
+* 0.65 pF (W = L = 18 um) beside Q's ~0.3 pF of devices and wiring. Without it the slave's loop
+* crossed at 45 MHz with no phase margin (loops, tt); at 0.97 pF its margin at 100 kOhm fell to
+* 42 deg at ff_hot; at 0.65 pF the worst corner reads 46.7 deg (loops, schematic). Q is driven
+* by the slave, so this capacitor does not enter the differential output impedance (2 Z_P).
+XCq q vss sky130_fd_pr__cap_mim_m3_1 W=18 L=18
 Cw_p p vss 150f $ wire estimate
 Cw_q q vss 150f $ wire estimate
 Cw_fa fa vss 10f $ wire estimate

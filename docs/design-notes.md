@@ -61,25 +61,28 @@ typical corner; "signoff sim" means `signoff sim signoff/destac.toml BENCH --cor
 12. **Slave unstable in the whole circuit though stable in its block bench.** The block bench put
     1 pF on Q; in destac_core Q carried about 0.3 pF, and the loops bench found the slave crossing
     at 45 MHz with no phase margin (signoff sim loops, tt). Cause: the slave's dominant pole is
-    its output node. Fix: a 0.97 pF MIM capacitor at Q in destac_core (Q is driven by the slave,
-    so it does not enter the output impedance): slave PM 54 and 61 deg at 100 kOhm and 1 kOhm.
+    its output node. Fix: a MIM capacitor at Q in destac_core (Q is driven by the slave, so it
+    does not enter the output impedance). At 0.97 pF the first full run gave slave_pm 41.6 deg at
+    ff_hot, 100 kOhm (and 1.25 pF 36.7 deg: more capacitance put the crossover where the
+    lag-lead's zero no longer helps); 0.65 pF gives 46.7 deg worst over the corners.
+13. **Master margin 42 deg at ss_cold, 1 kOhm (first full run).** Fix: Cc 72 -> 98 fF: 47 deg.
 
 ## Trim DAC (trimdac)
 
-13. **Bit ratios wrong because the model bin followed total width.** A 32 um device gave 0.41
+14. **Bit ratios wrong because the model bin followed total width.** A 32 um device gave 0.41
     times the current per um of the 1 um unit. Fix: each bit is 2^k fingers of the unit finger;
     the kit's hsa mode bins by finger width (plain ngspice needs `.option wnflag=1`, or stops on a
     negative pclm).
-14. **Half unit 0.66 Iu as a narrow finger, 0.47 Iu as a stack.** Fix: the unit is two 2 um
+15. **Half unit 0.66 Iu as a narrow finger, 0.47 Iu as a stack.** Fix: the unit is two 2 um
     fingers and the half unit one of them: th step 0.50 LSB (blk_trim, tt).
-15. **MSB step 0.90 LSB with one switch size for all bits.** Cause: bit 5's switch needed more Vsg,
+16. **MSB step 0.90 LSB with one switch size for all bits.** Cause: bit 5's switch needed more Vsg,
     its source lost Vsd, and DIBL took 1%. Fix: switches scaled with their bit: DNL 0.02 LSB.
-16. **Bits not binary at ss and ff.** Cause: the kit's corner shift of Vt uses the instance's total
+17. **Bits not binary at ss and ff.** Cause: the kit's corner shift of Vt uses the instance's total
     width. Fix: 2 um fingers and 2-finger units (1.2% over bits 0 to 5).
-17. **LSB 0.80 uA instead of 0.5.** Cause: the plan assumed 44 uS of sense gm, the ddta gave
+18. **LSB 0.80 uA instead of 0.5.** Cause: the plan assumed 44 uS of sense gm, the ddta gave
     29.5 uS. Fix: unit current from the measured gm (and doubled again with item 3: LSB 0.565 uA
     at tt).
-18. **Gate line took 30 us to settle after the supply ramp; the kick that fixed it left the core
+19. **Gate line took 30 us to settle after the supply ramp; the kick that fixed it left the core
     without an operating point.** A start-up loop (sense device, 12 nA reference, inverter,
     pull-down) settled in 11 us but gmin and source stepping failed for the whole core in every
     .ac bench. Fix: no loop; a 400 um2 n-channel gate capacitor from the gate line to VSS holds
@@ -87,21 +90,21 @@ typical corner; "signoff sim" means `signoff sim signoff/destac.toml BENCH --cor
 
 ## Benches
 
-19. **Braces in .control are not evaluated.** cal and drive measured at `{vddd/2}` and failed.
+20. **Braces in .control are not evaluated.** cal and drive measured at `{vddd/2}` and failed.
     Fix: the decks read VDDD, the release time and ton from nodes (v(vddd), v(ptrel), v(pton)).
-20. **`>` in a .control expression is an output redirect.** ratio's code read-back failed with
+21. **`>` in a .control expression is an output redirect.** ratio's code read-back failed with
     "ambiguous output redirect". Fix: `gt`.
-21. **`ac lin 2 125k 300k` gave one point in ngspice 45.** zout failed on indexing; fix: two
+22. **`ac lin 2 125k 300k` gave one point in ngspice 45.** zout failed on indexing; fix: two
     one-point analyses. noise likewise indexed a scalar; fix: `mag(onoise_spectrum)`.
-22. **A listed cell is supplied only when the deck instantiates it by name.** The loops deck used
+23. **A listed cell is supplied only when the deck instantiates it by name.** The loops deck used
     only ddta_core and dda_core; signoff did not supply their files. Fix: a reference copy of
     destac_core in the deck, which also reports the core's quiescent current.
-23. **DONE came at 36.5 us, not 36 us, with the harness's clock phase.** drive would have
+24. **DONE came at 36.5 us, not 36 us, with the harness's clock phase.** drive would have
     started its sine before DONE. Fix: the electrode switches close from DONE through the
     project's level shifter, the sine starts at ton = 36.5 us, and the deck checks DONE against
     ton.
-24. **Bench switches at ss_cold.** At 3.0 V and -20 C both halves of the 40/120 um transmission
+25. **Bench switches at ss_cold.** At 3.0 V and -20 C both halves of the 40/120 um transmission
     gates are near threshold at mid-rail (drive THD 1.38% against 1.29% with ideal switches);
     80/240 um gates read 1.50% from their larger junction currents. Kept at 40/120 um.
-25. **waveform.py rejected a record with a repeated breakpoint.** ngspice writes some time points
+26. **waveform.py rejected a record with a repeated breakpoint.** ngspice writes some time points
     twice; the script now keeps the last of equal times and still fails when time goes back.
