@@ -30,8 +30,9 @@ gmid: build/gmid/nfet_L1.csv
 build/gmid/nfet_L1.csv: gmid/sweep.py
 	$(PYTHON) gmid/sweep.py build/gmid
 
+# the drive bench at typical without mismatch samples (the drive_tt row); make check runs the rest
 drive: build
-	$(SIGNOFF) sim signoff/destac.toml drive --corner tt
+	$(SIGNOFF) sim signoff/destac.toml drive --corner tt --samples 0
 
 test: build
 	$(PYTHON) -m pytest -q tests

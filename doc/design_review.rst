@@ -25,6 +25,10 @@ Shown by: the controller's self-checking bench (``tb/calctl_tb.sv``, TH low thro
 and high with the final code) and the planted logic fault ``logic_half_lsb_off``, which the
 bench catches; the cal bench reads ``idc_after_ua`` after TH is on (dc_after_trim).
 
+Result: the trim DAC's TH step is 0.497 LSB at tt (blk_trim, ``make blocks``), and dc_after_trim
+is at most 0.837 uA over 30 mismatch samples at tt, ss_cold and ff_hot (worst at ff_hot; limit
+1 uA; ``signoff run`` at commit 1c2faad, schematic). Status: fixed.
+
 2. 25 uA class-A output legs could not deliver 50 uA pp
 -------------------------------------------------------
 
@@ -38,6 +42,12 @@ and the advice to trim the legs' bias first for supply current is withdrawn. A p
 ``swing_50u``, runs 50 uA pp into 1 kOhm and 100 kOhm at every corner and holds the load
 current's THD to 1% (``benches/swing.sp``, trim at mid-code, CAL low).
 
+Result (``signoff run`` at commit 1c2faad, schematic): into 1 kOhm 0.75% tt, 0.47% ss_cold,
+1.69% ff_hot; into 100 kOhm 0.97% tt, 1.67% ss_cold, 1.88% ff_hot. The 30 uA legs deliver
+50 uA pp without a dead half-wave, but the distortion at 50 uA pp passes 1% at the corners, from
+the output leg's headroom at 3.0 V and the master's loop gain at 125 kHz. Status: still open,
+listed in signoff/pending (swing_50u).
+
 3. The stability of the master's local return was never shown
 -------------------------------------------------------------
 
@@ -49,3 +59,6 @@ with little phase margin rings X and Y together while master_pm still reads well
 Change: the loops bench has a third Tian probe, between the return's follower sources and node Y
 (``ddta_core`` brings both out as ``yd`` and ``y``), and a project row ``return_pm`` holds its
 phase margin to at least 45 degrees at every corner and both loads.
+
+Result: return_pm is 98.6 degrees at worst (ff_hot), 101.3 at ss_cold (``signoff run`` at
+commit 1c2faad, schematic). Status: fixed.

@@ -33,7 +33,38 @@ configuration, locked limits, pending list), `docs/` (review table, design notes
 
 ## Results
 
-RESULTS_TABLE
+Rows of the specification and the project's own rows (return_pm, swing_50u), from
+`signoff run signoff/destac.toml` at commit 1c2faad (build/signoff/destac/spec/table.md), corners
+tt, ss_cold and ff_hot, 10 mismatch samples a corner where the row asks. Every figure is from the
+schematic: hand-written netlists with estimated wire loads, no layout extracted ("on the
+schematic"). Rows not met, and parts not built yet, stand in signoff/pending.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Differential output impedance at 125 kHz, with the extracted slave | at least 1 | 2.1491 | MOhm | ss_cold | 2.1491 | 7.8163 | met on the schematic |
+| Common mode on 100 kOhm at 125 kHz, 40 uA pp, worst mismatch sample (pp) | at most 50 | 125.08 | mV | ss_cold sample 2 | 29.796 | 125.08 | missed on the schematic |
+| Load-current THD at 40 uA pp into 100 kOhm at 125 kHz | at most 1 | 1.3935 | % | ss_cold | 0.60596 | 1.3935 | missed on the schematic |
+| Load-current amplitude into 100 kOhm against 1 kOhm, at 125 kHz and 40 uA pp: \|I100k/I1k - 1\| | at most 10 | 4.1931 | % | ss_cold | 0.29596 | 4.1931 | met on the schematic |
+| DC current through the calibration resistor when calibration ends, every mismatch sample (magnitude) | at most 1 | 0.83686 | uA | ff_hot sample 2 | 0.0047273 | 0.83686 | met on the schematic |
+| DC current through the calibration resistor before trim, printed beside the trimmed value (magnitude) | no limit | 0.44569 | uA | tt sample 1 | 0.13165 | 5.6199 | measured on the schematic (stretch) |
+| Calibration done after reset release, 1 MHz clock, whole circuit | at most 50 | 16.506 | us | ss_cold | 16.506 | 16.506 | met on the schematic |
+| Supply current from the 3.3 V rail with 40 uA pp running, reference current included | at most 150 | 138.77 | uA | tt | 138.77 | 138.77 | met on the schematic |
+| Stretch: differential output impedance at 300 kHz, with the extracted slave | at least 500 | 1846.6 | kOhm | ss_cold | 1846.6 | 3224 | met on the schematic (stretch) |
+| Stretch: THD into 100 kOhm at typical | at most 0.4 | 0.60596 | % | tt | 0.60596 | 0.60596 | missed on the schematic (stretch) |
+| Load current into 100 kOhm for a 40 mV pp differential input at 125 kHz, typical (pp) | at least 38, at most 42 | 39.755 | uA | tt | 39.755 | 39.755 | met on the schematic |
+| Load current into 100 kOhm for a 40 mV pp differential input at 125 kHz, every corner (pp) | at least 30, at most 50 | 34.521 | uA | ss_cold | 34.521 | 44.778 | met on the schematic |
+| Phase margin of the master's loop through Rf, with the slave in place, at each load | at least 45 | 47.012 | deg | ss_cold rload=1k | 47.012 | 69.631 | met on the schematic |
+| Phase margin of the slave inverter's loop, at each load | at least 45 | 46.697 | deg | ff_hot rload=100k | 46.697 | 60.707 | met on the schematic |
+| From the end of a supply ramp to the bias, P and Q settled (bias, cascodes, class-AB loop start) | at most 20 | 1.805 | us | ss_cold | 0 | 1.805 | met on the schematic |
+| Model against transistors: load-current amplitude into 100 kOhm at 125 kHz, 40 uA pp | at most 3 |  | % |  |  |  | not measured |
+| Output current noise density at 125 kHz, an estimate from .noise | no limit | 60.113 | pA/rtHz | tt | 51.492 | 72.521 | measured on the schematic (stretch) |
+| Self-checking bench of the calibration controller against the model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Reset test in Icarus: outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Stock OpenROAD flow on sky130hd: routing and antenna violations | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack at the slow and fast corners, 5 percent derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack at the slow and fast corners, 5 percent derate | at least 0 |  | ns |  |  |  | not measured |
+| Phase margin of the master's local return amplifier that holds Y at VREF (its own probe) | at least 45 | 98.563 | deg | ff_hot | 98.563 | 101.34 | met on the schematic |
+| 50 uA pp into each load at 125 kHz without clipping: load-current THD, trim at mid-code | at most 1 | 1.8827 | % | ff_hot rload=100k | 0.47148 | 1.8827 | missed on the schematic |
 
 ## Set-up and use
 
@@ -55,4 +86,10 @@ check` prints: this first cut is OPEN, not signed off.
 Other targets: `make blocks` runs the block benches (sizing and the review's checks; they gate
 nothing) in the kit's hsa mode and prints their figures; `make gmid`, `make cosim`.
 
-WALL_TIMES
+## Run times
+
+- `signoff sim signoff/destac.toml drive --corner tt`: 142 s wall with the nominal run and its 10
+  mismatch samples, 70 s for the nominal run alone (`--samples 0`, as `make` runs it), on 8 cores
+  at commit 1c2faad (the plan's aim of 45 s is missed).
+- `signoff run signoff/destac.toml`: 9.8 min wall on 8 cores at commit 1c2faad.
+- `.ci/run` on a clean clone: CI_TIME

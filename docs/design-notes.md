@@ -23,7 +23,7 @@ typical corner; "signoff sim" means `signoff sim signoff/destac.toml BENCH --cor
    cascode branches to 2 uA (+8 uA), Cc 72 fF: |T(125 kHz)| 129, PM 53 and 65 deg at 1 kOhm and
    100 kOhm (blk_ddta_loop). drive: tt 0.60%, ff_hot 0.78%, ss_cold 1.36%: the corner that fails
    did not move, so the loop gain is not its cause (item 5). The trim DAC's unit was doubled with
-   the pairs' gm (trimdac, item 4).
+   the pairs' gm (see the trim DAC notes below).
 4. **Block benches and sign-off disagreed at the slow corner.** Plain ngspice (with wnflag) gave
    35.8 uA pp and 0.31% THD at ss_cold where signoff's runs, in the kit's hsa mode, gave 34.5 uA pp
    and 1.29% with the same netlist and ideal switches. Cause: the compatibility mode changes the
@@ -44,7 +44,7 @@ typical corner; "signoff sim" means `signoff sim signoff/destac.toml BENCH --cor
    the output node, with a lag-lead network on each output gate (blk_dda_loop: PM 68 and 66 deg).
 7. **Flat loop gain from 6 to 40 MHz (gain margin 6 dB).** Cause: the degeneration resistors' own
    capacitance bypasses them above about 6 MHz and the pairs' Gm rises. Fix then: 53 fF on each
-   output gate; removed later (item 12) once the other poles were faster.
+   output gate; removed later, once the other poles were faster.
 8. **V-shaped DC deviation from odd symmetry, 17 mV at P = 0.3 and 2.7 V (F2).** Cause: the n and
    p halves' slope factors differ, so their 1/gm beside RS differs by about 3% of RS. Fix: the p
    halves' RS 3% longer (1070 against 1040 um): 1.7 mV at 3.3 V, 2.5 mV at 3.0 V (blk_dda_dc, tt).
