@@ -3,7 +3,7 @@ Destac: second review of the plan
 
 Cases found in a second reading of the plan (Destac: architecture and budgets) and the
 specification, with nothing simulated at the time. Each case below held for the plan as it then
-stood. This file records each in brief, what the project changed, and the run or row that now
+stood. This file records each briefly, what the project changed, and the run or row that now
 shows it. Figures quoted here name the run that made them; "schematic" means the hand-written
 netlists with estimated wire loads, no layout.
 
