@@ -19,12 +19,9 @@ cal: reset, start-up and calibration of the whole circuit (architecture section 
 Rinp vref inp 1k
 Rinn vref inn 1k
 
-* Rcal replica: calsw's Rcal, four res_high_po segments W = 1.41 um, L = 112.4 um in series
+* Rcal replica: a second instance of calsw's own Rcal subcircuit (circuit/calsw.sp)
 Irep 0 rrep 1u
-XRrep1 rrep r1 0 sky130_fd_pr__res_high_po W=1.41 L=112.4
-XRrep2 r1 r2 0 sky130_fd_pr__res_high_po W=1.41 L=112.4
-XRrep3 r2 r3 0 sky130_fd_pr__res_high_po W=1.41 L=112.4
-XRrep4 r3 0 0 sky130_fd_pr__res_high_po W=1.41 L=112.4
+XRrep rrep 0 0 calsw_rcal
 
 .save v(vddd) v(ptrel) v(done) v(rrep) v(xcore.ca) v(xcore.cb)
 .tran 20n 37.5u

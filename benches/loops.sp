@@ -35,13 +35,7 @@ Xdda vdd 0 p vref qd q ibs dda_core
 Xtrim vdd 0 vddd lo lo lo lo lo t5 lo ibd fa fb trimdac
 Xcmp vdd 0 vddd ca cb lo lo cmp comparator
 Xsw vdd 0 vddd lo vref p q ca cb calsw
-XCq q 0 sky130_fd_pr__cap_mim_m3_1 W=18 L=18
-Cw_p p 0 150f
-Cw_q q 0 150f
-Cw_fa fa 0 10f
-Cw_fb fb 0 10f
-Cw_ca ca 0 15f
-Cw_cb cb 0 15f
+Xw 0 p q fa fb ca cb destac_wires
 Rl p q {rload}
 .ends lcore
 

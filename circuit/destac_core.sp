@@ -11,6 +11,12 @@ Xdda vdd vss p vref q ibs dda
 Xtrim vdd vss vddd t0 t1 t2 t3 t4 t5 th ibd fa fb trimdac
 Xcmp vdd vss vddd ca cb clk en cmp comparator
 Xsw vdd vss vddd cal vref p q ca cb calsw
+* wire estimates and the slave's output capacitor, shared with the loops bench's probed copies
+Xw vss p q fa fb ca cb destac_wires
+.ends destac_core
+
+* destac_wires: what destac_core hangs on its nets besides the cells.
+.subckt destac_wires vss p q fa fb ca cb
 * wire estimates between the cells: P and Q run from the output legs to the pads (0.2 pF budget
 * on P, architecture section 3); FA, FB and CA, CB are short local routes
 * the slave's dominant pole sits at its output node Q (circuit/dda.sp): this MIM capacitor gives
@@ -25,4 +31,4 @@ Cw_fa fa vss 10f $ wire estimate
 Cw_fb fb vss 10f $ wire estimate
 Cw_ca ca vss 15f $ wire estimate
 Cw_cb cb vss 15f $ wire estimate
-.ends destac_core
+.ends destac_wires
