@@ -25,7 +25,7 @@ Shown by: the controller's self-checking bench (``tb/calctl_tb.sv``, TH low thro
 and high with the final code) and the planted logic fault ``logic_half_lsb_off``, which the
 bench catches; the cal bench reads ``idc_after_ua`` after TH is on (dc_after_trim).
 
-Result: the trim DAC's TH step is 0.497 LSB at tt (blk_trim, ``make blocks``), and dc_after_trim
+Result: the trim DAC's TH step is 0.497 LSB at tt (blk_trim, ``make blocks`` at commit 1c2faad, schematic), and dc_after_trim
 is at most 0.837 uA over 30 mismatch samples at tt, ss_cold and ff_hot (worst at ff_hot; limit
 1 uA; ``signoff run`` at commit 1c2faad, schematic). Status: fixed.
 

@@ -1,14 +1,17 @@
 # Destac: design notes
 
-Each design failure met on the way to the first cut, with its cause and its fix. Figures are from
-the schematic (hand-written netlists with estimated wire loads; nothing is drawn yet) and name the
-bench that made them. "Block bench" means a deck in benches/blk_*.sp run with ngspice at the
-typical corner; "signoff sim" means `signoff sim signoff/destac.toml BENCH --corner C --samples 0`
-(kit compatibility mode hsa, no mismatch).
+Each design failure met on the way to the first cut, with its cause and its fix. Every figure
+is from the schematic (hand-written netlists with estimated wire loads; nothing is drawn yet) and
+names the bench that made it. "Block bench" means a deck in benches/blk_*.sp run with ngspice at
+the typical corner; "signoff sim" means `signoff sim signoff/destac.toml BENCH --corner C
+--samples 0` (kit compatibility mode hsa, no mismatch); "full run" means `signoff run
+signoff/destac.toml` at commit 1c2faad. A figure inside a note is that of the circuit as it stood
+at that step, before the fix the note describes; several of those steps were never committed. The
+figures of the finished first cut are those of the README and docs/review.md.
 
 ## Master (ddta)
 
-1. **Master loop too slow for the THD row.** With M_rep and M_out at L = 1 um, W = 60 um (60 um2 of
+1. **Master loop too slow for the THD row (thd_100k, attempt 1).** With M_rep and M_out at L = 1 um, W = 60 um (60 um2 of
    gate a leg on mb) the loop crossed at 2.6 to 3.3 MHz, |T(125 kHz)| about 26, and the load
    current's THD was 0.92% into 1 kOhm and 1.06% into 50 kOhm to VREF (blk_ddta_tran, tt). Cause:
    the legs' square law at 30 +- 20 uA is divided only by the loop gain at 125 kHz. Fix: legs at
@@ -18,7 +21,7 @@ typical corner; "signoff sim" means `signoff sim signoff/destac.toml BENCH --cor
    Vds 0.09 V at 50 uA, and I(P) moved 12% over P = 0.3 to 2.7 V (dc sweep, tt). Fix: the leg
    cascode gate raised to 1.2 V (its diode L 12 um) and the cascodes at L = 2 (gm ro about 1000).
    Block THD at 40 uA pp: 0.41% into 1 kOhm, 0.43% into 50 kOhm to VREF.
-3. **THD over 1% at the corners, attempt 2.** drive (signoff sim) gave 1.39% at ss_cold and
+3. **THD over 1% at the corners (thd_100k, attempt 2).** drive (signoff sim) gave 1.39% at ss_cold and
    1.00% at ff_hot (tt 0.71%). Change: the four pairs' tails doubled to 3 uA and the folded
    cascode branches to 2 uA (+8 uA), Cc 72 fF: |T(125 kHz)| 129, PM 53 and 65 deg at 1 kOhm and
    100 kOhm (blk_ddta_loop). drive: tt 0.60%, ff_hot 0.78%, ss_cold 1.36%: the corner that fails
@@ -29,7 +32,7 @@ typical corner; "signoff sim" means `signoff sim signoff/destac.toml BENCH --cor
    and 1.29% with the same netlist and ideal switches. Cause: the compatibility mode changes the
    devices' bins and geometry terms. Fix: `make blocks` runs every block bench in hsa mode, as
    signoff does.
-5. **THD at ss_cold, attempt 3 (analysis, still open).** In hsa mode at ss, -20 C, 3.0 V the
+5. **THD at ss_cold (thd_100k, attempt 3: analysis and one change; still open).** In hsa mode at ss, -20 C, 3.0 V the
    output leg's current moves 8% over P = 0.7 to 2.7 V and its impedance at 125 kHz is 0.9 MOhm
    (blk_ddta_leg copy at ss, hsa): the p bias returns sit at Vsd 0.17 V (source node rp at 2.83 V)
    and are in triode. A longer diode for the p cascode gate (L 13 -> 20 um) moved the figure from
@@ -108,3 +111,27 @@ typical corner; "signoff sim" means `signoff sim signoff/destac.toml BENCH --cor
     80/240 um gates read 1.50% from their larger junction currents. Kept at 40/120 um.
 26. **waveform.py rejected a record with a repeated breakpoint.** ngspice writes some time points
     twice; the script now keeps the last of equal times and still fails when time goes back.
+
+## Open after the first cut (met in the full run, not fixed)
+
+27. **Common mode with mismatch (cm_100k).** Full run: 30 to 125 mV pp over the 30 samples
+    (worst ss_cold sample 2), against 20.0 mV pp at tt without mismatch. Cause, as far as the
+    runs go: the slave's two pairs do not match well enough (pair Gm ratio, steering and
+    tail-floor currents); the samples were not broken down by device. Fix: next, with the corners
+    and mismatch work; listed in signoff/pending.
+28. **THD at 50 uA pp (swing_50u).** Full run: 1.88% at ff_hot into 100 kOhm, 1.67% at ss_cold,
+    1.69% at ff_hot into 1 kOhm. Cause: the output leg's headroom (item 5) and the master's loop
+    gain at 125 kHz (items 1, 3) at the largest swing. Not fixed; listed.
+29. **Output leg flatness (F1).** blk_ddta_leg (make blocks at 1c2faad): I(P) moves 1.42% over
+    P = 0.3 to 2.7 V at 3.0 V, against the plan's 0.3%; the deviation sits at the ends of the
+    range, where the n leg's bottom and the p return's bottom run out of Vds. Not fixed; listed.
+30. **Comparator decision after re-enable.** blk_comparator (make blocks at 1c2faad): +1 mV after
+    two cycles with EN low, EN rising on the same edge as CLK, reads 0; the other 12 decisions
+    are right. Seen in a waveform dump: the enable edge racing CLK's rise lets the latch decide
+    once on the old +1 V input, and the next decision at +1 mV comes out 0. Cause not settled
+    (about 1 mV of history after a large input, 10 nA at Rcal). Not fixed; listed.
+31. **Drive run time (F9).** drive at tt takes 70 s for the nominal run and 142 s with its 10
+    samples on 8 cores (aim 45 s). `make` (which runs drive at tt) exited 1 while the samples'
+    cm_100k misses counted; it now runs the nominal case alone (`--samples 0`), which is the
+    drive_tt row; the samples run in `make check`.
+
