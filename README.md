@@ -92,5 +92,6 @@ nothing) in the kit's hsa mode and prints their figures; `make gmid`, `make cosi
   mismatch samples, 70 s for the nominal run alone (`--samples 0`, as `make` runs it), on 8 cores
   at commit 1c2faad (the plan's aim of 45 s is missed).
 - `signoff run signoff/destac.toml`: 9.8 min wall on 8 cores at commit 1c2faad.
-- `.ci/run` on a clean clone (with an empty HOME): 509 s (8.5 min) wall on 8 cores at commit acb9ffa,
-  ending SIGNOFF OPEN (exit 0): gm/ID sweeps, 21 tests, then the whole sign-off run.
+- `.ci/run` on a clean clone (with an empty HOME): 413 s (6.9 min) wall on 8 cores at commit
+  08ccc3f, ending SIGNOFF OPEN (exit 0): gm/ID sweeps, 21 tests, then the whole sign-off run, whose
+  table is the same as at 1c2faad.
