@@ -28,7 +28,7 @@ Files: `circuit/` (one subcircuit a block: ddta, dda, bias, trimdac, comparator,
 level shifter lvlshift that trimdac, comparator and calsw use; `destac_core.sp` wires them),
 `rtl/` (calctl.sv and its d_cosim wrapper), `benches/` (whole-circuit and block decks),
 `gmid/` (gm/ID sweeps), `tb/` (the controller's Icarus benches), `signoff/` (sign-off
-configuration, locked limits, pending list), `docs/` (review table, design notes),
+configuration, locked limits, pending list), `doc/` (review tables, design notes),
 `doc/design_review.rst` (the second review of the plan), `tests/`.
 
 ## Results

@@ -19,4 +19,4 @@ are in doc/design_review.rst.
 | F8 slave's second loop through the load | Tian probes at the replica leg's drain, at the return's output into Y, and between the class-AB drains and Q (benches/loops.sp), at 1 kOhm and 100 kOhm | master_pm 47.0 deg worst (ss_cold, 1 kOhm), slave_pm 46.7 deg worst (ff_hot, 100 kOhm), return_pm 98.6 deg worst. The comparison of both slave probe placements at 1 kOhm: not run yet |
 | F9 sign-off run time | 10 samples a corner, one device a DAC bit, drive from DONE with 1 + 2 periods, cal stops 1 us after DONE, ratio in one transient, saved nodes only | drive at tt: 70 s wall for the nominal run, 142 s with its 10 samples (`signoff sim signoff/destac.toml drive --corner tt`, 8 cores; aim 45 s: missed); whole `signoff run`: 9.8 min on 8 cores; the CI time is in the README |
 | F10 swing at the res-low crossing, 3.0 V | Output legs and class-AB to 0.3 V of a rail; project row swing_50u (50 uA pp at every corner) | swing_50u unmet (THD 0.97% tt, up to 1.88% ff_hot into 100 kOhm; pending). The drive run at the res-low, 3.0 V crossing: not run yet |
-| F11 bench electrode switches add CM | Kit transmission gates, 40 um n and 120 um p, L 0.5 (benches/esw.sp); CM taken at the load's terminals | At ss_cold the switches add THD (copies of the ss_cold drive deck of signoff sim at commit 267c1be, hsa mode, switches varied: 1.38% at 40/120 um, 1.29% with ideal switches, 1.50% at 80/240 um; docs/design-notes.md); the run with the switches at half width: not run yet |
+| F11 bench electrode switches add CM | Kit transmission gates, 40 um n and 120 um p, L 0.5 (benches/esw.sp); CM taken at the load's terminals | At ss_cold the switches add THD (copies of the ss_cold drive deck of signoff sim at commit 267c1be, hsa mode, switches varied: 1.38% at 40/120 um, 1.29% with ideal switches, 1.50% at 80/240 um; doc/design-notes.md); the run with the switches at half width: not run yet |

@@ -7,7 +7,7 @@ the typical corner; "signoff sim" means `signoff sim signoff/destac.toml BENCH -
 --samples 0` (kit compatibility mode hsa, no mismatch); "full run" means `signoff run
 signoff/destac.toml` at commit 1c2faad. A figure inside a note is that of the circuit as it stood
 at that step, before the fix the note describes; several of those steps were never committed. The
-figures of the finished first cut are those of the README and docs/review.md.
+figures of the finished first cut are those of the README and doc/review-first-round.md.
 
 ## Master (ddta)
 
