@@ -14,6 +14,7 @@ blk_dda_dc -- slave DDA: odd symmetry of the DC transfer (review F2) and common 
 * vq_pp_v (the swing of Q) and idd_ua_40uapp (mean supply current of X2 with the drive running).
 .param vdd=3.3
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../circuit/dda_core.sp
 .include ../circuit/dda.sp
 .options reltol=1e-4 vntol=1e-7 abstol=1e-13
 

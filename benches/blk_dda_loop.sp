@@ -16,6 +16,7 @@ blk_dda_loop -- slave DDA loop gain (Tian/Middlebrook double injection between c
 * current included), and the per-case vectors res_ugf (MHz), res_pm, res_gm (deg, dB).
 .param vdd=3.3
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../circuit/dda_core.sp
 .include ../circuit/dda.sp
 
 Vdd vdd 0 {vdd}

@@ -4,6 +4,7 @@
 *   master ddta: sources the load current into P; trim DAC on its folding nodes FA, FB
 *   slave dda:   Q = 2 VREF - P, the active common-mode reduction
 *   calsw:       Rcal = 100 kOhm across P and Q while CAL is high; CA, CB to the comparator
+.include dda.sp
 .subckt destac_core vdd vss vddd iref vref inp inn p q clk en cal t0 t1 t2 t3 t4 t5 th cmp
 Xbias vdd vss iref ibm ibs ibd bias
 Xddta vdd vss inp inn vref p fa fb ibm ddta
@@ -19,7 +20,7 @@ Xw vss p q fa fb ca cb destac_wires
 .subckt destac_wires vss p q fa fb ca cb
 * wire estimates between the cells: P and Q run from the output legs to the pads (0.2 pF budget
 * on P, architecture section 3); FA, FB and CA, CB are short local routes
-* the slave's dominant pole sits at its output node Q (circuit/dda.sp): this MIM capacitor gives
+* the slave's dominant pole sits at its output node Q (circuit/dda_core.sp): this MIM capacitor gives
 * 0.65 pF (W = L = 18 um) beside Q's ~0.3 pF of devices and wiring. Without it the slave's loop
 * crossed at 45 MHz with no phase margin (loops, tt); at 0.97 pF its margin at 100 kOhm fell to
 * 42 deg at ff_hot; at 0.65 pF the worst corner reads 46.7 deg (loops, schematic). Q is driven
