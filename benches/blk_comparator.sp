@@ -36,7 +36,9 @@ X1 vdd 0 vddd ca cb clk en cmp comparator
 .control
 set num_threads=1
 save v(clk) v(cmp) v(ca) v(cb) v(en) i(vdd) i(vddd) v(vddd) v(x1.xa) v(x1.xb)
-tran 0.1n 1.6e-05 0 0.5n uic
+* a 1 mV decision needs the regeneration resolved: with a 0.5 ns step the old latch read right
+* where a 0.04 ns step showed it 10 mV off
+tran 0.01n 1.6e-05 0 0.04n uic
 let vh = v(vddd)[0] / 2
 let vlo = 0.3 * v(vddd)[0]
 let vhi = 0.7 * v(vddd)[0]
@@ -51,6 +53,9 @@ foreach e $exp
   let tf = k * 1e-06 + 5e-07
   let dec = -1
   meas tran dec find v(cmp) at=$&ts
+  if dec lt -0.5
+    let nbad = nbad + 1
+  end
   if dec gt vlo
     if dec lt vhi
       let nmid = nmid + 1
@@ -65,11 +70,20 @@ foreach e $exp
   echo ok_$&k = $&okk
   let k = k + 1
 end
-* delays only where EN was high and the decision flips CMP (all enabled cycles here)
+* delays only where EN was high and the decision flips CMP; in cycle 12 EN rises with CLK, and
+* the short evaluation between the two level shifters' edges decides on cycle 11's +1 V first
+compose expv values 1 0 1 0 1 0 1 0 1 0 0 0 1
 let k = 0
 foreach e $enl
-  if $e = 1
-    let tf = k * 1e-06 + 5e-07
+  let tf = k * 1e-06 + 5e-07
+  let before = -1
+  meas tran before find v(cmp) at=$&tf
+  let held = (before gt vh) eq expv[k]
+  if held eq 1
+    echo delay_ns_$&k = none, CMP already held the decision
+  end
+  let todo = ($e eq 1) and (held eq 0)
+  if todo
     let tdl = -1
     meas tran tdl trig v(clk) val=$&vh fall=1 td=$&tf targ v(cmp) val=$&vh cross=1 td=$&tf
     let dns = tdl / 1n

@@ -1,21 +1,4 @@
-* bias: Destac's bias distribution, mirrored from the 5 uA bench reference current.
-*
-* IREF (5 uA, sourced by the system from VDD) enters a cascoded n-channel diode stack of five
-* 1 uA units. Each block gets its own current, sunk from its bias pin by a cascoded mirror
-* output, so no bias voltage is shared between blocks (architecture section 2):
-*   ibm  5 uA  master DDTA      (5 units)
-*   ibs  5 uA  slave DDA        (5 units)
-*   ibd  1 uA  trim DAC         (1 unit)
-* Units are repeated instances, never m=, so each one draws its own mismatch.
-* Unit: W = 2 um, L = 8 um: at 1 uA it sits in moderate inversion (simulated Vgs 1.09 V at tt;
-* gm/ID about 12 /V in the tables of build/gmid); the long L gives sigma(Vt) about
-* 2.5 mV a unit and an output resistance that, cascoded, keeps each output within 0.1% from a pin
-* voltage of 1.2 V up to VDD.
-* Cascode: W = 2 um, L = 1 um, gate on the stacked diode (simple cascode): the output needs
-* about Vgs + Vdsat = 1.1 V (1.25 V at ss_cold); each block's pin sits one p-channel Vsg below
-* VDD, at 1.8 V or more at 3.0 V.
-* Static current: IREF 5 uA + 11 uA delivered = 16 uA, all counted in the supply.
-* Junction areas: W x 0.5 um of diffusion each side (unshared), perimeter 2 (W + 0.5).
+* bias: bias mirrors from IREF
 .subckt bias vdd vss iref ibm ibs ibd
 * --- reference diode stack: cascode diode on top of the mirror diode, five units
 XMrc1 iref iref nr1 vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=2 nf=1 ad=1 as=1 pd=5 ps=5

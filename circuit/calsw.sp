@@ -1,17 +1,4 @@
-* calsw -- calibration switch cell: S1, S2, Rcal = 100 kOhm, input ties to VREF
-*
-* cal = 1 (VDDD logic): S1 connects P to CA, S2 connects Q to CB; Rcal lies across CA-CB and
-*                       the comparator reads V(CA) - V(CB) = I_out * Rcal.
-* cal = 0            : S1, S2 open; CA and CB tied to VREF (comparator inputs defined, no float).
-*
-* S1/S2: kit transmission gates (hv nfet + hv pfet). On P only S1's drain hangs when open:
-*   junction + overlap of a 6/0.5 nfet and a 12/0.5 pfet, about 13 fF against the 20 fF budget
-*   (finding on C at P, architecture 3). Ron < 2 kOhm over 0.3..3.0 V (1.2 kOhm worst at tt, W raised from 4/8 for ss at 3.0 V); Ron is in series
-*   with Rcal but the comparator reads Rcal alone, so Ron only scales the test current.
-* Rcal: res_high_po, W = 1.41 (body 325 Ohm/sq), folded in four equal segments (four heads);
-*   length set on the simulated value: 100 kOhm at tt including heads.
-* Diffusions: W x 0.5 um beside each gate (ad = 0.5 W, pd = 2 W + 1), none shared.
-*
+* calsw: calibration switches and Rcal
 .subckt calsw vdd vss vddd cal vref p q ca cb
 Xls vdd vss vddd cal calh calbh lvlshift
 * S1: P - CA

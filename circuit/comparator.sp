@@ -1,19 +1,4 @@
-* comparator -- StrongARM latch with SR output latch, for the SAR trim of Destac (finding F5)
-*
-* ca, cb : inputs near VREF = VDD/2 (differences 0.1 mV .. +-1.5 V), gate load only
-* clk    : VDDD logic. CLK high = reset (precharge); the decision starts on CLK's fall.
-* en     : VDDD logic. EN low holds the latch in reset: no decision, CMP keeps its value.
-* cmp    : VDDD logic. 1 when V(ca) > V(cb); holds the last decision through the reset phase,
-*          so the controller samples a settled CMP on CLK's rising edge.
-*
-* phi = en AND NOT clk (VDD levels) is the evaluate phase. While phi is low the tail is off and
-* all four internal nodes sit at VDD: no static current (zero DC path in every logic state).
-*
-* Offset: the input pair dominates. Kit mismatch for nfet_g5v0d10v5 is 8.2 mV*um per device,
-* so W/L = 16/1 gives sigma(dVth) = 8.2*sqrt(2)/sqrt(16) = 2.9 mV. The latch pairs add less than
-* this divided by their gain from the input (measured with blk_comparator_offset.sp).
-* Diffusions: W x 0.5 um beside each gate (ad = 0.5 W, pd = 2 W + 1), none shared.
-*
+* comparator: StrongARM latch with SR output latch
 .subckt comparator vdd vss vddd ca cb clk en cmp
 * logic inputs to VDD levels
 Xlsc vdd vss vddd clk clkh clkbh lvlshift
@@ -38,16 +23,21 @@ XM7 xa phi vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=1 as=1 pd=5 ps
 XM8 xb phi vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=1 as=1 pd=5 ps=5
 XM9 s1 phi vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=1 as=1 pd=5 ps=5           $ precharge pair drains: no memory of the last decision
 XM10 s2 phi vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=1 as=1 pd=5 ps=5
-* SR latch (NAND pair, active-low set/reset = xa/xb, both high during reset = hold)
-* xa falls when ca > cb  ->  q = 1, qb = 0
-XMq1 q xa vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=1 as=1 pd=5 ps=5
-XMq2 q qb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=1 as=1 pd=5 ps=5
-XMq3 q xa nq vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=1 as=1 pd=5 ps=5
-XMq4 nq qb vss vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=1 as=1 pd=5 ps=5
-XMr1 qb xb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=1 as=1 pd=5 ps=5
-XMr2 qb q vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=1 as=1 pd=5 ps=5
-XMr3 qb xb nr vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=1 as=1 pd=5 ps=5
-XMr4 nr q vss vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=1 as=1 pd=5 ps=5
+* latch outputs buffered: the SR latch's gate load on xa, xb changes with its state, which gave
+* about 1 mV of hysteresis (a +1 mV decision after a 1 read 0); the inverters load both sides alike
+XMia1 sa xa vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=1 as=1 pd=5 ps=5
+XMia2 sa xa vss vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.5 as=0.5 pd=3 ps=3
+XMib1 sb xb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=1 as=1 pd=5 ps=5
+XMib2 sb xb vss vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.5 as=0.5 pd=3 ps=3
+* SR latch, NOR pair: sa sets (q = 1 when ca > cb), sb resets, both low during reset = hold
+XMq1 nq sb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=4 nf=1 ad=2 as=2 pd=9 ps=9
+XMq2 q qb nq vdd sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=4 nf=1 ad=2 as=2 pd=9 ps=9
+XMq3 q sb vss vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.5 as=0.5 pd=3 ps=3
+XMq4 q qb vss vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.5 as=0.5 pd=3 ps=3
+XMr1 nr sa vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=4 nf=1 ad=2 as=2 pd=9 ps=9
+XMr2 qb q nr vdd sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=4 nf=1 ad=2 as=2 pd=9 ps=9
+XMr3 qb sa vss vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.5 as=0.5 pd=3 ps=3
+XMr4 qb q vss vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.5 as=0.5 pd=3 ps=3
 * output inverter on VDDD: cmp = not qb = q. Its pfet's gate rises to VDD > VDDD and stays off;
 * the hv devices take the 3.6 V gate swing.
 XMo1 cmp qb vddd vddd sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=4 nf=1 ad=2 as=2 pd=9 ps=9       $ hv pfet at 1.62 V is weak: 2x nfet
