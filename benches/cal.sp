@@ -1,15 +1,4 @@
-cal: reset, start-up and calibration of the whole circuit (architecture section 4)
-* The input is held at mid-scale (INP = INN = VREF through 1 kOhm) and only Rcal lies across P
-* and Q. RST_N is released at trel = 20 us; the run stops 1 us after DONE.
-* Prints:
-*   done_us        time from the release of RST_N to DONE
-*   idc_before_ua  |DC current through Rcal| at mid-code, before the first trial
-*   idc_after_ua   |DC current through Rcal| with the final code, CAL still high
-* The current through Rcal is V(CA,CB) over Rcal's resistance at this corner, read from a
-* replica of the same kit resistor (same W and L, so the same sheet, head and temperature terms)
-* carrying a known 1 uA; its own mismatch draw is a 1% term on the reading. DONE comes 16 clock
-* cycles after the release (calctl; DONE at trel + 16.5 us with this clock's phase), so the run
-* ends 1 us after DONE, at trel + 17.5 us, before CAL falls.
+cal: calibration of the whole circuit
 .param vdd=3.3 vddd=1.8
 .param trel=20u
 .include ../circuit/destac_core.sp

@@ -1,9 +1,4 @@
-drive: the whole circuit calibrates, then drives 40 uA pp at 125 kHz into 100 kOhm
-* Sequence (architecture section 4): RST_N released at trel = 20 us; DONE comes 16 clock cycles
-* later (calctl; at 36.5 us with this clock's phase), when the electrode switches close (DONE through
-* the level shifter) and the input sine starts at ton = 36.5 us (the deck checks DONE against ton);
-* one period settles and two are measured (ton + 8 us to ton + 24 us), where the run stops.
-* Prints idd_ua (mean current from the 3.3 V rail, IREF included); benches/waveform.py prints iload_uapp, thd_pct and cm_mvpp from the saved window.
+drive: calibration, then 40 uA pp into 100 kOhm
 .param vdd=3.3 vddd=1.8
 .param trel=20u ton=36.5u rload=100k
 .include ../circuit/destac_core.sp

@@ -1,14 +1,4 @@
-* harness: what every whole-circuit bench puts around destac_core (included by cal, drive,
-* ratio and swing; architecture section 4).
-*  - Supplies: VDD and VDDD from the corner; IREF 5 uA sourced from VDD (counted in the supply
-*    current) with a 20 MOhm shunt; VREF = VDD/2 through 1 kOhm.
-*  - CLK (1 MHz) and RST_N on VDDD through 50 Ohm with 5 ns edges; RST_N is released at {trel},
-*    after the core has started (startup row: 20 us).
-*  - The calibration controller rtl/calctl.sv, built by Verilator into build/cosim/, runs in
-*    d_cosim. Its outputs are restored and buffered by kit sky130_fd_sc_hd cells on VDDD, as the
-*    routed logic would drive them; CAL and T5 arrive inverted (all-zero cosim output = reset).
-* The bench defines: .param trel, and the input sources on inp, inn. Control sections read the
-* corner's VDDD and the release time from the nodes vddd and ptrel (braces are not evaluated there).
+* harness: supplies, clock, reset and controller around destac_core
 Vvdd vdd 0 {vdd}
 Vvddd vddd 0 {vddd}
 Iiref vdd iref 5u

@@ -1,16 +1,4 @@
-loops: stability of the three feedback loops of the analog core, Tian probes (F8)
-* The analog core is wired as in circuit/destac_core.sp, but with the master and the slave as
-* their _core views, whose probe pins let a Tian probe break one loop at a time:
-*   master  the replica leg's cascode drain xd into node X (Rf and the sense pair)
-*   return  the master's local class-AB return output yd into node Y (holds Y at VREF)
-*   slave   the class-AB output drains qd into node Q (breaks both paths of finding F8: through
-*           the slave's pair and through the load back to P)
-* Three copies of the core each carry one probe; the other probes are closed. The load {rload}
-* lies between P and Q (1 kOhm: P follows Q through it; 100 kOhm). CAL low, trim at mid-code.
-* Tian (two AC runs, voltage then current injection):
-*   T = -1 / (1 - 1 / (2 (I1 V2 - V1 I2) + V1 + I2)), phase margin = 180 + phase(T) at |T| = 1.
-* Prints master_pm_deg, slave_pm_deg, return_pm_deg, the loops' DC gains and crossovers, and from
-* the reference copy core_idle_ua and op_dev_mv (|V(P)| of the master-probe copy against it).
+loops: Tian probes of the three feedback loops
 .param vdd=3.3 vddd=1.8 rload=100k
 .param inj=0
 .include ../circuit/destac_core.sp

@@ -1,8 +1,4 @@
-noise: output current noise density of the analog core at 125 kHz, an estimate from .noise
-* ngspice has no periodic noise analysis and its devices are silent in transient, so this is the
-* small-signal noise at the drive's operating point with the trim at mid-code, CAL low, and
-* a noiseless 1 kOhm load between P and Q (Zout >> 1 kOhm: the load's voltage noise over 1 kOhm
-* is the driver's output current noise). Prints density_125k_pa_rthz.
+noise: output current noise at 125 kHz
 .param vdd=3.3 vddd=1.8
 .include ../circuit/destac_core.sp
 

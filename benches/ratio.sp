@@ -1,11 +1,4 @@
-ratio: load-current amplitude into 100 kOhm against 1 kOhm, one calibration, one transient
-* No `reset` in a deck with d_cosim (F5): the controller calibrates once, then the electrodes
-* drive 1 kOhm for 1 + 2 periods and 100 kOhm for 1 + 2 periods.
-* Sequence: RST_N released at trel = 20 us; DONE and the sine at ton = 36.5 us; the electrode
-* switches close at DONE; a 1.0101 kOhm load in parallel with the 100 kOhm one (1 kOhm together)
-* is switched out at ton + 24 us. Windows: ton + 8..24 us (1 kOhm), ton + 32..48 us (100 kOhm).
-* Prints code_at_done (the trim code seen at the DAC's pins, F5); benches/waveform.py prints
-* deviation_pct = |I100k / I1k - 1| x 100 and both amplitudes.
+ratio: load current into 100 kOhm against 1 kOhm
 .param vdd=3.3 vddd=1.8
 .param trel=20u ton=36.5u
 .include ../circuit/destac_core.sp

@@ -1,9 +1,4 @@
-startup: the analog core from 0 V, with a 10 us supply ramp and CAL high
-* VDD and VDDD ramp from 0 over 10 us; IREF follows VDD (its source hangs from VDD); CAL is held
-* high by the bench (the controller's reset state), trim at mid-code, input at mid-scale.
-* Settled: from the end of the ramp, the last time any of V(P) - V(Q), V(Q) - VREF and the
-* master's bias pin leaves a band around its final value (10 mV, 10 mV, 10 mV), taken over a
-* 40 us run. Prints settle_us.
+startup: analog core from a supply ramp
 .param vdd=3.3 vddd=1.8
 .include ../circuit/destac_core.sp
 

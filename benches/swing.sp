@@ -1,9 +1,4 @@
-swing: 50 uA pp, the specification's largest output, into each load without clipping
-* The analog core with the trim held at mid-code and CAL low by the bench (no calibration: a
-* row about headroom, not offset); 50 mV pp differential at 125 kHz; load {rload} between the
-* load terminals through the bench's electrode switches. One period settles, two are measured.
-* A class-A leg that runs out of bias current clips one half-wave, which shows as THD.
-* benches/waveform.py prints thd_pct, iload_uapp and cm_mvpp.
+swing: 50 uA pp into each load
 .param vdd=3.3 vddd=1.8 rload=100k
 .include ../circuit/destac_core.sp
 

@@ -1,9 +1,4 @@
-zout: differential output impedance of the analog core, .ac (F7)
-* A 1 A ac test current enters P and leaves Q. The DC operating point needs a path between P and
-* Q: a 100 kOhm bench resistor in series with a 0 V sense source, whose ac current is subtracted:
-*   Z = V(P,Q) / (I_test - I_path)
-* so the path's value (and its res corner) does not enter the figure. CAL low (S1, S2 open),
-* trim at mid-code. Prints zdiff_125k_mohm and zdiff_300k_kohm.
+zout: differential output impedance
 .param vdd=3.3 vddd=1.8
 .include ../circuit/destac_core.sp
 

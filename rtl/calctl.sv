@@ -1,17 +1,4 @@
-// calctl: successive-approximation controller of Destac's 6-bit offset trim.
-//
-// After RST_N is released (asynchronous assertion, release synchronised by two flops) the
-// controller waits SETTLE_CYCLES with the trim at mid-code, then decides one bit a two cycles,
-// MSB first: the trial bit is raised on a rising edge, the comparator (EN high) decides on the
-// next cycle's falling edge, 1.5 cycles after the trial, and its SR-latched decision CMP is read
-// on the rising edge after that. CMP = 1 means V(CA) > V(CB): the master's DC current out of P is
-// positive, so the trial bit is dropped (raising T raises the current out of P).
-// A SAR of sign decisions truncates: the search ends on the largest code whose current is still
-// negative, residual in [-1 LSB, 0). The half-LSB unit TH is therefore held off during the trials
-// and raised with the final code, which moves the residual to [-LSB/2, +LSB/2).
-// Hand-over is make-before-break: DONE rises with CAL still high (the electrodes connect), and
-// CAL falls one cycle later.
-// Reset state: T = 32 (mid-code), TH = 0, CAL = 1, EN = 0, DONE = 0.
+// calctl: SAR controller of the offset trim
 `timescale 1ns/1ps
 module calctl #(
     parameter int SETTLE_CYCLES = 4

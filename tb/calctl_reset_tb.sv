@@ -1,9 +1,4 @@
-// Reset test of calctl in Icarus: every register starts unknown (Icarus's x), RST_N is asserted
-// with CMP and the clock running, and after the assertion and after the synchronised release no
-// output may be unknown. A second assertion in the middle of the SAR (finding F4) must return
-// the outputs to the reset state (T = 32, TH = 0, CAL = 1, EN = 0, DONE = 0) at once, without
-// a clock edge. CMP is driven unknown while EN is low, as an unresolved comparator might be.
-// Prints "unknown_outputs = N" (output bits seen unknown at the checks) and "failures = N".
+// calctl_reset_tb: reset test in Icarus
 `timescale 1ns/1ps
 module calctl_reset_tb;
     logic clk = 1'b0, rst_n = 1'bx, cmp = 1'bx;

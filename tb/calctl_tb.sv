@@ -1,15 +1,4 @@
-// Self-checking bench of calctl around a model of the analog loop it trims.
-// Model (architecture section 1): the master's DC current out of P is
-//   I(T, TH) = I0 + (T - 32) * LSB + TH * LSB / 2,
-// the comparator (EN high) decides CMP = (I > 0) on CLK's falling edge and its SR latch holds it.
-// For every offset I0 on a grid of quarter LSBs over the trim range (and beyond it, where the
-// code must saturate), the bench runs one calibration from reset and checks:
-//   - the final code is the SAR's: the largest T with I(T, 0) <= 0, clamped to 0..63;
-//   - within range, the residual I(T, 1) lies within +-LSB/2 (the half-LSB unit centres it);
-//   - DONE rises within 20 cycles of the release of RST_N, with CAL still high; CAL falls one
-//     cycle later; TH is low during every trial; EN is high only for decisions;
-//   - T, TH, DONE and CAL hold after the hand-over.
-// Prints "failures = N" and "checks = N"; exits through $finish.
+// calctl_tb: self-checking bench around the trim model
 `timescale 1ns/1ps
 module calctl_tb;
     logic clk = 1'b0, rst_n = 1'b0, cmp = 1'b0;
