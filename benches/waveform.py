@@ -1,14 +1,4 @@
-"""Waveform figures of the whole-circuit benches (a signoff `post` script).
-
-Reads the table that a deck wrote with wrdata (header of vector names, one time column) from
-$SIGNOFF_DIR, takes a window of whole periods of the 125 kHz drive, and prints figures as
-"name = number":
-  iload_uapp   peak-to-peak load current, uA
-  thd_pct      total harmonic distortion of the load current, harmonics 2 to 10, %
-  cm_mvpp      peak-to-peak common mode (V(la) + V(lb)) / 2 at the load's terminals, mV
-  deviation_pct  |Ipp(second window) / Ipp(first window) - 1| x 100 (ratio bench)
-Any missing file, column or short record raises, so the figure is missing and the row fails.
-"""
+"""Waveform figures of the whole-circuit benches (a signoff post script)."""
 import argparse
 import math
 import os

@@ -1,10 +1,4 @@
-"""gm/ID tables of the kit's g5v0d10v5 devices, swept in ngspice.
-
-For each device and gate length, VGS is swept from 0 to 3.3 V at |VDS| = 1.65 V with the kit's
-combined models at the typical corner, 27 C, and the table written to build/gmid/<dev>_L<L>.csv:
-vgs (V), id (A), gm (S), gds (S), gm_id (1/V), id_w (A/um), vdsat (V). The circuits' sizing
-comments quote these tables (run: make gmid).
-"""
+"""gm/ID tables of the kit's g5v0d10v5 devices, swept in ngspice."""
 import math
 import os
 import subprocess

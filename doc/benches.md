@@ -80,3 +80,15 @@ travel inverted and all zeros is the reset state.
   running, and checks that no output is unknown after the assertion and after the release. A
   second assertion in the middle of the SAR (review F4) must return the outputs to the reset state
   at once, without a clock edge. CMP is driven unknown while EN is low.
+
+## Scripts
+
+- `benches/waveform.py` is the `post` script of drive, ratio and swing. It reads the table that
+  the deck wrote with wrdata, takes whole periods of the 125 kHz drive, and prints `iload_uapp`
+  (peak-to-peak load current), `thd_pct` (harmonics 2 to 10 of the load current), `cm_mvpp`
+  (peak-to-peak of (V(la) + V(lb)) / 2 at the load's terminals) and, for ratio, `deviation_pct`.
+  A missing file, column or short record raises, so the figure is missing and its row fails.
+- `gmid/sweep.py` (`make gmid`) sweeps VGS from 0 to 3.3 V at abs(VDS) = 1.65 V for each
+  g5v0d10v5 device and gate length at the typical corner and 27 C, and writes
+  `build/gmid/<device>_L<L>.csv` with vgs, id, gm, gds, gm_id, id_w and vdsat. The circuits'
+  sizing comments quote these tables.
