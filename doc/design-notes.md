@@ -125,7 +125,7 @@ figures of the finished first cut are those of the README and doc/review-first-r
 29. **Output leg flatness (F1).** blk_ddta_leg (make blocks at 1c2faad): I(P) moves 1.42% over
     P = 0.3 to 2.7 V at 3.0 V, against the plan's 0.3%; the deviation sits at the ends of the
     range, where the n leg's bottom and the p return's bottom run out of Vds. Not fixed; listed.
-30. **Comparator decision after re-enable.** blk_comparator (make blocks at 1c2faad): +1 mV after
+30. **Comparator decision after re-enable (fixed in item 32).** blk_comparator (make blocks at 1c2faad): +1 mV after
     two cycles with EN low, EN rising on the same edge as CLK, reads 0; the other 12 decisions
     are right. Seen in a waveform dump: the enable edge racing CLK's rise lets the latch decide
     once on the old +1 V input, and the next decision at +1 mV comes out 0. Cause not settled
@@ -135,3 +135,20 @@ figures of the finished first cut are those of the README and doc/review-first-r
     cm_100k misses counted; it now runs the nominal case alone (`--samples 0`), which is the
     drive_tt row; the samples run in `make check`.
 
+
+## Second cut: corners, mismatch and the drawn slave
+
+32. **Comparator hysteresis of 10 to 20 mV, hidden by the bench's time step.** blk_comparator's
+    decision 12 (+1 mV after two disabled cycles) read 0. With the bench's 0.5 ns maximum step the
+    simulator did not resolve the latch's regeneration; at 0.04 ns the first-cut latch read 0 for
+    +0.1, +1 and +10 mV as well, and a sequence of -1 V then +d read 0 up to d = 10 mV and 1 at
+    20 mV (plain ngspice in hsa mode, tt, build/cmp copies of the block bench). Cause: the NAND SR
+    latch hung on the StrongARM outputs xa and xb, and its load on each side depends on its state
+    (an on n-channel gate on one side, an off one on the other), so a decision favoured the last
+    one. At Rcal that is 0.1 to 0.2 uA of trim error. Fix: an inverter on each StrongARM output,
+    then a NOR SR latch; the bench runs with a 0.04 ns step. All 13 decisions are right, the -1 V
+    then +5 mV sequence reads 1, and the decision delay is 3.4 ns at most (blk_comparator, tt).
+    In cycle 12, where EN rises with CLK, the short evaluation between the two level shifters'
+    edges decides on the previous +1 V input, so CMP already holds 1 when CLK falls; the bench
+    reports that cycle's delay as none. The controller raises EN after CLK's rising edge, so the
+    SAR does not meet that sequence, and a decision made there is overwritten at the next fall.
