@@ -8,7 +8,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build cosim gmid drive check test signoff pending blocks clean
+.PHONY: all build cosim gmid drive check test signoff pending blocks crossings clean
 
 all: build drive
 
@@ -60,6 +60,16 @@ blocks:
 	  ( cd build/blocks && SPICE_USERINIT_DIR=$(CURDIR)/build/blocks ngspice -b $$b.sp > $$b.log 2>&1 ) || { echo "$$b: ngspice failed"; rc=1; }; \
 	  echo "== $$b"; grep -E '^[a-z][a-z0-9_]* += ' build/blocks/$$b.log | grep -v '^[a-z0-9_]* *= .* at=' ; \
 	done; exit $$rc
+
+# Review F10's crossings: drive and cal with 10 mismatch samples at each (once, outside CI; about
+# 20 min on 8 cores). Logs go to build/crossings/.
+CROSSINGS := ss_reslow_3v0_cold ss_reshigh_3v0_hot ff_reshigh_3v0_hot
+crossings: build
+	@mkdir -p build/crossings; for c in $(CROSSINGS); do for b in drive cal; do \
+	  echo "== $$b at $$c"; \
+	  $(SIGNOFF) sim signoff/crossings/crossings.toml $$b --corner $$c --samples 10 > build/crossings/$$b-$$c.log 2>&1; \
+	  grep -E '^(row|$$b )' build/crossings/$$b-$$c.log; \
+	done; done
 
 pending:
 	@echo "== signoff/pending (not met or not built yet)"; cat signoff/pending
