@@ -79,7 +79,7 @@ XMQX3  rx   ibm  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=20 nf=1 ad=5 as=10 p
 XMQX4  rx   ibm  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=20 nf=1 ad=5 as=10 pd=21 ps=42
 XMQX5  rx   ibm  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=20 nf=1 ad=5 as=10 pd=21 ps=42
 XMQX6  rx   ibm  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=20 nf=1 ad=5 as=10 pd=21 ps=42
-XMQXC  xd   vcpo rx  vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=120 nf=2 ad=30 as=60 pd=121 ps=242   $ p cascode of the x return, same as P's
+XMQXC  xd   vcpo rx  vdd sky130_fd_pr__pfet_g5v0d10v5 L=1 W=120 nf=2 ad=30 as=60 pd=121 ps=242   $ p cascode of the x return, same as P's
 XRF    x    y    vss sky130_fd_pr__res_high_po W=1.41 L=3.14                                      $ Rf = 1.00 kOhm with its head resistance (simulated)
 Cw_x   x    vss  5f   $ wire estimate
 Cw_y   y    vss  5f   $ wire estimate
@@ -96,7 +96,7 @@ XMQP3  rp   ibm  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=20 nf=1 ad=5 as=10 p
 XMQP4  rp   ibm  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=20 nf=1 ad=5 as=10 pd=21 ps=42
 XMQP5  rp   ibm  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=20 nf=1 ad=5 as=10 pd=21 ps=42
 XMQP6  rp   ibm  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=20 nf=1 ad=5 as=10 pd=21 ps=42
-XMQPC  p    vcpo rp  vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=120 nf=2 ad=30 as=60 pd=121 ps=242   $ p cascode on P
+XMQPC  p    vcpo rp  vdd sky130_fd_pr__pfet_g5v0d10v5 L=1 W=120 nf=2 ad=30 as=60 pd=121 ps=242   $ p cascode on P; L = 1, not 2: at ss and -20 C the kit's L = 2 bin gives 5% impact-ionisation current at 2.4 V Vsd
 
 *** local class-AB return: holds y at VREF, carries the +-25 uA of Rf to the rails
 * error amp: n pair (vref, y), p mirror; output into ra (ra and rb move together through the battery)
