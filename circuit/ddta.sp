@@ -43,17 +43,17 @@ XMPGQ  vcpf vcpf vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=10 W=1 nf=1 ad=0.5 as=0.
 *** n pairs (deep weak inversion, 1.5 uA a device; W L for 3 sigma offset): drains to the top folding nodes
 XMN1A  ta   inn  sni vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=30 nf=1 ad=7.5 as=15 pd=31 ps=62     $ input n, inn side -> a
 XMN1B  tb   inp  sni vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=30 nf=1 ad=7.5 as=15 pd=31 ps=62     $ input n, inp side -> b
-XMNT1  sni  vbn  vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=12 nf=1 ad=6 as=6 pd=25 ps=25          $ tail 3 uA: pair gm sets the loop gain at 125 kHz (THD)
+XMNT1  sni  vbn  vss vss sky130_fd_pr__nfet_g5v0d10v5 L=8 W=48 nf=1 ad=24 as=24 pd=97 ps=97          $ tail 3 uA: pair gm sets the loop gain at 125 kHz (THD)
 XMN2A  ta   x    sns vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=30 nf=1 ad=7.5 as=15 pd=31 ps=62     $ sense n, x side -> a
 XMN2B  tb   y    sns vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=30 nf=1 ad=7.5 as=15 pd=31 ps=62     $ sense n, y side -> b
-XMNT2  sns  vbn  vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=12 nf=1 ad=6 as=6 pd=25 ps=25          $ tail 3 uA: pair gm sets the loop gain at 125 kHz (THD)
+XMNT2  sns  vbn  vss vss sky130_fd_pr__nfet_g5v0d10v5 L=8 W=48 nf=1 ad=24 as=24 pd=97 ps=97          $ tail 3 uA: pair gm sets the loop gain at 125 kHz (THD)
 *** p pairs (own n-well at the common source): drains to the bottom folding nodes fa, fb
 XMP1A  fa   inn  spi spi sky130_fd_pr__pfet_g5v0d10v5 L=2 W=40 nf=1 ad=10 as=20 pd=41 ps=82     $ input p, inn side -> a
 XMP1B  fb   inp  spi spi sky130_fd_pr__pfet_g5v0d10v5 L=2 W=40 nf=1 ad=10 as=20 pd=41 ps=82     $ input p, inp side -> b
-XMPT1  spi  ibm  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=12 nf=1 ad=6 as=6 pd=25 ps=25        $ tail 3 uA
+XMPT1  spi  ibm  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=8 W=48 nf=1 ad=24 as=24 pd=97 ps=97        $ tail 3 uA
 XMP2A  fa   x    sps sps sky130_fd_pr__pfet_g5v0d10v5 L=2 W=40 nf=1 ad=10 as=20 pd=41 ps=82     $ sense p, x side -> a
 XMP2B  fb   y    sps sps sky130_fd_pr__pfet_g5v0d10v5 L=2 W=40 nf=1 ad=10 as=20 pd=41 ps=82     $ sense p, y side -> b
-XMPT2  sps  ibm  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=12 nf=1 ad=6 as=6 pd=25 ps=25        $ tail 3 uA
+XMPT2  sps  ibm  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=8 W=48 nf=1 ad=24 as=24 pd=97 ps=97        $ tail 3 uA
 
 *** folded cascode, 2 uA a branch (5 uA top and bottom: 3 uA of pair current + 2 uA)
 XMPTA  ta   vbpt vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=8 W=16 nf=1 ad=8 as=8 pd=33 ps=33          $ top source 5 uA (3 of pair + 2 of branch), long: low gm/Id for offset
@@ -64,14 +64,14 @@ XMNCA  ma   vcnf fa  vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=4 nf=1 ad=2 as=2 pd=
 XMNCB  mb   vcnf fb  vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=4 nf=1 ad=2 as=2 pd=9 ps=9           $ its source is fb
 XMNBA  fa   ma   vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=2 nf=1 ad=1 as=1 pd=5 ps=5          $ low-voltage cascode mirror, 5 uA, input side (a); small gate: its pole (ma) was at 10 MHz with W4 L8
 XMNBB  fb   ma   vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=2 nf=1 ad=1 as=1 pd=5 ps=5          $ output side (b)
-XCC    mb   vss  sky130_fd_pr__cap_mim_m3_1 W=7 L=7                                            $ dominant pole of the master loop (to a rail, not Miller); 98 fF: PM >= 47 deg at ss_cold, 1 kOhm
+*XCC    mb   vss  sky130_fd_pr__cap_mim_m3_1 W=7 L=7                                            $ dominant pole of the master loop (to a rail, not Miller); 98 fF: PM >= 47 deg at ss_cold, 1 kOhm
 Cw_mb  mb   vss  5f   $ wire estimate
 
 *** replica leg: M_rep (4 units, same gate and size as M_out), n cascode, p return 30 uA, Rf to y
-XMR1   dnr  mb   vss vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=8 nf=1 ad=2 as=4 pd=9 ps=18   $ unit of M_rep; 4 units = W32 L0.5: 16 um2 of gate per leg on mb sets UGF ~9 MHz, |T(125k)| ~95 (L1 W60: 3 MHz, THD 1%)
-XMR2   dnr  mb   vss vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=8 nf=1 ad=2 as=4 pd=9 ps=18
-XMR3   dnr  mb   vss vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=8 nf=1 ad=2 as=4 pd=9 ps=18
-XMR4   dnr  mb   vss vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=8 nf=1 ad=2 as=4 pd=9 ps=18
+XMR1   dnr  mb   vss vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=8 nf=1 ad=2 as=4 pd=9 ps=18   $ unit of M_rep; 4 units = W32 L0.5: 16 um2 of gate per leg on mb sets UGF ~9 MHz, |T(125k)| ~95 (L1 W60: 3 MHz, THD 1%)
+XMR2   dnr  mb   vss vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=8 nf=1 ad=2 as=4 pd=9 ps=18
+XMR3   dnr  mb   vss vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=8 nf=1 ad=2 as=4 pd=9 ps=18
+XMR4   dnr  mb   vss vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=8 nf=1 ad=2 as=4 pd=9 ps=18
 XMRC   xd   vcno dnr vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=80 nf=2 ad=20 as=40 pd=81 ps=162  $ n cascode, low Vdsat at 50 uA; L2 for gm ro ~1000 (I(P) flat against V(P))
 XMQX1  rx   ibm  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=20 nf=1 ad=5 as=10 pd=21 ps=42      $ x return: 6 units of 5 uA (copies of MPB)
 XMQX2  rx   ibm  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=20 nf=1 ad=5 as=10 pd=21 ps=42
@@ -85,10 +85,10 @@ Cw_x   x    vss  5f   $ wire estimate
 Cw_y   y    vss  5f   $ wire estimate
 
 *** output leg: copy of the replica into P (only the two cascode drains touch P)
-XMO1   dno  mb   vss vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=8 nf=1 ad=2 as=4 pd=9 ps=18   $ unit of M_out
-XMO2   dno  mb   vss vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=8 nf=1 ad=2 as=4 pd=9 ps=18
-XMO3   dno  mb   vss vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=8 nf=1 ad=2 as=4 pd=9 ps=18
-XMO4   dno  mb   vss vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=8 nf=1 ad=2 as=4 pd=9 ps=18
+XMO1   dno  mb   vss vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=8 nf=1 ad=2 as=4 pd=9 ps=18   $ unit of M_out
+XMO2   dno  mb   vss vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=8 nf=1 ad=2 as=4 pd=9 ps=18
+XMO3   dno  mb   vss vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=8 nf=1 ad=2 as=4 pd=9 ps=18
+XMO4   dno  mb   vss vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=8 nf=1 ad=2 as=4 pd=9 ps=18
 XMOC   p    vcno dno vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=80 nf=2 ad=20 as=40 pd=81 ps=162  $ n cascode on P
 XMQP1  rp   ibm  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=20 nf=1 ad=5 as=10 pd=21 ps=42      $ P return: 6 units of 5 uA
 XMQP2  rp   ibm  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=20 nf=1 ad=5 as=10 pd=21 ps=42
