@@ -1,20 +1,4 @@
-* ddta -- master differential-difference transconductor of Destac (sky130A, g5v0d10v5, 3.0-3.6 V)
-*
-* I(out of P) = (V(inp) - V(inn)) / Rf,  Rf = 1.00 kOhm res_high_po (head resistance included).
-* Rail-to-rail subthreshold n+p input pairs (inp, inn) and sense pairs (x, y), all at VREF +- 25 mV,
-* summed into one folded cascode whose output node mb is the dominant pole (Cc to vss).
-* mb drives two matched cascoded n legs: the replica M_rep (drain x, Rf from x to y) and the output
-* M_out (drain p).  Each leg has a cascoded p bias return of 30 uA.  A small class-AB return holds
-* y at VREF (gate-only input), so only the replica loop sees Rf; P carries only two cascode drains.
-* fa, fb: n-side folding nodes of the folded cascode (trim DAC pins).  fa is the mirror-input side:
-* extra current into fa lowers mb and raises the DC current out of P.
-* Bias: ibm sinks 5 uA out of this cell (bias cell, cascoded n mirror) into the p diode MPB;
-* every other bias voltage is derived here.  Quiescent supply current about 93 uA at tt (both legs and their returns at 30 uA).
-*
-* ddta_core has the replica-leg drain (xd) and the return output (yd) as separate pins so that the
-* loop benches can insert a Tian probe; ddta joins them (xd=x, yd=y).
-* Diffusions: single finger ad=as=0.5W, pd=ps=2W+1; wide devices drawn as 2 fingers with the drain
-* shared (ad=W/4, pd=W+1, as=W/2, ps=2W+2).  Matched units are separate instances (no m=).
+* ddta: Destac master transconductor
 
 .subckt ddta vdd vss inp inn vref p fa fb ibm
 X1 vdd vss inp inn vref p fa fb ibm x x y y ddta_core
@@ -43,17 +27,17 @@ XMPGQ  vcpf vcpf vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=10 W=1 nf=1 ad=0.5 as=0.
 *** n pairs (deep weak inversion, 1.5 uA a device; W L for 3 sigma offset): drains to the top folding nodes
 XMN1A  ta   inn  sni vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=30 nf=1 ad=7.5 as=15 pd=31 ps=62     $ input n, inn side -> a
 XMN1B  tb   inp  sni vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=30 nf=1 ad=7.5 as=15 pd=31 ps=62     $ input n, inp side -> b
-XMNT1  sni  vbn  vss vss sky130_fd_pr__nfet_g5v0d10v5 L=8 W=48 nf=1 ad=24 as=24 pd=97 ps=97          $ tail 3 uA: pair gm sets the loop gain at 125 kHz (THD)
+XMNT1  sni  vbn  vss vss sky130_fd_pr__nfet_g5v0d10v5 L=8 W=48 nf=1 ad=24 as=24 pd=97 ps=97          $ tail 3 uA; W48 L8 so that the tails match: gain spread
 XMN2A  ta   x    sns vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=30 nf=1 ad=7.5 as=15 pd=31 ps=62     $ sense n, x side -> a
 XMN2B  tb   y    sns vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=30 nf=1 ad=7.5 as=15 pd=31 ps=62     $ sense n, y side -> b
-XMNT2  sns  vbn  vss vss sky130_fd_pr__nfet_g5v0d10v5 L=8 W=48 nf=1 ad=24 as=24 pd=97 ps=97          $ tail 3 uA: pair gm sets the loop gain at 125 kHz (THD)
+XMNT2  sns  vbn  vss vss sky130_fd_pr__nfet_g5v0d10v5 L=8 W=48 nf=1 ad=24 as=24 pd=97 ps=97          $ tail 3 uA; W48 L8 so that the tails match: gain spread
 *** p pairs (own n-well at the common source): drains to the bottom folding nodes fa, fb
 XMP1A  fa   inn  spi spi sky130_fd_pr__pfet_g5v0d10v5 L=2 W=40 nf=1 ad=10 as=20 pd=41 ps=82     $ input p, inn side -> a
 XMP1B  fb   inp  spi spi sky130_fd_pr__pfet_g5v0d10v5 L=2 W=40 nf=1 ad=10 as=20 pd=41 ps=82     $ input p, inp side -> b
-XMPT1  spi  ibm  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=8 W=48 nf=1 ad=24 as=24 pd=97 ps=97        $ tail 3 uA
+XMPT1  spi  ibm  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=8 W=48 nf=1 ad=24 as=24 pd=97 ps=97        $ tail 3 uA; W48 L8 as the n tails
 XMP2A  fa   x    sps sps sky130_fd_pr__pfet_g5v0d10v5 L=2 W=40 nf=1 ad=10 as=20 pd=41 ps=82     $ sense p, x side -> a
 XMP2B  fb   y    sps sps sky130_fd_pr__pfet_g5v0d10v5 L=2 W=40 nf=1 ad=10 as=20 pd=41 ps=82     $ sense p, y side -> b
-XMPT2  sps  ibm  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=8 W=48 nf=1 ad=24 as=24 pd=97 ps=97        $ tail 3 uA
+XMPT2  sps  ibm  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=8 W=48 nf=1 ad=24 as=24 pd=97 ps=97        $ tail 3 uA; W48 L8 as the n tails
 
 *** folded cascode, 2 uA a branch (5 uA top and bottom: 3 uA of pair current + 2 uA)
 XMPTA  ta   vbpt vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=8 W=16 nf=1 ad=8 as=8 pd=33 ps=33          $ top source 5 uA (3 of pair + 2 of branch), long: low gm/Id for offset
@@ -64,11 +48,11 @@ XMNCA  ma   vcnf fa  vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=4 nf=1 ad=2 as=2 pd=
 XMNCB  mb   vcnf fb  vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=4 nf=1 ad=2 as=2 pd=9 ps=9           $ its source is fb
 XMNBA  fa   ma   vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=2 nf=1 ad=1 as=1 pd=5 ps=5          $ low-voltage cascode mirror, 5 uA, input side (a); small gate: its pole (ma) was at 10 MHz with W4 L8
 XMNBB  fb   ma   vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=2 nf=1 ad=1 as=1 pd=5 ps=5          $ output side (b)
-*XCC    mb   vss  sky130_fd_pr__cap_mim_m3_1 W=7 L=7                                            $ dominant pole of the master loop (to a rail, not Miller); 98 fF: PM >= 47 deg at ss_cold, 1 kOhm
 Cw_mb  mb   vss  5f   $ wire estimate
 
 *** replica leg: M_rep (4 units, same gate and size as M_out), n cascode, p return 30 uA, Rf to y
-XMR1   dnr  mb   vss vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=8 nf=1 ad=2 as=4 pd=9 ps=18   $ unit of M_rep; 4 units = W32 L0.5: 16 um2 of gate per leg on mb sets UGF ~9 MHz, |T(125k)| ~95 (L1 W60: 3 MHz, THD 1%)
+* No capacitor at mb: the eight leg units' gate (64 um2) is the loop's dominant pole.
+XMR1   dnr  mb   vss vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=8 nf=1 ad=2 as=4 pd=9 ps=18   $ unit of M_rep; 4 units = W32 L1: the legs' gate is the dominant pole at mb and their match is the gain's
 XMR2   dnr  mb   vss vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=8 nf=1 ad=2 as=4 pd=9 ps=18
 XMR3   dnr  mb   vss vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=8 nf=1 ad=2 as=4 pd=9 ps=18
 XMR4   dnr  mb   vss vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=8 nf=1 ad=2 as=4 pd=9 ps=18
