@@ -9,6 +9,65 @@ signoff/destac.toml` at commit 1c2faad. A figure inside a note is that of the ci
 at that step, before the fix the note describes; several of those steps were never committed. The
 figures of the finished first cut are those of the README and doc/review-first-round.md.
 
+## How the blocks work
+
+This part keeps the reasoning that used to open the circuit files. The sizes themselves, with a
+short reason each, stand beside the devices.
+
+**Master (ddta).** I(out of P) = (V(INP) - V(INN)) / Rf, with Rf = 1.00 kOhm of res_high_po, its
+head resistance included. Rail-to-rail subthreshold n and p input pairs (INP, INN) and sense
+pairs (X, Y), all at VREF +- 25 mV, are summed into one folded cascode. Its output node mb drives
+two matched cascoded n legs: the replica leg (drain X, Rf from X to Y) and the output leg (drain
+P). Each leg has a cascoded p bias return of 30 uA. A small class-AB return holds Y at VREF, so
+only the replica loop sees Rf and P carries only two cascode drains. FA and FB are the n-side
+folding nodes for the trim DAC: current into FA lowers mb and raises the DC current out of P. IBM
+sinks 5 uA into the p diode MPB, and every other bias voltage is made inside the cell.
+`ddta_core` brings out the replica-leg drain (xd) and the return output (yd) for the loops
+bench's Tian probes; `ddta` joins them. The gain is (gm_in / gm_sense) / Rf times the output leg's
+copy of the replica leg: in weak inversion the pairs' gm follows their tails, so the tails' match
+and the legs' match set the gain's spread over mismatch (item 34).
+
+**Trim DAC (trimdac).** The 1 uA of IBD is scaled into the DAC's own p diode, which sets the gate
+line of the bits. Bit k is one p device of 2^k units on that line, steered by a p differential
+pair to FA (bit 1) or FB (bit 0). All current always flows, so a code change only moves current
+between the folding nodes: I(FA) - I(FB) = (2 code - 63) Iu + (2 TH - 1) Iu / 2, and the output
+LSB is 2 Iu / (gm_sense Rf). The on switch stays saturated about 0.75 V above FA or FB, so the
+long sources see a fixed Vsd. The unit is two fingers of W = 2 um, L = 10 um, and the half unit is
+one of them: fingers, not total width, must set the model bin (the kit's hsa mode bins by W/nf;
+plain ngspice needs `.option wnflag=1`), and the kit's corner shift of Vt scales with an
+instance's total width, so equal fingers keep the bits binary at ss and ff. A 400 um2 n-channel
+gate capacitor holds the gate line low during the supply ramp until the diode pulls it up (item
+19). The level shifters have no static current.
+
+**Comparator.** A StrongARM latch evaluates while phi = EN and not CLK (on VDD levels): CLK high
+precharges all four internal nodes to VDD with the tail off, so no static current flows in any
+logic state. Inverters buffer its outputs into a NOR SR latch (item 32), which holds CMP through
+the precharge, so the controller reads a settled CMP on CLK's rising edge; EN low holds the latch
+in reset and CMP keeps its value. CMP = 1 when V(CA) > V(CB). The input pair sets the offset: the
+kit's 8.2 mV um for nfet_g5v0d10v5 gives sigma(dVth) = 8.2 sqrt(2) / sqrt(16) = 2.9 mV for a
+W/L = 16/1 pair, 29 nA at Rcal.
+
+**Calibration switches (calsw).** With CAL high, S1 joins P to CA and S2 joins Q to CB, Rcal lies
+across CA and CB, and the comparator reads V(CA) - V(CB) = I Rcal. With CAL low the switches open
+and CA, CB are tied to VREF, so the comparator's inputs never float. S1 and S2 are kit
+transmission gates; open, only S1's drain hangs on P (about 13 fF). Their on-resistance, under
+2 kOhm over 0.3 to 3.0 V, is in series with Rcal but outside what the comparator reads. Rcal is
+res_high_po, W = 1.41 um, folded in four equal segments, its length set on the simulated value
+(100 kOhm at tt, heads included).
+
+**Level shifter (lvlshift).** Cross-coupled p-channel loads with n-channel pull-downs driven by
+the input and its local complement on VDDD; no static current in either state. The pull-downs
+(gate at VDDD only) must overpower the loads at ss, -20 C, VDDD 1.62 V and VDD 3.6 V: W/L = 4/0.5
+against 0.5/1 loads. Output inverters restore the edges and isolate the latch from its load.
+
+**Bias.** IREF (5 uA, sourced from VDD) enters a cascoded n-channel diode stack of five 1 uA units.
+Each block gets its own current, sunk from its bias pin by a cascoded mirror output, so no bias
+voltage is shared between blocks: IBM 5 uA (master), IBS 5 uA (slave), IBD 1 uA (trim DAC). The
+units (W = 2 um, L = 8 um, about 12 /V of gm/ID at 1 uA) are repeated instances, each with its own
+mismatch; sigma(Vt) is about 2.5 mV a unit. The simple cascode (W = 2, L = 1, gate on the stacked
+diode) needs about 1.1 V (1.25 V at ss_cold) at the output; each block's pin sits one p-channel Vsg
+below VDD, 1.8 V or more at 3.0 V.
+
 ## Master (ddta)
 
 1. **Master loop too slow for the THD row (thd_100k, attempt 1).** With M_rep and M_out at L = 1 um, W = 60 um (60 um2 of
@@ -152,3 +211,108 @@ figures of the finished first cut are those of the README and doc/review-first-r
     edges decides on the previous +1 V input, so CMP already holds 1 when CLK falls; the bench
     reports that cycle's delay as none. The controller raises EN after CLK's rising edge, so the
     SAR does not meet that sequence, and a decision made there is overwritten at the next fall.
+
+In items 33 to 38 "block" means a bench run with plain ngspice in the kit's hsa mode, one thread,
+with the corner's sections of the combined models in place of the deck's `.lib ... tt` line, as
+signoff runs it (ss_cold: ss, res and cap high, -20 C, 3.0 V; ff_hot: ff, res and cap low, 85 C,
+3.6 V); "signoff sim" means `signoff sim signoff/destac.toml BENCH --corner C`.
+
+33. **THD at ss_cold: impact ionisation in the P return's cascode, not headroom.** The first cut read
+    thd_100k 1.39% at ss_cold, and the output leg moved 11.5% over P = 0.3 to 2.7 V at 3.0 V (block
+    blk_ddta_leg at ss_cold; the tt figure was 1.42%). The channel currents of the n leg and the p
+    return, read from the devices, moved by less than 0.5% over that range, but the current into the
+    P source differed by up to 2 uA. The difference is the p cascode's substrate current: at ss,
+    -20 C, the kit's pfet_g5v0d10v5 bin used at L = 2 gives an impact-ionisation current of 5.5% of
+    Id at 30 uA and 2.4 V of Vsd (2.1 uA at P = 0.3 V, 0.26 uA at P = 1.5 V). At tt the same device gives
+    0.002%, and at ss, -20 C the same W at L = 0.5, 1, 3, 4 and 8 gives 1e-7% to 0.004% (diagnostic deck
+    with one device at 30 uA, Vs forced by a current source, gate 1.5 V, drain 0.6 V). So the
+    distortion came from a current into P that grows as P falls. The return was not in triode: its
+    sources sat at Vsd 0.17 V against a Vdsat of 0.13 V. Fix: both return cascodes at L = 1, same W.
+    Block results at ss_cold: leg 11.5% -> 0.90%, leg impedance at 125 kHz 1.12 -> 12.2 MOhm,
+    blk_ddta_tran THD at 40 uA pp into 50 kOhm to VREF 1.30% -> 0.26%. Whole circuit: `signoff sim
+    signoff/destac.toml drive --corner ss_cold --samples 0` 1.39% -> 0.54% (commit da1c4f5).
+    Other L = 2 pfets in the ddta (bias diodes' mirrors, p pairs) also see 1.5 to 2 V of Vsd; their
+    substrate current only shifts bias, or returns to the pair's own well at the common source. The
+    slave's devices were not checked; they are not in this work.
+
+34. **Gain spread over mismatch samples: the legs' match, then the tails'.** The DDTA's gain is
+    (gm_in / gm_sense) / Rf times the output leg's copy of the replica leg. In weak inversion a pair's
+    gm follows its tail current, so the ratio follows the input and sense tails' match. The copy
+    follows the legs' threshold match times their gm/ID. benches/blocks/blk_ddta_gain.sp moves one
+    matched group's threshold by one Pelgrom sigma (sw_mm_vth0 over the square root of the group's
+    gate area, 8.2 mV um n, 12 mV um p) and prints the gain's move:
+
+    | Group (one sigma) | First cut (da1c4f5), tt | Now, tt | Now, ss_cold | Now, ff_hot |
+    |---|---|---|---|---|
+    | input pair's n tail | -1.10% | -0.30% | -0.32% | -0.27% |
+    | sense pair's n tail | +1.11% | +0.30% | +0.31% | +0.27% |
+    | input pair's p tail | +1.16% | +0.29% | +0.32% | +0.26% |
+    | sense pair's p tail | -1.14% | -0.29% | -0.32% | -0.26% |
+    | output leg (4 units) | -2.52% | -1.09% | -1.29% | -0.92% |
+    | replica leg (4 units) | +2.54% | +1.09% | +1.28% | +0.92% |
+    | one n device of a pair | 0.00% | 0.00% | 0.00% | 0.00% |
+    | folding mirror, output side | +0.05% | +0.05% | +0.06% | +0.05% |
+    | root sum of squares | 4.23% | 1.65% | 1.92% | 1.41% |
+
+    Command: `benches/blocks/blk_ddta_gain.sp` (hsa mode, corner sections as
+    above). The first cut's 4.2% a sigma fits the +-9% seen over 10 tt samples. The tails went to
+    W48 L8 (16 times the area, lower gm/ID): a quarter of their share. The legs went to L = 1 (twice
+    the area, lower gm/ID): 2.5% to 1.1%. A further halving of the legs' share needs four times
+    their gate area on mb, which would cut the loop's crossover and raise THD at ff_hot.
+
+35. **Dominant pole at mb without Cc.** With the legs at L = 1 and Cc still at 98 fF the master's
+    crossover halved (ss_cold 13.6 -> 7.9 MHz) and the block THD at ff_hot rose from 0.56% to 0.73%.
+    With Cc removed the legs' own gate (64 um2) sets the pole: block blk_ddta_loop master_pm 52.1 deg
+    at ss_cold (was 48.6), 62.8 deg at tt, 71.1 deg at ff_hot; crossover 11.4, 8.6 and 6.0 MHz;
+    return_pm 101.4, 99.6, 97.8 deg. Block THD at 40 uA pp into 50 kOhm: 0.21% ss_cold, 0.29% tt,
+    0.49% ff_hot (was 0.26, 0.34, 0.56 after item 33 alone).
+
+36. **Trim residual above LSB/2 at ff_hot.** With the master of items 33 to 35 and the first cut's
+    DAC, cal (signoff sim, 10 samples each) read idc_before_ua up to 7.10 uA at tt, 6.51 uA at
+    ss_cold and 7.80 uA at ff_hot, and idc_after_ua up to 0.61 (tt), 0.47 (ss_cold) and 0.88 uA
+    (ff_hot, sample 3; samples 5 and 10 at 0.86 and 0.84). The DAC's LSB there is 0.79 uA at ff_hot
+    (blk_trim), so the worst residual is 1.1 LSB, not LSB/2. The comparator's offset over Rcal is about
+    0.05 uA (5 mV over 100 kOhm) and leakage at P and Q flows in both the decision and the reading, so
+    neither explains it. What does is the DAC's step error under mismatch: a unit's sigma is 3.5%, so
+    the MSB carry's step error has a sigma of about 0.28 LSB, and over 10 samples about 0.6 LSB adds
+    to the half LSB. That error scales with the LSB. The nominal ff_hot run read 0.42 uA after trim,
+    just above its LSB/2 of 0.39 uA, from the th step of 0.49 LSB and DNL. Fix applied: the
+    LSB scaled by 32/42 (MPR 64 -> 84 fingers), so that the range at ss_cold, the smallest, is
+    -12.4 to +12.1 uA, 1.5 times the worst offset of 7.8 uA (blk_trim at ss_cold). The LSB is now
+    0.388 uA at ss_cold, 0.473 uA at tt and 0.603 uA at ff_hot.
+
+    Why the aim of 0.5 uA after trim is still missed at ff_hot (one attempt, the LSB scaling above).
+    The DAC's step error under mismatch stays the largest term. blk_trim at ff_hot with the kit's
+    mismatch on (MC_MM_SWITCH=1, seeds 1 to 4, the DAC of commit 866f840) reads dnl_max_lsb 0.35,
+    0.19, 0.48 and 0.42, and th_step_lsb 0.47 to 0.50. The worst cal samples at ff_hot are those with
+    a small offset (samples 8 and 10, 1.0 and 0.37 uA before trim), whose search ends near the
+    mid-code carry where all six bits change. Halving that error needs four times the bits' gate area
+    (about 19000 um2 for the bits and MPR instead of 4800), or a segmented MSB. Neither was tried.
+
+37. **Output leg flatness at 3.0 V at tt and ff (not fixed).** After item 33, blk_ddta_leg reads
+    0.64% at ss_cold, 0.95% at tt and 1.70% at ff_hot (copy b, 3.0 V supply), against the plan's
+    0.3%. The deviation sits at P = 2.7 V, where the P return's cascode leaves saturation: the source
+    node rp sits at 2.79 V at ss_cold, 2.73 V at tt and 2.66 V at ff (3.0 V supply, P = 1.5 V), so the
+    sources get 0.21 to 0.34 V and the cascode 0.09 down to -0.04 V at P = 2.7 V. The cascode gate
+    comes from a long (L = 13) p diode at 0.25 uA whose Vsg does not track the L = 1 cascode's over
+    the corners. A cascode twice as wide lowered its Vdsat from 0.09 to 0.07 V but also its Vsg,
+    which moved rp down by 30 mV and left the tt and ff figures as they were (block, not committed).
+    A cascode bias that tracks (a replica of one source unit and a narrower L = 1 cascode diode in
+    series) is the next step. At the whole-circuit corners the supply is 3.3 V at tt and 3.6 V at
+    ff_hot, so this end is reached only at the low-supply crossings.
+
+38. **swing_50u at ff_hot (not fixed).** The swing bench applies 50 mV pp, which at ff_hot (Rf
+    0.85 kOhm with its head) is 55.9 uA pp into 1 kOhm (block blk_ddta_tran). Each leg and return
+    carries 30 uA, so at the crest the n leg falls to about 2 uA, where its gm and with it the loop
+    gain at 125 kHz collapse. Block THD at 50 mV pp into 1 kOhm: 1.29% at ff_hot, 0.54% at tt,
+    0.33% at ss_cold (commit ce1ea46). Meeting it needs more leg current at ff_hot (about +5 uA a
+    return, +10 uA of supply), which the supply budget does not hold once the slave takes its
+    +7 to +12 uA.
+
+    swing_50u, three attempts (none meets 1% at ff_hot):
+
+    | Attempt | Change | ff_hot figure | Command |
+    |---|---|---|---|
+    | 1 | return cascodes at L = 1 (item 33) | block THD 50 mV pp: 1.37% into 1 kOhm, 1.44% into 50 kOhm | block blk_ddta_tran at ff_hot, commit da1c4f5 |
+    | 2 | tails W48 L8, legs L = 1, Cc kept | 1.82% into 1 kOhm, 1.88% into 50 kOhm (slower loop) | same, working copy before ce1ea46 |
+    | 3 | Cc removed (ce1ea46) and LSB scaled (866f840) | swing 1.51% into 1 kOhm, 1.70% into 100 kOhm | `signoff sim signoff/destac.toml swing --corner ff_hot` at 866f840 |
