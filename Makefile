@@ -8,11 +8,11 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build cosim gmid drive check test signoff pending blocks clean
+.PHONY: all build cosim gmid layout picture drive check test signoff pending blocks clean
 
 all: build drive
 
-build: cosim gmid
+build: cosim gmid layout
 
 # The calibration controller for ngspice's d_cosim: Verilator through `ngspice vlnggen`.
 # vlnggen names its output after a .v source, so the two SystemVerilog files are joined into
@@ -29,6 +29,15 @@ build/cosim/calctl_cosim.so: rtl/calctl.sv rtl/calctl_cosim.sv
 gmid: build/gmid/nfet_L1.csv
 build/gmid/nfet_L1.csv: gmid/sweep.py
 	$(PYTHON) gmid/sweep.py build/gmid
+
+# The slave core's layout: Magic's device generator draws each device, layout/dda.py places and
+# wires them (build/layout, not committed). The picture is committed as doc/dda_core_layout.png.
+layout: build/layout/dda_core.gds
+build/layout/dda_core.gds: layout/dda.py circuit/dda_core.sp
+	$(PYTHON) layout/dda.py
+
+picture: build/layout/dda_core.gds
+	$${PYTHON_EXE:-python3} layout/picture.py build/layout/dda_core.gds doc/dda_core_layout.png
 
 # the drive bench at typical without mismatch samples (the drive_tt row); make check runs the rest
 drive: build

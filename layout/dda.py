@@ -1,0 +1,536 @@
+"""Slave core layout"""
+import math
+import os
+import re
+import subprocess
+import sys
+from datetime import datetime
+
+import gdstk
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+NETLIST = os.path.join(ROOT, "circuit", "dda_core.sp")
+BUILD = os.path.join(ROOT, "build", "layout")
+PORTS = ["vdd", "vss", "p", "vref", "qd", "q", "ibs"]
+
+# sky130 GDS layers
+TAP, LICON, LI, MCON = (65, 44), (66, 44), (67, 20), (67, 44)
+M1, VIA1, M2, VIA2, M3, VIA3, M4 = (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44), (71, 20)
+NWELL, NSDM, PSDM, HVI, HVNTM, RPM = (64, 20), (93, 44), (94, 20), (75, 20), (125, 20), (86, 20)
+M4_TEXT, M4_PIN = (71, 5), (71, 16)
+
+# device groups: first match on (name, type) wins
+GROUPS = [
+    (r"XP[12][SR]$", "pfet", "pair_p"),
+    (r"XN[12][SR]$", "nfet", "pair_n"),
+    (r"XS[12]DQ$|XT[12]P", "pfet", "tail_p"),
+    (r"XS[12]D[NP]$|XS[12]X$|XT[12]N", "nfet", "tail_n"),
+    (r"XS[12][TAB]$|XF[12][NP]$", "pfet", "steer"),
+    (r"XMT", "pfet", "sum_p"),
+    (r"XMB\d+m$|XMBC|XMFN", "nfet", "sum_n"),
+    (r"XMPO$|XMAP$", "pfet", "out_p"),
+    (r"XMNO$|XMAN$", "nfet", "out_n"),
+    (r"XMB\d", "pfet", "bias_p"),
+    (r"XMB\d", "nfet", "bias_n"),
+    (r"XR[12][NP]$", "res", "rs"),
+    (r"XRLN$", "res", "rl_n"),
+    (r"XRLP$", "res", "rl_p"),
+    (r"XC", "cap", "cap"),
+]
+# group: widest finger (MOS) or segments (resistor), order, dummy ends
+ARRAYS = {
+    "pair_p": dict(wmax=8, order="centroid", dummy=True),
+    "pair_n": dict(wmax=8, order="centroid", dummy=True),
+    "tail_p": dict(wmax=10, order="interleave", dummy=True),
+    "tail_n": dict(wmax=5, order="interleave", dummy=True),
+    "steer": dict(wmax=10, order="interleave", dummy=True),
+    "sum_p": dict(wmax=10, order="name", dummy=True),
+    "sum_n": dict(wmax=8, order="name", dummy=True),
+    "out_p": dict(wmax=8, order="name", dummy=False),
+    "out_n": dict(wmax=8, order="name", dummy=False),
+    "bias_p": dict(wmax=10, order="name", dummy=False),
+    "bias_n": dict(wmax=5, order="name", dummy=False),
+    "rs": dict(segments=8, order="centroid", dummy=True),
+    "rl_n": dict(segments=2, order="name", dummy=False),
+    "rl_p": dict(segments=2, order="name", dummy=False, island=True),
+    "cap": dict(order="name", dummy=False),
+}
+# rows, top to bottom: region, groups
+ROWS = [
+    ("p", ["pair_p"]),
+    ("p", ["sum_p", "out_p"]),
+    ("p", ["tail_p"]),
+    ("p", ["steer"]),
+    ("p", ["bias_p"]),
+    ("n", ["bias_n"]),
+    ("n", ["sum_n", "out_n"]),
+    ("n", ["tail_n"]),
+    ("n", ["pair_n"]),
+    ("r", ["rs", "rl_n", "rl_p"]),
+    ("c", ["cap"]),
+]
+
+GAP = 0.6          # between device cells
+PITCH = 1.0        # track pitch
+MARGIN = 1.2       # row to channel
+RING = 2.5         # region edge to ring centre
+SPINE = 1.4        # spine pitch
+
+
+def fail(message):
+    sys.exit("layout/dda.py: " + message)
+
+
+# ---------------------------------------------------------------- netlist
+def read_netlist(path):
+    lines, inside = [], False
+    for raw in open(path):
+        line = raw.split("$")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+            continue
+        lines.append(line)
+    devices = []
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and words[1] == "dda_core":
+            if words[2:] != PORTS:
+                fail("dda_core ports %s, expected %s" % (words[2:], PORTS))
+            inside = True
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside:
+            if not words[0].upper().startswith("X"):
+                fail("%s: only kit devices can be drawn" % words[0])
+            model = next((w for w in words if w.startswith("sky130_fd_pr__")), None)
+            if model is None:
+                fail("%s: no kit model" % words[0])
+            at = words.index(model)
+            params = dict(w.lower().split("=") for w in words[at + 1:])
+            kind = {"sky130_fd_pr__nfet_g5v0d10v5": "nfet", "sky130_fd_pr__pfet_g5v0d10v5": "pfet",
+                    "sky130_fd_pr__res_high_po": "res", "sky130_fd_pr__cap_mim_m3_1": "cap"}.get(model)
+            if kind is None:
+                fail("%s: model %s not drawn by this script" % (words[0], model))
+            if "m" in params or params.get("nf", "1") != "1":
+                fail("%s: m or nf not supported" % words[0])
+            devices.append(dict(name=words[0], kind=kind, nets=words[1:at],
+                                w=float(params["w"]), l=float(params["l"])))
+    return devices
+
+
+def group_of(device):
+    for pattern, kind, group in GROUPS:
+        if re.match(pattern, device["name"]) and kind == device["kind"]:
+            return group
+    fail("%s (%s) matches no group" % (device["name"], device["kind"]))
+
+
+# ---------------------------------------------------------------- units
+def fingers(width, wmax):
+    count = math.ceil(width / wmax - 1e-9)
+    while abs(round(width / count * 200) - width / count * 200) > 1e-6:
+        count += 1
+    return count, round(width / count, 3)
+
+
+def split(device, spec):
+    """Units of one device, each: cell key, terminal nets."""
+    kind, nets = device["kind"], device["nets"]
+    if kind in ("nfet", "pfet"):
+        rail = "vdd" if kind == "pfet" else "vss"
+        if nets[3] != rail:
+            fail("%s: bulk %s, expected %s" % (device["name"], nets[3], rail))
+        count, width = fingers(device["w"], spec["wmax"])
+        return [dict(cell=(kind, width, device["l"]), nets=dict(d=nets[0], g=nets[1], s=nets[2]))
+                for _ in range(count)]
+    if kind == "res":
+        count = spec["segments"]
+        body = "vdd" if spec.get("island") else "vss"
+        if nets[2] != body:
+            fail("%s: body %s, expected %s" % (device["name"], nets[2], body))
+        length = round(device["l"] / count, 3)
+        nodes = [nets[0]] + ["%s_%d" % (device["name"].lower(), i) for i in range(1, count)] + [nets[1]]
+        units = []
+        for i in range(count):
+            top, bottom = (nodes[i], nodes[i + 1]) if i % 2 == 0 else (nodes[i + 1], nodes[i])
+            units.append(dict(cell=("res", device["w"], length), nets=dict(top=top, bottom=bottom)))
+        return units
+    return [dict(cell=("cap", device["w"], device["l"]), nets=dict(top=nets[0], bottom=nets[1]))]
+
+
+def arrange(devices, spec):
+    for device in devices:
+        device["units"] = split(device, spec)
+        for unit in device["units"]:
+            unit["device"] = device["name"]
+    order = spec["order"]
+    if order == "centroid":
+        devices = sorted(devices, key=lambda d: d["name"])
+        counts = {len(d["units"]) for d in devices}
+        if len(counts) != 1 or counts.pop() % 2:
+            fail("common centroid needs an even, equal unit count: %s" % [d["name"] for d in devices])
+        half = []
+        for k in range(len(devices[0]["units"]) // 2):
+            half += devices if k % 2 == 0 else devices[::-1]
+        sequence, taken = half + half[::-1], {}
+        units = []
+        for device in sequence:
+            units.append(device["units"][taken.setdefault(device["name"], 0)])
+            taken[device["name"]] += 1
+        return units
+    if order == "interleave":
+        def key(d):
+            match = re.match(r"(X[A-Z]+)([12])(.*)$", d["name"])
+            return (match.group(1) + match.group(3), match.group(2)) if match else (d["name"], "")
+        devices = sorted(devices, key=key)
+    else:
+        devices = sorted(devices, key=lambda d: d["name"])
+    return [unit for device in devices for unit in device["units"]]
+
+
+def dummy(unit):
+    kind = unit["cell"][0]
+    rail = "vdd" if kind == "pfet" else "vss"
+    nets = {terminal: rail for terminal in unit["nets"]}
+    return dict(cell=unit["cell"], nets=nets, device=None)
+
+
+# ---------------------------------------------------------------- device cells (Magic)
+def cell_name(key):
+    kind, width, length = key
+    return ("%s_w%g_l%g" % (kind, width, length)).replace(".", "p")
+
+
+def generate(keys):
+    os.makedirs(os.path.join(BUILD, "cells"), exist_ok=True)
+    script = ["proc make {name dev params} {", "  load $name", "  box 0 0 0 0",
+              "  set p [sky130::${dev}_defaults]", "  foreach {k v} $params { dict set p $k $v }",
+              "  sky130::${dev}_draw $p", "  gds write cells/$name.gds", "}"]
+    for key in keys:
+        kind, width, length = key
+        if kind in ("nfet", "pfet"):
+            dev = "sky130_fd_pr__%s_g5v0d10v5" % kind
+            params = "w %g l %g nf 1 guard 0 topc 1 botc 0" % (width, length)
+        elif kind == "res":
+            dev, params = "sky130_fd_pr__res_high_po_0p69", "l %g guard 0" % length
+        else:
+            dev, params = "sky130_fd_pr__cap_mim_m3_1", "w %g l %g" % (width, length)
+        script.append("make %s %s {%s}" % (cell_name(key), dev, params))
+    script.append("quit -noprompt")
+    with open(os.path.join(BUILD, "cells.tcl"), "w") as f:
+        f.write("\n".join(script) + "\n")
+    rc = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/magic/sky130A.magicrc")
+    log = open(os.path.join(BUILD, "cells.log"), "w")
+    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rc, "cells.tcl"], cwd=BUILD,
+                   stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, check=True)
+    cells = {}
+    for key in keys:
+        name = cell_name(key)
+        library = gdstk.read_gds(os.path.join(BUILD, "cells", name + ".gds"))
+        cell = next(c for c in library.cells if c.name == name)
+        cells[key] = (cell, terminals(key, cell))
+    return cells
+
+
+def terminals(key, cell):
+    """Terminal name -> (x, y, layer of the stub, direction), in cell coordinates."""
+    boxes = lambda layer: [p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == layer]
+    centre = lambda b: ((b[0][0] + b[1][0]) / 2, (b[0][1] + b[1][1]) / 2)
+    kind = key[0]
+    if kind in ("nfet", "pfet"):
+        metal = boxes(M1)
+        gate = max(metal, key=lambda b: b[1][1])
+        strips = sorted((b for b in metal if b is not gate), key=lambda b: b[0][0])
+        (dx, dy), (sx, sy) = centre(strips[0]), centre(strips[-1])
+        gx = centre(gate)[0]
+        return dict(d=(dx, dy, "m1", "down"), s=(sx, sy, "m1", "down"),
+                    g=(gx, gate[0][1] + 0.16, "m1", "up"))
+    if kind == "res":
+        heads = sorted(boxes(M1), key=lambda b: b[0][1])
+        return dict(bottom=centre(heads[0]) + ("m1", "down"), top=centre(heads[-1]) + ("m1", "up"))
+    plates = sorted(boxes(M4), key=lambda b: (b[1][0] - b[0][0]) * (b[1][1] - b[0][1]))
+    top, bottom = plates[-1], plates[0]
+    return dict(top=(centre(top)[0], top[0][1], "m4", "down"),
+                bottom=(centre(bottom)[0], bottom[0][1], "m4", "down"))
+
+
+# ---------------------------------------------------------------- drawing helpers
+def rect(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
+                             layer=layer[0], datatype=layer[1]))
+
+
+def square(cell, layer, x, y, half):
+    rect(cell, layer, x - half, y - half, x + half, y + half)
+
+
+def via1(cell, x, y):
+    square(cell, M1, x, y, 0.16)
+    square(cell, VIA1, x, y, 0.075)
+    square(cell, M2, x, y, 0.16)
+
+
+def via2(cell, x, y):
+    square(cell, M2, x, y, 0.2)
+    square(cell, VIA2, x, y, 0.1)
+    square(cell, M3, x, y, 0.2)
+
+
+def via3(cell, x, y):
+    square(cell, M3, x, y, 0.2)
+    square(cell, VIA3, x, y, 0.1)
+    square(cell, M4, x, y, 0.2)
+
+
+def bar(cell, a, b, kind):
+    """Tap bar from a to b (horizontal or vertical), contacted up to metal 1."""
+    half = 0.3
+    for layer in (TAP, LI, M1):
+        rect(cell, layer, a[0] - half, a[1] - half, b[0] + half, b[1] + half)
+    rect(cell, NSDM if kind == "n" else PSDM, a[0] - 0.425, a[1] - 0.425, b[0] + 0.425, b[1] + 0.425)
+    length = math.hypot(b[0] - a[0], b[1] - a[1])
+    for i in range(int((length - 1.0) / 0.5) + 1):
+        t = (0.5 + i * 0.5) / length
+        x, y = a[0] + t * (b[0] - a[0]), a[1] + t * (b[1] - a[1])
+        square(cell, LICON, x, y, 0.085)
+        square(cell, MCON, x, y, 0.085)
+
+
+def ring(cell, box, kind, hv):
+    """Tap ring on the centre line of box; kind 'n' (n-tap in its well) or 'p' (p-tap)."""
+    x0, y0, x1, y1 = box
+    for a, b in (((x0, y0), (x1, y0)), ((x0, y1), (x1, y1)), ((x0, y0), (x0, y1)), ((x1, y0), (x1, y1))):
+        bar(cell, a, b, kind)
+    if kind == "n":
+        rect(cell, NWELL, x0 - 0.9, y0 - 0.9, x1 + 0.9, y1 + 0.9)
+    if hv:
+        rect(cell, HVI, x0 - 1.4, y0 - 1.4, x1 + 1.4, y1 + 1.4)
+
+
+# ---------------------------------------------------------------- placement and routing
+def lanes(intervals):
+    """Left-edge lane assignment: net -> lane index."""
+    ends, lane_of = [], {}
+    for net, (a, b) in sorted(intervals.items(), key=lambda item: (item[1][0], item[0])):
+        for i, end in enumerate(ends):
+            if a > end + 1.0:
+                ends[i], lane_of[net] = b, i
+                break
+        else:
+            ends.append(b)
+            lane_of[net] = len(ends) - 1
+    return lane_of, len(ends)
+
+
+def main():
+    devices = read_netlist(NETLIST)
+    names = [d["name"] for d in devices]
+    if len(set(names)) != len(names):
+        fail("duplicate instance names")
+    by_group = {}
+    for device in devices:
+        by_group.setdefault(group_of(device), []).append(device)
+    rowed = [g for _, groups in ROWS for g in groups]
+    for group in by_group:
+        if group not in rowed:
+            fail("group %s has no row" % group)
+
+    # units in rows, with dummy ends
+    rows = []
+    for region, groups in ROWS:
+        items = []
+        for group in groups:
+            spec = ARRAYS[group]
+            units = arrange(by_group.get(group, []), spec)
+            if units and spec["dummy"]:
+                units = [dummy(units[0])] + units + [dummy(units[-1])]
+            items.append((group, units))
+        rows.append(dict(region=region, groups=items))
+    placed = [u["device"] for row in rows for _, units in row["groups"] for u in units if u["device"]]
+    if set(placed) != set(names):
+        fail("not placed: %s; placed but not in the netlist: %s"
+             % (sorted(set(names) - set(placed)), sorted(set(placed) - set(names))))
+
+    keys = sorted({u["cell"] for row in rows for _, units in row["groups"] for u in units})
+    cells = generate(keys)
+
+    # x placement
+    for row in rows:
+        x = 0.0
+        row["clusters"] = []
+        for group, units in row["groups"]:
+            if not units:
+                continue
+            if ARRAYS[group].get("island"):
+                x += 8.0
+            start = x
+            for unit in units:
+                (low, high) = cells[unit["cell"]][0].bounding_box()
+                step = {"nfet": GAP, "pfet": GAP, "cap": 3.0}.get(unit["cell"][0], 0.0)
+                pitch = 1.17 if unit["cell"][0] == "res" else None
+                unit["x"] = x - low[0] if pitch is None else x + pitch / 2
+                x += (high[0] - low[0] + step) if pitch is None else pitch
+                unit["low"], unit["high"] = low, high
+            row["clusters"].append(dict(group=group, x0=start, x1=x, units=units))
+            if ARRAYS[group].get("island"):
+                x += 8.0
+        row["width"] = x
+        row["height"] = max(u["high"][1] - u["low"][1] for _, units in row["groups"] for u in units)
+
+    # channels: nets per row side
+    for row in rows:
+        row["up"], row["down"] = {}, {}
+        for _, units in row["groups"]:
+            for unit in units:
+                for terminal, (tx, ty, layer, side) in cells[unit["cell"]][1].items():
+                    net = unit["nets"][terminal]
+                    row[side].setdefault(net, []).append(unit["x"] + tx)
+    appear = {}
+    for row in rows:
+        for side in ("up", "down"):
+            for net in row[side]:
+                appear[net] = appear.get(net, 0) + 1
+    spined = sorted(net for net in appear if appear[net] > 1 or net in PORTS)
+    for port in PORTS:
+        if port not in appear:
+            fail("port %s reaches no device" % port)
+    right = max(row["width"] for row in rows) + 2 * RING + 3.0
+    spine_x = {net: right + i * SPINE for i, net in enumerate(PORTS + [n for n in spined if n not in PORTS])}
+
+    # y placement, top down
+    top = gdstk.Cell("dda_core")
+    y = 0.0
+    regions = {}
+    previous = None
+    for row in rows:
+        if previous is not None and row["region"] != previous:
+            y -= 2 * RING + 4.0
+        previous = row["region"]
+        for side in ("up", "down"):
+            intervals = {}
+            for net, xs in row[side].items():
+                intervals[net] = (min(xs), spine_x[net] if net in spine_x else max(xs))
+            row[side + "_lane"], count = lanes(intervals)
+            row[side + "_count"] = count
+        y_top = y
+        y -= MARGIN + (2.0 if row["region"] == "c" else 0.0)
+        row["up_y"] = {net: y - (count - 1 - lane) * PITCH for net, lane in row["up_lane"].items()
+                       for count in [row["up_count"]]}
+        y -= row["up_count"] * PITCH + MARGIN
+        row["top"] = y
+        y -= row["height"]
+        row["bottom"] = y
+        y -= MARGIN + (1.0 if row["region"] in ("p", "n") else 2.0 if row["region"] == "c" else 0.0)
+        row["down_y"] = {net: y - lane * PITCH for net, lane in row["down_lane"].items()}
+        y -= row["down_count"] * PITCH + MARGIN
+        box = regions.setdefault(row["region"], [1e9, 1e9, -1e9, -1e9])
+        box[:] = [min(box[0], 0.0), min(box[1], y), max(box[2], row["width"]), max(box[3], y_top)]
+
+    # devices, stubs, tracks
+    tracks = []
+    for row in rows:
+        for unit in [u for _, units in row["groups"] for u in units]:
+            cell, pins = cells[unit["cell"]]
+            uy = row["bottom"] - unit["low"][1]
+            top.add(gdstk.Reference(cell, (unit["x"], uy)))
+            for terminal, (tx, ty, layer, side) in pins.items():
+                net = unit["nets"][terminal]
+                x, y0 = unit["x"] + tx, uy + ty
+                ty_track = row[side + "_y"][net]
+                if layer == "m1":
+                    via1(top, x, y0)
+                    rect(top, M2, x - 0.15, y0, x + 0.15, ty_track)
+                    via2(top, x, ty_track)
+                else:
+                    rect(top, M4, x - 0.3, y0 + 0.2, x + 0.3, ty_track)
+                    via3(top, x, ty_track)
+        for side in ("up", "down"):
+            for net, xs in row[side].items():
+                ty = row[side + "_y"][net]
+                end = spine_x.get(net, max(xs))
+                rect(top, M3, min(xs) - 0.2, ty - 0.2, end + 0.2, ty + 0.2)
+                tracks.append((net, ty, min(xs), end))
+                if net in spine_x:
+                    via3(top, end, ty)
+        # implants: one run over a MOS row, one a contiguous resistor run
+        kind = row["clusters"][0]["units"][0]["cell"][0]
+        y0 = row["bottom"]
+        if kind in ("nfet", "pfet"):
+            units = [u for c in row["clusters"] for u in c["units"]]
+            x0 = units[0]["x"] + units[0]["low"][0]
+            x1 = units[-1]["x"] + units[-1]["high"][0]
+            y1 = y0 + row["height"]
+            for layer in ((NSDM, HVNTM) if kind == "nfet" else (PSDM,)):
+                rect(top, layer, x0, y0, x1, y1)
+        elif kind == "res":
+            runs = []
+            for cluster in row["clusters"]:
+                island = ARRAYS[cluster["group"]].get("island")
+                if runs and not island and abs(runs[-1][1] - cluster["x0"]) < 1e-6:
+                    runs[-1][1] = cluster["x1"]
+                    runs[-1][2] += cluster["units"]
+                else:
+                    runs.append([cluster["x0"], cluster["x1"], list(cluster["units"])])
+                if island:
+                    ybox = (min(row["down_y"].values(), default=y0) - 2.0,
+                            max(row["up_y"].values(), default=y0) + 2.0)
+                    regions["island"] = [cluster["x0"] - 2.5, ybox[0], cluster["x1"] + 2.5, ybox[1]]
+            for x0, x1, units in runs:
+                y1 = y0 + max(u["high"][1] - u["low"][1] for u in units)
+                rect(top, RPM, x0, y0, x1, y1)
+                rect(top, PSDM, x0 + 0.18, y0 + 0.09, x1 - 0.18, y1 - 0.09)
+
+    # rings and their taps where a track of their net crosses a side
+    rings = [("p", "n", "vdd", True), ("n", "p", "vss", True), ("r", "p", "vss", False),
+             ("island", "n", "vdd", False)]
+    for region, kind, net, hv in rings:
+        if region not in regions:
+            continue
+        x0, y0, x1, y1 = regions[region]
+        margin = RING if region != "island" else 0.0
+        box = (x0 - margin, y0 - margin, x1 + margin, y1 + margin)
+        ring(top, box, kind, hv)
+        taps = 0
+        for track_net, ty, a, b in tracks:
+            if track_net != net or not box[1] < ty < box[3]:
+                continue
+            for edge in (box[0], box[2]):
+                if a - 0.2 <= edge <= b + 0.2:
+                    via1(top, edge, ty)
+                    via2(top, edge, ty)
+                    taps += 1
+        if not taps:
+            fail("ring %s has no %s track across it" % (region, net))
+        for row in rows:
+            if row["region"] == region and region in ("p", "n"):
+                strip = row["bottom"] - 1.0
+                bar(top, (box[0], strip), (box[2], strip), kind)
+    if "p" in regions and "n" in regions:
+        p, n = regions["p"], regions["n"]
+        rect(top, HVI, min(p[0], n[0]) - RING - 1.4, n[1] - RING - 1.4,
+             max(p[2], n[2]) + RING + 1.4, p[3] + RING + 1.4)
+
+    # spines and port labels
+    for net, x in spine_x.items():
+        ys = [ty for track_net, ty, _, _ in tracks if track_net == net]
+        y0, y1 = min(ys), max(ys)
+        if net in PORTS:
+            y1 = regions["p"][3] + RING + 4.0
+        rect(top, M4, x - 0.3, y0 - 0.3, x + 0.3, y1)
+        if net in PORTS:
+            rect(top, M4_PIN, x - 0.3, y1 - 1.0, x + 0.3, y1)
+            top.add(gdstk.Label(net, (x, y1 - 0.5), layer=M4_TEXT[0], texttype=M4_TEXT[1]))
+
+    library = gdstk.Library("dda_core", unit=1e-6, precision=5e-9)
+    library.add(top, *top.dependencies(True))
+    out = os.path.join(BUILD, "dda_core.gds")
+    library.write_gds(out, timestamp=datetime(2000, 1, 1))
+    (x0, y0), (x1, y1) = top.bounding_box()
+    print("dda_core: %d devices, %d units, %.1f x %.1f um -> %s"
+          % (len(devices), len(placed), x1 - x0, y1 - y0, os.path.relpath(out, ROOT)))
+
+
+if __name__ == "__main__":
+    main()
