@@ -71,10 +71,10 @@ ROWS = [
 ]
 
 GAP = 0.6          # between device cells
-PITCH = 1.0        # track pitch
+PITCH = 1.4        # track pitch
 MARGIN = 1.2       # row to channel
 RING = 2.5         # region edge to ring centre
-SPINE = 1.4        # spine pitch
+SPINE = 2.0        # spine pitch
 
 
 def fail(message):
@@ -397,7 +397,12 @@ def main():
         if port not in appear:
             fail("port %s reaches no device" % port)
     right = max(row["width"] for row in rows) + 2 * RING + 3.0
-    spine_x = {net: right + i * SPINE for i, net in enumerate(PORTS + [n for n in spined if n not in PORTS])}
+    # the two halves of the sorted list interleaved, so that the two ends of a resistor (s2pa,
+    # s2pb) never run side by side: their coupling bypasses RS and raised the CM
+    inner = [n for n in spined if n not in PORTS]
+    half = (len(inner) + 1) // 2
+    inner = [n for pair in zip(inner[:half], inner[half:] + [None]) for n in pair if n]
+    spine_x = {net: right + i * SPINE for i, net in enumerate(PORTS + inner)}
 
     # y placement, top down
     top = gdstk.Cell("dda_core")
