@@ -55,20 +55,23 @@ ARRAYS = {
     "rl_p": dict(segments=2, order="name", dummy=False, island=True),
     "cap": dict(order="name", dummy=False),
 }
-# rows, top to bottom: region, groups
+# rows, top to bottom: region, groups; the output gates and the summing nodes meet at the caps
 ROWS = [
+    ("p", ["bias_p"]),
+    ("p", ["steer"]),
+    ("p", ["tail_p"]),
     ("p", ["pair_p"]),
     ("p", ["sum_p", "out_p"]),
-    ("p", ["tail_p"]),
-    ("p", ["steer"]),
-    ("p", ["bias_p"]),
-    ("n", ["bias_n"]),
-    ("n", ["sum_n", "out_n"]),
-    ("n", ["tail_n"]),
-    ("n", ["pair_n"]),
-    ("r", ["rs", "rl_n", "rl_p"]),
     ("c", ["cap"]),
+    ("n", ["sum_n", "out_n"]),
+    ("n", ["pair_n"]),
+    ("n", ["tail_n"]),
+    ("n", ["bias_n"]),
+    ("r", ["rs", "rl_n", "rl_p"]),
 ]
+
+# nodes inside the slave's loop: shortest wires
+FAST = ["gp", "gn", "ta", "tb", "ba", "bb", "tg", "bg", "qd", "q"]
 
 GAP = 0.6          # between device cells
 PITCH = 1.4        # track pitch
@@ -402,7 +405,10 @@ def main():
     inner = [n for n in spined if n not in PORTS]
     half = (len(inner) + 1) // 2
     inner = [n for pair in zip(inner[:half], inner[half:] + [None]) for n in pair if n]
-    spine_x = {net: right + i * SPINE for i, net in enumerate(PORTS + inner)}
+    # loop nodes nearest the rows: their tracks run to their spines
+    near = [n for n in FAST if n in spined]
+    order = near + [n for n in PORTS + inner if n not in near]
+    spine_x = {net: right + i * SPINE for i, net in enumerate(order)}
 
     # y placement, top down
     top = gdstk.Cell("dda_core")
