@@ -50,24 +50,19 @@ ARRAYS = {
     "out_n": dict(wmax=8, order="name", dummy=False),
     "bias_p": dict(wmax=10, order="name", dummy=False),
     "bias_n": dict(wmax=5, order="name", dummy=False),
-    "rs": dict(segments=8, order="centroid", dummy=True),
+    "rs": dict(segments=8, order="centroid", dummy=True, ends="bottom"),
     "rl_n": dict(segments=2, order="name", dummy=False),
     "rl_p": dict(segments=2, order="name", dummy=False, island=True),
     "cap": dict(order="name", dummy=False),
 }
-# rows, top to bottom: region, groups; the output gates and the summing nodes meet at the caps
-ROWS = [
-    ("p", ["bias_p"]),
-    ("p", ["steer"]),
-    ("p", ["tail_p"]),
-    ("p", ["pair_p"]),
-    ("p", ["sum_p", "out_p"]),
-    ("c", ["cap"]),
-    ("n", ["sum_n", "out_n"]),
-    ("n", ["pair_n"]),
-    ("n", ["tail_n"]),
-    ("n", ["bias_n"]),
-    ("r", ["rs", "rl_n", "rl_p"]),
+# two columns of rows, top to bottom, either side of one spine channel; "above" ends and "below"
+# starts at one line across both. The pairs sit above it, each over the mirror its drains fold
+# into (pair_p over sum_n, pair_n over sum_p), so the summing nodes cross one row gap only.
+COLUMNS = [
+    dict(above=[("p", ["bias_p"]), ("p", ["steer"]), ("p", ["tail_p"]), ("p", ["pair_p"])],
+         below=[("n", ["sum_n", "out_n"]), ("c", ["cap"]), ("n", ["bias_n"])]),
+    dict(above=[("r", ["rs"]), ("n", ["tail_n"]), ("n", ["pair_n"])],
+         below=[("p", ["sum_p", "out_p"]), ("r", ["rl_n", "rl_p"])]),
 ]
 
 # nodes inside the slave's loop: shortest wires
@@ -156,8 +151,9 @@ def split(device, spec):
         length = round(device["l"] / count, 3)
         nodes = [nets[0]] + ["%s_%d" % (device["name"].lower(), i) for i in range(1, count)] + [nets[1]]
         units = []
+        flip = spec.get("ends") == "bottom"
         for i in range(count):
-            top, bottom = (nodes[i], nodes[i + 1]) if i % 2 == 0 else (nodes[i + 1], nodes[i])
+            top, bottom = (nodes[i], nodes[i + 1]) if (i % 2 == 0) != flip else (nodes[i + 1], nodes[i])
             units.append(dict(cell=("res", device["w"], length), nets=dict(top=top, bottom=bottom)))
         return units
     return [dict(cell=("cap", device["w"], device["l"]), nets=dict(top=nets[0], bottom=nets[1]))]
@@ -266,6 +262,7 @@ def rect(cell, layer, x0, y0, x1, y1):
 
 
 def square(cell, layer, x, y, half):
+    x, y = round(x / 0.005) * 0.005, round(y / 0.005) * 0.005
     rect(cell, layer, x - half, y - half, x + half, y + half)
 
 
@@ -335,14 +332,16 @@ def main():
     by_group = {}
     for device in devices:
         by_group.setdefault(group_of(device), []).append(device)
-    rowed = [g for _, groups in ROWS for g in groups]
+    plan = [(c, part, region, groups) for c, column in enumerate(COLUMNS)
+            for part in ("above", "below") for region, groups in column[part]]
+    rowed = [g for *_, groups in plan for g in groups]
     for group in by_group:
         if group not in rowed:
             fail("group %s has no row" % group)
 
     # units in rows, with dummy ends
     rows = []
-    for region, groups in ROWS:
+    for column, part, region, groups in plan:
         items = []
         for group in groups:
             spec = ARRAYS[group]
@@ -350,7 +349,8 @@ def main():
             if units and spec["dummy"]:
                 units = [dummy(units[0])] + units + [dummy(units[-1])]
             items.append((group, units))
-        rows.append(dict(region=region, groups=items))
+        if any(units for _, units in items):
+            rows.append(dict(column=column, part=part, region=region, groups=items))
     placed = [u["device"] for row in rows for _, units in row["groups"] for u in units if u["device"]]
     if set(placed) != set(names):
         fail("not placed: %s; placed but not in the netlist: %s"
@@ -359,7 +359,7 @@ def main():
     keys = sorted({u["cell"] for row in rows for _, units in row["groups"] for u in units})
     cells = generate(keys)
 
-    # x placement
+    # x placement within each row
     for row in rows:
         x = 0.0
         row["clusters"] = []
@@ -390,55 +390,96 @@ def main():
                 for terminal, (tx, ty, layer, side) in cells[unit["cell"]][1].items():
                     net = unit["nets"][terminal]
                     row[side].setdefault(net, []).append(unit["x"] + tx)
-    appear = {}
+    appear, right_side = {}, {}
     for row in rows:
         for side in ("up", "down"):
             for net in row[side]:
                 appear[net] = appear.get(net, 0) + 1
-    spined = sorted(net for net in appear if appear[net] > 1 or net in PORTS)
+                right_side[net] = right_side.get(net, 0) + row["column"]
     for port in PORTS:
         if port not in appear:
             fail("port %s reaches no device" % port)
-    right = max(row["width"] for row in rows) + 2 * RING + 3.0
-    # the two halves of the sorted list interleaved, so that the two ends of a resistor (s2pa,
-    # s2pb) never run side by side: their coupling bypasses RS and raised the CM
-    inner = [n for n in spined if n not in PORTS]
-    half = (len(inner) + 1) // 2
-    inner = [n for pair in zip(inner[:half], inner[half:] + [None]) for n in pair if n]
-    # loop nodes nearest the rows: their tracks run to their spines
-    near = [n for n in FAST if n in spined]
-    order = near + [n for n in PORTS + inner if n not in near]
-    spine_x = {net: right + i * SPINE for i, net in enumerate(order)}
+    spined = [net for net in appear if appear[net] > 1 or net in PORTS]
 
-    # y placement, top down
-    top = gdstk.Cell("dda_core")
-    y = 0.0
-    regions = {}
-    previous = None
+    # spine channel between the columns: a net used on one side only has its spine at that edge,
+    # loop nodes outermost within their side
+    def rank(net):
+        score = right_side[net] / appear[net]
+        fast = net in FAST
+        return (score, (0 if fast else 1) if score < 0.5 else (1 if fast else 0), net)
+    order = sorted(spined, key=rank)
+    # the two ends of a resistor never run side by side: their coupling bypasses RS (CM)
+    ends = [set(d["nets"][:2]) for d in devices if d["kind"] == "res"]
+    for i in range(1, len(order) - 1):
+        if {order[i - 1], order[i]} in ends:
+            order[i], order[i + 1] = order[i + 1], order[i]
+    start = 2 * RING + 3.0
+    spine_x = {net: start + i * SPINE for i, net in enumerate(order)}
+    right = start + (len(order) - 1) * SPINE + 2 * RING + 3.0
     for row in rows:
-        if previous is not None and row["region"] != previous:
-            y -= 2 * RING + 4.0
-        previous = row["region"]
+        shift = -row["width"] if row["column"] == 0 else right
+        row["x0"], row["x1"] = shift, shift + row["width"]
+        for _, units in row["groups"]:
+            for unit in units:
+                unit["x"] += shift
+        for cluster in row["clusters"]:
+            cluster["x0"] += shift
+            cluster["x1"] += shift
         for side in ("up", "down"):
-            intervals = {}
-            for net, xs in row[side].items():
-                intervals[net] = (min(xs), spine_x[net] if net in spine_x else max(xs))
-            row[side + "_lane"], count = lanes(intervals)
-            row[side + "_count"] = count
-        y_top = y
-        y -= MARGIN + (2.0 if row["region"] == "c" else 0.0)
-        row["up_y"] = {net: y - (count - 1 - lane) * PITCH for net, lane in row["up_lane"].items()
-                       for count in [row["up_count"]]}
-        y -= row["up_count"] * PITCH + MARGIN
-        row["top"] = y
-        y -= row["height"]
-        row["bottom"] = y
-        y -= MARGIN + (1.0 if row["region"] in ("p", "n") else 2.0 if row["region"] == "c" else 0.0)
-        row["down_y"] = {net: y - lane * PITCH for net, lane in row["down_lane"].items()}
-        y -= row["down_count"] * PITCH + MARGIN
-        box = regions.setdefault(row["region"], [1e9, 1e9, -1e9, -1e9])
-        box[:] = [min(box[0], 0.0), min(box[1], y), max(box[2], row["width"]), max(box[3], y_top)]
+            for net in row[side]:
+                row[side][net] = [x + shift for x in row[side][net]]
 
+    # y placement, each column top down, shifted so that "above" ends at one line
+    def snap(y, column):
+        # the columns' tracks meet in the spine channel: their grids are half a pitch apart
+        phase = column * PITCH / 2
+        return round(math.floor(round((y - phase) / PITCH, 6)) * PITCH + phase, 3)
+
+    def stack(column, y):
+        previous, line = None, None
+        for row in [r for r in rows if r["column"] == column]:
+            if row["part"] == "below" and line is None:
+                line = y
+            if previous is not None and row["region"] != previous:
+                y -= 2 * RING + 4.0
+            previous = row["region"]
+            for side in ("up", "down"):
+                intervals = {}
+                for net, xs in row[side].items():
+                    span = xs + ([spine_x[net]] if net in spine_x else [])
+                    intervals[net] = (min(span), max(span))
+                row[side + "_lane"], count = lanes(intervals)
+                row[side + "_count"] = count
+            row["y_top"] = y
+            y = snap(y - MARGIN - (2.0 if row["region"] == "c" else 0.0), column)
+            row["up_y"] = {net: y - (count - 1 - lane) * PITCH for net, lane in row["up_lane"].items()
+                           for count in [row["up_count"]]}
+            y -= row["up_count"] * PITCH + MARGIN
+            row["top"] = y
+            y -= row["height"]
+            row["bottom"] = y
+            y = snap(y - MARGIN - (1.0 if row["region"] in ("p", "n") else 2.0 if row["region"] == "c" else 0.0),
+                     column)
+            row["down_y"] = {net: y - lane * PITCH for net, lane in row["down_lane"].items()}
+            y -= row["down_count"] * PITCH + MARGIN
+            row["y_bottom"] = y
+        return line if line is not None else y
+
+    for column in range(len(COLUMNS)):
+        line = stack(column, 0.0)
+        stack(column, -round(line / PITCH) * PITCH)
+    regions, run = {}, None
+    for row in rows:
+        if run is None or run[0] != (row["column"], row["region"]) or row["y_top"] < run[1] - 1e-6:
+            run = [(row["column"], row["region"]), None, len(regions)]
+        key = (row["region"], row["column"], run[2])
+        row["ring"] = key
+        box = regions.setdefault(key, [1e9, 1e9, -1e9, -1e9])
+        box[:] = [min(box[0], row["x0"]), min(box[1], row["y_bottom"]), max(box[2], row["x1"]),
+                  max(box[3], row["y_top"])]
+        run[1] = row["y_bottom"]
+
+    top = gdstk.Cell("dda_core")
     # devices, stubs, tracks
     tracks = []
     for row in rows:
@@ -460,11 +501,11 @@ def main():
         for side in ("up", "down"):
             for net, xs in row[side].items():
                 ty = row[side + "_y"][net]
-                end = spine_x.get(net, max(xs))
-                rect(top, M3, min(xs) - 0.2, ty - 0.2, end + 0.2, ty + 0.2)
-                tracks.append((net, ty, min(xs), end))
+                span = xs + ([spine_x[net]] if net in spine_x else [])
+                rect(top, M3, min(span) - 0.2, ty - 0.2, max(span) + 0.2, ty + 0.2)
+                tracks.append((net, ty, min(span), max(span)))
                 if net in spine_x:
-                    via3(top, end, ty)
+                    via3(top, spine_x[net], ty)
         # implants: one run over a MOS row, one a contiguous resistor run
         kind = row["clusters"][0]["units"][0]["cell"][0]
         y0 = row["bottom"]
@@ -494,12 +535,13 @@ def main():
                 rect(top, PSDM, x0 + 0.18, y0 + 0.09, x1 - 0.18, y1 - 0.09)
 
     # rings and their taps where a track of their net crosses a side
-    rings = [("p", "n", "vdd", True), ("n", "p", "vss", True), ("r", "p", "vss", False),
-             ("island", "n", "vdd", False)]
-    for region, kind, net, hv in rings:
-        if region not in regions:
+    rings = {"p": ("n", "vdd", True), "n": ("p", "vss", True), "r": ("p", "vss", False),
+             "island": ("n", "vdd", False)}
+    for key, (x0, y0, x1, y1) in regions.items():
+        region = key if key == "island" else key[0]
+        if region == "c":
             continue
-        x0, y0, x1, y1 = regions[region]
+        kind, net, hv = rings[region]
         margin = RING if region != "island" else 0.0
         box = (x0 - margin, y0 - margin, x1 + margin, y1 + margin)
         ring(top, box, kind, hv)
@@ -515,20 +557,14 @@ def main():
         if not taps:
             fail("ring %s has no %s track across it" % (region, net))
         for row in rows:
-            if row["region"] == region and region in ("p", "n"):
+            if row["ring"] == key and region in ("p", "n"):
                 strip = row["bottom"] - 1.0
                 bar(top, (box[0], strip), (box[2], strip), kind)
-    if "p" in regions and "n" in regions:
-        p, n = regions["p"], regions["n"]
-        rect(top, HVI, min(p[0], n[0]) - RING - 1.4, n[1] - RING - 1.4,
-             max(p[2], n[2]) + RING + 1.4, p[3] + RING + 1.4)
 
     # spines and port labels
     for net, x in spine_x.items():
         ys = [ty for track_net, ty, _, _ in tracks if track_net == net]
-        y0, y1 = min(ys), max(ys)
-        if net in PORTS:
-            y1 = regions["p"][3] + RING + 4.0
+        y0, y1 = min(ys), max(ys) + 1.0
         rect(top, M4, x - 0.3, y0 - 0.3, x + 0.3, y1)
         if net in PORTS:
             rect(top, M4_PIN, x - 0.3, y1 - 1.0, x + 0.3, y1)
