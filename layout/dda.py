@@ -72,7 +72,7 @@ GAP = 0.6          # between device cells
 PITCH = 1.4        # track pitch
 MARGIN = 1.2       # row to channel
 RING = 2.5         # region edge to ring centre
-SPINE = 2.0        # spine pitch
+SPINE = 1.4        # spine pitch
 
 
 def fail(message):
