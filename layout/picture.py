@@ -27,4 +27,5 @@ for (layer, datatype), colour in LAYERS:
     props.dither_pattern = 0 if (layer, datatype) in ((64, 20), (70, 20), (71, 20)) else 1
     view.insert_layer(view.end_layers(), props)
 view.zoom_fit()
-view.save_image_with_options(png, 480, 1400, 0, 0, 0, db.DBox(), False)
+box = view.active_cellview().layout().top_cell().dbbox()
+view.save_image_with_options(png, 480, round(480 * box.height() / box.width()), 0, 0, 0, db.DBox(), False)
