@@ -12,13 +12,19 @@ XMPN   vbn  ibm  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=4 nf=1 ad=2 as=2 pd=
 XMNBD  vbn  vbn  vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=4 nf=1 ad=2 as=2 pd=9 ps=9            $ n reference diode, 1 uA
 XMNVT  vbpt vbn  vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=5 nf=1 ad=2.5 as=2.5 pd=11 ps=11      $ 1.25 uA into the long p diode
 XMPVT  vbpt vbpt vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=8 W=4 nf=1 ad=2 as=2 pd=9 ps=9           $ long p diode: low gm/Id for the FC top sources
-* cascode gate references (strong-inversion long diodes at 0.5 uA; sizes set by simulation)
+* cascode gate references
 XMPGO  vcno ibm  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=1 nf=1 ad=0.5 as=0.5 pd=3 ps=3        $ 0.5 uA
-XMNGO  vcno vcno vss vss sky130_fd_pr__nfet_g5v0d10v5 L=12 W=1 nf=1 ad=0.5 as=0.5 pd=3 ps=3       $ vcno ~1.2 V: leg n bottoms at Vds ~0.2 V at 50 uA (out of triode at P low)
+XMNGO  vcno vcno vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=0.42 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84   $ vcno ~1.0 V: L = 2 as the leg cascodes, so it follows their Vgs over the corners
 XMPGF  vcnf ibm  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=1 nf=1 ad=0.5 as=0.5 pd=3 ps=3        $ 0.5 uA
 XMNGF  vcnf vcnf vss vss sky130_fd_pr__nfet_g5v0d10v5 L=20 W=1 nf=1 ad=0.5 as=0.5 pd=3 ps=3       $ vcnf ~1.4 V: fa, fb at ~0.5 V
-XMNGP  vcpo vbn  vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=1 nf=1 ad=0.5 as=0.5 pd=3 ps=3            $ 0.5 uA
-XMPGP  vcpo vcpo vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=13 W=1 nf=1 ad=0.5 as=0.5 pd=3 ps=3        $ vcpo ~vdd-1.3 V: return p bottoms at Vsd ~0.2 V
+XMNGP  vcpo vbn  vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=1 nf=1 ad=0.5 as=0.5 pd=3 ps=3            $ 0.25 uA
+* vcpo: six L = 1 devices in series act as one L = 6 diode in the return cascodes' L = 1 bin, so vcpo follows their Vsg over the corners
+XMPG1  vcp1 vcpo vdd  vdd sky130_fd_pr__pfet_g5v0d10v5 L=1 W=0.42 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84   $ vcpo ~vdd-1.41 V at 0.25 uA: return sources at Vsd ~0.25 V
+XMPG2  vcp2 vcpo vcp1 vdd sky130_fd_pr__pfet_g5v0d10v5 L=1 W=0.42 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XMPG3  vcp3 vcpo vcp2 vdd sky130_fd_pr__pfet_g5v0d10v5 L=1 W=0.42 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XMPG4  vcp4 vcpo vcp3 vdd sky130_fd_pr__pfet_g5v0d10v5 L=1 W=0.42 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XMPG5  vcp5 vcpo vcp4 vdd sky130_fd_pr__pfet_g5v0d10v5 L=1 W=0.42 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XMPG6  vcpo vcpo vcp5 vdd sky130_fd_pr__pfet_g5v0d10v5 L=1 W=0.42 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XCDN   vcno vss  sky130_fd_pr__cap_mim_m3_1 W=12 L=12                                            $ holds the leg cascode gates against P's swing
 XMCDP  vdd  vcpo vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=10 W=10 nf=1 ad=5 as=5 pd=21 ps=21     $ MOS decoupling of vcpo (inverted, ~0.3 pF)
 XMNGQ  vcpf vbn  vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=1 nf=1 ad=0.5 as=0.5 pd=3 ps=3            $ 0.5 uA
@@ -63,7 +69,7 @@ XMQX3  rx   ibm  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=20 nf=1 ad=5 as=10 p
 XMQX4  rx   ibm  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=20 nf=1 ad=5 as=10 pd=21 ps=42
 XMQX5  rx   ibm  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=20 nf=1 ad=5 as=10 pd=21 ps=42
 XMQX6  rx   ibm  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=20 nf=1 ad=5 as=10 pd=21 ps=42
-XMQXC  xd   vcpo rx  vdd sky130_fd_pr__pfet_g5v0d10v5 L=1 W=120 nf=2 ad=30 as=60 pd=121 ps=242   $ p cascode of the x return, same as P's
+XMQXC  xd   vcpo rx  vdd sky130_fd_pr__pfet_g5v0d10v5 L=1 W=160 nf=2 ad=40 as=80 pd=161 ps=322  $ p cascode of the x return, same as P's
 XRF    x    y    vss sky130_fd_pr__res_high_po W=1.41 L=3.14                                      $ Rf = 1.00 kOhm with its head resistance (simulated)
 Cw_x   x    vss  5f   $ wire estimate
 Cw_y   y    vss  5f   $ wire estimate
@@ -80,7 +86,7 @@ XMQP3  rp   ibm  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=20 nf=1 ad=5 as=10 p
 XMQP4  rp   ibm  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=20 nf=1 ad=5 as=10 pd=21 ps=42
 XMQP5  rp   ibm  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=20 nf=1 ad=5 as=10 pd=21 ps=42
 XMQP6  rp   ibm  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=20 nf=1 ad=5 as=10 pd=21 ps=42
-XMQPC  p    vcpo rp  vdd sky130_fd_pr__pfet_g5v0d10v5 L=1 W=120 nf=2 ad=30 as=60 pd=121 ps=242   $ p cascode on P; L = 1, not 2: at ss and -20 C the kit's L = 2 bin gives 5% impact-ionisation current at 2.4 V Vsd
+XMQPC  p    vcpo rp  vdd sky130_fd_pr__pfet_g5v0d10v5 L=1 W=160 nf=2 ad=40 as=80 pd=161 ps=322   $ p cascode on P; W160 for a low Vdsat at P = 2.7 V, 3.0 V (W240 put 150 fF on P); L = 1, not 2: the L = 2 bin's impact ionisation at ss, -20 C
 
 *** local class-AB return: holds y at VREF, carries the +-25 uA of Rf to the rails
 * error amp: n pair (vref, y), p mirror; output into ra (ra and rb move together through the battery)
