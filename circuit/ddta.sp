@@ -14,7 +14,8 @@ XMNVT  vbpt vbn  vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=5 nf=1 ad=2.5 as=2.5
 XMPVT  vbpt vbpt vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=8 W=4 nf=1 ad=2 as=2 pd=9 ps=9           $ long p diode: low gm/Id for the FC top sources
 * cascode gate references
 XMPGO  vcno ibm  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=1 nf=1 ad=0.5 as=0.5 pd=3 ps=3        $ 0.5 uA
-XMNGO  vcno vcno vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=0.42 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84   $ vcno ~1.0 V: L = 2 as the leg cascodes, so it follows their Vgs over the corners
+XMNGO  vcno vcno vcn1 vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=0.42 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84   $ vcno ~1.1 V: two L = 2 devices in series, the leg cascodes' bin, so it follows their Vgs over the corners
+XMNGO2 vcn1 vcno vss  vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=0.42 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XMPGF  vcnf ibm  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=1 nf=1 ad=0.5 as=0.5 pd=3 ps=3        $ 0.5 uA
 XMNGF  vcnf vcnf vss vss sky130_fd_pr__nfet_g5v0d10v5 L=20 W=1 nf=1 ad=0.5 as=0.5 pd=3 ps=3       $ vcnf ~1.4 V: fa, fb at ~0.5 V
 XMNGP  vcpo vbn  vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=1 nf=1 ad=0.5 as=0.5 pd=3 ps=3            $ 0.25 uA
