@@ -289,7 +289,7 @@ signoff runs it (ss_cold: ss, res and cap high, -20 C, 3.0 V; ff_hot: ff, res an
     mid-code carry where all six bits change. Halving that error needs four times the bits' gate area
     (about 19000 um2 for the bits and MPR instead of 4800), or a segmented MSB. Neither was tried.
 
-37. **Output leg flatness at 3.0 V at tt and ff (not fixed).** After item 33, blk_ddta_leg reads
+37. **Output leg flatness at 3.0 V at tt and ff (second pass in item 39).** After item 33, blk_ddta_leg reads
     0.64% at ss_cold, 0.95% at tt and 1.70% at ff_hot (copy b, 3.0 V supply), against the plan's
     0.3%. The deviation sits at P = 2.7 V, where the P return's cascode leaves saturation: the source
     node rp sits at 2.79 V at ss_cold, 2.73 V at tt and 2.66 V at ff (3.0 V supply, P = 1.5 V), so the
@@ -316,3 +316,28 @@ signoff runs it (ss_cold: ss, res and cap high, -20 C, 3.0 V; ff_hot: ff, res an
     | 1 | return cascodes at L = 1 (item 33) | block THD 50 mV pp: 1.37% into 1 kOhm, 1.44% into 50 kOhm | block blk_ddta_tran at ff_hot, commit da1c4f5 |
     | 2 | tails W48 L8, legs L = 1, Cc kept | 1.82% into 1 kOhm, 1.88% into 50 kOhm (slower loop) | same, working copy before ce1ea46 |
     | 3 | Cc removed (ce1ea46) and LSB scaled (866f840) | swing 1.51% into 1 kOhm, 1.70% into 100 kOhm | `signoff sim signoff/destac.toml swing --corner ff_hot` at 866f840 |
+
+39. **Output leg flatness at 3.0 V, second pass (blk_ddta_leg; listed miss).** The return
+    cascode's gate came from an L = 13 p diode whose Vsg did not track the L = 1 cascode's.
+    Attempts (leg_flat_pct, worst copy, tt / ss_cold / ff_hot; block runs at commit f92392f and
+    before it): 1, a replica source plus one L = 1 cascode diode: tracks, but sits 0.27 V short of
+    the best gate voltage because the replica runs in triode at the 0.25 uA sink; not kept. 2, six
+    L = 1 W = 0.42 p devices in series (the cascodes' own bin) and W = 240 cascodes: 0.60 / 0.53 /
+    0.94%, but the leg's impedance fell to 8.3 MOhm and drive THD at ff_hot rose to 2.65% (item
+    40); not kept. 3, the same stack with W = 160 cascodes: 0.78 / 0.56 / 1.25%; kept. 4, the n
+    legs' cascode gate from two L = 2 devices in series: 0.76 / 0.53 / 1.24%; kept. Analysis: with
+    an ideal gate voltage swept per corner, P = 2.7 V at 3.0 V still deviates -0.83% (tt), -0.62%
+    (ss_cold), -1.20% (ff_hot): the return's sources get about 0.22 V and the cascode 0.08 V
+    against its 0.09 V Vdsat, and two stacked devices near weak inversion need about 10 UT, 0.31 V
+    at 85 C. Between the ends, the return's 24 MOhm (L = 1 cascode, chosen in item 33) costs about
+    0.35% from 0.5 to 2.5 V. At the corners' own supplies the leg is flat to 0.25% (tt) and 0.24%
+    (ff_hot). Meeting 0.3% at 3.0 V needs lower-density return sources (their own gate line, or
+    every IBM mirror four times wider) and a longer cascode (L = 3 or 4, clean of impact
+    ionisation at ss, -20 C); not tried. drive thd_pct after the change: 0.520% tt, 0.493%
+    ss_cold, 0.651% ff_hot (signoff sim, nominal); master_pm 65.3 / 53.4 / 72.8 deg, leg
+    impedance at 125 kHz 10.8 MOhm at worst.
+
+40. **Leg cascode gate too low: THD 2.65% at ff_hot.** With one L = 2 n diode the legs' cascode
+    gate fell to 0.90 V at ff_hot. The flatness bench holds the n leg near 10 uA, but in drive the
+    leg reaches 50 uA with P low, where its L = 1 units need more Vds than the gate leaves them.
+    Fix: two L = 2 devices in series (1.03 V at ff_hot); thd_100k at ff_hot 0.651%.
