@@ -2,31 +2,31 @@
 
 .subckt trimdac vdd vss vddd t0 t1 t2 t3 t4 t5 th ibd fa fb
 
-*** reference chain: 1 uA from ibd -> 100 nA -> 200 nA into MPR (each mirror at equal finger density)
+*** reference chain: 1 uA from ibd -> 100 nA -> 400 nA into MPR (each mirror at equal finger density)
 XMPD  ibd ibd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=10 W=40 nf=20 ad=10 as=11 pd=50 ps=55        $ diode for ibd: 20 fingers, 50 nA each
 XMPC  ndn ibd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=10 W=4 nf=2 ad=1 as=2 pd=5 ps=10             $ 2 of 20 fingers: 100 nA
 XMND  ndn ndn vss vss sky130_fd_pr__nfet_g5v0d10v5 L=20 W=2 nf=1 ad=1 as=1 pd=5 ps=5              $ n diode, one finger at 100 nA, long for matching
-XMNC  vbp ndn vss vss sky130_fd_pr__nfet_g5v0d10v5 L=20 W=4 nf=2 ad=1 as=2 pd=5 ps=10             $ two fingers: 200 nA into MPR
-XMPR  vbp vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=10 W=168 nf=84 ad=42 as=43 pd=210 ps=215     $ DAC diode: 84 fingers = 21 units, Iu ~10 nA: range 1.5 times the worst offset before trim, at ss_cold
+XMNC  vbp ndn vss vss sky130_fd_pr__nfet_g5v0d10v5 L=20 W=8 nf=4 ad=2 as=3 pd=10 ps=15             $ four fingers: 400 nA into MPR
+XMPR  vbp vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=10 W=168 nf=84 ad=42 as=43 pd=210 ps=215     $ DAC diode: 84 fingers = 42 units, Iu ~10 nA: range 1.5 times the worst offset before trim, at ss_cold
 
 *** start-up: vbp held towards VSS during the supply ramp
 * No start-up loop: a kick loop here left the core without a DC operating point in ngspice.
 XMCV  vss vbp vss vss sky130_fd_pr__nfet_g5v0d10v5 L=20 W=20 nf=1 ad=10 as=10 pd=41 ps=41     $ 1.2 pF gate capacitor to VSS: vbp starts low, MPR pulls it up
 
-*** sources: unit Iu = four fingers of W = 2, L = 10 (sigma about 2.5 %); one device a bit or segment
+*** sources: unit Iu = two fingers of W = 2, L = 10 (sigma about 3.5 %); one device a bit or segment
 * t0..t2 binary; t3..t5 decoded to seven equal segments of 8 Iu, so that every carry into the
 * top bits moves one segment against at most 7 Iu of binary bits.
-XMS0  s0    vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=10 W=8 nf=4 ad=2 as=3 pd=10 ps=15   $ bit 0: Iu, weak inversion
-XMS1  s1    vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=10 W=16 nf=8 ad=4 as=5 pd=20 ps=25   $ bit 1: 2 Iu
-XMS2  s2    vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=10 W=32 nf=16 ad=8 as=9 pd=40 ps=45   $ bit 2: 4 Iu
-XMU1  unit1 vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=10 W=64 nf=32 ad=16 as=17 pd=80 ps=85   $ segment: 8 Iu
-XMU2  unit2 vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=10 W=64 nf=32 ad=16 as=17 pd=80 ps=85
-XMU3  unit3 vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=10 W=64 nf=32 ad=16 as=17 pd=80 ps=85
-XMU4  unit4 vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=10 W=64 nf=32 ad=16 as=17 pd=80 ps=85
-XMU5  unit5 vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=10 W=64 nf=32 ad=16 as=17 pd=80 ps=85
-XMU6  unit6 vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=10 W=64 nf=32 ad=16 as=17 pd=80 ps=85
-XMU7  unit7 vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=10 W=64 nf=32 ad=16 as=17 pd=80 ps=85
-XMSH  sh    vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=10 W=4 nf=2 ad=1 as=2 pd=5 ps=10   $ half unit: two fingers, Iu / 2
+XMS0  s0    vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=10 W=4 nf=2 ad=1 as=2 pd=5 ps=10   $ bit 0: Iu, weak inversion
+XMS1  s1    vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=10 W=8 nf=4 ad=2 as=3 pd=10 ps=15   $ bit 1: 2 Iu
+XMS2  s2    vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=10 W=16 nf=8 ad=4 as=5 pd=20 ps=25   $ bit 2: 4 Iu
+XMU1  unit1 vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=10 W=32 nf=16 ad=8 as=9 pd=40 ps=45   $ segment: 8 Iu
+XMU2  unit2 vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=10 W=32 nf=16 ad=8 as=9 pd=40 ps=45
+XMU3  unit3 vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=10 W=32 nf=16 ad=8 as=9 pd=40 ps=45
+XMU4  unit4 vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=10 W=32 nf=16 ad=8 as=9 pd=40 ps=45
+XMU5  unit5 vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=10 W=32 nf=16 ad=8 as=9 pd=40 ps=45
+XMU6  unit6 vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=10 W=32 nf=16 ad=8 as=9 pd=40 ps=45
+XMU7  unit7 vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=10 W=32 nf=16 ad=8 as=9 pd=40 ps=45
+XMSH  sh    vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=10 W=2 nf=1 ad=1 as=1 pd=5 ps=5    $ half unit: one finger, Iu / 2
 
 *** steering pairs, 1 um a unit's worth (equal density): on -> fa (A gate low), off -> fb
 XMA0   fa b0n     s0    vdd sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.5 as=0.5 pd=3 ps=3   $ to fa; weak inversion, ~0.1 V of Vsd needed
