@@ -9,9 +9,11 @@ XMND  ndn ndn vss vss sky130_fd_pr__nfet_g5v0d10v5 L=20 W=2 nf=1 ad=1 as=1 pd=5 
 XMNC  vbp ndn vss vss sky130_fd_pr__nfet_g5v0d10v5 L=20 W=8 nf=4 ad=2 as=3 pd=10 ps=15             $ four fingers: 400 nA into MPR
 XMPR  vbp vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=10 W=168 nf=84 ad=42 as=43 pd=210 ps=215     $ DAC diode: 84 fingers = 42 units, Iu ~10 nA: range 1.5 times the worst offset before trim, at ss_cold
 
-*** start-up: vbp held towards VSS during the supply ramp
+*** start-up
 * No start-up loop: a kick loop here left the core without a DC operating point in ngspice.
-XMCV  vss vbp vss vss sky130_fd_pr__nfet_g5v0d10v5 L=20 W=20 nf=1 ad=10 as=10 pd=41 ps=41     $ 1.2 pF gate capacitor to VSS: vbp starts low, MPR pulls it up
+XMCV  vss vbp vss vss sky130_fd_pr__nfet_g5v0d10v5 L=20 W=20 nf=1 ad=10 as=10 pd=41 ps=41     $ 1.2 pF gate capacitor to VSS
+* The sources' gate capacitance to VDD outweighs MCV, so vbp rides up with the supply ramp and
+* MNC slews it down; at 400 nA it arrives by the ramp's end. More gate area here slows start-up.
 
 *** sources: unit Iu = two fingers of W = 2, L = 10 (sigma about 3.5 %); one device a bit or segment
 * t0..t2 binary; t3..t5 decoded to seven equal segments of 8 Iu, so that every carry into the
