@@ -28,16 +28,19 @@ copy of the replica leg: in weak inversion the pairs' gm follows their tails, so
 and the legs' match set the gain's spread over mismatch (item 34).
 
 **Trim DAC (trimdac).** The 1 uA of IBD is scaled into the DAC's own p diode, which sets the gate
-line of the bits. Bit k is one p device of 2^k units on that line, steered by a p differential
-pair to FA (bit 1) or FB (bit 0). All current always flows, so a code change only moves current
+line of the sources. Bits 0 to 2 are one p device of 2^k units each; bits 3 to 5 are decoded on
+the 3.3 V side into seven equal segments of 8 units (one device a segment), so a carry into the
+top bits switches matched units (item 41). Each source is steered by a p differential pair to FA
+(on) or FB (off). All current always flows, so a code change only moves current
 between the folding nodes: I(FA) - I(FB) = (2 code - 63) Iu + (2 TH - 1) Iu / 2, and the output
 LSB is 2 Iu / (gm_sense Rf). The on switch stays saturated about 0.75 V above FA or FB, so the
 long sources see a fixed Vsd. The unit is two fingers of W = 2 um, L = 10 um, and the half unit is
 one of them: fingers, not total width, must set the model bin (the kit's hsa mode bins by W/nf;
 plain ngspice needs `.option wnflag=1`), and the kit's corner shift of Vt scales with an
 instance's total width, so equal fingers keep the bits binary at ss and ff. A 400 um2 n-channel
-gate capacitor holds the gate line low during the supply ramp until the diode pulls it up (item
-19). The level shifters have no static current.
+gate capacitor from the gate line to VSS replaced a start-up loop (item 19); the sources' own gate
+capacitance to VDD is larger, so the line rises with the supply ramp and the reference current
+pulls it down to its operating point (item 42). The level shifters have no static current.
 
 **Comparator.** A StrongARM latch evaluates while phi = EN and not CLK (on VDD levels): CLK high
 precharges all four internal nodes to VDD with the tail off, so no static current flows in any
@@ -341,3 +344,28 @@ signoff runs it (ss_cold: ss, res and cap high, -20 C, 3.0 V; ff_hot: ff, res an
     gate fell to 0.90 V at ff_hot. The flatness bench holds the n leg near 10 uA, but in drive the
     leg reaches 50 uA with P low, where its L = 1 units need more Vds than the gate leaves them.
     Fix: two L = 2 devices in series (1.03 V at ff_hot); thd_100k at ff_hot 0.651%.
+
+41. **Trim residual: the DAC's carries, then the comparator (dc_after_trim aim 0.5 uA).** With
+    the master of items 33 to 35 the worst residual over 10 samples a corner was 0.534 uA (tt),
+    0.294 (ss_cold) and 0.710 (ff_hot) (signoff sim cal at 866f840). With the fixed comparator
+    (item 32) and the same DAC: 0.342, 0.362, 0.379 uA. The rest was the DAC's step error under
+    mismatch at the carries into the top bits (blk_trim with the kit's mismatch, seeds 1 to 8:
+    worst DNL 0.75 LSB at ss_cold, 0.48 at ff_hot). Fix: bits 3 to 5 as seven equal 8-unit
+    segments decoded by static CMOS after the level shifters (44 devices, no static current, the
+    same total switch width on FA and FB); the controller's binary interface stays. Worst DNL
+    under mismatch 0.34 LSB (ss_cold) and 0.24 LSB (ff_hot); dc_after_trim worst 0.370 uA (tt
+    sample 7), 0.279 (ss_cold sample 1), 0.413 (ff_hot sample 4), before trim up to 7.75 uA
+    (signoff sim cal at 26f862f). What is left: in those samples the comparator decided wrongly
+    with +12 to +16 mV at its input (0.12 to 0.16 uA at Rcal), always with the same sign, read
+    from V(CA) - V(CB) at each decision; that is above the plan's 5 mV sigma, and the comparator's
+    offset in place (input pair, latch, and the kickback into CA on P's high impedance against CB
+    on the slave's output) is the next term to study.
+
+42. **Twice the DAC's gate area slowed start-up five-fold (reverted).** With four fingers a unit
+    and 200 nA into the reference (same unit current) startup read 8.2 us at tt and 17.1 us at
+    ss_cold (limit 20, plan 10), against 0.025 and 2.7 us. The sources' gate capacitance to VDD
+    (about 6 pF) exceeds the 1.2 pF gate capacitor to VSS, so the gate line rises with the supply
+    ramp and the DAC starts nearly off; the reference then slews it down at its own current, and
+    until it arrives P - Q sits 10 mV off. Fix: the unit back to two fingers and 400 nA; the
+    segments alone halve the carry error. More area here needs more capacitance to VSS or a
+    larger reference current.
