@@ -68,3 +68,10 @@ check: test signoff pending
 
 clean:
 	rm -rf build
+
+# Slave common-mode ranking: one matched group at a time shifted by its Pelgrom sigma, at ff_hot
+# and ss_cold, the slave alone with 40 uA pp at 125 kHz into 100 kOhm. Prints a table and
+# writes build/cm-rank/ranking.md.
+.PHONY: cm-rank
+cm-rank:
+	$(PYTHON) scripts/cm_rank.py --out build/cm-rank
