@@ -25,12 +25,12 @@ GROUPS = [
     ("pair 1 p half, signal device", r"XP1S$"),
     ("pair 2 n half, signal device", r"XN2S$"),
     ("pair 2 p half, signal device", r"XP2S$"),
-    ("pair 1 n tail, signal side", r"XT1Na\d+$"),
-    ("pair 1 p tail, signal side", r"XT1Pa\d+$"),
-    ("pair 2 n tail, signal side", r"XT2Na\d+$"),
-    ("pair 2 p tail, signal side", r"XT2Pa\d+$"),
-    ("pair 1 p fold", r"XS1X$"),
-    ("pair 2 p fold", r"XS2X$"),
+    ("pair 1 n tail, signal side", r"XT1NA\d+$"),
+    ("pair 1 p tail, signal side", r"XT1PA\d+$"),
+    ("pair 2 n tail, signal side", r"XT2NA\d+$"),
+    ("pair 2 p tail, signal side", r"XT2PA\d+$"),
+    ("pair 1 p fold", r"XT1PX$"),
+    ("pair 2 p fold", r"XT2PX$"),
     ("pair 1 steering pair", r"XS1A$"),
     ("pair 2 steering pair", r"XS2A$"),
     ("pair 1 floors", r"XF1N$"),
@@ -40,8 +40,10 @@ GROUPS = [
     ("pair 2 RS, n half", r"XR2N$"),
     ("pair 2 RS, p half", r"XR2P$"),
     ("top summing mirror", r"XMT1$"),
-    ("bottom summing mirror", r"XMB1m$"),
-    ("class-AB control", r"XMAN$"),
+    ("top summing mirror, resistor", r"XRT1$"),
+    ("bottom summing mirror", r"XMB1$"),
+    ("bottom summing mirror, resistor", r"XRB1$"),
+    ("class-AB control", r"XAN$"),
 ]
 
 
@@ -57,8 +59,8 @@ def pelgrom():
     return found
 
 
-def header(corner):
-    """Write the model header of one corner, as signoff writes it."""
+def header(corner, seed=0):
+    """Write the model header of one corner, as signoff writes it; seed > 0 draws mismatch."""
     spec = CORNERS[corner]
     process = spec["process"]
     res = spec["res"]
@@ -66,7 +68,7 @@ def header(corner):
     rescap = "res_typical__cap_typical" if res == "nom" else f"res_{res}__cap_{cap}"
     lines = [
         f"* {corner}",
-        ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1",
+        f".param MC_MM_SWITCH={1 if seed else 0} MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1",
         f".include {COMBINED}/continuous/parameters_fet_{process}.spice",
         f".include {COMBINED}/continuous/parameters_res_{res}.spice",
         f".include {COMBINED}/continuous/parameters_cap_{cap}.spice",
@@ -78,6 +80,7 @@ def header(corner):
         f".include {COMBINED}/corners/{process}/specialized_cells.spice",
         f".include {COMBINED}/rescap/{rescap}.spice",
         f".include {COMBINED}/rescap/{rescap}__lin.spice",
+        f".option seed={max(seed, 1)}",
         f".temp {spec['temp']}",
         f".param vdd={spec['vdd']}",
     ]
@@ -150,13 +153,17 @@ def main():
     parser.add_argument("--out", default="build/cm-rank")
     parser.add_argument("--corners", default="ff_hot,ss_cold")
     parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--core", default="circuit/dda_core.sp")
+    parser.add_argument("--nominal", action="store_true", help="run the unperturbed slave only")
+    parser.add_argument("--samples", type=int, default=0,
+                        help="with --nominal: also run this many fixed-seed mismatch samples")
     args = parser.parse_args()
 
     coefficients = pelgrom()
     print(f"cm_rank: kit coefficients nfet {coefficients['nfet_g5v0d10v5'] * 1e3:.1f} mV um, "
           f"pfet {coefficients['pfet_g5v0d10v5'] * 1e3:.1f} mV um, "
           f"res_high_po {coefficients['res_high_po'] * 100:.2f} % um", flush=True)
-    netlist = (ROOT / "circuit/dda_core.sp").read_text().splitlines()
+    netlist = (ROOT / args.core).read_text().splitlines()
     wrapper = (ROOT / "circuit/dda.sp").read_text()
     bench = (ROOT / "benches/blocks/dda_cm.sp").read_text()
     out = ROOT / args.out
@@ -166,13 +173,18 @@ def main():
     cases = []
     for corner in corners:
         variants = [("nominal", None, netlist, 0.0, "")]
-        for group, pattern in GROUPS:
+        for group, pattern in ([] if args.nominal else GROUPS):
             copy, sigma, unit = perturb(netlist, pattern, coefficients)
             variants.append((group, pattern, copy, sigma, unit))
+        seeds = {0: 0}
+        if args.nominal:
+            for seed in range(1, args.samples + 1):
+                variants.append((f"sample {seed}", None, netlist, 0.0, ""))
+                seeds[len(variants) - 1] = seed
         for number, (group, pattern, copy, sigma, unit) in enumerate(variants):
             folder = out / corner / f"{number:02d}"
             folder.mkdir(parents=True, exist_ok=True)
-            (folder / "header.spice").write_text(header(corner))
+            (folder / "header.spice").write_text(header(corner, seeds.get(number, 0)))
             (folder / "dda_core.sp").write_text("\n".join(copy) + "\n")
             (folder / "dda.sp").write_text(wrapper)
             (folder / "dda_cm.sp").write_text(bench)
@@ -197,7 +209,7 @@ def main():
                    for c in corners)
 
     sigmas = {group: (sigma, unit) for corner, group, sigma, unit, folder in cases}
-    order = ["nominal"] + sorted((g for g, p in GROUPS), key=change, reverse=True)
+    order = ["nominal"] + [f"sample {n}" for n in range(1, args.samples + 1) if args.nominal] + ([] if args.nominal else sorted((g for g, p in GROUPS), key=change, reverse=True))
     heads = " | ".join(f"{c} pp mV | {c} mean mV" for c in corners)
     lines = [f"| group | 1 sigma | {heads} |",
              "|---|---|" + "---|" * (2 * len(corners))]
