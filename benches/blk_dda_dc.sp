@@ -12,6 +12,11 @@ blk_dda_dc -- slave DDA: odd symmetry of the DC transfer (review F2) and common 
 * master's output leg: 10 MOhm to mid-supply and 1 pF on P), Q with 1 pF. One period settles,
 * two are measured. Prints cm_mvpp (peak-to-peak of (P + Q)/2 at the load terminals),
 * vq_pp_v (the swing of Q) and idd_ua_40uapp (mean supply current of X2 with the drive running).
+* Headroom (review R3): during the 3.0 V sweep, margin_mv_t1na ... margin_mv_t2pb is the least
+* |Vds| - |Vdsat| of one unit of each tail side, and margin_mv_min the least of all eight. Linear
+* range (review R2): range_v_n and range_v_p are each active half's (I_half/2) RS, with the tail
+* current of one side taken at P = VREF + 1.2 V (n half) and VREF - 1.2 V (p half) and RS from a
+* copy of the n half's resistor. Run it at ss_cold with `python3 scripts/cm_rank.py --block`.
 .param vdd=3.3
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuit/dda_core.sp
@@ -32,6 +37,10 @@ Cq1 q1 0 1p
 Rld1 p1 q1 1e12
 X1 vdd1 0 p1 vref q1 ibs1 dda
 
+* copy of RS for its value at this corner and temperature
+Irs 0 rs1 1u
+XRSc rs1 0 0 sky130_fd_pr__res_high_po W=0.69 L=1040
+
 * ---- part 2: 125 kHz drive into 100 kOhm
 Vdd2 vdd2 0 {vdd}
 Iib2 ibs2 0 5u
@@ -44,6 +53,17 @@ Cq2 q2 0 1p
 Rl2 p2 q2 100k
 X2 vdd2 0 p2 vref q2 ibs2 dda
 
+.save v(p1) v(q1) v(vref) v(ibs1) v(p2) v(q2) i(vdd2) v(rs1)
+.save @m.x1.xcore.xt1na1.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.x1.xcore.xt1na1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+.save @m.x1.xcore.xt1nb1.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.x1.xcore.xt1nb1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+.save @m.x1.xcore.xt2na1.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.x1.xcore.xt2na1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+.save @m.x1.xcore.xt2nb1.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.x1.xcore.xt2nb1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+.save @m.x1.xcore.xt1pa1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.x1.xcore.xt1pa1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+.save @m.x1.xcore.xt1pb1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.x1.xcore.xt1pb1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+.save @m.x1.xcore.xt2pa1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.x1.xcore.xt2pa1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+.save @m.x1.xcore.xt2pb1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.x1.xcore.xt2pb1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+.save @m.x1.xcore.xt1na1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.x1.xcore.xt1pa1.msky130_fd_pr__pfet_g5v0d10v5[id]
+
 .control
 set num_threads=1
 * figures live in the const plot, so that later analyses see them
@@ -54,11 +74,33 @@ let cm_dev_mv_max = 0
 let cm_dc_mv_3v3 = 0
 let vibs_3v0_v = 0
 let iq_ua_max = 0
+let margin_mv_t1na = 0
+let margin_mv_t1nb = 0
+let margin_mv_t2na = 0
+let margin_mv_t2nb = 0
+let margin_mv_t1pa = 0
+let margin_mv_t1pb = 0
+let margin_mv_t2pa = 0
+let margin_mv_t2pb = 0
+let margin_mv_min = 0
+let range_v_n = 0
+let range_v_p = 0
+let rs = 0
 let iq_ua_min = 0
 let cm_mvpp = 0
 let vq_pp_v = 0
 let idd_ua_40uapp = 0
-* -- DC at 3.3 V
+* -- DC at 3.3 V; the linear range with P at VREF +- 1.2 V (two tail units a side)
+op
+let const.rs = v(rs1)/1u
+let vp_hi = v(vref) + 1.2
+let vp_lo = v(vref) - 1.2
+alter Vpf dc = $&vp_hi
+op
+let const.range_v_n = 2*abs(@m.x1.xcore.xt1na1.msky130_fd_pr__nfet_g5v0d10v5[id])*const.rs
+alter Vpf dc = $&vp_lo
+op
+let const.range_v_p = 2*abs(@m.x1.xcore.xt1pa1.msky130_fd_pr__pfet_g5v0d10v5[id])*const.rs
 dc Vpf 0.3 2.7 0.01
 let cm = ((v(p1) + v(q1))/2 - v(vref))*1000
 let const.cm_dev_mv_max_3v3 = vecmax(abs(cm))
@@ -75,6 +117,24 @@ let const.cm_dev_mv_max_3v0 = vecmax(abs(cm))
 let vibs = v(ibs1)
 meas dc vib find vibs at=1.5
 let const.vibs_3v0_v = vib
+let mg = 1000*(abs(@m.x1.xcore.xt1na1.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.x1.xcore.xt1na1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]))
+let const.margin_mv_t1na = vecmin(mg)
+let mg = 1000*(abs(@m.x1.xcore.xt1nb1.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.x1.xcore.xt1nb1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]))
+let const.margin_mv_t1nb = vecmin(mg)
+let mg = 1000*(abs(@m.x1.xcore.xt2na1.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.x1.xcore.xt2na1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]))
+let const.margin_mv_t2na = vecmin(mg)
+let mg = 1000*(abs(@m.x1.xcore.xt2nb1.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.x1.xcore.xt2nb1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]))
+let const.margin_mv_t2nb = vecmin(mg)
+let mg = 1000*(abs(@m.x1.xcore.xt1pa1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.x1.xcore.xt1pa1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]))
+let const.margin_mv_t1pa = vecmin(mg)
+let mg = 1000*(abs(@m.x1.xcore.xt1pb1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.x1.xcore.xt1pb1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]))
+let const.margin_mv_t1pb = vecmin(mg)
+let mg = 1000*(abs(@m.x1.xcore.xt2pa1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.x1.xcore.xt2pa1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]))
+let const.margin_mv_t2pa = vecmin(mg)
+let mg = 1000*(abs(@m.x1.xcore.xt2pb1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.x1.xcore.xt2pb1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]))
+let const.margin_mv_t2pb = vecmin(mg)
+compose mgall values const.margin_mv_t1na const.margin_mv_t1nb const.margin_mv_t2na const.margin_mv_t2nb const.margin_mv_t1pa const.margin_mv_t1pb const.margin_mv_t2pa const.margin_mv_t2pb
+let const.margin_mv_min = vecmin(mgall)
 * -- 3.0 V with +-25 uA through 96 kOhm
 alter Rld1 = 96k
 dc Vpf 0.3 2.7 0.01
@@ -108,5 +168,8 @@ setplot const
 print cm_dev_mv_max_3v3 cm_dev_mv_max_3v0 cm_dev_mv_max cm_dc_mv_3v3 vibs_3v0_v
 print cm_dev_mv_max_25ua iq_ua_max iq_ua_min
 print cm_mvpp vq_pp_v idd_ua_40uapp
+print margin_mv_t1na margin_mv_t1nb margin_mv_t2na margin_mv_t2nb
+print margin_mv_t1pa margin_mv_t1pb margin_mv_t2pa margin_mv_t2pb margin_mv_min
+print range_v_n range_v_p
 .endc
 .end

@@ -25,9 +25,9 @@ XB8  fbn fbn fbm vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=2 nf=1 ad=1 as=1 pd=5 ps
 XB9  fbm fbm fbr vss sky130_fd_pr__nfet_g5v0d10v5 L=3 W=1.5 nf=1 ad=0.75 as=0.75 pd=4 ps=4 $ XMB1 at its current density
 XB9R fbr vss vss sky130_fd_pr__res_high_po W=0.69 L=330 $ 156 kOhm: XRB1's drop at a tenth of its current
 
-* floor reference, strong inversion
+* floor reference
 XB16 flr bn vss vss sky130_fd_pr__nfet_g5v0d10v5 L=4 W=1.85 nf=1 ad=0.93 as=0.93 pd=4.7 ps=4.7
-XB17 flr flr vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=20 W=4.25 nf=1 ad=2.1 as=2.1 pd=9.5 ps=9.5
+XB17 flr flr vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=20 W=4.25 nf=1 ad=2.1 as=2.1 pd=9.5 ps=9.5 $ gm/ID 8 at 0.23 uA
 
 * class-AB references
 XB10 abn ibs vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=4 W=5 nf=1 ad=2.5 as=2.5 pd=11 ps=11
@@ -37,27 +37,27 @@ XB13 abp bn vss vss sky130_fd_pr__nfet_g5v0d10v5 L=4 W=5 nf=1 ad=2.5 as=2.5 pd=1
 XB14 abp abp abq vdd sky130_fd_pr__pfet_g5v0d10v5 L=1 W=4 nf=1 ad=2 as=2 pd=9 ps=9
 XB15 abq abq vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=1 W=7.5 nf=1 ad=3.75 as=3.75 pd=16 ps=16
 
-* pair 1 steering: (P, VREF), 1.03 uA steered
-XS1T s1t ibs vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=4 W=14.5 nf=1 ad=7.25 as=7.25 pd=30 ps=30
+* pair 1 steering: (P, VREF)
+XS1T s1t ibs vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=4 W=14.5 nf=1 ad=7.25 as=7.25 pd=30 ps=30 $ 1.8 uA: (I_half/2) RS = 2.0 V
 XS1A d1p p s1t vdd sky130_fd_pr__pfet_g5v0d10v5 L=1 W=10 nf=1 ad=5 as=5 pd=21 ps=21
 XS1B d1n vref s1t vdd sky130_fd_pr__pfet_g5v0d10v5 L=1 W=10 nf=1 ad=5 as=5 pd=21 ps=21
 
-* pair 1 floors, 0.115 uA into each diode
-XF1N d1n flr vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=20 W=4.25 nf=1 ad=2.1 as=2.1 pd=9.5 ps=9.5
+* pair 1 floors
+XF1N d1n flr vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=20 W=4.25 nf=1 ad=2.1 as=2.1 pd=9.5 ps=9.5 $ 0.23 uA; n against p sets the clipped halves
 XF1P d1p flr vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=20 W=4.25 nf=1 ad=2.1 as=2.1 pd=9.5 ps=9.5
 
-* pair 1 n tails: diode and 4 units a side, gm/ID 8 at 1.15 uA a unit
-XT1ND  d1n d1n vss vss sky130_fd_pr__nfet_g5v0d10v5 L=8 W=6.4 nf=1 ad=3.2 as=3.2 pd=13.8 ps=13.8
+* pair 1 n tails: diode and 2 units a side
+XT1ND  d1n d1n vss vss sky130_fd_pr__nfet_g5v0d10v5 L=8 W=6.4 nf=1 ad=3.2 as=3.2 pd=13.8 ps=13.8 $ gm/ID 8 at 2 uA; larger area slows the handover
 XT1NA1 s1na d1n vss vss sky130_fd_pr__nfet_g5v0d10v5 L=8 W=6.4 nf=1 ad=3.2 as=3.2 pd=13.8 ps=13.8
 XT1NA2 s1na d1n vss vss sky130_fd_pr__nfet_g5v0d10v5 L=8 W=6.4 nf=1 ad=3.2 as=3.2 pd=13.8 ps=13.8
 XT1NB1 s1nb d1n vss vss sky130_fd_pr__nfet_g5v0d10v5 L=8 W=6.4 nf=1 ad=3.2 as=3.2 pd=13.8 ps=13.8
 XT1NB2 s1nb d1n vss vss sky130_fd_pr__nfet_g5v0d10v5 L=8 W=6.4 nf=1 ad=3.2 as=3.2 pd=13.8 ps=13.8
 
-* pair 1 p tails: folded once, diode and 4 units a side
+* pair 1 p tails: folded once, diode and 2 units a side
 XT1PF  d1p d1p vss vss sky130_fd_pr__nfet_g5v0d10v5 L=8 W=6.4 nf=1 ad=3.2 as=3.2 pd=13.8 ps=13.8
 XT1PX  e1p d1p vss vss sky130_fd_pr__nfet_g5v0d10v5 L=8 W=6.4 nf=1 ad=3.2 as=3.2 pd=13.8 ps=13.8
 XT1PD  e1p e1p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=8 W=17 nf=1 ad=8.5 as=8.5 pd=35 ps=35
-XT1PA1 s1pa e1p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=8 W=17 nf=1 ad=8.5 as=8.5 pd=35 ps=35 $ gm/ID 9.5: Vdsat 0.18 V leaves 0.1 V at ss_cold
+XT1PA1 s1pa e1p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=8 W=17 nf=1 ad=8.5 as=8.5 pd=35 ps=35 $ gm/ID 9.5 (not 8): Vdsat 0.18 V leaves 0.1 V at ss_cold
 XT1PA2 s1pa e1p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=8 W=17 nf=1 ad=8.5 as=8.5 pd=35 ps=35
 XT1PB1 s1pb e1p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=8 W=17 nf=1 ad=8.5 as=8.5 pd=35 ps=35
 XT1PB2 s1pb e1p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=8 W=17 nf=1 ad=8.5 as=8.5 pd=35 ps=35
@@ -72,7 +72,7 @@ XP1S ba p s1pa vdd sky130_fd_pr__pfet_g5v0d10v5 L=1 W=32 nf=1 ad=16 as=16 pd=65 
 XP1R bb vref s1pb vdd sky130_fd_pr__pfet_g5v0d10v5 L=1 W=32 nf=1 ad=16 as=16 pd=65 ps=65
 XR1P s1pa s1pb vss sky130_fd_pr__res_high_po W=0.69 L=1070 $ 3% longer: n/p slope factors
 
-* pair 2 steering: (Q, VREF)
+* pair 2 steering: (Q, VREF), as pair 1
 XS2T s2t ibs vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=4 W=14.5 nf=1 ad=7.25 as=7.25 pd=30 ps=30
 XS2A d2p q s2t vdd sky130_fd_pr__pfet_g5v0d10v5 L=1 W=10 nf=1 ad=5 as=5 pd=21 ps=21
 XS2B d2n vref s2t vdd sky130_fd_pr__pfet_g5v0d10v5 L=1 W=10 nf=1 ad=5 as=5 pd=21 ps=21
@@ -108,9 +108,9 @@ XP2R bb vref s2pb vdd sky130_fd_pr__pfet_g5v0d10v5 L=1 W=32 nf=1 ad=16 as=16 pd=
 XR2P s2pa s2pb vss sky130_fd_pr__res_high_po W=0.69 L=1070
 
 * top summing mirror, degenerated
-XRT1 vdd ut1 vdd sky130_fd_pr__res_high_po W=1 L=45 $ 15 kOhm, 0.1 V at rest
+XRT1 vdd ut1 vdd sky130_fd_pr__res_high_po W=1 L=45 $ 15 kOhm: 0.1 V at rest; longer or wider cost slave_pm
 XRT2 vdd ut2 vdd sky130_fd_pr__res_high_po W=1 L=45
-XMT1 ta tg ut1 vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=24 nf=1 ad=12 as=12 pd=49 ps=49 $ gm/ID 10.5
+XMT1 ta tg ut1 vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=24 nf=1 ad=12 as=12 pd=49 ps=49 $ ratio error 0.9% a sigma
 XMT2 tb tg ut2 vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=24 nf=1 ad=12 as=12 pd=49 ps=49
 XCT1 tg pcas ta vdd sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 ad=5 as=5 pd=21 ps=21
 XCT2 gp pcas tb vdd sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 ad=5 as=5 pd=21 ps=21
@@ -118,7 +118,7 @@ XCT2 gp pcas tb vdd sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 ad=5 as=5 pd=21
 * bottom summing mirror, degenerated
 XRB1 ub1 vss vss sky130_fd_pr__res_high_po W=1 L=45
 XRB2 ub2 vss vss sky130_fd_pr__res_high_po W=1 L=45
-XMB1 ba bg ub1 vss sky130_fd_pr__nfet_g5v0d10v5 L=3 W=16 nf=1 ad=8 as=8 pd=33 ps=33 $ gm/ID 10.5
+XMB1 ba bg ub1 vss sky130_fd_pr__nfet_g5v0d10v5 L=3 W=16 nf=1 ad=8 as=8 pd=33 ps=33 $ ratio error 0.6% a sigma
 XMB2 bb bg ub2 vss sky130_fd_pr__nfet_g5v0d10v5 L=3 W=16 nf=1 ad=8 as=8 pd=33 ps=33
 XCB1 bg ncas ba vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=4 nf=1 ad=2 as=2 pd=9 ps=9
 XCB2 gn ncas bb vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=4 nf=1 ad=2 as=2 pd=9 ps=9

@@ -148,6 +148,37 @@ def run_case(folder):
     return values
 
 
+def run_block(args):
+    """Run a block deck at each corner with that corner's header in place of its .lib line."""
+    deck = (ROOT / args.block).read_text().splitlines()
+    name = Path(args.block).stem
+    for corner in args.corners.split(","):
+        folder = ROOT / args.out / "blocks" / corner
+        folder.mkdir(parents=True, exist_ok=True)
+        lines = []
+        for line in deck:
+            if line.startswith(".lib "):
+                line = ".include header.spice"
+            elif line.startswith(".param vdd="):
+                continue
+            lines.append(line.replace("../circuit/", f"{ROOT}/circuit/"))
+        (folder / "header.spice").write_text(header(corner))
+        (folder / f"{name}.sp").write_text("\n".join(lines) + "\n")
+        (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+        print(f"cm_rank: {name} at {corner}", flush=True)
+        with open(folder / "run.log", "w") as out:
+            result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out,
+                                    stderr=subprocess.STDOUT,
+                                    env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
+        text = (folder / "run.log").read_text()
+        figures = re.findall(r"^([a-z][a-z0-9_]*)\s+=\s+(\S+)", text, re.M)
+        if result.returncode != 0 or not figures:
+            raise SystemExit(f"cm_rank: {name} failed at {corner}, see {folder}/run.log")
+        for key, value in figures:
+            print(f"{corner} {key} = {value}")
+    return 0
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="build/cm-rank")
@@ -155,10 +186,13 @@ def main():
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--core", default="circuit/dda_core.sp")
     parser.add_argument("--nominal", action="store_true", help="run the unperturbed slave only")
+    parser.add_argument("--block", help="run this block deck at each corner instead and print its figures")
     parser.add_argument("--samples", type=int, default=0,
                         help="with --nominal: also run this many fixed-seed mismatch samples")
     args = parser.parse_args()
 
+    if args.block:
+        return run_block(args)
     coefficients = pelgrom()
     print(f"cm_rank: kit coefficients nfet {coefficients['nfet_g5v0d10v5'] * 1e3:.1f} mV um, "
           f"pfet {coefficients['pfet_g5v0d10v5'] * 1e3:.1f} mV um, "
