@@ -85,6 +85,8 @@ let margin_mv_t2pb = 0
 let margin_mv_min = 0
 let range_v_n = 0
 let range_v_p = 0
+let vp_hi = 0
+let vp_lo = 0
 let rs = 0
 let iq_ua_min = 0
 let cm_mvpp = 0
@@ -93,8 +95,8 @@ let idd_ua_40uapp = 0
 * -- DC at 3.3 V; the linear range with P at VREF +- 1.2 V (two tail units a side)
 op
 let const.rs = v(rs1)/1u
-let vp_hi = v(vref) + 1.2
-let vp_lo = v(vref) - 1.2
+let const.vp_hi = v(vref) + 1.2
+let const.vp_lo = v(vref) - 1.2
 alter Vpf dc = $&vp_hi
 op
 let const.range_v_n = 2*abs(@m.x1.xcore.xt1na1.msky130_fd_pr__nfet_g5v0d10v5[id])*const.rs
