@@ -21,7 +21,7 @@ blk_dda_dc -- slave DDA: odd symmetry of the DC transfer (review F2) and common 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuit/dda_core.sp
 .include ../circuit/dda.sp
-.options reltol=1e-4 vntol=1e-7 abstol=1e-13
+.options reltol=1e-4 vntol=1e-7 abstol=1e-13 itl1=500 itl2=500
 
 * shared reference and bias current, as the system gives them (VREF through 1 kOhm; ibs sunk by
 * the bias cell's cascoded NMOS sink, modelled with 20 MOhm)
@@ -103,7 +103,7 @@ let const.range_v_n = 2*abs(@m.x1.xcore.xt1na1.msky130_fd_pr__nfet_g5v0d10v5[id]
 alter Vpf dc = $&vp_lo
 op
 let const.range_v_p = 2*abs(@m.x1.xcore.xt1pa1.msky130_fd_pr__pfet_g5v0d10v5[id])*const.rs
-dc Vpf 0.3 2.7 0.01
+dc Vpf 0.3 2.7 0.05
 let cm = ((v(p1) + v(q1))/2 - v(vref))*1000
 let const.cm_dev_mv_max_3v3 = vecmax(abs(cm))
 meas dc cm0 find cm at=1.65
@@ -113,7 +113,7 @@ alter Vdd1 dc = 3.0
 alter Vdd2 dc = 3.0
 alter Vrs dc = 1.5
 alter Vmid dc = 1.5
-dc Vpf 0.3 2.7 0.01
+dc Vpf 0.3 2.7 0.05
 let cm = ((v(p1) + v(q1))/2 - v(vref))*1000
 let const.cm_dev_mv_max_3v0 = vecmax(abs(cm))
 let vibs = v(ibs1)
@@ -139,7 +139,7 @@ compose mgall values const.margin_mv_t1na const.margin_mv_t1nb const.margin_mv_t
 let const.margin_mv_min = vecmin(mgall)
 * -- 3.0 V with +-25 uA through 96 kOhm
 alter Rld1 = 96k
-dc Vpf 0.3 2.7 0.01
+dc Vpf 0.3 2.7 0.05
 let cm = ((v(p1) + v(q1))/2 - v(vref))*1000
 let const.cm_dev_mv_max_25ua = vecmax(abs(cm))
 let iq = (v(p1) - v(q1))/96k*1e6

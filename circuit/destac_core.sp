@@ -25,7 +25,7 @@ Xw vss p q fa fb ca cb destac_wires
 * crossed at 45 MHz with no phase margin (loops, tt); at 0.97 pF its margin at 100 kOhm fell to
 * 42 deg at ff_hot; at 0.65 pF the worst corner reads 46.7 deg (loops, schematic). Q is driven
 * by the slave, so this capacitor does not enter the differential output impedance (2 Z_P).
-XCq q vss sky130_fd_pr__cap_mim_m3_1 W=21 L=21
+XCq q vss sky130_fd_pr__cap_mim_m3_1 W=21 L=21 $ 0.88 pF: slave_pm 45 deg at ss_cold, 1 kOhm with the larger summing mirrors
 Cw_p p vss 150f $ wire estimate
 Cw_q q vss 150f $ wire estimate
 Cw_fa fa vss 10f $ wire estimate

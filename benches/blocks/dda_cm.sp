@@ -1,6 +1,6 @@
 dda_cm -- slave alone: common mode at 125 kHz, 40 uA pp into 100 kOhm
 * P is driven by a 20 uA-peak current source through the load (10 MOhm to mid-supply, 1 pF),
-* Q carries the core's 0.65 pF MIM and 0.15 pF of wiring. One period settles, two are measured.
+* Q carries the core's 0.88 pF MIM and 0.15 pF of wiring. One period settles, two are measured.
 * Prints cm_mvpp (peak-to-peak of (P + Q)/2) and cm_mean_mv (its mean against VREF).
 * The models, corner, temperature and VDD come from the header that scripts/cm_rank.py writes.
 .include header.spice
@@ -20,7 +20,7 @@ Vmid pmid 0 {vdd/2}
 Rpm p pmid 10meg
 Cpm p 0 1p
 Ipm pmid p dc 0 sin(0 20u 125k)
-Cqm q 0 0.65p
+Cqm q 0 0.88p
 Cqw q 0 0.15p
 Rl p q 100k
 X1 vdd 0 p vref q ibs dda
