@@ -140,13 +140,4 @@ XRLP lp vdd vdd sky130_fd_pr__res_high_po W=0.69 L=225 $ 106 kOhm: zero near 5 M
 XCLN gn ln sky130_fd_pr__cap_mim_m3_1 W=13.5 L=13.5
 XRLN ln vss vss sky130_fd_pr__res_high_po W=0.69 L=225
 XCAB gp gn sky130_fd_pr__cap_mim_m3_1 W=16 L=16 $ ties the gates at +-25 uA
-
-* wire estimates
-Cw_ta ta vss 5f
-Cw_tb tb vss 5f
-Cw_ba ba vss 5f
-Cw_bb bb vss 5f
-Cw_gp gp vss 3f
-Cw_gn gn vss 3f
-Cw_q q vss 5f
 .ends dda_core

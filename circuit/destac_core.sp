@@ -20,11 +20,7 @@ Xw vss p q fa fb ca cb destac_wires
 .subckt destac_wires vss p q fa fb ca cb
 * wire estimates between the cells: P and Q run from the output legs to the pads (0.2 pF budget
 * on P, architecture section 3); FA, FB and CA, CB are short local routes
-* the slave's dominant pole sits at its output node Q (circuit/dda_core.sp): this MIM capacitor gives
-* 0.65 pF (W = L = 18 um) beside Q's ~0.3 pF of devices and wiring. Without it the slave's loop
-* crossed at 45 MHz with no phase margin (loops, tt); at 0.97 pF its margin at 100 kOhm fell to
-* 42 deg at ff_hot; at 0.65 pF the worst corner reads 46.7 deg (loops, schematic). Q is driven
-* by the slave, so this capacitor does not enter the differential output impedance (2 Z_P).
+* the slave's dominant pole is its output node Q; this capacitor sets it (design notes)
 XCq q vss sky130_fd_pr__cap_mim_m3_1 W=21 L=21 $ 0.88 pF: slave_pm 45 deg at ss_cold, 1 kOhm with the larger summing mirrors
 Cw_p p vss 150f $ wire estimate
 Cw_q q vss 150f $ wire estimate
