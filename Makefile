@@ -8,7 +8,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build cosim gmid layout picture drive check test signoff pending blocks crossings clean
+.PHONY: all build cosim gmid layout picture drive check test signoff pending blocks crossings review clean
 
 all: build drive
 
@@ -79,6 +79,15 @@ crossings: build
 	  $(SIGNOFF) sim signoff/crossings/crossings.toml $$b --corner $$c --samples 10 > build/crossings/$$b-$$c.log 2>&1; \
 	  grep -E '^(row|$$b )' build/crossings/$$b-$$c.log; \
 	done; done
+
+# The design review's once-only tests (F4 reset and hand-over, F11 bench switches at half width);
+# F7's test runs in every zout. Logs go to build/review/.
+review: build
+	@mkdir -p build/review; \
+	$(SIGNOFF) sim signoff/review/review.toml cal_reset --corner tt,ss_cold,ff_hot --samples 0 > build/review/cal_reset.log 2>&1; \
+	grep -hE '^(p_start|q_start|pq_start|done_after|handover|calfall)' build/signoff/review.sim.cal_reset/spec/cal_reset/*/run.log; \
+	$(SIGNOFF) sim signoff/destac.toml drive --corner tt,ss_cold --samples 0 --at esw=0.5,1 > build/review/esw.log 2>&1; \
+	for d in build/signoff/destac.sim.drive/spec/drive/*esw*; do echo "$$d: $$(grep -hE '^(thd_pct|cm_mvpp) ' $$d/post.log | tr '\n' ' ')"; done
 
 pending:
 	@echo "== signoff/pending (not met or not built yet)"; cat signoff/pending

@@ -1,13 +1,16 @@
 * harness: supplies, clock, reset and controller around destac_core
-Vvdd vdd 0 {vdd}
-Vvddd vddd 0 {vddd}
+* supplies flat unless a bench ramps them from vstart (a fraction) over tramp
+.param vstart=1 tramp=1n tpulse=1 tpw=1u
+Vvdd vdd 0 pwl(0 {vdd*vstart} {tramp} {vdd})
+Vvddd vddd 0 pwl(0 {vddd*vstart} {tramp} {vddd})
 Iiref vdd iref 5u
 Riref vdd iref 20meg
-Vvref vref0 0 {vdd/2}
+Vvref vref0 0 pwl(0 {vdd*vstart/2} {tramp} {vdd/2})
 Rvref vref0 vref 1k
 Vclk clk0 0 pulse(0 {vddd} 0.5u 5n 5n 495n 1u)
 Rclk clk0 clk 50
-Vrst rst0 0 pwl(0 0 {trel} 0 {trel+5n} {vddd})
+* reset released at trel; a bench may assert it again at tpulse for tpw
+Vrst rst0 0 pwl(0 0 {trel} 0 {trel+5n} {vddd} {tpulse} {vddd} {tpulse+5n} 0 {tpulse+tpw} 0 {tpulse+tpw+5n} {vddd})
 Rrst rst0 rst_n 50
 Vptrel ptrel 0 {trel}
 

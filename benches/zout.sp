@@ -1,5 +1,5 @@
 zout: differential output impedance
-.param vdd=3.3 vddd=1.8
+.param vdd=3.3 vddd=1.8 rpath=100k
 .include ../circuit/destac_core.sp
 
 Vvdd vdd 0 {vdd}
@@ -16,7 +16,7 @@ Vlo lo 0 0
 Xcore vdd 0 vddd iref vref inp inn p q lo lo lo lo lo lo lo lo t5 lo cmp destac_core
 
 Itest q p dc 0 ac 1
-Rpath p pathm 100k
+Rpath p pathm {rpath}
 Vpath pathm q 0
 
 .control
@@ -28,5 +28,24 @@ let z300 = (v(p) - v(q)) / (1 - i(vpath))
 let zdiff_125k_mohm = mag(ac1.z125) / 1e6
 let zdiff_300k_kohm = mag(ac2.z300) / 1e3
 print zdiff_125k_mohm zdiff_300k_kohm
+set znom = $&zdiff_125k_mohm
+
+* the DC path 14% low and high (review F7): the figure must not follow it
+alterparam rpath=86k
+reset
+ac lin 1 125k 125k
+let zlo = mag((v(p) - v(q)) / (1 - i(vpath))) / 1e6
+set zlo = $&zlo
+alterparam rpath=114k
+reset
+ac lin 1 125k 125k
+let zhi = mag((v(p) - v(q)) / (1 - i(vpath))) / 1e6
+let dlo = abs($zlo / $znom - 1)
+let dhi = abs(zhi / $znom - 1)
+let path_shift_pct = 100 * dlo
+if dhi gt dlo
+  let path_shift_pct = 100 * dhi
+end
+print path_shift_pct
 .endc
 .end
