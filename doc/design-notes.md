@@ -50,6 +50,20 @@ The class-AB output runs at 9.6 uA quiescent. The dominant pole is the output no
 output gate carries a lag-lead network (C_L, R_L) to its rail, and C_AB ties the gates together
 at +-25 uA. Q's MIM capacitor lives in destac_wires.
 
+**The drawn slave (layout/dda.py).** The script reads circuit/dda_core.sp, maps every instance
+to a group by its name, and places groups in rows; it fails when a netlist device matches no
+group, a group has no row, or a placed name is not in the netlist, so a changed schematic cannot
+pass unnoticed. Magic's device generator draws each device (one cell for each W and L, run
+headless); wide devices are split into equal fingers and resistors into series segments. The
+pairs' signal and VREF devices are common-centroid arrays with dummy ends, pair 1 interleaved
+with pair 2; RS of both pairs is interdigitated in the same centroid order with dummy strips;
+tail, steering and summing mirrors are one array each. An n-tap ring on VDD surrounds the PMOS in
+one n-well, a p-tap ring on VSS the NMOS and the resistors, and a tap bar runs under every
+transistor row (latch-up rule, 15 um to a tap). Wiring is one metal 3 track a net in the channels
+between rows, metal 2 stubs from each terminal, and metal 4 spines between the columns; the ports
+are labelled on their metal 4 spines, QD and Q apart (review R4). The GDS is built into build/
+and never committed.
+
 **Trim DAC (trimdac).** The 1 uA of IBD is scaled into the DAC's own p diode, which sets the gate
 line of the sources. Bits 0 to 2 are one p device of 2^k units each; bits 3 to 5 are decoded on
 the 3.3 V side into seven equal segments of 8 units (one device a segment), so a carry into the
@@ -553,3 +567,73 @@ signoff runs it (ss_cold: ss, res and cap high, -20 C, 3.0 V; ff_hot: ff, res an
     0.88 pF (XCq W = L = 21 um) and C_L 0.36 pF (13.5 um square) on both gates: 45.2 deg at
     ss_cold, 47.7 at ff_hot, 55.5 at tt. The comment block above XCq in destac_core.sp still
     speaks of 0.65 pF; only the XCq line was in scope.
+
+50. **First DRC runs of the drawn slave.** hvntm.2 and psdm.1 spacing between the implant
+    rectangles of neighbouring devices: one implant rectangle over a whole MOS row and one over
+    each resistor run. LU.2 and LU.3 (diffusion more than 15 um from a tap) in the wide rows: a
+    tap bar under every MOS row, joined to the ring. capm.11 (MIM to unrelated metal 3) between
+    neighbouring capacitors: 3 um between them. Two build faults of the two-column floorplan: P
+    and VREF shorted where the columns' tracks meet in the channel (track grids now half a pitch
+    apart), and vias off the 5 nm grid after shifting rows (centres snapped).
+
+51. **Coupling across RS raised the common mode.** In the first layout the two ends of pair 2's RS
+    ran side by side on neighbouring spines (36 fF across the resistor, a zero near 9 MHz), and
+    slave_cm (signoff/dda.toml) rose from 19.7 mV pp on the schematic to 37.1 on the extracted
+    netlist; with the wiring capacitors removed from the extracted netlist it read 18.2. Fix:
+    wider pitches, the two ends of a resistor never on adjacent spines, and the output stage
+    beside the capacitors: 28.3, then 24.2 mV pp with the compact floorplan (first-cut slave).
+
+52. **The slave's loop on the extracted netlist (slave_pm).** With the first layout, slave_pm at tt
+    read 25.0 / 38.2 deg (1 kOhm / 100 kOhm) against 56.5 / 59.3 on the schematic: every net that
+    spans rows had 100 to 300 um of wire, with the output gates near 115 fF, the summing nodes 58 to
+    69 fF and QD 86 fF where the schematic had 3 to 5 fF estimates. Removing one net group's wiring
+    at a time from the extracted netlist (loops at tt, first-cut slave):
+
+    Method: the extracted netlist of 0eabfca (build/extracted/dda_core.spice), a copy with every Cw_*
+    touching one net group removed, put in place of dda_core in the kept loops decks of
+    `signoff sim signoff/destac.toml loops --corner tt` (build/rank/rank2.py, build/rank/w_*; not
+    committed, build/ only). slave_pm at tt, 1 kOhm / 100 kOhm, whole circuit:
+
+    | Capacitance removed | slave_pm 1k / 100k (deg) | slave ugf 1k (MHz) |
+    |---|---|---|
+    | none (0eabfca as extracted) | 25.0 / 38.2 | 19.8 |
+    | summing nodes ta tb ba bb | 41.4 / 51.0 | 20.9 |
+    | summing + diodes ta tb ba bb tg bg | 45.2 / 55.3 | 22.9 |
+    | mirror diodes tg bg | 32.6 / 45.3 | 21.7 |
+    | lag nodes lp ln | 24.9 / 40.6 | 21.2 |
+    | q, p, vref | 24.1 / 38.3, 23.1 / 35.8, (block bench: no change) | |
+    | qd | 18.2 / 30.5 (worse) | 21.7 |
+    | output gates gp gn | 6.5 / 21.8 (worse) | 26.6 |
+    | RS ends s1na..s2pb | 29.7 / 24.9 (crossover halves) | 9.9 |
+    | all wiring | 48.7 / 42.8 | 15.1 |
+    | all wiring scaled x0.3 / x0.5 | 49.8 / 51.0, 43.9 / 50.7 | |
+
+    Ranking (harm done by the wiring): summing nodes ta tb ba bb first (+16 / +13 deg when
+    removed), mirror diodes tg bg second (+8 / +7), lag nodes small, P Q VREF negligible. The
+    capacitance on gp, gn and qd *helps*: it lowers the crossover (the gate wiring adds to C_L and
+    C_AB; gp-gn alone is 38 fF, gp-lp 14 fF). The RS-end capacitance raises the pairs' Gm near the
+    crossover (it bypasses the degeneration: 245 kOhm x 50 fF is a zero near 13 MHz), so removing it
+    halves the crossover and costs margin at 100 kOhm. The schematic's res_high_po model lumps half of
+    the body capacitance at each end, so it has this zero too. The block bench
+    (benches/blk_dda_loop.sp on the same copies, build/rank/rank.py) ranks the groups the same way.
+    So the summing mirrors and their diodes are the nodes to shorten; gp, gn and qd need not be.
+
+    Fix: a compact floorplan.
+
+    Two columns of rows either side of one metal 4 spine channel (all spines, rails included), with a
+    line across both: above it pair_p, tail_p, steer, bias_p on the left and pair_n, tail_n and RS on
+    the right; below it sum_n + out_n, the caps and bias_n on the left, sum_p + out_p and R_L on the
+    right. Each pair sits right above the mirror its drains fold into (pair_p over sum_n, pair_n over
+    sum_p), both summing mirrors and the output devices face each other across the channel at the
+    same height, and the caps are one row under them. RS's split segments have both ends at the
+    bottom (`ends="bottom"`), right over tail_n, so the RS ends run over tails and pairs only. A net
+    used on one side only has its spine at that side's edge of the channel, loop nodes outermost;
+    the two ends of a resistor are never on adjacent spines. The columns' track grids are half a
+    pitch apart (they meet in the channel), each contiguous run of one region gets its own ring.
+    Spine pitch 1.4 um (2.0 changed nothing measurable: ta 33.4 -> 33.9 fF, slave_pm tt 45.7 ->
+    45.5 / 51.8 -> 52.0). Still driven by the netlist and GROUPS; groups map to rows through
+    COLUMNS; an unplaced device, a group with no row, a port with no device all fail as before.
+
+    slave_pm then read 45.5 / 52.0 deg at tt, 44.8 / 56.2 at ss_cold and 42.9 / 44.4 at ff_hot on
+    the first-cut slave (`signoff sim signoff/destac.toml loops --corner C`), zout_125k 6.54 MOhm
+    at tt (7.69 on the schematic).
