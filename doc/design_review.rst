@@ -1,64 +1,151 @@
-Destac: second review of the plan
-=================================
+Destac: design review table
+===========================
 
-Cases found in a second reading of the plan (Destac: architecture and budgets) and the
-specification, with nothing simulated at the time. Each case below held for the plan as it then
-stood. This file records each briefly, what the project changed, and the run or row that now
-shows it. Figures quoted here name the run that made them; "schematic" means the hand-written
-netlists with estimated wire loads, no layout.
+Every finding of the reviews of the plan (Destac: design review of the plan, first round F1 to
+F11, second round R1 to R5) and the three cases of the second reading of the plan (S1 to S3),
+with the failing case, its severity, the fix or the reason for none, the test or run that shows
+it, and the result. Severity: *high* means a locked row would fail, *medium* a margin or a check
+that could not be trusted, *low* a cost in run time or a bench's accuracy.
 
-1. The always-on half-LSB unit did not centre the trim residual
-----------------------------------------------------------------
+Unless a cell names another run, results come from ``signoff run signoff/destac.toml`` at commit
+RUNCOMMIT (corners tt, ss_cold and ff_hot; 10 fixed-seed mismatch samples a corner where a row
+asks), with the slave core extracted from its layout and every other block on the schematic.
+"Block" means a block bench in plain ngspice in the kit's hsa mode; ``make review`` and ``make
+crossings`` are the once-only runs of the review's tests outside CI.
 
-Plan: an always-on unit of half an LSB in the trim DAC was to centre the final residual to
-+-LSB/2. It does not: the unit is on during every SAR trial, so the comparator sees it and the
-search cancels it with the rest of the offset. The residual then spans a whole LSB on one side
-(truncation), and at ff_hot, with an LSB near 0.7 uA, the budget of dc_after_trim (1 uA) no longer
-closes; ten samples a corner would seldom land on the worst residual.
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 7 22 20 23
 
-Change: the half-LSB unit has its own control bit, TH (``rtl/calctl.sv``, port ``th``; trim DAC
-pin ``th``). It is off during reset and every trial and is switched on together with the final
-code, before DONE, in the direction that raises the current out of P. The SAR therefore truncates
-to the code below the null, and TH adds half an LSB, which leaves the residual within +-LSB/2.
-
-Shown by: the controller's self-checking bench (``tb/calctl_tb.sv``, TH low through every trial
-and high with the final code) and the planted logic fault ``logic_half_lsb_off``, which the
-bench catches; the cal bench reads ``idc_after_ua`` after TH is on (dc_after_trim).
-
-Result: the trim DAC's TH step is 0.497 LSB at tt (blk_trim, ``make blocks`` at commit 1c2faad, schematic), and dc_after_trim
-is at most 0.837 uA over 30 mismatch samples at tt, ss_cold and ff_hot (worst at ff_hot; limit
-1 uA; ``signoff run`` at commit 1c2faad, schematic). Status: fixed.
-
-2. 25 uA class-A output legs could not deliver 50 uA pp
--------------------------------------------------------
-
-Plan: the master's replica and output legs and their bias returns at 25 uA. The specification
-asks for up to 50 uA pp, i.e. 25 uA peak: at the negative peak the leg current reaches zero, the
-replica leg's gm vanishes, the loop opens and the half-wave clips; a bias 4% low clips at 48 uA pp.
-The rows at 40 uA pp would still pass.
-
-Change: both legs and both bias returns run at 30 uA (six 5 uA units each; ``circuit/ddta.sp``),
-and the advice to trim the legs' bias first for supply current is withdrawn. A project row,
-``swing_50u``, runs 50 uA pp into 1 kOhm and 100 kOhm at every corner and holds the load
-current's THD to 1% (``benches/swing.sp``, trim at mid-code, CAL low).
-
-Result (``signoff run`` at commit 1c2faad, schematic): into 1 kOhm 0.75% tt, 0.47% ss_cold,
-1.69% ff_hot; into 100 kOhm 0.97% tt, 1.67% ss_cold, 1.88% ff_hot. The 30 uA legs deliver
-50 uA pp without a dead half-wave, but the distortion at 50 uA pp passes 1% at the corners, from
-the output leg's headroom at 3.0 V and the master's loop gain at 125 kHz. Status: still open,
-listed in signoff/pending (swing_50u).
-
-3. The stability of the master's local return was never shown
--------------------------------------------------------------
-
-Plan: three feedback amplifiers (the master's replica loop, the slave, and the small class-AB
-return that holds Y at VREF), but the loops bench probed only two. The master's probe hardly sees
-the third: the sense pair reads X - Y, which is the current times Rf whatever Y does, so a return
-with little phase margin rings X and Y together while master_pm still reads well.
-
-Change: the loops bench has a third Tian probe, between the return's follower sources and node Y
-(``ddta_core`` brings both out as ``yd`` and ``y``), and a project row ``return_pm`` holds its
-phase margin to at least 45 degrees at every corner and both loads.
-
-Result: return_pm is 98.6 degrees at worst (ff_hot), 101.3 at ss_cold (``signoff run`` at
-commit 1c2faad, schematic). Status: fixed.
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Result
+   * - F1
+     - 40 uA pp into 100 kOhm: a sense pair on P crosses its n/p handover, the gain follows the
+       pairs' gm ratio (about 4% HD3)
+     - high
+     - The loop closes through Rf on a replica leg into Y held at VREF; a matched cascoded
+       output leg copies the current into P
+     - blk_ddta_leg (I(P) against a forced V(P), 0.3 to 2.7 V); drive.thd_pct at every corner
+     - RESF1
+   * - F2
+     - 100 kOhm, 40 uA pp: the DDA's pairs are not odd about VREF, so their even part stays in the
+       common mode
+     - high
+     - Steered, degenerated complementary pairs with a tail floor; the p halves' RS 3% longer
+     - blk_dda_dc ((P+Q)/2 - VREF over P = 0.3 to 2.7 V); drive.cm_mvpp nominal and with samples
+     - RESF2
+   * - F3
+     - dc_after_trim at ff_hot, worst sample: a sign-only SAR truncates and the LSB scales with
+       the corner
+     - high
+     - Half-LSB unit on its own bit TH (see S1); range set at ss_cold, LSB at ff_hot; one sized
+       device a bit; the top three bits as equal segments
+     - blk_trim at the corners, with and without mismatch; cal at every corner with 10 samples
+     - RESF3
+   * - F4
+     - Power-up, reset and hand-over left P and Q with no DC path (d_cosim starts at all zeros)
+     - high
+     - Reset state CAL = 1, T = mid-code, coded so that all-zero cosim outputs are that state;
+       RST_N released after start-up; make-before-break hand-over
+     - logic_reset and logic_bench; startup with CAL high; ``make review``: cal_reset (supply
+       ramp, RST_N released at the ramp's end and asserted again at bit 3, electrodes at DONE)
+     - RESF4
+   * - F5
+     - d_cosim after ``reset`` resends nothing; an unresolved CMP reads as the last decision; the
+       StrongARM resets on the controller's sampling edge
+     - high
+     - No ``reset`` in a deck with d_cosim; an SR latch after the StrongARM; benches flag CMP
+       between 0.3 and 0.7 VDDD and read the code at the DAC's pins
+     - blk_comparator (decisions, delay, mid-level flags); ratio.code_at_done
+     - RESF5
+   * - F6
+     - Miller capacitance across the output device cuts Zout five-fold
+     - high
+     - Dominant pole inside the master; nothing touches the output leg
+     - zout at every corner; blk_ddta_leg's leg impedance at 125 kHz
+     - RESF6
+   * - F7
+     - zout subtracts its 100 kOhm DC path: a 14% res corner turns 2 MOhm into 0.69 or 0.89
+     - medium
+     - A 0 V sense source in the path; Z = V(P,Q) / (I_test - I_path)
+     - zout reruns with the path at 86 and 114 kOhm and prints path_shift_pct
+     - RESF7
+   * - F8
+     - slave_pm at 1 kOhm: P follows Q through the load, a probe on the Q-to-pair wire breaks only
+       one of the two paths
+     - high
+     - The slave's probe between the class-AB drains and Q (dda_core brings out QD, review R4)
+     - loops at 1 kOhm and 100 kOhm, on the extracted slave
+     - RESF8
+   * - F9
+     - The sign-off run would take 25 to 40 min on 8 cores
+     - low
+     - 10 samples a corner, short drive and cal windows, saved nodes only, faults on short benches
+     - Wall times in the README
+     - RESF9
+   * - F10
+     - At the res-low crossing, 3.0 V, 47 uA pp takes P and Q to 0.32 and 2.68 V
+     - high
+     - Swing budget VREF +- 1.2 V; legs and class-AB to 0.3 V of a rail; project row swing_50u
+     - swing_50u at every corner; ``make crossings`` (drive and cal with 10 samples at ss res low
+       3.0 V -20 C, ss res high 3.0 V 85 C, ff res high 3.0 V 85 C)
+     - RESF10
+   * - F11
+     - The bench's electrode switches add i (Ron(V_P) - Ron(V_Q)) / 2 to the CM
+     - medium
+     - Switches of 40 um n and 120 um p; CM taken at the load's terminals
+     - ``make review``: drive with the switches at half width
+     - RESF11
+   * - S1
+     - An always-on half-LSB unit is cancelled by the SAR, so the residual spans a whole LSB
+     - high
+     - TH off through every trial, on with the final code
+     - logic_bench; planted fault logic_half_lsb_off; cal
+     - RESS1
+   * - S2
+     - 25 uA class-A legs empty at 50 uA pp and clip a half-wave
+     - high
+     - Legs and returns at 30 uA; project row swing_50u
+     - swing at every corner
+     - RESS2
+   * - S3
+     - The master's local return was never probed; a ringing return leaves master_pm unchanged
+     - high
+     - A third Tian probe at the return's output into Y; project row return_pm
+     - loops
+     - RESS3
+   * - R1
+     - cm_100k at ff_hot, worst sample: the summing mirrors' ratio error gives a second harmonic
+       and a mean shift whatever the linear range
+     - high
+     - Summing mirrors larger and degenerated (15 kOhm), on the matched list
+     - ``make cm-rank`` (one matched group moved by one Pelgrom sigma); drive with samples
+     - RESR1
+   * - R2
+     - The linear-range rule was set at nominal RS, not at ff_hot's 0.9 RS and highest gain
+     - high
+     - Range by current at fixed RS, the current from the bias chains
+     - blk_dda_dc prints (I_half / 2) RS at each corner; supply at tt
+     - RESR2
+   * - R3
+     - The clipped p half's tail has no headroom at ss_cold, 3.0 V
+     - high
+     - Floor current at 0.23 uA from a strong-inversion reference; p tails sized for headroom
+     - blk_dda_dc prints every tail's Vds - Vdsat at ss_cold over P = 0.3 to 2.7 V
+     - RESR3
+   * - R4
+     - Extracting ``dda`` joins QD and Q, so loops cannot break the slave's loop
+     - high
+     - ``dda_core`` is the drawn cell with QD and Q as ports; ``dda`` is a SPICE wrapper
+     - loops on the extracted slave; LVS of dda_core
+     - RESR4
+   * - R5
+     - A model built on DC-point parameters explains 0.6% of the 4.2% load_ratio loss
+     - high
+     - Parameters at the corner's own swing
+     - The model's bench (not built yet)
+     - Open: the model is the next part of the work

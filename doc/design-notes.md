@@ -524,6 +524,18 @@ signoff runs it (ss_cold: ss, res and cap high, -20 C, 3.0 V; ff_hot: ff, res an
        (ss_cold, sample 7), 50.7 mV pp (ff_hot, sample 7); nominal 29.4, 27.7, 38.1 mV pp; mean CM
        within -21.5 to +19.5 mV at every sample (`signoff sim signoff/destac.toml drive --corner C`
        at commit 2c32b52, schematic, with the master of commit 866f840).
+    4. Larger tails (n units W 9 L 11.3, about twice the area; p units W 20 L 8), chosen from
+       14 variants on the slave alone (`python3 scripts/cm_rank.py --core COPY --nominal
+       --samples 10 --corners tt,ss_cold,ff_hot`): whole circuit worst 48.5 (tt), 57.1 (ss_cold),
+       44.9 mV pp (ff_hot), sample 7 each time; nominal 20.2, 26.8, 24.0 mV pp (`signoff sim
+       signoff/destac.toml drive --corner C --schematic` at commit af1fcb5). But slave_pm at
+       ss_cold, 1 kOhm fell to 35.8 deg: pair 2's steering gate is Q, so the tail current follows
+       Q through the tail diode's pole inside the slave's loop, and more tail gate area lowers that
+       pole (twice the n area costs 10 to 12 deg, 1.5 times 5.4 deg, the same with W kept and L
+       longer). Reverted (b6f0f96). A gate buffer for the tail diodes at the 0.25 uA each can have
+       is slower than the diode; what is left is a faster tail path paid in current (1:1 mirrors,
+       about +3.6 uA, which the supply row does not hold) or phase margin found elsewhere, and
+       even then ss_cold read 57.1 mV pp.
     Why it is not closed:
 
     The tail-side mismatch of an active half gives an input offset of (dI/I) (I_half/2) RS / 2. The
