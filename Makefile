@@ -73,10 +73,11 @@ blocks:
 # Review F10's crossings: drive and cal with 10 mismatch samples at each (once, outside CI; about
 # 20 min on 8 cores). Logs go to build/crossings/.
 CROSSINGS := ss_reslow_3v0_cold ss_reshigh_3v0_hot ff_reshigh_3v0_hot
+SIMFLAGS ?=
 crossings: build
 	@mkdir -p build/crossings; for c in $(CROSSINGS); do for b in drive cal; do \
 	  echo "== $$b at $$c"; \
-	  $(SIGNOFF) sim signoff/crossings/crossings.toml $$b --corner $$c --samples 10 > build/crossings/$$b-$$c.log 2>&1; \
+	  $(SIGNOFF) sim signoff/crossings/crossings.toml $$b --corner $$c --samples 10 $(SIMFLAGS) > build/crossings/$$b-$$c.log 2>&1; \
 	  grep -E '^(row|$$b )' build/crossings/$$b-$$c.log; \
 	done; done
 
