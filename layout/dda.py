@@ -23,15 +23,23 @@ M4_TEXT, M4_PIN = (71, 5), (71, 16)
 GROUPS = [
     (r"XP[12][SR]$", "pfet", "pair_p"),
     (r"XN[12][SR]$", "nfet", "pair_n"),
-    (r"XS[12]DQ$|XT[12]P", "pfet", "tail_p"),
-    (r"XS[12]D[NP]$|XS[12]X$|XT[12]N", "nfet", "tail_n"),
-    (r"XS[12][TAB]$|XF[12][NP]$", "pfet", "steer"),
+    (r"XT1P", "pfet", "tail_p1"),
+    (r"XT2P", "pfet", "tail_p2"),
+    (r"XT1", "nfet", "tail_n1"),
+    (r"XT2", "nfet", "tail_n2"),
+    (r"XS[12]", "pfet", "steer"),
+    (r"XF[12]|XB17$", "pfet", "floor"),
     (r"XMT", "pfet", "sum_p"),
-    (r"XMB\d+m$|XMBC|XMFN", "nfet", "sum_n"),
-    (r"XMPO$|XMAP$", "pfet", "out_p"),
-    (r"XMNO$|XMAN$", "nfet", "out_n"),
-    (r"XMB\d", "pfet", "bias_p"),
-    (r"XMB\d", "nfet", "bias_n"),
+    (r"XCT", "pfet", "casc_p"),
+    (r"XMB", "nfet", "sum_n"),
+    (r"XCB|XSF$", "nfet", "casc_n"),
+    (r"XOP$|XAP$", "pfet", "out_p"),
+    (r"XON$|XAN$", "nfet", "out_n"),
+    (r"XB", "pfet", "bias_p"),
+    (r"XB", "nfet", "bias_n"),
+    (r"XRT", "res", "deg_p"),
+    (r"XRB", "res", "deg_n"),
+    (r"XB9R$", "res", "replica_r"),
     (r"XR[12][NP]$", "res", "rs"),
     (r"XRLN$", "res", "rl_n"),
     (r"XRLP$", "res", "rl_p"),
@@ -41,28 +49,39 @@ GROUPS = [
 ARRAYS = {
     "pair_p": dict(wmax=8, order="centroid", dummy=True),
     "pair_n": dict(wmax=8, order="centroid", dummy=True),
-    "tail_p": dict(wmax=10, order="interleave", dummy=True),
-    "tail_n": dict(wmax=5, order="interleave", dummy=True),
+    "tail_p1": dict(wmax=17, order="name", dummy=True),
+    "tail_p2": dict(wmax=17, order="name", dummy=True),
+    "tail_n1": dict(wmax=7, order="name", dummy=True),
+    "tail_n2": dict(wmax=7, order="name", dummy=True),
     "steer": dict(wmax=10, order="interleave", dummy=True),
-    "sum_p": dict(wmax=10, order="name", dummy=True),
-    "sum_n": dict(wmax=8, order="name", dummy=True),
+    "floor": dict(wmax=5, order="name", dummy=False),
+    "sum_p": dict(wmax=12, order="centroid", dummy=True),
+    "sum_n": dict(wmax=8, order="centroid", dummy=True),
+    "casc_p": dict(wmax=10, order="name", dummy=False),
+    "casc_n": dict(wmax=5, order="name", dummy=False),
     "out_p": dict(wmax=8, order="name", dummy=False),
     "out_n": dict(wmax=8, order="name", dummy=False),
     "bias_p": dict(wmax=10, order="name", dummy=False),
     "bias_n": dict(wmax=5, order="name", dummy=False),
     "rs": dict(segments=8, order="centroid", dummy=True, ends="bottom"),
+    "deg_p": dict(segments=4, order="centroid", dummy=True, body="vdd"),
+    "deg_n": dict(segments=4, order="centroid", dummy=True),
+    "replica_r": dict(segments=22, order="name", dummy=False),
     "rl_n": dict(segments=2, order="name", dummy=False),
-    "rl_p": dict(segments=2, order="name", dummy=False, island=True),
+    "rl_p": dict(segments=2, order="name", dummy=False, island=True, body="vdd"),
     "cap": dict(order="name", dummy=False),
 }
 # two columns of rows, top to bottom, either side of one spine channel; "above" ends and "below"
 # starts at one line across both. The pairs sit above it, each over the mirror its drains fold
-# into (pair_p over sum_n, pair_n over sum_p), so the summing nodes cross one row gap only.
+# into (pair_p over sum_n, pair_n over sum_p), so the summing nodes cross one row gap only; each
+# mirror's degeneration sits in the row right under it, inside the same ring.
 COLUMNS = [
-    dict(above=[("p", ["bias_p"]), ("p", ["steer"]), ("p", ["tail_p"]), ("p", ["pair_p"])],
-         below=[("n", ["sum_n", "out_n"]), ("c", ["cap"]), ("n", ["bias_n"])]),
-    dict(above=[("r", ["rs"]), ("n", ["tail_n"]), ("n", ["pair_n"])],
-         below=[("p", ["sum_p", "out_p"]), ("r", ["rl_n", "rl_p"])]),
+    dict(above=[("p", ["bias_p"]), ("p", ["floor"]), ("p", ["steer"]), ("p", ["tail_p1"]), ("p", ["tail_p2"]),
+                ("p", ["pair_p"])],
+         below=[("n", ["out_n", "casc_n", "sum_n"]), ("n", ["replica_r", "deg_n"]), ("c", ["cap"]),
+                ("n", ["bias_n"])]),
+    dict(above=[("r", ["rs"]), ("n", ["tail_n1"]), ("n", ["tail_n2"]), ("n", ["pair_n"])],
+         below=[("p", ["sum_p", "casc_p", "out_p"]), ("p", ["deg_p"]), ("r", ["rl_n", "rl_p"])]),
 ]
 
 # nodes inside the slave's loop: shortest wires
@@ -145,7 +164,7 @@ def split(device, spec):
                 for _ in range(count)]
     if kind == "res":
         count = spec["segments"]
-        body = "vdd" if spec.get("island") else "vss"
+        body = spec.get("body", "vss")
         if nets[2] != body:
             fail("%s: body %s, expected %s" % (device["name"], nets[2], body))
         length = round(device["l"] / count, 3)
@@ -213,7 +232,7 @@ def generate(keys):
             dev = "sky130_fd_pr__%s_g5v0d10v5" % kind
             params = "w %g l %g nf 1 guard 0 topc 1 botc 0" % (width, length)
         elif kind == "res":
-            dev, params = "sky130_fd_pr__res_high_po_0p69", "l %g guard 0" % length
+            dev, params = "sky130_fd_pr__res_high_po_0p69", "w %g l %g guard 0" % (width, length)
         else:
             dev, params = "sky130_fd_pr__cap_mim_m3_1", "w %g l %g" % (width, length)
         script.append("make %s %s {%s}" % (cell_name(key), dev, params))
@@ -372,7 +391,7 @@ def main():
             for unit in units:
                 (low, high) = cells[unit["cell"]][0].bounding_box()
                 step = {"nfet": GAP, "pfet": GAP, "cap": 3.0}.get(unit["cell"][0], 0.0)
-                pitch = 1.17 if unit["cell"][0] == "res" else None
+                pitch = unit["cell"][1] + 0.48 if unit["cell"][0] == "res" else None
                 unit["x"] = x - low[0] if pitch is None else x + pitch / 2
                 x += (high[0] - low[0] + step) if pitch is None else pitch
                 unit["low"], unit["high"] = low, high
@@ -558,8 +577,10 @@ def main():
             fail("ring %s has no %s track across it" % (region, net))
         for row in rows:
             if row["ring"] == key and region in ("p", "n"):
-                strip = row["bottom"] - 1.0
-                bar(top, (box[0], strip), (box[2], strip), kind)
+                # LU.2/LU.3: diffusion within 15 um of a tap, so tall rows get a bar above too
+                strips = [row["bottom"] - 1.0] + ([row["top"] + 0.9] if row["height"] > 12 else [])
+                for strip in strips:
+                    bar(top, (box[0], strip), (box[2], strip), kind)
 
     # spines and port labels
     for net, x in spine_x.items():
