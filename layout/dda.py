@@ -78,10 +78,10 @@ ARRAYS = {
 COLUMNS = [
     dict(above=[("p", ["bias_p"]), ("p", ["floor"]), ("p", ["steer"]), ("p", ["tail_p1"]), ("p", ["tail_p2"]),
                 ("p", ["pair_p"])],
-         below=[("n", ["out_n", "casc_n", "sum_n"]), ("n", ["replica_r", "deg_n"]), ("c", ["cap"]),
+         below=[("n", ["out_n", "sum_n", "casc_n"]), ("n", ["replica_r", "deg_n"]), ("c", ["cap"]),
                 ("n", ["bias_n"])]),
     dict(above=[("r", ["rs"]), ("n", ["tail_n1"]), ("n", ["tail_n2"]), ("n", ["pair_n"])],
-         below=[("p", ["sum_p", "casc_p", "out_p"]), ("p", ["deg_p"]), ("r", ["rl_n", "rl_p"])]),
+         below=[("p", ["casc_p", "sum_p", "out_p"]), ("p", ["deg_p"]), ("r", ["rl_n", "rl_p"])]),
 ]
 
 # nodes inside the slave's loop: shortest wires
