@@ -432,6 +432,13 @@ def main():
     for i in range(1, len(order) - 1):
         if {order[i - 1], order[i]} in ends:
             order[i], order[i + 1] = order[i + 1], order[i]
+    # RS ends as one block, the same read forwards with pair 1 as backwards with pair 2, so both
+    # pairs see the same coupling (CM); each resistor's ends four spines apart
+    (n1, p1, n2, p2) = [d["nets"][:2] for d in sorted(by_group["rs"], key=lambda d: d["name"])]
+    block = [p2[1], n2[1], n1[0], p1[0], p2[0], n2[0], n1[1], p1[1]]
+    order = [net for net in order if net not in block]
+    at = next((i for i, net in enumerate(order) if rank(net)[0] == 1), len(order))
+    order[at:at] = block
     start = 2 * RING + 3.0
     spine_x = {net: start + i * SPINE for i, net in enumerate(order)}
     right = start + (len(order) - 1) * SPINE + 2 * RING + 3.0
