@@ -1,6 +1,7 @@
 slave: common mode of the drawn slave core on 100 kOhm at 125 kHz
 * P is driven by a 20 uA-peak bench current and returns through the 100 kOhm load to Q; QD is
-* joined to Q here as in the dda wrapper. One period settles, two are measured.
+* joined to Q here as in the dda wrapper. Q carries the core's 0.88 pF MIM and 0.15 pF of wiring.
+* One period settles, two are measured.
 * Prints cm_mvpp: peak-to-peak of (P + Q)/2 over the two measured periods.
 .param vdd=3.3
 
@@ -16,7 +17,8 @@ Xdut vdd 0 p vref q q ibs dda_core
 Ip 0 p sin(0 20u 125k)
 Rload p q 100k
 Cp p 0 1p
-Cq q 0 0.8p
+Cqm q 0 0.88p
+Cqw q 0 0.15p
 
 .save v(p) v(q)
 .control

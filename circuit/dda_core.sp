@@ -136,8 +136,8 @@ XOP qd gp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=1 W=64 nf=1 ad=32 as=32 pd=129 
 
 * compensation on the output gates
 XCLP gp lp sky130_fd_pr__cap_mim_m3_1 W=13.5 L=13.5
-XRLP lp vdd vdd sky130_fd_pr__res_high_po W=0.69 L=225 $ 106 kOhm: zero near 5 MHz
+XRLP lp vdd vdd sky130_fd_pr__res_high_po W=0.69 L=190 $ 90 kOhm: zero near 5 MHz; 106 kOhm left 45.2 deg on the drawn slave
 XCLN gn ln sky130_fd_pr__cap_mim_m3_1 W=13.5 L=13.5
-XRLN ln vss vss sky130_fd_pr__res_high_po W=0.69 L=225
+XRLN ln vss vss sky130_fd_pr__res_high_po W=0.69 L=190
 XCAB gp gn sky130_fd_pr__cap_mim_m3_1 W=16 L=16 $ ties the gates at +-25 uA
 .ends dda_core
