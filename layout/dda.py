@@ -49,10 +49,10 @@ GROUPS = [
 ARRAYS = {
     "pair_p": dict(wmax=8, order="centroid", dummy=True),
     "pair_n": dict(wmax=8, order="centroid", dummy=True),
-    "tail_p1": dict(wmax=17, order="name", dummy=True),
-    "tail_p2": dict(wmax=17, order="name", dummy=True),
-    "tail_n1": dict(wmax=7, order="name", dummy=True),
-    "tail_n2": dict(wmax=7, order="name", dummy=True),
+    "tail_p1": dict(wmax=17, order="mirror", dummy=True),
+    "tail_p2": dict(wmax=17, order="mirror", dummy=True),
+    "tail_n1": dict(wmax=7, order="mirror", dummy=True),
+    "tail_n2": dict(wmax=7, order="mirror", dummy=True),
     "steer": dict(wmax=10, order="interleave", dummy=True),
     "floor": dict(wmax=5, order="name", dummy=False),
     "sum_p": dict(wmax=12, order="centroid", dummy=True),
@@ -203,6 +203,12 @@ def arrange(devices, spec):
             match = re.match(r"(X[A-Z]+)([12])(.*)$", d["name"])
             return (match.group(1) + match.group(3), match.group(2)) if match else (d["name"], "")
         devices = sorted(devices, key=key)
+    elif order == "mirror":
+        # units ...1 to the left of the rest, units ...2 mirrored to the right: A1 B1 D B2 A2
+        devices = sorted(devices, key=lambda d: d["name"])
+        ones = [d for d in devices if d["name"].endswith("1")]
+        twos = [d for d in devices if d["name"].endswith("2")]
+        devices = ones + [d for d in devices if d not in ones + twos] + twos[::-1]
     else:
         devices = sorted(devices, key=lambda d: d["name"])
     return [unit for device in devices for unit in device["units"]]
