@@ -649,3 +649,31 @@ signoff runs it (ss_cold: ss, res and cap high, -20 C, 3.0 V; ff_hot: ff, res an
     slave_pm then read 45.5 / 52.0 deg at tt, 44.8 / 56.2 at ss_cold and 42.9 / 44.4 at ff_hot on
     the first-cut slave (`signoff sim signoff/destac.toml loops --corner C`), zout_125k 6.54 MOhm
     at tt (7.69 on the schematic).
+
+53. **The reworked slave drawn: width, latch-up and resistor width.** With the first-cut script's
+    finger width the n tails were 30 units in one 280 um row and the cell 583 um wide; one finger a
+    unit and one row a pair brought it to 280.5 x 468.4 um. The tall W = 17 p-tail rows failed LU.3
+    (p diffusion more than 15 um from an n tap) until every row taller than 12 um got a second tap
+    bar. The resistor cells were generated from L alone, so the W = 1 um summing-mirror
+    degeneration would have been drawn 0.69 um wide; the width is now passed to the generator.
+
+54. **The reworked slave's loop on the extracted netlist.** With R_L at 106 kOhm, slave_pm on the
+    drawn slave read 45.2 deg at ff_hot, 1 kOhm (`signoff sim signoff/destac.toml loops`, extracted
+    slave at commit ff811e2): met by 0.2 deg. Raising C_L to 0.40 pF gave 46.0 deg but 1 mV pp
+    more CM, because it lowers the loop gain at 125 kHz as well as the crossover. R_L at 90 kOhm
+    gave 46.8 deg (worst at ff_hot, 100 kOhm) with the drive's CM unchanged to 0.05 mV, since C_L's
+    3.5 MOhm at 125 kHz swamps R_L; 75 kOhm gave 46.0 and 125 kOhm 41.1 deg. Fix: R_L 90 kOhm. With
+    the final layout slave_pm reads 53.3 / 56.4 deg at tt (1 kOhm / 100 kOhm), 52.7 / 62.3 at
+    ss_cold and 48.9 / 47.6 at ff_hot on the extracted slave, 64.0 / 61.8, 53.7 / 69.2 and 58.1 /
+    49.4 on the schematic (commit fbe2e23 and ea58d94).
+
+55. **Coupling between the two pairs' RS ends moved the common mode.** On the slave bench
+    (signoff/dda.toml, tt, extracted) the CM read 37.6 mV pp with every wiring capacitor and 30.7
+    without them; removing one net's couplings at a time ranked s2na first (-3.7 mV): it coupled
+    9.1 fF to s1nb while s1na coupled 0.3 fF to s2nb, because the spine order followed names, so
+    pair 1 and pair 2 saw different neighbours. Fix: the RS ends as one block of spines that reads
+    the same forwards for pair 1 as backwards for pair 2, each resistor's two ends four spines
+    apart: 35.4 mV pp. Gaps between each n resistor's ends improved it by 0.6 mV but cost 1.3 deg
+    of slave_pm (the coupling bypasses RS near the crossover); not kept. Left: s2pa to s2pb couple
+    10.5 fF against 7.1 fF for pair 1 (the lane order inside the pair and tail rows), and the
+    floors have no dummy ends.
