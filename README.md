@@ -6,8 +6,10 @@ a tactile-sensor chip, built as SKY130 IP on the 3.3 V rail with g5v0d10v5 devic
 a hydrogel electrode pair; a slave DDA unity-gain inverter returns the current and holds the load's
 common mode at mid-supply (active common-mode reduction); after reset a 6-bit SAR trim (StrongARM
 comparator reading a 100 kOhm calibration resistor, SystemVerilog controller) nulls the master's
-DC current. This is the first cut: every analog block in transistors, the controller running
-inside ngspice, the whole circuit calibrating and then driving its load; nothing is drawn yet.
+DC current. Every analog block is in transistors, the controller runs inside ngspice, and the
+whole circuit calibrates and then drives its load. The slave's core is drawn (a gdstk script
+placing Magic's kit devices); DRC and LVS pass and every whole-circuit row runs on its extracted
+netlist. The Python model, the controller's flow and the datasheet are not built yet.
 
 ## Block diagram
 
@@ -24,12 +26,24 @@ inside ngspice, the whole circuit calibrating and then driving its load; nothing
  bias: IREF 5 uA -> IBM, IBS, IBD            dda (slave): Q = 2 VREF - P ------------+--> Q
 ```
 
-Files: `circuit/` (one subcircuit a block: ddta, dda, bias, trimdac, comparator, calsw, and the
-level shifter lvlshift that trimdac, comparator and calsw use; `destac_core.sp` wires them),
-`rtl/` (calctl.sv and its d_cosim wrapper), `benches/` (whole-circuit and block decks),
-`gmid/` (gm/ID sweeps), `tb/` (the controller's Icarus benches), `signoff/` (sign-off
-configuration, locked limits, pending list), `doc/` (review tables, design notes),
-`doc/design_review.rst` (the second review of the plan), `tests/`.
+Files: `circuit/` (one subcircuit a block: ddta, dda_core with its wrapper dda, bias, trimdac,
+comparator, calsw, and the level shifter lvlshift; `destac_core.sp` wires them), `layout/` (the
+slave core's layout script and its picture script), `rtl/` (calctl.sv and its d_cosim wrapper),
+`benches/` (the row benches; `blk_*.sp` and `blocks/` hold the block benches for sizing and the
+review's tests), `scripts/` (the slave's common-mode ranking), `gmid/` (gm/ID sweeps), `tb/` (the
+controller's Icarus benches), `signoff/` (sign-off configurations, locked limits, pending list;
+`crossings/` and `review/` hold once-only runs), `doc/` (design notes, review table, benches),
+`tests/` (script tests and planted faults).
+
+## The drawn slave
+
+![dda_core layout](doc/dda_core_layout.png)
+
+`layout/dda.py` draws `dda_core` (280.5 x 468.4 um) from `circuit/dda_core.sp`: the two pairs'
+signal and VREF devices in common-centroid arrays with dummies, RS interdigitated, tail,
+steering and summing mirrors one array each, guard rings, ports labelled on metal 4, QD and Q
+apart. `signoff run signoff/dda.toml` checks it with Magic's and KLayout's DRC, netgen's LVS and
+Magic's extraction, and holds the slave alone to its row. The GDS is built into `build/layout/`.
 
 ## Results
 
@@ -68,23 +82,32 @@ schematic"). Rows not met, and parts not built yet, stand in signoff/pending.
 
 ## Set-up and use
 
-The project needs `signoff`, the sign-off tool installed on these machines (`signoff help`), and
-ngspice 45 with Verilator (`ngspice vlnggen`), Icarus Verilog, Python 3 with NumPy and pytest, and
-the sky130A kit under `$PDK_ROOT`. On a fresh machine two commands do all set-up:
+You need `signoff`, the project's sign-off tool installed on these machines (`signoff help`). Its
+last line is the verdict, and only SIGNOFF PASS is signed off. You also need ngspice 45 with
+Verilator (`ngspice vlnggen`), Icarus Verilog, Magic, netgen and KLayout, Python 3 with NumPy,
+gdstk and pytest, and the sky130A kit under `$PDK_ROOT`. On a fresh machine two commands do all
+set-up:
 
-    make          # builds the controller for d_cosim and the gm/ID tables into build/, then runs
-                  # the drive bench at the typical corner and prints its figures
+    make          # builds the controller for d_cosim, the gm/ID tables and the slave's layout
+                  # into build/, then runs the drive bench at the typical corner
     make check    # the tests, then `signoff run` on every configuration in signoff/, then prints
                   # signoff/pending
 
-`.ci/run` installs what these use (make from apt, pytest and numpy from pip), checks the tools,
-and calls `make check`; it exits non-zero when a sign-off run ends in SIGNOFF FAIL or ERROR.
-The last line of `signoff run` is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN
-means that everything that failed stands on the pending list (`signoff/pending`), which `make
-check` prints: this first cut is OPEN, not signed off.
+`.ci/run` installs what these use (make from apt; pytest, numpy and gdstk from pip), checks the
+tools, and calls `make check`. It exits non-zero when a sign-off run ends in SIGNOFF FAIL or
+ERROR. SIGNOFF OPEN means that everything that failed stands on the pending list
+(`signoff/pending`), which `make check` prints: the design is OPEN, not signed off.
 
-Other targets: `make blocks` runs the block benches (sizing and the review's checks; they gate
-nothing) in the kit's hsa mode and prints their figures; `make gmid`, `make cosim`.
+Other targets, none of them in CI:
+
+| Target | What it runs |
+|---|---|
+| `make blocks` | the block benches `benches/blk_*.sp` at typical in the kit's hsa mode (sizing and the review's checks) |
+| `make cm-rank` | the slave's common mode with one matched group moved by one Pelgrom sigma, at ff_hot and ss_cold |
+| `make review` | the review's once-only tests: reset at the ramp's end and mid-SAR (F4), bench switches at half width (F11) |
+| `make crossings` | drive and cal with 10 samples at the crossings of review F10 |
+| `make picture` | `doc/dda_core_layout.png` from the built GDS |
+| `make gmid`, `make cosim`, `make layout` | the parts of the build |
 
 ## Run times
 

@@ -1,13 +1,16 @@
 # Destac: design notes
 
-Each design failure met on the way to the first cut, with its cause and its fix. Every figure
-is from the schematic (hand-written netlists with estimated wire loads; nothing is drawn yet) and
-names the bench that made it. "Block bench" means a deck in benches/blk_*.sp run with ngspice at
-the typical corner; "signoff sim" means `signoff sim signoff/destac.toml BENCH --corner C
---samples 0` (kit compatibility mode hsa, no mismatch); "full run" means `signoff run
-signoff/destac.toml` at commit 1c2faad. A figure inside a note is that of the circuit as it stood
-at that step, before the fix the note describes; several of those steps were never committed. The
-figures of the finished first cut are those of the README and doc/review-first-round.md.
+These notes explain how each block works and keep each design failure met on the way, with its
+cause and its fix. Items 1 to 31 belong to the first cut, whose figures are all from the
+schematic (hand-written netlists with estimated wire loads). Items 32 onwards belong to the
+second cut (corners, mismatch and the drawn slave); each says whether its figure comes from the
+schematic or from the extracted slave. Every figure names the bench that made it. "Block bench"
+means a deck in benches/blk_*.sp or benches/blocks/ run with ngspice in the kit's hsa mode;
+"signoff sim" means `signoff sim signoff/destac.toml BENCH --corner C` (nominal plus 10 samples
+unless `--samples 0`); "full run" means `signoff run signoff/destac.toml` at the commit named. A
+figure inside a note is that of the circuit as it stood at that step, before the fix the note
+describes; several of those steps were never committed. The figures of the finished design are
+those of the README and the review table (doc/design_review.rst).
 
 ## How the blocks work
 
