@@ -1,7 +1,4 @@
-blk_calsw -- calibration switch cell: S1 on-resistance, Rcal, S1 off capacitance and leakage at P
-* Prints: ron_kohm_<v> at P = 0.3, 1.0, 1.65, 2.3, 3.0 V and ron_max_kohm over 0.3..3.0 V (CAL = 1),
-*         rcal_kohm (CAL = 1, P - Q = 0.2 V), c_p_off_ff (CAL = 0, 1 MHz, P at 0.3 / 1.65 / 3.0 V, worst),
-*         ileak_p_pa (CAL = 0, P at 0.3 and 3.0 V, worst magnitude), ca_off_mv (CA - VREF with CAL = 0).
+blk_calsw: switch on-resistance, Rcal and leakage
 .param vdd=3.3 vddd=1.8
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuit/lvlshift.sp

@@ -1,12 +1,4 @@
-blk_comparator -- StrongARM comparator: decisions on a 1 MHz clock and decision delay
-* Sequence of V(CA) - V(CB) (one value a cycle, changed on CLK's rise, during reset):
-*   +0.001, -0.001, +0.01, -0.01, +1, -1, +0.0001, -0.0001, +1.5, -1.5, +1, +1, +0.001
-* EN is low in cycles 10 and 11 (CMP must keep cycle 9's decision), high again in cycle 12; then
-* CLK stays high and EN low for three periods: idle supply current from the last of them.
-* Inputs: VREF +- d/2 through 2 kOhm (about S1's on-resistance); CLK and EN through 50 Ohm, 5 ns edges.
-* Prints: dec_k (CMP sampled 10 ns before CLK's next rise), ok_k, delay_ns_k (CLK fall to CMP at
-*         VDDD/2), delay_max_ns, decisions_ok (1/0), mid_level_flags (CMP between 0.3 and 0.7 VDDD
-*         at a sample, F5), idle_ua (VDD + VDDD).
+blk_comparator: decisions and decision delay
 .param vdd=3.3 vddd=1.8
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuit/lvlshift.sp

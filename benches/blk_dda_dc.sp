@@ -1,22 +1,4 @@
-blk_dda_dc -- slave DDA: odd symmetry of the DC transfer (review F2) and common mode at 125 kHz
-* Part 1, DC (instance X1): P is forced from 0.3 to 2.7 V by a source; Q carries only 1 pF, so
-* the class-AB output is Q's only DC path. The slave should give Q = 2 VREF - P, so the load's
-* common mode (P + Q)/2 - VREF is the DDA's offset plus the even part of its pairs' transfer.
-* Prints cm_dev_mv_max_3v3 and cm_dev_mv_max_3v0 (max |(P+Q)/2 - VREF| in mV over the sweep, at
-* VDD 3.3 V and 3.0 V), cm_dev_mv_max (the larger), cm_dc_mv_3v3 (the value at P = VREF, i.e. the
-* offset), and vibs_3v0_v (the ibs pin at VDD 3.0 V; the bias cell's cascoded sink needs >= 1.5 V).
-* Then, at 3.0 V, a 96 kOhm load between P and Q, so the class-AB output sinks and sources
-* +-25 uA with Q at 0.3 and 2.7 V: cm_dev_mv_max_25ua shows whether the output keeps up there.
-* Part 2, transient (instance X2, VDD 3.3 V): 40 uA pp at 125 kHz into 100 kOhm between P and Q,
-* P driven by a current source of 20 uA peak (in this block bench only, a stand-in for the
-* master's output leg: 10 MOhm to mid-supply and 1 pF on P), Q with 1 pF. One period settles,
-* two are measured. Prints cm_mvpp (peak-to-peak of (P + Q)/2 at the load terminals),
-* vq_pp_v (the swing of Q) and idd_ua_40uapp (mean supply current of X2 with the drive running).
-* Headroom (review R3): during the 3.0 V sweep, margin_mv_t1na ... margin_mv_t2pb is the least
-* |Vds| - |Vdsat| of one unit of each tail side, and margin_mv_min the least of all eight. Linear
-* range (review R2): range_v_n and range_v_p are each active half's (I_half/2) RS, with the tail
-* current of one side taken at P = VREF + 1.2 V (n half) and VREF - 1.2 V (p half) and RS from a
-* copy of the n half's resistor. Run it at ss_cold with `python3 scripts/cm_rank.py --block`.
+blk_dda_dc: slave DC transfer, tail headroom and common mode
 .param vdd=3.3
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuit/dda_core.sp

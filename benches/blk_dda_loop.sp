@@ -1,19 +1,4 @@
-blk_dda_loop -- slave DDA loop gain (Tian/Middlebrook double injection between class-AB drains and Q)
-* The probe sits between the class-AB drains (dda_core port qd) and node Q, so it breaks both the
-* local path (Q -> pair 2) and the path through the load (Q -> load -> P -> pair 1) (review F8).
-* P hangs on the master's output model: a current source with 10 MOhm to mid-supply and 1 pF
-* (output-leg drains, slave gates, switch and wiring); Q carries 1 pF (calsw S2 off, wiring,
-* electrode lead). Each case is one operating point with two AC runs (voltage, then current
-* injection); T = (Tv Ti - 1)/(Tv + Ti + 2).
-* Cases: 100 kOhm and 1 kOhm at rest (the figures the review asks for), then the corners of the
-* swing: 100 kOhm with +-24 uA from the master model (P = VREF +- 1.2 V, Q = VREF -+ 1.2 V) and
-* 1 kOhm with +-25 uA (the class-AB output at its peak current).
-* Prints slave_pm_deg_100k, slave_pm_deg_1k, their gain margins and crossovers, the same at the
-* swing corners (_hi: P above VREF, _lo: P below), aol_dc and aol_125k (the DDA's own gain
-* -v(qd)/(v(p)+v(q)) with 100 kOhm at rest, and aol_125k_hi/_lo at VREF +- 1.2 V, review F2),
-* aol_125k_loaded (the same gain taken from the closed loop with the load current flowing, which
-* is what sets the load's common mode), idd_ua (quiescent supply current of the block, ibs
-* current included), and the per-case vectors res_ugf (MHz), res_pm, res_gm (deg, dB).
+blk_dda_loop: slave loop gain, Tian probe at QD
 .param vdd=3.3
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuit/dda_core.sp

@@ -1,8 +1,4 @@
-blk_ddta_leg -- ddta output leg: I(P) against a forced V(P) (F1) and the leg's impedance at 125 kHz (F6)
-* DC input +20 mV differential (INP, INN through 1 kOhm at VREF +- 10 mV), i.e. 20 uA out of P.
-* Copy a at 3.3 V, copy b at 3.0 V; V(P) forced by a source from 0.3 to 2.7 V.
-* leg_flat_pct = max |I(P)/I(P at VREF) - 1| x 100 over 0.3..2.7 V (worst of the two supplies).
-* zleg_125k_mohm: |V/I| at P (ac, V(P) = VREF); c_p_ff: the ddta's capacitance on P, Im(Y)/w.
+blk_ddta_leg: output leg current against V(P)
 .param vdd=3.3
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuit/ddta.sp

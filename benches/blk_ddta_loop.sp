@@ -1,10 +1,4 @@
-blk_ddta_loop -- master replica loop and local return loop of the ddta (Tian probes)
-* Four copies of ddta_core share the supply: the master probe (replica drain xd -> x) with P
-* loaded by 1 kOhm and by 100 kOhm to VREF, and the return probe (follower output yd -> y) with
-* the same two loads. Tian: run 1 drives the probe's voltage source, run 2 its current source.
-* T = -1/(1 - 1/(2(I1 V2 - V1 I2) + V1 + I2)), positive real at DC for negative feedback.
-* Prints master_t0, master_pm_deg, master_ugf_hz (worst of the two loads), return_pm_deg (worst),
-* and each load's figures.
+blk_ddta_loop: master and return loops, Tian probes
 .param vdd=3.3
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuit/ddta.sp

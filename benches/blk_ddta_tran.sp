@@ -1,10 +1,4 @@
-blk_ddta_tran -- ddta at 125 kHz: output current and THD into 1 kOhm, 100 kOhm (and 50 kOhm) to VREF
-* Differential sine on INP/INN (each through 1 kOhm, common mode VREF), 50 and 40 mV pp.
-* P drives the load to a VREF source through a 0 V ammeter. Two periods settle, two are measured.
-* Note: 40 uA pp into 100 kOhm to VREF is 4 V pp at P, beyond the rails; in the system P faces
-* 100 kOhm to Q = 2 VREF - P, i.e. 50 kOhm to VREF, so the 50 kOhm cases are the system's swing.
-* Prints iout_uapp_<amp>_<load>, thd_pct_<amp>_<load> (Fourier sums of the load current, harmonics 2..9)
-* and idd_ua (mean supply current of the 40 mV pp, 1 kOhm copy; idd_ua_100k likewise).
+blk_ddta_tran: master at 125 kHz, current and THD
 .param vdd=3.3
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuit/ddta.sp

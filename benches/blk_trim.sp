@@ -1,21 +1,4 @@
-blk_trim -- trim transfer: DC current out of P against the trim code, through the real ddta (F3)
-* bias (IREF 5 uA from VDD, 20 MOhm shunt) -> ibm to the ddta, ibd to the trimdac; the trimdac
-* steers into the ddta's fa, fb. INP, INN and VREF at VDD/2 through 1 kOhm each; P held at VDD/2
-* by a 0 V source Vp, whose current is the DC current out of P. Bits t0..t5, th from DC sources on
-* VDDD through 50 Ohm (the sky130_fd_sc_hd buffers). The trimdac has its own VDD source (Vdda) so
-* that its supply current (ibd's 1 uA included) is read alone.
-* Sweep: codes 0..63 in order with th = 0, one op each; then code 32 with th = 1.
-* Prints: lsb_ua = (I(63) - I(0)) / 63; dnl_max_lsb = max |step / lsb_ua - 1|; inl_max_lsb (end-point);
-*         range_lo_ua, range_hi_ua = I(P) at codes 0 and 63 (signed); range_half_ua = (hi - lo) / 2;
-*         i_mid_ua = I(P) at code 32; th_step_lsb = (I(32, th = 1) - I(32, th = 0)) / lsb_ua (0.5);
-*         idd_dac_ua = the trimdac's VDD plus VDDD current at code 32; v_ibd (>= 1.5 V), v_fa, v_fb;
-*         and ip, I(P) in uA at codes 0..63. Gates nothing (review check F3). Run from benches/:
-*         ngspice -b blk_trim.sp (about 25 s, one thread).
-* Corners: tt, 27 C, 3.3 V, VDDD 1.8 V as written. ss_cold: section ss with res and cap high,
-* -20 C, vdd=3.0, vddd=1.62; ff_hot: section ff with res and cap low, 85 C, vdd=3.6, vddd=1.98
-* (the kit pairs passive corners with tt only; swap parameters_res/cap_nom and rescap as signoff does).
-* The kit's binned models must be chosen by finger width (W/nf), as the kit's ngspice mode
-* ngbehavior=hsa does; plain ngspice does it with wnflag (the trimdac's bits are fingered devices).
+blk_trim: trim transfer through the master
 .param vdd=3.3 vddd=1.8
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27

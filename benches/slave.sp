@@ -1,8 +1,4 @@
 slave: common mode of the drawn slave core on 100 kOhm at 125 kHz
-* P is driven by a 20 uA-peak bench current and returns through the 100 kOhm load to Q; QD is
-* joined to Q here as in the dda wrapper. Q carries the core's 0.88 pF MIM and 0.15 pF of wiring.
-* One period settles, two are measured.
-* Prints cm_mvpp: peak-to-peak of (P + Q)/2 over the two measured periods.
 .param vdd=3.3
 
 Vvdd vdd 0 {vdd}

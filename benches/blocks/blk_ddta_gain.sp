@@ -1,9 +1,4 @@
-blk_ddta_gain: master gain against one matched group moved by one sigma
-* The ddta alone at the deck's corner, inputs through 1 kOhm, P into 1 kOhm at VREF. The gain is
-* the slope of I(P) over a +-10 mV differential step, in mS. Each group's devices get their
-* threshold raised by one Pelgrom sigma of the group (the kit's sw_mm_vth0 over the square root
-* of the group's gate area, read from the instances), one group at a time, and the gain's move is
-* printed in percent (gain_<group>_pct), with their root sum of squares (gain_sigma_pct).
+blk_ddta_gain: master gain against one matched group
 .param vdd=3.3
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../circuit/ddta.sp

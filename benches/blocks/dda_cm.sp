@@ -1,8 +1,4 @@
-dda_cm -- slave alone: common mode at 125 kHz, 40 uA pp into 100 kOhm
-* P is driven by a 20 uA-peak current source through the load (10 MOhm to mid-supply, 1 pF),
-* Q carries the core's 0.88 pF MIM and 0.15 pF of wiring. One period settles, two are measured.
-* Prints cm_mvpp (peak-to-peak of (P + Q)/2) and cm_mean_mv (its mean against VREF).
-* The models, corner, temperature and VDD come from the header that scripts/cm_rank.py writes.
+dda_cm: slave alone: common mode at 125 kHz, 40 uA pp into 100 kOhm
 .include header.spice
 .include dda_core.sp
 .include dda.sp

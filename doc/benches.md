@@ -92,3 +92,41 @@ travel inverted and all zeros is the reset state.
   g5v0d10v5 device and gate length at the typical corner and 27 C, and writes
   `build/gmid/<device>_L<L>.csv` with vgs, id, gm, gds, gm_id, id_w and vdsat. The circuits'
   sizing comments quote these tables.
+
+## Block benches
+
+The block benches gate nothing; `make blocks` runs `benches/blk_*.sp` at typical in the kit's hsa
+mode. What each one does and prints:
+
+**benches/blk_calsw.sp**: calibration switch cell: S1 on-resistance, Rcal, S1 off capacitance and leakage at P
+Prints: ron_kohm_<v> at P = 0.3, 1.0, 1.65, 2.3, 3.0 V and ron_max_kohm over 0.3..3.0 V (CAL = 1), rcal_kohm (CAL = 1, P - Q = 0.2 V), c_p_off_ff (CAL = 0, 1 MHz, P at 0.3 / 1.65 / 3.0 V, worst), ileak_p_pa (CAL = 0, P at 0.3 and 3.0 V, worst magnitude), ca_off_mv (CA - VREF with CAL = 0).
+
+**benches/blk_comparator.sp**: StrongARM comparator: decisions on a 1 MHz clock and decision delay
+Sequence of V(CA) - V(CB) (one value a cycle, changed on CLK's rise, during reset): +0.001, -0.001, +0.01, -0.01, +1, -1, +0.0001, -0.0001, +1.5, -1.5, +1, +1, +0.001 EN is low in cycles 10 and 11 (CMP must keep cycle 9's decision), high again in cycle 12; then CLK stays high and EN low for three periods: idle supply current from the last of them. Inputs: VREF +- d/2 through 2 kOhm (about S1's on-resistance); CLK and EN through 50 Ohm, 5 ns edges. Prints: dec_k (CMP sampled 10 ns before CLK's next rise), ok_k, delay_ns_k (CLK fall to CMP at VDDD/2), delay_max_ns, decisions_ok (1/0), mid_level_flags (CMP between 0.3 and 0.7 VDDD at a sample, F5), idle_ua (VDD + VDDD).
+
+**benches/blk_dda_dc.sp**: slave DDA: odd symmetry of the DC transfer (review F2) and common mode at 125 kHz
+Part 1, DC (instance X1): P is forced from 0.3 to 2.7 V by a source; Q carries only 1 pF, so the class-AB output is Q's only DC path. The slave should give Q = 2 VREF - P, so the load's common mode (P + Q)/2 - VREF is the DDA's offset plus the even part of its pairs' transfer. Prints cm_dev_mv_max_3v3 and cm_dev_mv_max_3v0 (max |(P+Q)/2 - VREF| in mV over the sweep, at VDD 3.3 V and 3.0 V), cm_dev_mv_max (the larger), cm_dc_mv_3v3 (the value at P = VREF, i.e. the offset), and vibs_3v0_v (the ibs pin at VDD 3.0 V; the bias cell's cascoded sink needs >= 1.5 V). Then, at 3.0 V, a 96 kOhm load between P and Q, so the class-AB output sinks and sources +-25 uA with Q at 0.3 and 2.7 V: cm_dev_mv_max_25ua shows whether the output keeps up there. Part 2, transient (instance X2, VDD 3.3 V): 40 uA pp at 125 kHz into 100 kOhm between P and Q, P driven by a current source of 20 uA peak (in this block bench only, a stand-in for the master's output leg: 10 MOhm to mid-supply and 1 pF on P), Q with 1 pF. One period settles, two are measured. Prints cm_mvpp (peak-to-peak of (P + Q)/2 at the load terminals), vq_pp_v (the swing of Q) and idd_ua_40uapp (mean supply current of X2 with the drive running). Headroom (review R3): during the 3.0 V sweep, margin_mv_t1na ... margin_mv_t2pb is the least |Vds| - |Vdsat| of one unit of each tail side, and margin_mv_min the least of all eight. Linear range (review R2): range_v_n and range_v_p are each active half's (I_half/2) RS, with the tail current of one side taken at P = VREF + 1.2 V (n half) and VREF - 1.2 V (p half) and RS from a copy of the n half's resistor. Run it at ss_cold with `python3 scripts/cm_rank.py --block`.
+
+**benches/blk_dda_loop.sp**: slave DDA loop gain (Tian/Middlebrook double injection between class-AB drains and Q)
+The probe sits between the class-AB drains (dda_core port qd) and node Q, so it breaks both the local path (Q -> pair 2) and the path through the load (Q -> load -> P -> pair 1) (review F8). P hangs on the master's output model: a current source with 10 MOhm to mid-supply and 1 pF (output-leg drains, slave gates, switch and wiring); Q carries 1 pF (calsw S2 off, wiring, electrode lead). Each case is one operating point with two AC runs (voltage, then current injection); T = (Tv Ti - 1)/(Tv + Ti + 2). Cases: 100 kOhm and 1 kOhm at rest (the figures the review asks for), then the corners of the swing: 100 kOhm with +-24 uA from the master model (P = VREF +- 1.2 V, Q = VREF -+ 1.2 V) and 1 kOhm with +-25 uA (the class-AB output at its peak current). Prints slave_pm_deg_100k, slave_pm_deg_1k, their gain margins and crossovers, the same at the swing corners (_hi: P above VREF, _lo: P below), aol_dc and aol_125k (the DDA's own gain -v(qd)/(v(p)+v(q)) with 100 kOhm at rest, and aol_125k_hi/_lo at VREF +- 1.2 V, review F2), aol_125k_loaded (the same gain taken from the closed loop with the load current flowing, which is what sets the load's common mode), idd_ua (quiescent supply current of the block, ibs current included), and the per-case vectors res_ugf (MHz), res_pm, res_gm (deg, dB).
+
+**benches/blk_ddta_leg.sp**: ddta output leg: I(P) against a forced V(P) (F1) and the leg's impedance at 125 kHz (F6)
+DC input +20 mV differential (INP, INN through 1 kOhm at VREF +- 10 mV), i.e. 20 uA out of P. Copy a at 3.3 V, copy b at 3.0 V; V(P) forced by a source from 0.3 to 2.7 V. leg_flat_pct = max |I(P)/I(P at VREF) - 1| x 100 over 0.3..2.7 V (worst of the two supplies). zleg_125k_mohm: |V/I| at P (ac, V(P) = VREF); c_p_ff: the ddta's capacitance on P, Im(Y)/w.
+
+**benches/blk_ddta_loop.sp**: master replica loop and local return loop of the ddta (Tian probes)
+Four copies of ddta_core share the supply: the master probe (replica drain xd -> x) with P loaded by 1 kOhm and by 100 kOhm to VREF, and the return probe (follower output yd -> y) with the same two loads. Tian: run 1 drives the probe's voltage source, run 2 its current source. T = -1/(1 - 1/(2(I1 V2 - V1 I2) + V1 + I2)), positive real at DC for negative feedback. Prints master_t0, master_pm_deg, master_ugf_hz (worst of the two loads), return_pm_deg (worst), and each load's figures.
+
+**benches/blk_ddta_tran.sp**: ddta at 125 kHz: output current and THD into 1 kOhm, 100 kOhm (and 50 kOhm) to VREF
+Differential sine on INP/INN (each through 1 kOhm, common mode VREF), 50 and 40 mV pp. P drives the load to a VREF source through a 0 V ammeter. Two periods settle, two are measured. Note: 40 uA pp into 100 kOhm to VREF is 4 V pp at P, beyond the rails; in the system P faces 100 kOhm to Q = 2 VREF - P, i.e. 50 kOhm to VREF, so the 50 kOhm cases are the system's swing. Prints iout_uapp_<amp>_<load>, thd_pct_<amp>_<load> (Fourier sums of the load current, harmonics 2..9) and idd_ua (mean supply current of the 40 mV pp, 1 kOhm copy; idd_ua_100k likewise).
+
+**benches/blk_trim.sp**: trim transfer: DC current out of P against the trim code, through the real ddta (F3)
+bias (IREF 5 uA from VDD, 20 MOhm shunt) -> ibm to the ddta, ibd to the trimdac; the trimdac steers into the ddta's fa, fb. INP, INN and VREF at VDD/2 through 1 kOhm each; P held at VDD/2 by a 0 V source Vp, whose current is the DC current out of P. Bits t0..t5, th from DC sources on VDDD through 50 Ohm (the sky130_fd_sc_hd buffers). The trimdac has its own VDD source (Vdda) so that its supply current (ibd's 1 uA included) is read alone. Sweep: codes 0..63 in order with th = 0, one op each; then code 32 with th = 1. Prints: lsb_ua = (I(63) - I(0)) / 63; dnl_max_lsb = max |step / lsb_ua - 1|; inl_max_lsb (end-point); range_lo_ua, range_hi_ua = I(P) at codes 0 and 63 (signed); range_half_ua = (hi - lo) / 2; i_mid_ua = I(P) at code 32; th_step_lsb = (I(32, th = 1) - I(32, th = 0)) / lsb_ua (0.5); idd_dac_ua = the trimdac's VDD plus VDDD current at code 32; v_ibd (>= 1.5 V), v_fa, v_fb; and ip, I(P) in uA at codes 0..63. Gates nothing (review check F3). Run from benches/: ngspice -b blk_trim.sp (about 25 s, one thread). Corners: tt, 27 C, 3.3 V, VDDD 1.8 V as written. ss_cold: section ss with res and cap high, -20 C, vdd=3.0, vddd=1.62; ff_hot: section ff with res and cap low, 85 C, vdd=3.6, vddd=1.98 (the kit pairs passive corners with tt only; swap parameters_res/cap_nom and rescap as signoff does). The kit's binned models must be chosen by finger width (W/nf), as the kit's ngspice mode ngbehavior=hsa does; plain ngspice does it with wnflag (the trimdac's bits are fingered devices).
+
+**benches/blocks/blk_ddta_gain.sp**: master gain against one matched group moved by one sigma
+The ddta alone at the deck's corner, inputs through 1 kOhm, P into 1 kOhm at VREF. The gain is the slope of I(P) over a +-10 mV differential step, in mS. Each group's devices get their threshold raised by one Pelgrom sigma of the group (the kit's sw_mm_vth0 over the square root of the group's gate area, read from the instances), one group at a time, and the gain's move is printed in percent (gain_<group>_pct), with their root sum of squares (gain_sigma_pct).
+
+**benches/blocks/dda_cm.sp**: slave alone: common mode at 125 kHz, 40 uA pp into 100 kOhm
+P is driven by a 20 uA-peak current source through the load (10 MOhm to mid-supply, 1 pF), Q carries the core's 0.88 pF MIM and 0.15 pF of wiring. One period settles, two are measured. Prints cm_mvpp (peak-to-peak of (P + Q)/2) and cm_mean_mv (its mean against VREF). The models, corner, temperature and VDD come from the header that scripts/cm_rank.py writes.
+
+**benches/slave.sp**: common mode of the drawn slave core on 100 kOhm at 125 kHz
+P is driven by a 20 uA-peak bench current and returns through the 100 kOhm load to Q; QD is joined to Q here as in the dda wrapper. Q carries the core's 0.88 pF MIM and 0.15 pF of wiring. One period settles, two are measured. Prints cm_mvpp: peak-to-peak of (P + Q)/2 over the two measured periods.
