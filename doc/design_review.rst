@@ -8,7 +8,7 @@ it, and the result. Severity: *high* means a locked row would fail, *medium* a m
 that could not be trusted, *low* a cost in run time or a bench's accuracy.
 
 Unless a cell names another run, results come from ``signoff run signoff/destac.toml`` at commit
-RUNCOMMIT (corners tt, ss_cold and ff_hot; 10 fixed-seed mismatch samples a corner where a row
+1b286e2 (corners tt, ss_cold and ff_hot; 10 fixed-seed mismatch samples a corner where a row
 asks), with the slave core extracted from its layout and every other block on the schematic.
 "Block" means a block bench in plain ngspice in the kit's hsa mode; ``make review`` and ``make
 crossings`` are the once-only runs of the review's tests outside CI.
@@ -30,14 +30,14 @@ crossings`` are the once-only runs of the review's tests outside CI.
      - The loop closes through Rf on a replica leg into Y held at VREF; a matched cascoded
        output leg copies the current into P
      - blk_ddta_leg (I(P) against a forced V(P), 0.3 to 2.7 V); drive.thd_pct at every corner
-     - RESF1
+     - thd_100k 0.525% (tt), 0.498% (ss_cold), 0.656% (ff_hot): met. The P return's cascode at L = 2 had drawn an impact-ionisation current into P at ss, -20 C (design notes, item 33). blk_ddta_leg at 3.0 V: 0.76%, 0.53%, 1.24% against the plan's 0.3% (listed miss; at the corners' own supplies 0.25%, 0.53%, 0.24%); leg impedance at least 10.8 MOhm at 125 kHz
    * - F2
      - 100 kOhm, 40 uA pp: the DDA's pairs are not odd about VREF, so their even part stays in the
        common mode
      - high
      - Steered, degenerated complementary pairs with a tail floor; the p halves' RS 3% longer
      - blk_dda_dc ((P+Q)/2 - VREF over P = 0.3 to 2.7 V); drive.cm_mvpp nominal and with samples
-     - RESF2
+     - CM nominal 34.0 (tt), 31.2 (ss_cold), 41.7 mV pp (ff_hot); worst sample 52.7, 59.7, 57.6 mV pp: cm_100k open after four attempts (design notes, items 43, 44). blk_dda_dc (schematic): (P+Q)/2 - VREF within 3.0 mV at tt, 12.8 mV at ss_cold and 3.0 V, 4.6 mV at ff_hot
    * - F3
      - dc_after_trim at ff_hot, worst sample: a sign-only SAR truncates and the LSB scales with
        the corner
@@ -45,7 +45,7 @@ crossings`` are the once-only runs of the review's tests outside CI.
      - Half-LSB unit on its own bit TH (see S1); range set at ss_cold, LSB at ff_hot; one sized
        device a bit; the top three bits as equal segments
      - blk_trim at the corners, with and without mismatch; cal at every corner with 10 samples
-     - RESF3
+     - dc_after_trim at most 0.380 uA over the 30 samples (ff_hot sample 9), before trim up to 10.3 uA: met. blk_trim LSB 0.473, 0.394, 0.603 uA and range +-15, +-12.3, +-19 uA at tt, ss_cold, ff_hot; worst DNL under mismatch 0.34 LSB over 8 seeds (design notes, item 41)
    * - F4
      - Power-up, reset and hand-over left P and Q with no DC path (d_cosim starts at all zeros)
      - high
@@ -61,32 +61,32 @@ crossings`` are the once-only runs of the review's tests outside CI.
      - No ``reset`` in a deck with d_cosim; an SR latch after the StrongARM; benches flag CMP
        between 0.3 and 0.7 VDDD and read the code at the DAC's pins
      - blk_comparator (decisions, delay, mid-level flags); ratio.code_at_done
-     - RESF5
+     - blk_comparator: 13 of 13 decisions right, delay at most 3.4 ns, no mid-level sample; the first cut's latch had 10 to 20 mV of hysteresis, hidden by the bench's time step, now fixed (design notes, item 32). ratio code_at_done 32 at every corner. A cal run with the comparator input held at its offset, and the whole-circuit mid-level flag: not run
    * - F6
      - Miller capacitance across the output device cuts Zout five-fold
      - high
      - Dominant pole inside the master; nothing touches the output leg
      - zout at every corner; blk_ddta_leg's leg impedance at 125 kHz
-     - RESF6
+     - zout_125k at least 6.02 MOhm (ss_cold), zout_300k at least 2.50 MOhm: met
    * - F7
      - zout subtracts its 100 kOhm DC path: a 14% res corner turns 2 MOhm into 0.69 or 0.89
      - medium
      - A 0 V sense source in the path; Z = V(P,Q) / (I_test - I_path)
      - zout reruns with the path at 86 and 114 kOhm and prints path_shift_pct
-     - RESF7
+     - path_shift_pct at most 0.007% (ss_cold): the figure does not follow the path
    * - F8
      - slave_pm at 1 kOhm: P follows Q through the load, a probe on the Q-to-pair wire breaks only
        one of the two paths
      - high
      - The slave's probe between the class-AB drains and Q (dda_core brings out QD, review R4)
      - loops at 1 kOhm and 100 kOhm, on the extracted slave
-     - RESF8
+     - slave_pm at least 47.6 deg (ff_hot, 100 kOhm) on the extracted slave, 49.4 on the schematic; master_pm at least 53.9 deg (ss_cold, 1 kOhm). The comparison with a probe on the Q-to-pair wire: not run
    * - F9
      - The sign-off run would take 25 to 40 min on 8 cores
      - low
      - 10 samples a corner, short drive and cal windows, saved nodes only, faults on short benches
      - Wall times in the README
-     - RESF9
+     - ``.ci/run`` on a clean clone: 1229 s (20.5 min) on 8 cores at commit 1b286e2, of which the destac spec check took 1087 s; drive at tt 70 s for the nominal run (the plan's 45 s: missed)
    * - F10
      - At the res-low crossing, 3.0 V, 47 uA pp takes P and Q to 0.32 and 2.68 V
      - high
@@ -105,44 +105,44 @@ crossings`` are the once-only runs of the review's tests outside CI.
      - high
      - TH off through every trial, on with the final code
      - logic_bench; planted fault logic_half_lsb_off; cal
-     - RESS1
+     - logic_bench 0 failures; the planted fault logic_half_lsb_off is caught; th step 0.49 to 0.51 LSB (blk_trim); dc_after_trim met
    * - S2
      - 25 uA class-A legs empty at 50 uA pp and clip a half-wave
      - high
      - Legs and returns at 30 uA; project row swing_50u
      - swing at every corner
-     - RESS2
+     - swing_50u 0.84% (tt), 0.64% (ss_cold), 1.70% (ff_hot, 100 kOhm): open at ff_hot, where the fixed 50 mV pp input drives 56 uA pp; three attempts recorded (design notes, item 38)
    * - S3
      - The master's local return was never probed; a ringing return leaves master_pm unchanged
      - high
      - A third Tian probe at the return's output into Y; project row return_pm
      - loops
-     - RESS3
+     - return_pm at least 96.5 deg (ff_hot): met
    * - R1
      - cm_100k at ff_hot, worst sample: the summing mirrors' ratio error gives a second harmonic
        and a mean shift whatever the linear range
      - high
      - Summing mirrors larger and degenerated (15 kOhm), on the matched list
      - ``make cm-rank`` (one matched group moved by one Pelgrom sigma); drive with samples
-     - RESR1
+     - cm-rank: a one-sigma shift of a summing mirror moves the mean CM by about 6 mV (first cut about 30); the 30-sample check of the mirrors' ratio error: not run (Pelgrom estimate about 2.6% at the worst of 30)
    * - R2
      - The linear-range rule was set at nominal RS, not at ff_hot's 0.9 RS and highest gain
      - high
      - Range by current at fixed RS, the current from the bias chains
      - blk_dda_dc prints (I_half / 2) RS at each corner; supply at tt
-     - RESR2
+     - (I_half / 2) RS: 2.01 (tt), 2.14 (ss_cold), 1.85 V (ff_hot) for the n halves, against 1.71 V needed at ff_hot; supply 148.75 uA at tt: met (plan 145)
    * - R3
      - The clipped p half's tail has no headroom at ss_cold, 3.0 V
      - high
      - Floor current at 0.23 uA from a strong-inversion reference; p tails sized for headroom
      - blk_dda_dc prints every tail's Vds - Vdsat at ss_cold over P = 0.3 to 2.7 V
-     - RESR3
+     - p tails at ss_cold, 3.0 V: 2 mV (signal side) and 64 mV (VREF side) above Vdsat against 100 mV; n tails 171 and 275 mV. Not met: listed in signoff/pending (blk_dda_dc)
    * - R4
      - Extracting ``dda`` joins QD and Q, so loops cannot break the slave's loop
      - high
      - ``dda_core`` is the drawn cell with QD and Q as ports; ``dda`` is a SPICE wrapper
      - loops on the extracted slave; LVS of dda_core
-     - RESR4
+     - dda_core drawn with QD and Q apart; LVS matches; loops runs on the extracted slave (see F8)
    * - R5
      - A model built on DC-point parameters explains 0.6% of the 4.2% load_ratio loss
      - high

@@ -47,38 +47,46 @@ Magic's extraction, and holds the slave alone to its row. The GDS is built into 
 
 ## Results
 
-Rows of the specification and the project's own rows (return_pm, swing_50u), from
-`signoff run signoff/destac.toml` at commit 1c2faad (build/signoff/destac/spec/table.md), corners
-tt, ss_cold and ff_hot, 10 mismatch samples a corner where the row asks. Every figure is from the
-schematic: hand-written netlists with estimated wire loads, no layout extracted ("on the
-schematic"). Rows not met, and parts not built yet, stand in signoff/pending.
+The rows of the specification and the project's own rows (return_pm, swing_50u), from `.ci/run` on
+a clean clone at commit 1b286e2, whose `signoff run signoff/destac.toml` wrote
+build/signoff/destac/spec/table.md: corners tt, ss_cold and ff_hot, 10 fixed-seed mismatch samples
+a corner where the row asks. The slave core runs as its extracted layout (capacitance only), every
+other block as its schematic, a hand-written netlist with estimated wire loads; signoff marks such
+a figure "on the schematic", because not every block is extracted. The verdict is SIGNOFF OPEN:
+the rows missed and the parts not built yet stand in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Differential output impedance at 125 kHz, with the extracted slave | at least 1 | 2.1491 | MOhm | ss_cold | 2.1491 | 7.8163 | met on the schematic |
-| Common mode on 100 kOhm at 125 kHz, 40 uA pp, worst mismatch sample (pp) | at most 50 | 125.08 | mV | ss_cold sample 2 | 29.796 | 125.08 | missed on the schematic |
-| Load-current THD at 40 uA pp into 100 kOhm at 125 kHz | at most 1 | 1.3935 | % | ss_cold | 0.60596 | 1.3935 | missed on the schematic |
-| Load-current amplitude into 100 kOhm against 1 kOhm, at 125 kHz and 40 uA pp: \|I100k/I1k - 1\| | at most 10 | 4.1931 | % | ss_cold | 0.29596 | 4.1931 | met on the schematic |
-| DC current through the calibration resistor when calibration ends, every mismatch sample (magnitude) | at most 1 | 0.83686 | uA | ff_hot sample 2 | 0.0047273 | 0.83686 | met on the schematic |
-| DC current through the calibration resistor before trim, printed beside the trimmed value (magnitude) | no limit | 0.44569 | uA | tt sample 1 | 0.13165 | 5.6199 | measured on the schematic (stretch) |
-| Calibration done after reset release, 1 MHz clock, whole circuit | at most 50 | 16.506 | us | ss_cold | 16.506 | 16.506 | met on the schematic |
-| Supply current from the 3.3 V rail with 40 uA pp running, reference current included | at most 150 | 138.77 | uA | tt | 138.77 | 138.77 | met on the schematic |
-| Stretch: differential output impedance at 300 kHz, with the extracted slave | at least 500 | 1846.6 | kOhm | ss_cold | 1846.6 | 3224 | met on the schematic (stretch) |
-| Stretch: THD into 100 kOhm at typical | at most 0.4 | 0.60596 | % | tt | 0.60596 | 0.60596 | missed on the schematic (stretch) |
-| Load current into 100 kOhm for a 40 mV pp differential input at 125 kHz, typical (pp) | at least 38, at most 42 | 39.755 | uA | tt | 39.755 | 39.755 | met on the schematic |
-| Load current into 100 kOhm for a 40 mV pp differential input at 125 kHz, every corner (pp) | at least 30, at most 50 | 34.521 | uA | ss_cold | 34.521 | 44.778 | met on the schematic |
-| Phase margin of the master's loop through Rf, with the slave in place, at each load | at least 45 | 47.012 | deg | ss_cold rload=1k | 47.012 | 69.631 | met on the schematic |
-| Phase margin of the slave inverter's loop, at each load | at least 45 | 46.697 | deg | ff_hot rload=100k | 46.697 | 60.707 | met on the schematic |
-| From the end of a supply ramp to the bias, P and Q settled (bias, cascodes, class-AB loop start) | at most 20 | 1.805 | us | ss_cold | 0 | 1.805 | met on the schematic |
+| Differential output impedance at 125 kHz, with the extracted slave | at least 1 | 6.0242 | MOhm | ss_cold | 6.0242 | 6.1302 | met |
+| Common mode on 100 kOhm at 125 kHz, 40 uA pp, worst mismatch sample (pp) | at most 50 | 59.688 | mV | ss_cold sample 4 | 31.625 | 59.688 | missed |
+| Load-current THD at 40 uA pp into 100 kOhm at 125 kHz | at most 1 | 0.65587 | % | ff_hot | 0.4983 | 0.65587 | met |
+| Load-current amplitude into 100 kOhm against 1 kOhm, at 125 kHz and 40 uA pp: \|I100k/I1k - 1\| | at most 10 | 0.49185 | % | ff_hot | 0.33687 | 0.49185 | met |
+| DC current through the calibration resistor when calibration ends, every mismatch sample (magnitude) | at most 1 | 0.37968 | uA | ff_hot sample 9 | 0.0083116 | 0.37968 | met |
+| DC current through the calibration resistor before trim, printed beside the trimmed value (magnitude) | no limit | 4.4791 | uA | tt sample 1 | 0.06506 | 10.266 | measured (stretch) |
+| Calibration done after reset release, 1 MHz clock, whole circuit | at most 50 | 16.506 | us | ss_cold | 16.506 | 16.506 | met |
+| Supply current from the 3.3 V rail with 40 uA pp running, reference current included | at most 150 | 148.75 | uA | tt | 148.75 | 148.75 | met |
+| Stretch: differential output impedance at 300 kHz, with the extracted slave | at least 500 | 2501.7 | kOhm | ss_cold | 2501.7 | 2514.8 | met (stretch) |
+| Stretch: THD into 100 kOhm at typical | at most 0.4 | 0.52516 | % | tt | 0.52516 | 0.52516 | missed (stretch) |
+| Load current into 100 kOhm for a 40 mV pp differential input at 125 kHz, typical (pp) | at least 38, at most 42 | 39.736 | uA | tt | 39.736 | 39.736 | met |
+| Load current into 100 kOhm for a 40 mV pp differential input at 125 kHz, every corner (pp) | at least 30, at most 50 | 44.702 | uA | ff_hot | 35.907 | 44.702 | met |
+| Phase margin of the master's loop through Rf, with the slave in place, at each load | at least 45 | 53.888 | deg | ss_cold rload=1k | 53.888 | 76.615 | met |
+| Phase margin of the slave inverter's loop, at each load | at least 45 | 47.609 | deg | ff_hot rload=100k | 47.609 | 62.293 | met |
+| From the end of a supply ramp to the bias, P and Q settled (bias, cascodes, class-AB loop start) | at most 20 | 2.635 | us | ss_cold | 0.015 | 2.635 | met |
 | Model against transistors: load-current amplitude into 100 kOhm at 125 kHz, 40 uA pp | at most 3 |  | % |  |  |  | not measured |
-| Output current noise density at 125 kHz, an estimate from .noise | no limit | 60.113 | pA/rtHz | tt | 51.492 | 72.521 | measured on the schematic (stretch) |
+| Output current noise density at 125 kHz, an estimate from .noise | no limit | 58.621 | pA/rtHz | tt | 47.494 | 74.653 | measured (stretch) |
 | Self-checking bench of the calibration controller against the model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Reset test in Icarus: outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Stock OpenROAD flow on sky130hd: routing and antenna violations | at most 0 |  |  |  |  |  | not measured |
 | Worst setup slack at the slow and fast corners, 5 percent derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack at the slow and fast corners, 5 percent derate | at least 0 |  | ns |  |  |  | not measured |
-| Phase margin of the master's local return amplifier that holds Y at VREF (its own probe) | at least 45 | 98.563 | deg | ff_hot | 98.563 | 101.34 | met on the schematic |
-| 50 uA pp into each load at 125 kHz without clipping: load-current THD, trim at mid-code | at most 1 | 1.8827 | % | ff_hot rload=100k | 0.47148 | 1.8827 | missed on the schematic |
+| Phase margin of the master's local return amplifier that holds Y at VREF (its own probe) | at least 45 | 96.527 | deg | ff_hot | 96.527 | 100.8 | met |
+| 50 uA pp into each load at 125 kHz without clipping: load-current THD, trim at mid-code | at most 1 | 1.7037 | % | ff_hot rload=100k | 0.35883 | 1.7037 | missed |
+
+`signoff run signoff/dda.toml` (the drawn slave alone) at the same commit: SIGNOFF PASS, with DRC
+(Magic and KLayout) clean, LVS matched, the layout fault caught and slave_cm (40 uA pp into
+100 kOhm, limit 50 mV pp) at 33.6, 35.4 and 35.1 mV pp at tt, ss_cold and ff_hot.
+
+SCHEMATIC_TABLE
 
 ## Set-up and use
 
