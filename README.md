@@ -86,7 +86,29 @@ the rows missed and the parts not built yet stand in `signoff/pending`.
 (Magic and KLayout) clean, LVS matched, the layout fault caught and slave_cm (40 uA pp into
 100 kOhm, limit 50 mV pp) at 33.6, 35.4 and 35.1 mV pp at tt, ss_cold and ff_hot.
 
-SCHEMATIC_TABLE
+The slave's rows side by side, schematic against extracted layout. "Schematic" is `signoff sim
+signoff/destac.toml drive zout loops --corner tt,ss_cold,ff_hot --schematic` at commit e42dba3
+(the circuits of 1b286e2); "extracted" is the clean-clone run above. Every other block is its
+schematic in both.
+
+| Figure | Limit | tt schematic / extracted | ss_cold schematic / extracted | ff_hot schematic / extracted |
+|---|---|---|---|---|
+| cm_100k, worst of 10 samples (mV pp) | at most 50 | 54.1 / 52.7 | 62.8 / 59.7 | 49.5 / 57.6 |
+| Common mode, nominal (mV pp) |  | 29.4 / 34.0 | 29.6 / 31.2 | 37.3 / 41.7 |
+| thd_100k (%) | at most 1 | 0.523 / 0.525 | 0.500 / 0.498 | 0.652 / 0.656 |
+| zout_125k (MOhm) | at least 1 | 7.30 / 6.09 | 7.21 / 6.02 | 7.36 / 6.13 |
+| zout_300k (kOhm, stretch) | at least 500 | 3012 / 2515 | 2993 / 2502 | 2998 / 2505 |
+| slave_pm at 1 kOhm (deg) | at least 45 | 64.0 / 53.3 | 53.7 / 52.7 | 58.1 / 48.9 |
+| slave_pm at 100 kOhm (deg) | at least 45 | 61.8 / 56.3 | 69.2 / 62.3 | 49.4 / 47.6 |
+| master_pm at 1 kOhm (deg) | at least 45 | 66.0 / 65.8 | 53.8 / 53.9 | 73.0 / 73.3 |
+| master_pm at 100 kOhm (deg) | at least 45 | 73.0 / 73.2 | 62.0 / 61.8 | 75.3 / 76.6 |
+| drive_all (uA pp) | 30 to 50 | 39.74 / 39.74 | 35.91 / 35.91 | 44.70 / 44.70 |
+
+The drawn slave costs phase margin (its summing nodes and mirror diodes carry 30 to 50 fF of
+wiring where the schematic has none), output impedance (about 60 fF more on P) and 1.6 to 4.6 mV
+pp of nominal common mode; the design notes (items 52 to 55) say where it comes from. The worst
+mismatch sample differs between the two because the extracted netlist's devices draw their
+mismatch in another order.
 
 ## Set-up and use
 
@@ -119,10 +141,11 @@ Other targets, none of them in CI:
 
 ## Run times
 
-- `signoff sim signoff/destac.toml drive --corner tt`: 142 s wall with the nominal run and its 10
-  mismatch samples, 70 s for the nominal run alone (`--samples 0`, as `make` runs it), on 8 cores
-  at commit 1c2faad (the plan's aim of 45 s is missed).
-- `signoff run signoff/destac.toml`: 9.8 min wall on 8 cores at commit 1c2faad.
-- `.ci/run` on a clean clone (with an empty HOME): 413 s (6.9 min) wall on 8 cores at commit
-  08ccc3f, ending SIGNOFF OPEN (exit 0): gm/ID sweeps, 21 tests, then the whole sign-off run, whose
-  table is the same as at 1c2faad.
+On 8 cores, at commit 1b286e2 unless the row names another:
+
+| Run | Wall time |
+|---|---|
+| `.ci/run` on a clean clone, empty HOME (tests, both sign-off runs, pending list) | 1229 s (20.5 min), ending SIGNOFF OPEN, exit 0 |
+| its `signoff run signoff/destac.toml` spec check (every bench, 10 samples a corner) | 1087 s |
+| its `signoff run signoff/dda.toml` (DRC, LVS, extraction, the slave's row, the layout fault) | about 30 s |
+| `signoff sim signoff/destac.toml drive --corner tt --samples 0 --schematic --at esw=0.5,1` (two nominal runs side by side, at commit 7a3d68f) | 71 s (the plan's aim of 45 s a run is missed) |
