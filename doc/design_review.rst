@@ -53,7 +53,7 @@ crossings`` are the once-only runs of the review's tests outside CI.
        RST_N released after start-up; make-before-break hand-over
      - logic_reset and logic_bench; startup with CAL high; ``make review``: cal_reset (supply
        ramp, RST_N released at the ramp's end and asserted again at bit 3, electrodes at DONE)
-     - RESF4
+     - logic_reset 0 unknown outputs, logic_bench 0 failures; startup at most 2.64 us (ss_cold). cal_reset (extracted slave, commit 3176c30's circuits): with CAL high from power-up P and Q stay within 22 mV of VREF early in the ramp; after RST_N is asserted again at bit 3 the SAR restarts and DONE comes 16.0 us after the second release at every corner; when CAL falls with the electrodes on, P moves at most 23 to 40 mV from VREF (the residual over 100 kOhm). The bench switches' closing at DONE kicks P by 125 to 233 mV for a few ns
    * - F5
      - d_cosim after ``reset`` resends nothing; an unresolved CMP reads as the last decision; the
        StrongARM resets on the controller's sampling edge
@@ -99,7 +99,7 @@ crossings`` are the once-only runs of the review's tests outside CI.
      - medium
      - Switches of 40 um n and 120 um p; CM taken at the load's terminals
      - ``make review``: drive with the switches at half width
-     - RESF11
+     - Switches at half width (drive, extracted slave): CM 34.11 against 34.00 mV pp at tt and 31.19 against 31.17 at ss_cold, so the switches add about 0.1 mV; THD 0.42% against 0.53% at tt and 0.37% against 0.50% at ss_cold, so the full-width switches' junctions add about 0.1% of THD to the bench
    * - S1
      - An always-on half-LSB unit is cancelled by the SAR, so the residual spans a whole LSB
      - high

@@ -680,3 +680,17 @@ signoff runs it (ss_cold: ss, res and cap high, -20 C, 3.0 V; ff_hot: ff, res an
     of slave_pm (the coupling bypasses RS near the crossover); not kept. Left: s2pa to s2pb couple
     10.5 fF against 7.1 fF for pair 1 (the lane order inside the pair and tail rows), and the
     floors have no dummy ends.
+
+56. **The review's once-only tests (make review, extracted slave, the circuits of commit 3176c30).**
+    Review F4, benches/blocks/cal_reset.sp: supplies ramp from 0 over 10 us, RST_N released at the
+    ramp's end and asserted again for 1 us at bit 3, electrodes (100 kOhm) at DONE. Early in the
+    ramp P and Q sit within 22 mV of VREF (CAL holds Rcal across them); the SAR restarts and DONE
+    comes 16.0 us after the second release at tt, ss_cold and ff_hot; when CAL falls with the
+    electrodes on, P moves 31, 23 and 40 mV from VREF (tt, ss_cold, ff_hot), the residual current
+    over the load. As the bench's electrode switches close at DONE, their gate charge kicks P by
+    175, 125 and 233 mV for a few nanoseconds. Review F11, drive with the bench switches at half
+    width: CM 34.11 against 34.00 mV pp (tt) and 31.19 against 31.17 (ss_cold), THD 0.42% against
+    0.53% (tt) and 0.37% against 0.50% (ss_cold): the full-width switches add about 0.1 mV of CM
+    and about 0.1% of THD through their junctions on P and Q. They stay at full width, the size
+    review F11 set for the CM term. Review F7 runs in every zout: the figure moves at most 0.007%
+    with the DC path at 86 and 114 kOhm.
