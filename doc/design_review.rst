@@ -93,7 +93,7 @@ crossings`` are the once-only runs of the review's tests outside CI.
      - Swing budget VREF +- 1.2 V; legs and class-AB to 0.3 V of a rail; project row swing_50u
      - swing_50u at every corner; ``make crossings`` (drive and cal with 10 samples at ss res low
        3.0 V -20 C, ss res high 3.0 V 85 C, ff res high 3.0 V 85 C)
-     - RESF10
+     - swing_50u 0.84% (tt), 0.64% (ss_cold), 1.70% (ff_hot): open at ff_hot (see S2). ``make crossings`` (extracted slave, circuits of 2317e3d): 47.2 uA pp with 0.89% THD at ss res low 3.0 V -20 C; every row met at the three crossings but cm_100k, whose worst sample reads 51.6 and 50.9 mV pp at the two slow crossings (design notes, item 57)
    * - F11
      - The bench's electrode switches add i (Ron(V_P) - Ron(V_Q)) / 2 to the CM
      - medium

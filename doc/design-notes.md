@@ -694,3 +694,18 @@ signoff runs it (ss_cold: ss, res and cap high, -20 C, 3.0 V; ff_hot: ff, res an
     and about 0.1% of THD through their junctions on P and Q. They stay at full width, the size
     review F11 set for the CM term. Review F7 runs in every zout: the figure moves at most 0.007%
     with the DC path at 86 and 114 kOhm.
+
+57. **Review F10's crossings (make crossings, once, extracted slave, the circuits of commit 2317e3d).**
+    Drive and cal with the nominal run and 10 fixed-seed samples at each crossing
+    (signoff/crossings/crossings.toml):
+
+    | Crossing | Load current (uA pp) | THD | CM, worst sample (mV pp) | Supply (uA) | dc_after_trim, worst (uA) | DONE (us) |
+    |---|---|---|---|---|---|---|
+    | ss, res low, 3.0 V, -20 C | 47.18 | 0.887% | 51.6 (sample 5; 3 of 10 over 50) | 147.7 | 0.316 | 16.5 |
+    | ss, res high, 3.0 V, 85 C | 34.39 | 0.462% | 50.9 (sample 5; 1 of 10 over 50) | 147.4 | 0.323 | 16.5 |
+    | ff, res high, 3.0 V, 85 C | 33.79 | 0.411% | 48.0 (sample 4) | 148.0 | 0.306 | 16.5 |
+
+    Every row's limit holds there but cm_100k's, which misses at the two slow crossings as it does
+    at the locked corners. At the res-low crossing 47 uA pp reaches P and Q at about VREF +- 1.18 V
+    and the THD rises to 0.89%, the highest of any corner or crossing, still under 1%. The supply
+    row is stated at tt only; it is printed here for reference.
