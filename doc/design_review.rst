@@ -86,7 +86,7 @@ crossings`` are the once-only runs of the review's tests outside CI.
      - low
      - 10 samples a corner, short drive and cal windows, saved nodes only, faults on short benches
      - Wall times in the README
-     - ``.ci/run`` on a clean clone: 1229 s (20.5 min) on 8 cores at commit 1b286e2, of which the destac spec check took 1087 s; drive at tt 70 s for the nominal run (the plan's 45 s: missed)
+     - ``.ci/run`` on a clean clone: 821 s (13.7 min) on 8 cores at commit a9e7cc7, of which the destac spec check took 721 s; drive at tt 70 s for the nominal run (the plan's 45 s: missed)
    * - F10
      - At the res-low crossing, 3.0 V, 47 uA pp takes P and Q to 0.32 and 2.68 V
      - high

@@ -145,7 +145,8 @@ On 8 cores, at commit 1b286e2 unless the row names another:
 
 | Run | Wall time |
 |---|---|
-| `.ci/run` on a clean clone, empty HOME (tests, both sign-off runs, pending list) | 1229 s (20.5 min), ending SIGNOFF OPEN, exit 0 |
-| its `signoff run signoff/destac.toml` spec check (every bench, 10 samples a corner) | 1087 s |
+| `.ci/run` on a clean clone, empty HOME (tests, both sign-off runs, pending list), at commit a9e7cc7 with nothing else running | 821 s (13.7 min), ending SIGNOFF OPEN, exit 0, the same table as at 1b286e2 |
+| its `signoff run signoff/destac.toml` spec check (every bench, 10 samples a corner) | 721 s |
+| `.ci/run` on a clean clone at 1b286e2, with the block benches running beside it | 1229 s (20.5 min) |
 | its `signoff run signoff/dda.toml` (DRC, LVS, extraction, the slave's row, the layout fault) | about 30 s |
 | `signoff sim signoff/destac.toml drive --corner tt --samples 0 --schematic --at esw=0.5,1` (two nominal runs side by side, at commit 7a3d68f) | 71 s (the plan's aim of 45 s a run is missed) |
