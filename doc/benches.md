@@ -130,3 +130,8 @@ P is driven by a 20 uA-peak current source through the load (10 MOhm to mid-supp
 
 **benches/slave.sp**: common mode of the drawn slave core on 100 kOhm at 125 kHz
 P is driven by a 20 uA-peak bench current and returns through the 100 kOhm load to Q; QD is joined to Q here as in the dda wrapper. Q carries the core's 0.88 pF MIM and 0.15 pF of wiring. One period settles, two are measured. Prints cm_mvpp: peak-to-peak of (P + Q)/2 over the two measured periods.
+
+Note that `benches/blocks/dda_cm.sp` and `benches/slave.sp` drive the same circuit (the slave
+alone, 40 uA pp into 100 kOhm): the first takes the models and the corner from the header that
+`scripts/cm_rank.py` writes, the second from signoff. They differ in P's termination (10 MOhm to
+mid-supply in dda_cm). Folding them into one deck is still open.
