@@ -60,3 +60,13 @@ def test_missing_file_fails():
 def test_markers_must_be_present():
     with pytest.raises(ValueError):
         datasheet.splice("no markers here", "block")
+
+
+def test_pending_rows_become_a_table():
+    text = datasheet.pending_table("a:spec:x   unmet: 5 against 3\nb  not built yet: part\n")
+    assert "| a:spec:x | unmet: 5 against 3 |" in text and "| b | not built yet: part |" in text
+
+
+def test_pending_line_without_reason_fails():
+    with pytest.raises(ValueError):
+        datasheet.pending_table("lonely_key\n")

@@ -1,0 +1,166 @@
+# Destac datasheet
+
+Self-calibrating differential excitation current driver, SKY130, 3.3 V (g5v0d10v5 devices).
+
+This guide is for you if you put Destac on a tactile-sensor chip and drive a hydrogel electrode
+pair with it. It tells you what the IP does, how to connect and start it, what it delivers over
+supply, temperature, process and mismatch, and where it is still short of its specification.
+Every figure names the run that made it and whether it comes from the schematic, the extracted
+slave core or the model. Only a `signoff` run that ends in SIGNOFF PASS is signed off; Destac's
+configuration ends in SIGNOFF OPEN, and what is open stands in `signoff/pending` and under
+[Limitations](#limitations) below.
+
+## What it does
+
+You give Destac a differential voltage on INP and INN about VREF; it turns it into a current of
+1 uA per mV (Gm = 1/Rf, Rf = 1 kOhm of the kit's high-resistance poly) and drives that current
+out of P, through your load, and back into Q. A master DDTA sets the current through a replica
+leg and Rf and copies it into P with a cascoded output leg. A slave DDA inverter drives Q to
+2 VREF - V(P), so the load's common mode stays at VREF, the two ends of the load swing in
+antiphase, and the output impedance doubles (eqs. (1), (2) and (5) of "A 199 uW, 82.9%
+Efficiency Current Driver with Active Common-Mode Reduction for Impedance-Based Tactile
+Sensors", section II). After reset a 6-bit SAR trim reads the master's DC current through a
+100 kOhm calibration resistor with a StrongARM comparator and nulls it, so the electrodes carry
+less than 1 uA of DC.
+
+Typical use: 40 uA pp at 125 kHz into an electrode pair of 1 kOhm to 100 kOhm, up to 50 uA pp.
+
+## Block diagram
+
+```
+                 +----------------------- ddta (master) ------------------------+
+ INP, INN ------>| n+p input pairs --+                    +-> M_rep -> X -[Rf]- Y |  Y held at VREF
+                 | n+p sense pairs --+-> folded cascode --+         (local return)|
+ trimdac -FA,FB->| (X, Y)            |   (dominant pole)  +-> M_out -----------------+--> P
+   ^ T[5:0], TH  +-------------------+--------------------+----------------------+  |
+   |                                                                                | electrode
+ calctl (SAR) <- CMP <- comparator (StrongARM + SR latch) <- CA, CB                 | pair
+   ^ CLK, RST_N -> DONE, CAL, EN             calsw: CAL closes P -S1- CA -[Rcal 100k]- CB -S2- Q
+                                                                                    |
+ bias: IREF 5 uA -> IBM, IBS, IBD            dda (slave): Q = 2 VREF - P ------------+--> Q
+```
+
+## Pins
+
+| Pin | Direction | Domain | What to connect |
+|---|---|---|---|
+| VDD | supply | 3.3 V | analog supply, 3.0 to 3.6 V |
+| VSS | supply | 0 V | ground and substrate |
+| VDDD | supply | 1.8 V | logic supply (controller, comparator output, level shifters' low side), 1.62 to 1.98 V |
+| IREF | input | VDD | 5 uA sunk by the IP; source it from VDD (it counts in the supply current) |
+| VREF | input | VDD | mid-supply reference, VDD/2; gates only, no signal current (benched through 1 kOhm) |
+| INP, INN | input | VDD | differential drive about VREF: 40 mV pp gives 40 uA pp; benched through 1 kOhm each |
+| P | output | VDD | electrode terminal; the load current leaves P |
+| Q | output | VDD | electrode terminal; the load current returns into Q |
+| CLK | input | VDDD | 1 MHz clock for the calibration controller |
+| RST_N | input | VDDD | active-low reset; asserting it starts over, releasing it starts calibration |
+| DONE | output | VDDD | high once the trim code is set: connect the electrodes |
+
+Inside the IP the controller `calctl` (rtl/calctl.sv) drives the trim code T[5:0] and TH, CAL
+and EN of the analog core `destac_core` (circuit/destac_core.sp) through level shifters, and
+reads the comparator's CMP.
+
+## Operating conditions
+
+| Quantity | Min | Typ | Max | Unit | Note |
+|---|---|---|---|---|---|
+| VDD | 3.0 | 3.3 | 3.6 | V | |
+| VDDD | 1.62 | 1.8 | 1.98 | V | |
+| Temperature | -20 | 27 | 85 | C | corners ss_cold (-20 C, 3.0 V) and ff_hot (85 C, 3.6 V) |
+| IREF | | 5 | | uA | sunk by the IP |
+| VREF | | VDD/2 | | V | |
+| Input differential amplitude | | 40 | 50 | mV pp | 1 uA pp per mV pp |
+| Input common mode | | VREF | | V | |
+| Drive frequency | | 125 | | kHz | the rows are taken at 125 kHz; curves below 10 kHz to 1 MHz |
+| CLK frequency | | 1 | | MHz | calibration takes 16.5 cycles after release, at most 50 us |
+| Load between P and Q | 1 | | 100 | kOhm | resistive, as benched |
+| P, Q voltage | 0.3 | | VDD - 0.3 | V | the swing VREF +- I_peak Z_L / 2 must stay inside |
+
+## Electrical characteristics
+
+The table below is generated from a full sign-off run by `scripts/datasheet.py`. The whole-circuit
+rows are transistor-level transients in ngspice with the controller in d_cosim: reset,
+calibration, then drive.
+
+<!-- characteristics: generated by scripts/datasheet.py, do not edit by hand -->
+<!-- characteristics: end -->
+
+## Calibration sequence
+
+1. Power up VDD and VDDD with RST_N low. Reset holds CAL high, so the calibration resistor lies
+   across P and Q, and the trim at mid-code (T = 32, TH = 0); P and Q have a DC path from the first
+   moment. Keep the electrodes disconnected and the input at mid-scale (INP = INN = VREF). The
+   core settles within 2.7 us of the end of a 10 us supply ramp (startup row).
+2. Release RST_N (synchronised to CLK by two flops). The controller waits four cycles at
+   mid-code, then decides one bit every two cycles, MSB first: a trial bit rises on a rising CLK
+   edge, the comparator decides on the next falling edge, and the controller reads it on the
+   rising edge after that. CMP = 1 means the DC current out of P is positive, and the trial bit
+   is dropped.
+3. With the last bit the half-LSB unit TH is switched on, which centres the residual to +-LSB/2.
+   DONE rises 16.5 us after the release at 1 MHz, with CAL still high.
+4. Connect the electrodes when DONE rises; CAL falls one cycle later (make before break), which
+   opens the calibration switches. Start the input signal then.
+5. To calibrate again, pull RST_N low: it acts at once, without a clock edge, also in the middle
+   of a search, and the outputs return to the reset state. Disconnect the electrodes before you
+   do, because CAL closes the calibration resistor across P and Q again.
+
+The LSB is 0.388 uA at ss_cold, 0.473 uA at tt and 0.603 uA at ff_hot, and the trim range is
+-12.4 to +12.1 uA at ss_cold, the smallest (blk_trim, schematic; design notes, item 36). The
+residual after trim is under 0.38 uA over 10 mismatch samples at each corner (dc_after_trim in
+the table).
+
+![calibration and drive](curve_calibration.png)
+
+## Application notes: a hydrogel electrode pair
+
+- **Amplitude.** The current is set by Rf, a kit poly resistor, so it follows the resistor's
+  corner: 35.9 uA pp at ss_cold (res high) to 44.7 uA pp at ff_hot (res low) for 40 mV pp in. If
+  your readout needs the absolute current, measure it against an on-chip reference resistor of
+  the same kind (the ratio cancels the sheet resistance) rather than trusting the nominal 1 uA per
+  mV.
+- **Load range.** From 1 kOhm to 100 kOhm the current changes by less than 0.5% (load_ratio). The
+  electrodes' impedance at 125 kHz must keep the swing inside 0.3 V of each rail: each terminal
+  swings I_peak |Z_L| / 2 about VREF, so at 3.0 V and 40 uA pp |Z_L| can reach 100 kOhm (P and Q
+  at VREF +- 1.0 V). At 50 uA pp the THD reaches 1.7% at ff_hot (see Limitations).
+- **DC path.** P is a current-source node and Q follows it, so the load must carry DC: the gel's
+  resistance, or a shunt across the electrodes. A purely capacitive electrode interface would
+  integrate the residual DC (up to 0.38 uA) until P reaches a rail. A shunt of R_sh across P and
+  Q takes |Z_L| / R_sh of the signal current and sets a DC voltage of I_residual R_sh across the
+  electrodes (for example 0.38 V with 1 MOhm); this is arithmetic from the figures above, not a
+  simulated case.
+- **Electrode switches.** The benches connect P and Q to the load through transmission gates of
+  40 um n-channel and 120 um p-channel devices at L = 0.5 um, driven from DONE through the IP's
+  level shifter. Their on-resistance mismatch adds i (Ron(V_P) - Ron(V_Q)) / 2 to the common
+  mode, so keep them at least that size and flat over 0.3 to 3.0 V.
+- **Common mode.** The slave holds the load's common mode near VREF: at the worst of 10 mismatch
+  samples it reads 52.7 to 59.7 mV pp at 40 uA pp into 100 kOhm, above the 50 mV pp limit (see
+  Limitations). Into smaller loads the swing, and with it the common mode, is smaller.
+- **Noise.** The output current noise density at 125 kHz is about 59 pA/rtHz at tt (47 to 75 over
+  corners), an estimate from .noise at the drive's operating point: ngspice has no periodic
+  noise analysis and the trim and switches' clocked behaviour is not in it.
+- **Temperature and supply changes.** The trim nulls the offset at the conditions of the last
+  calibration. Recalibrate after a large change of temperature or supply.
+
+## Curves
+
+Each plot names its run in its caption; scripts/curves.py generates them.
+
+![load current and output impedance against frequency](curve_frequency.png)
+
+![THD and amplitude against output amplitude](curve_thd_amplitude.png)
+
+![common mode over the mismatch samples at each corner](curve_cm_samples.png)
+
+![trim transfer](curve_trim_transfer.png)
+
+The drawn slave core (280.5 x 468.4 um), from `make picture`:
+
+![dda_core layout](dda_core_layout.png)
+
+## Limitations
+
+What the specification asks and this version does not yet meet; each stands in
+`signoff/pending` with its best figure and the attempts recorded in doc/design-notes.md.
+
+<!-- pending: generated by scripts/datasheet.py, do not edit by hand -->
+<!-- pending: end -->
