@@ -8,7 +8,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build cosim gmid layout picture drive check test signoff pending blocks crossings review clean
+.PHONY: all build cosim gmid layout picture drive check test signoff pending blocks crossings review curves clean
 
 all: build drive
 
@@ -89,6 +89,22 @@ review: build
 	grep -hE '^(p_start|q_start|pq_start|done_after|handover|calfall)' build/signoff/review.sim.cal_reset/spec/cal_reset/*/run.log; \
 	$(SIGNOFF) sim signoff/destac.toml drive --corner tt,ss_cold --samples 0 --at esw=0.5,1 > build/review/esw.log 2>&1; \
 	for d in build/signoff/destac.sim.drive/spec/drive/*esw*; do echo "$$d: $$(grep -hE '^(thd_pct|cm_mvpp) ' $$d/post.log | tr '\n' ' ')"; done
+
+# The datasheet's curves (doc/curve_*.png): the record benches of signoff/records/records.toml
+# (signoff sim only; CONFIGS above does not reach signoff/records/), then scripts/curves.py, which
+# reads the runs and never simulates. CURVES_RUN names the commit the figures say they come from;
+# CM_VALUES is a full sign-off run's values.csv and CM_RUN its command and commit. The model's
+# two curves need build/model/thd_amplitude.csv and trim_transfer.csv (make model-thd,
+# make model-trim); without them the script makes the others and exits 1.
+CURVES_RUN ?= $(shell git rev-parse --abbrev-ref HEAD) branch at $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD || echo ' with uncommitted changes')
+CM_VALUES ?= build/signoff/destac/spec/values.csv
+CM_RUN ?= signoff run signoff/destac.toml; $(CURVES_RUN)
+curves: build
+	$(SIGNOFF) sim signoff/records/records.toml response zout --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/curves/frequency
+	$(SIGNOFF) sim signoff/records/records.toml sequence --corner tt --samples 0 -j 1 --out build/curves/calibration
+	$(PYTHON) scripts/curves.py --run "$(CURVES_RUN)" --frequency build/curves/frequency \
+	  --calibration build/curves/calibration --values "$(CM_VALUES)" --values-run "$(CM_RUN)" \
+	  --model build/model --out doc
 
 pending:
 	@echo "== signoff/pending (not met or not built yet)"; cat signoff/pending

@@ -47,5 +47,15 @@ if dhi gt dlo
   let path_shift_pct = 100 * dhi
 end
 print path_shift_pct
+
+* the same method over 10 kHz to 1 MHz for the datasheet's curve (make curves)
+alterparam rpath=100k
+reset
+ac dec 20 10k 1meg
+let zdiff_ohm = mag((v(p) - v(q)) / (1 - i(vpath)))
+let zphase_deg = 180 / pi * cph((v(p) - v(q)) / (1 - i(vpath)))
+set wr_singlescale
+set wr_vecnames
+wrdata zout_curve.txt zdiff_ohm zphase_deg
 .endc
 .end

@@ -30,10 +30,10 @@ Files: `circuit/` (one subcircuit a block: ddta, dda_core with its wrapper dda, 
 comparator, calsw, and the level shifter lvlshift; `destac_core.sp` wires them), `layout/` (the
 slave core's layout script and its picture script), `rtl/` (calctl.sv and its d_cosim wrapper),
 `benches/` (the row benches; `blk_*.sp` and `blocks/` hold the block benches for sizing and the
-review's tests), `scripts/` (the slave's common-mode ranking), `gmid/` (gm/ID sweeps), `tb/` (the
-controller's Icarus benches), `signoff/` (sign-off configurations, locked limits, pending list;
-`crossings/` and `review/` hold once-only runs), `doc/` (design notes, review table, benches),
-`tests/` (script tests and planted faults).
+review's tests), `scripts/` (the slave's common-mode ranking, the datasheet's table and curves),
+`gmid/` (gm/ID sweeps), `tb/` (the controller's Icarus benches), `signoff/` (sign-off
+configurations, locked limits, pending list; `crossings/`, `review/` and `records/` hold once-only
+runs), `doc/` (design notes, review table, benches), `tests/` (script tests and planted faults).
 
 ## The drawn slave
 
@@ -115,17 +115,17 @@ mismatch in another order.
 You need `signoff`, the project's sign-off tool installed on these machines (`signoff help`). Its
 last line is the verdict, and only SIGNOFF PASS is signed off. You also need ngspice 45 with
 Verilator (`ngspice vlnggen`), Icarus Verilog, Magic, netgen and KLayout, Python 3 with NumPy,
-gdstk and pytest, and the sky130A kit under `$PDK_ROOT`. On a fresh machine two commands do all
-set-up:
+gdstk, matplotlib and pytest, and the sky130A kit under `$PDK_ROOT`. On a fresh machine two
+commands do all set-up:
 
     make          # builds the controller for d_cosim, the gm/ID tables and the slave's layout
                   # into build/, then runs the drive bench at the typical corner
     make check    # the tests, then `signoff run` on every configuration in signoff/, then prints
                   # signoff/pending
 
-`.ci/run` installs what these use (make from apt; pytest, numpy and gdstk from pip), checks the
-tools, and calls `make check`. It exits non-zero when a sign-off run ends in SIGNOFF FAIL or
-ERROR. SIGNOFF OPEN means that everything that failed stands on the pending list
+`.ci/run` installs what these use (make from apt; pytest, numpy, gdstk and matplotlib from pip),
+checks the tools, and calls `make check`. It exits non-zero when a sign-off run ends in SIGNOFF
+FAIL or ERROR. SIGNOFF OPEN means that everything that failed stands on the pending list
 (`signoff/pending`), which `make check` prints: the design is OPEN, not signed off.
 
 Other targets, none of them in CI:
@@ -136,6 +136,7 @@ Other targets, none of them in CI:
 | `make cm-rank` | the slave's common mode with one matched group moved by one Pelgrom sigma, at ff_hot and ss_cold |
 | `make review` | the review's once-only tests: reset at the ramp's end and mid-SAR (F4), bench switches at half width (F11) |
 | `make crossings` | drive and cal with 10 samples at the crossings of review F10 |
+| `make curves` | the record benches of `signoff/records/records.toml`, then `scripts/curves.py`: the datasheet's curves `doc/curve_*.png` |
 | `make picture` | `doc/dda_core_layout.png` from the built GDS |
 | `make gmid`, `make cosim`, `make layout` | the parts of the build |
 

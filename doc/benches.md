@@ -33,7 +33,7 @@ load's common mode includes i (Ron(V_P) - Ron(V_Q)) / 2, so Ron is kept small an
 | cal | Input at mid-scale, only Rcal across P and Q. RST_N released at 20 us; the run stops 1 us after DONE, before CAL falls. | `done_us`, `idc_before_ua` (mid-code, before the first trial), `idc_after_ua` (final code, CAL high) |
 | drive | Calibration, then the electrode switches close at DONE (through the project's level shifter) and a 40 mV pp differential sine at 125 kHz starts at `ton` = 36.5 us; the deck checks DONE against `ton`. One period settles, two are measured. | `idd_ua`; `benches/waveform.py` adds `iload_uapp`, `thd_pct`, `cm_mvpp` |
 | ratio | One calibration, then 1 kOhm (1 + 2 periods) and 100 kOhm (1 + 2 periods) in one transient: a 1.0101 kOhm load beside the 100 kOhm one is switched out at `ton` + 24 us. | `code_at_done` (the code at the DAC's pins); `deviation_pct` = abs(I100k / I1k - 1) x 100 |
-| zout | `.ac` on the core, CAL low, mid-code. A 1 A test current enters P and leaves Q; the DC path (100 kOhm) carries a 0 V sense source, and Z = V(P,Q) / (I_test - I_path), so the path's value does not enter the figure (review F7). | `zdiff_125k_mohm`, `zdiff_300k_kohm` |
+| zout | `.ac` on the core, CAL low, mid-code. A 1 A test current enters P and leaves Q; the DC path (100 kOhm) carries a 0 V sense source, and Z = V(P,Q) / (I_test - I_path), so the path's value does not enter the figure (review F7). Last, the same over 10 kHz to 1 MHz (20 points a decade) into `zout_curve.txt` for the datasheet's curve. | `zdiff_125k_mohm`, `zdiff_300k_kohm` |
 | loops | Three copies of the core, each with one Tian probe: the replica leg's drain into X (master), the return's output into Y (return), the class-AB drains into Q (slave, both paths of review F8). Load between P and Q. | `master_pm_deg`, `return_pm_deg`, `slave_pm_deg`, DC gains, crossovers, `core_idle_ua` |
 | startup | The core from 0 V with a 10 us ramp of VDD and VDDD, CAL held high, mid-code. Settled is the last time V(P) - V(Q), V(Q) - VREF or the master's bias pin leaves a 10 mV band around its final value, over 40 us. | `settle_us` |
 | noise | `.noise` at the drive's operating point, a noiseless 1 kOhm load; the load's voltage noise over 1 kOhm is the output current noise. ngspice has no periodic noise analysis, so this is an estimate. | `density_125k_pa_rthz` |
@@ -46,6 +46,19 @@ two AC runs, voltage then current injection; the phase margin is 180 + phase(T) 
 The cal bench reads the current through Rcal as V(CA,CB) over the resistance of a replica of the
 same kit resistor carrying a known 1 uA, so the sheet, head and temperature terms cancel; the
 replica's own mismatch is a 1% term on the reading.
+
+## Record benches
+
+`signoff/records/records.toml` holds the runs behind the datasheet's curves that no row bench
+makes. It includes the locked limits and lists the same cells and drawn slave as
+`signoff/destac.toml`, adds no row, and is run only by `signoff sim` (`make curves`), never by
+`make signoff`. Each bench writes its record with wrdata into its run folder.
+
+| Bench | Deck | Circuit and sequence | Writes | Prints |
+|---|---|---|---|---|
+| response | `benches/blocks/response.sp` | `.ac` on the core, trim at mid-code, CAL low; 1 V differential about VREF through 1 kOhm each side; the load between P and Q with a 0 V sense source, 100 kOhm then 1 kOhm; 10 kHz to 1 MHz, 20 points a decade | `response_100k.txt`, `response_1k.txt`: frequency, `iload_ms` (load current over the differential input), `phase_deg` | `gm_125k_ms_100k`, `gm_125k_ms_1k` |
+| zout | `benches/zout.sp` | the row bench itself | `zout_curve.txt`: frequency, `zdiff_ohm`, `zphase_deg` | as the row bench |
+| sequence | `benches/blocks/sequence.sp` | drive's sequence (harness, bench switches, 100 kOhm at DONE, the sine from `ton`) with the Rcal replica of cal | `sequence_wave.txt`: RST_N, T5..T0, TH, CMP, DONE, CAL, `idc_ua` = V(CA,CB) over the replica's resistance, `iload_ua`, VDDD | `done_us` |
 
 ## The calibration controller
 
@@ -88,6 +101,14 @@ travel inverted and all zeros is the reset state.
   (peak-to-peak load current), `thd_pct` (harmonics 2 to 10 of the load current), `cm_mvpp`
   (peak-to-peak of (V(la) + V(lb)) / 2 at the load's terminals) and, for ratio, `deviation_pct`.
   A missing file, column or short record raises, so the figure is missing and its row fails.
+- `scripts/curves.py` (`make curves`) draws the datasheet's curves into `doc/curve_*.png`
+  (700 x 450 px) from run outputs only: the record benches' tables, a full sign-off run's
+  `values.csv` (row cm_100k, each mismatch sample) and the model's CSV records in `build/model/`
+  (`thd_amplitude.csv`: corner,source,iload_uapp,thd_pct with source model or transistor;
+  `trim_transfer.csv`: corner,code,idc_ua). Each figure's foot names the command, the commit as
+  the caller states it (`--run`, `--values-run`, `--model-run`) and the source: whether the slave
+  core was extracted, read from the run's `netlists/` folder. A figure whose input is missing or
+  garbled is not drawn; the script names the file and exits 1.
 - `gmid/sweep.py` (`make gmid`) sweeps VGS from 0 to 3.3 V at abs(VDS) = 1.65 V for each
   g5v0d10v5 device and gate length at the typical corner and 27 C, and writes
   `build/gmid/<device>_L<L>.csv` with vgs, id, gm, gds, gm_id, id_w and vdsat. The circuits'
