@@ -272,6 +272,12 @@ def save(fig, plt, out, n_lines):
     return out
 
 
+def run_path(path):
+    """A path from the run's build/ folder on, without the machine's folders above it."""
+    parts = Path(path).parts
+    return str(Path(*parts[len(parts) - 1 - parts[::-1].index("build"):])) if "build" in parts else str(path)
+
+
 def ordered(corners):
     return sorted(corners, key=lambda c: (CORNERS.index(c) if c in CORNERS else len(CORNERS), c))
 
@@ -346,7 +352,7 @@ def draw_cm_samples(samples, empty, path, source, run, out):
     ax.set_xlabel("corner; mismatch samples in order of number, left to right")
     ax.set_title("Load common mode on 100 kOhm, 40 uA pp at 125 kHz, each mismatch sample (row cm_100k)")
     ax.grid(True, axis="y", alpha=0.3)
-    lines = [f"Run: {run}.", f"Input: row cm_100k of {path}.", f"Source: {source}."]
+    lines = [f"Run: {run}.", f"Input: row cm_100k of that run's {run_path(path)}.", f"Source: {source}."]
     if empty:
         lines.append("No value: " + ", ".join(empty) + ".")
     return save(fig, plt, out, caption(fig, lines))

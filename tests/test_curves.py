@@ -219,3 +219,8 @@ def test_record_figures_are_small(tmp_path):
     assert curves.main(["frequency", "--run", "test", "--frequency", str(run), "--out", str(tmp_path)]) == 0
     assert png_size(tmp_path / "curve_frequency.png") == (700, 450)
     assert (tmp_path / "curve_frequency.png").stat().st_size < 100_000
+
+
+def test_values_path_named_from_the_runs_build_folder():
+    assert curves.run_path("/work/clone/build/signoff/destac/spec/values.csv") == "build/signoff/destac/spec/values.csv"
+    assert curves.run_path("values.csv") == "values.csv"

@@ -45,6 +45,19 @@ steering and summing mirrors one array each, guard rings, ports labelled on meta
 apart. `signoff run signoff/dda.toml` checks it with Magic's and KLayout's DRC, netgen's LVS and
 Magic's extraction, and holds the slave alone to its row. The GDS is built into `build/layout/`.
 
+## Curves
+
+`make curves` runs the record benches of `signoff/records/records.toml` and then
+`scripts/curves.py`, which draws the datasheet's curves from the runs' outputs; each figure names
+its command, commit and source at its foot.
+
+| Figure | What | Run |
+|---|---|---|
+| [doc/curve_frequency.png](doc/curve_frequency.png) | load current into 1 kOhm and 100 kOhm, and the differential output impedance, 10 kHz to 1 MHz, at tt, ss_cold and ff_hot | `make curves` at commit 1d36e0c, extracted slave |
+| [doc/curve_cm_samples.png](doc/curve_cm_samples.png) | the load's common mode of each mismatch sample (row cm_100k) against its 50 mV pp limit | the clean-clone CI run at a9e7cc7, extracted slave |
+| [doc/curve_calibration.png](doc/curve_calibration.png) | RST_N, the trim code, CMP, DONE, CAL, the current through Rcal and then the load current, at tt | `make curves` at commit 1d36e0c, extracted slave |
+| curve_thd_amplitude.png, curve_trim_transfer.png | THD against amplitude; the trim transfer | not made yet: they need the model's records in `build/model/` |
+
 ## Results
 
 The rows of the specification and the project's own rows (return_pm, swing_50u), from `.ci/run` on

@@ -709,3 +709,18 @@ signoff runs it (ss_cold: ss, res and cap high, -20 C, 3.0 V; ff_hot: ff, res an
     at the locked corners. At the res-low crossing 47 uA pp reaches P and Q at about VREF +- 1.18 V
     and the THD rises to 0.89%, the highest of any corner or crossing, still under 1%. The supply
     row is stated at tt only; it is printed here for reference.
+
+58. **The controller's pins before the first clock edge (found by the calibration curve; extracted
+    slave, the circuits of commit 1d36e0c).** The sequence record (`make curves`, tt) shows CAL low
+    and T = 0 from 1.6 ns to 0.506 us, then CAL high and T = 32 from the first rising clock edge at
+    0.5 us on. While CAL is low, P and Q have no DC path between them: when S1 and S2 close,
+    V(CA,CB) reads about -2.5 V, -24.6 uA over Rcal, for a moment. Cause: Verilator starts every
+    register at 0 (CAL = 0 and T5 = 0 make cal_n and t5_n high), and calctl's reset acts on RST_N's
+    falling edge (`always_ff @(posedge clk or negedge rst_n)`); RST_N is low from time zero, so no
+    edge comes, and the first clock edge applies the reset. A kit flip-flop's reset is
+    level-sensitive, so the gate-level controller would hold CAL high from power-up; the RTL in
+    d_cosim does not. Every whole-circuit bench starts so; cal, drive and ratio take their figures
+    after the release at 20 us, and in this record I(Rcal) reads a steady 0.015 uA from 15 us on.
+    Not fixed. cal_reset (review F4) reads P and Q at 0.2 us, where its supplies are still ramping;
+    whether CAL is low there too is not checked. The calibration curve starts 5 us before the
+    release.
