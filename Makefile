@@ -8,7 +8,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build cosim gmid layout picture drive check test signoff pending blocks crossings review clean
+.PHONY: all build cosim gmid layout picture drive check test signoff pending blocks crossings review clean flow gatesim
 
 all: build drive
 
@@ -89,6 +89,18 @@ review: build
 	grep -hE '^(p_start|q_start|pq_start|done_after|handover|calfall)' build/signoff/review.sim.cal_reset/spec/cal_reset/*/run.log; \
 	$(SIGNOFF) sim signoff/destac.toml drive --corner tt,ss_cold --samples 0 --at esw=0.5,1 > build/review/esw.log 2>&1; \
 	for d in build/signoff/destac.sim.drive/spec/drive/*esw*; do echo "$$d: $$(grep -hE '^(thd_pct|cm_mvpp) ' $$d/post.log | tr '\n' ' ')"; done
+
+# The controller through the stock OpenROAD flow on sky130hd into build/flow (the flow bench's
+# script; about a minute on 2 threads), and its benches on the routed netlist.
+NETLIST := build/flow/results/sky130hd/calctl/base/6_final.v
+flow:
+	bash flow/run.sh
+
+$(NETLIST):
+	bash flow/run.sh
+
+gatesim: $(NETLIST)
+	bash tb/gatesim.sh $(NETLIST)
 
 pending:
 	@echo "== signoff/pending (not met or not built yet)"; cat signoff/pending

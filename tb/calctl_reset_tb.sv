@@ -1,5 +1,10 @@
 // calctl_reset_tb: reset test in Icarus
 `timescale 1ns/1ps
+// outputs are read this long after an edge or a reset change: 1 ns on the RTL; the
+// routed netlist with unit cell delays needs longer (make gatesim)
+`ifndef READ_DELAY
+`define READ_DELAY 1
+`endif
 module calctl_reset_tb;
     logic clk = 1'b0, rst_n = 1'bx, cmp = 1'bx;
     logic [5:0] t;
@@ -29,27 +34,27 @@ module calctl_reset_tb;
 
     initial begin
         #1234 rst_n = 1'b0;
-        #1;   look("just after reset assertion");
+        #(`READ_DELAY); look("just after reset assertion");
         reset_state("just after reset assertion");
         repeat (3) @(posedge clk);
-        #1;   look("during reset");
+        #(`READ_DELAY); look("during reset");
         reset_state("during reset");
         @(negedge clk) rst_n = 1'b1;
         repeat (25) begin
-            @(posedge clk); #1; look("after release");
+            @(posedge clk); #(`READ_DELAY); look("after release");
         end
         if (done !== 1'b1) begin failures += 1; $display("FAIL: DONE not reached"); end
         // second calibration, reset pulsed during bit 3's decision
         @(negedge clk) rst_n = 1'b0;
-        #1; reset_state("reset re-asserted");
+        #(`READ_DELAY); reset_state("reset re-asserted");
         @(negedge clk) rst_n = 1'b1;
         repeat (9) @(posedge clk);
         #200 rst_n = 1'b0;
-        #1;   look("reset pulsed mid-SAR");
+        #(`READ_DELAY); look("reset pulsed mid-SAR");
         reset_state("reset pulsed mid-SAR");
         #300 rst_n = 1'b1;
         repeat (25) begin
-            @(posedge clk); #1; look("after the mid-SAR pulse");
+            @(posedge clk); #(`READ_DELAY); look("after the mid-SAR pulse");
         end
         if (done !== 1'b1) begin failures += 1; $display("FAIL: DONE not reached after the pulse"); end
         $display("unknown_outputs = %0d", unknown);

@@ -1,5 +1,10 @@
 // calctl_tb: self-checking bench around the trim model
 `timescale 1ns/1ps
+// outputs are read this long after an edge or a reset change: 1 ns on the RTL; the
+// routed netlist with unit cell delays needs longer (make gatesim)
+`ifndef READ_DELAY
+`define READ_DELAY 1
+`endif
 module calctl_tb;
     logic clk = 1'b0, rst_n = 1'b0, cmp = 1'b0;
     logic [5:0] t;
@@ -45,7 +50,7 @@ module calctl_tb;
         cycles = 0;
         done_seen = 1'b0;
         while (!done_seen && cycles < 30) begin
-            @(posedge clk); #1;
+            @(posedge clk); #(`READ_DELAY);
             cycles += 1;
             if (!done) begin
                 check(!th, "TH low during the trials");
@@ -62,10 +67,10 @@ module calctl_tb;
         if (exp_code > 0 && exp_code < 63)
             check(ires <= lsb / 2.0 + 1e-9 && ires >= -lsb / 2.0 - 1e-9,
                   $sformatf("residual %0.3f LSB outside +-1/2", ires));
-        @(posedge clk); #1;
+        @(posedge clk); #(`READ_DELAY);
         check(!cal && done, "CAL falls one cycle after DONE");
         for (k = 0; k < 5; k++) begin
-            @(posedge clk); #1;
+            @(posedge clk); #(`READ_DELAY);
             check(!cal && done && th && !en && t == exp_code[5:0], "hold after the hand-over");
         end
     endtask

@@ -1,0 +1,8 @@
+# calctl: timing repair after the clock tree
+# The SDC again, so that the repair sees propagated clocks; its loads need the parasitics again.
+set ::clock_tree_built 1
+source $::env(CALCTL_CONSTRAINTS)
+estimate_parasitics -placement
+repair_timing_helper
+detailed_placement
+check_placement -verbose
