@@ -99,5 +99,13 @@ meas tran iddi avg i(vdd) from=1.5e-05 to=1.6e-05
 meas tran idddi avg i(vddd) from=1.5e-05 to=1.6e-05
 let idle_ua = (abs(iddi) + abs(idddi)) / 1u
 print delay_max_ns decisions_ok mid_level_flags idle_ua
+* CMP's edges (10 to 90 %), the input transition the controller's SDC allows for
+let v10 = 0.1 * v(vddd)[0]
+let v90 = 0.9 * v(vddd)[0]
+meas tran trc trig v(cmp) val=$&v10 rise=1 targ v(cmp) val=$&v90 rise=1
+meas tran tfc trig v(cmp) val=$&v90 fall=1 td=1u targ v(cmp) val=$&v10 fall=1 td=1u
+let cmp_rise_ns = trc / 1n
+let cmp_fall_ns = tfc / 1n
+print cmp_rise_ns cmp_fall_ns
 .endc
 .end

@@ -9,7 +9,7 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
     set_propagated_clock [all_clocks]
 }
 
-# derates, early and late
+# derates: 5 %, early and late
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
@@ -34,20 +34,20 @@ set_false_path -hold -from [get_ports rst_n]
 set_max_delay 10 -ignore_clock_latency -from [get_ports rst_n]
 
 # loads
-# Each output drives one level shifter: 8.4 to 10.3 fF of gate (measured at tt), plus 5 fF of
-# wire. DONE leaves the IP for the chip's logic: 50 fF allowed.
+# Each output drives one level shifter: 8.3 to 10.3 fF of gate (blk_lvlshift, every corner),
+# plus 5 fF of wire. DONE leaves the IP for the chip's logic: 50 fF allowed.
 set_load 0.015 [get_ports {t[*] th cal en}]
 set_load 0.050 [get_ports done]
 
 # T, TH, CAL, DONE
-# The trim DAC and the loop settle for the rest of the trial (1.5 us); the logic has 50 ns of
-# the cycle. Nothing outside samples them on CLK's rise.
+# The trim DAC and the loop settle for the rest of the trial (1.5 us): the logic has its first
+# 50 ns. A register of the chip may read DONE on CLK's rise, so no output moves before the edge.
 set_output_delay -clock clk -max 950 [get_ports {t[*] th cal done}]
 set_output_delay -clock clk -min 0 [get_ports {t[*] th cal done}]
 
 # EN into the comparator
 # phi = EN and not CLK, each through its own level shifter. EN must trail CLK's rise at the pins
-# by 0.66 ns (ss_cold; 0.52 ns at ff_hot), or phi pulses and the latch decides early: 1 ns
-# required. EN's fall must settle 0.73 ns before CLK's fall: 2 ns allowed.
+# by 0.66 ns (ss_cold; 0.52 ns at ff_hot, blk_lvlshift), or phi pulses and the latch decides
+# early: 1 ns required. EN's fall must settle 0.73 ns before CLK's fall: 2 ns allowed.
 set_output_delay -clock clk -min -1.0 [get_ports en]
 set_output_delay -clock clk -clock_fall -max 2.0 -add_delay [get_ports en]
