@@ -9,7 +9,8 @@ comparator reading a 100 kOhm calibration resistor, SystemVerilog controller) nu
 DC current. Every analog block is in transistors, the controller runs inside ngspice, and the
 whole circuit calibrates and then drives its load. The slave's core is drawn (a gdstk script
 placing Magic's kit devices); DRC and LVS pass and every whole-circuit row runs on its extracted
-netlist. The Python model, the controller's flow and the datasheet are not built yet.
+netlist. The controller goes through the stock OpenROAD flow on sky130hd (`flow/`). The Python
+model and the datasheet are not built yet.
 
 ## Block diagram
 
@@ -31,7 +32,8 @@ comparator, calsw, and the level shifter lvlshift; `destac_core.sp` wires them),
 slave core's layout script and its picture script), `rtl/` (calctl.sv and its d_cosim wrapper),
 `benches/` (the row benches; `blk_*.sp` and `blocks/` hold the block benches for sizing and the
 review's tests), `scripts/` (the slave's common-mode ranking), `gmid/` (gm/ID sweeps), `tb/` (the
-controller's Icarus benches), `signoff/` (sign-off configurations, locked limits, pending list;
+controller's Icarus benches and their gate-level run), `flow/` (the controller's OpenROAD flow:
+configuration, SDC, run script), `signoff/` (sign-off configurations, locked limits, pending list;
 `crossings/` and `review/` hold once-only runs), `doc/` (design notes, review table, benches),
 `tests/` (script tests and planted faults).
 
@@ -86,6 +88,12 @@ the rows missed and the parts not built yet stand in `signoff/pending`.
 (Magic and KLayout) clean, LVS matched, the layout fault caught and slave_cm (40 uA pp into
 100 kOhm, limit 50 mV pp) at 33.6, 35.4 and 35.1 mV pp at tt, ss_cold and ff_hot.
 
+The flow rows came after the clean-clone run: `signoff sim signoff/destac.toml flow` at commit
+a3d4a5a gives violations 0 (detailed-route DRC and antenna), worst setup slack 9.77 ns (slow
+corner; 9.98 ns fast) and worst hold slack 0.150 ns (fast corner; 0.289 ns slow), with 5%
+derates, so flow_violations, flow_setup and flow_hold are met. `make gatesim` at the same commit
+runs the logic's two benches on the routed netlist: 0 failures, 0 unknown outputs.
+
 The slave's rows side by side, schematic against extracted layout. "Schematic" is `signoff sim
 signoff/destac.toml drive zout loops --corner tt,ss_cold,ff_hot --schematic` at commit e42dba3
 (the circuits of 1b286e2); "extracted" is the clean-clone run above. Every other block is its
@@ -114,9 +122,9 @@ mismatch in another order.
 
 You need `signoff`, the project's sign-off tool installed on these machines (`signoff help`). Its
 last line is the verdict, and only SIGNOFF PASS is signed off. You also need ngspice 45 with
-Verilator (`ngspice vlnggen`), Icarus Verilog, Magic, netgen and KLayout, Python 3 with NumPy,
-gdstk and pytest, and the sky130A kit under `$PDK_ROOT`. On a fresh machine two commands do all
-set-up:
+Verilator (`ngspice vlnggen`), Icarus Verilog, Magic, netgen and KLayout, OpenROAD-flow-scripts
+in `$FLOW_HOME` with its OpenROAD and Yosys, Python 3 with NumPy, gdstk and pytest, and the
+sky130A kit under `$PDK_ROOT`. On a fresh machine two commands do all set-up:
 
     make          # builds the controller for d_cosim, the gm/ID tables and the slave's layout
                   # into build/, then runs the drive bench at the typical corner
@@ -136,6 +144,8 @@ Other targets, none of them in CI:
 | `make cm-rank` | the slave's common mode with one matched group moved by one Pelgrom sigma, at ff_hot and ss_cold |
 | `make review` | the review's once-only tests: reset at the ramp's end and mid-SAR (F4), bench switches at half width (F11) |
 | `make crossings` | drive and cal with 10 samples at the crossings of review F10 |
+| `make flow` | the controller through the stock OpenROAD flow into build/flow, and its figures (the flow bench's script) |
+| `make gatesim` | the logic's two benches on the routed netlist, with the kit's cell models at unit delay (runs the flow first if build/flow has no netlist) |
 | `make picture` | `doc/dda_core_layout.png` from the built GDS |
 | `make gmid`, `make cosim`, `make layout` | the parts of the build |
 
@@ -149,4 +159,5 @@ On 8 cores, at commit 1b286e2 unless the row names another:
 | its `signoff run signoff/destac.toml` spec check (every bench, 10 samples a corner) | 721 s |
 | `.ci/run` on a clean clone at 1b286e2, with the block benches running beside it | 1229 s (20.5 min) |
 | its `signoff run signoff/dda.toml` (DRC, LVS, extraction, the slave's row, the layout fault) | about 30 s |
+| `signoff sim signoff/destac.toml flow logic` at commit a3d4a5a, the flow on 2 threads | 73 s (the flow itself 70 to 76 s) |
 | `signoff sim signoff/destac.toml drive --corner tt --samples 0 --schematic --at esw=0.5,1` (two nominal runs side by side, at commit 7a3d68f) | 71 s (the plan's aim of 45 s a run is missed) |

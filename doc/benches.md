@@ -81,6 +81,56 @@ travel inverted and all zeros is the reset state.
   second assertion in the middle of the SAR (review F4) must return the outputs to the reset state
   at once, without a clock edge. CMP is driven unknown while EN is low.
 
+## The controller's flow
+
+`flow/run.sh` is the command bench `flow` (no corners; `make flow` runs it into `build/flow`,
+signoff into its own run folder). It takes `rtl/calctl.sv` through the stock
+OpenROAD-flow-scripts in `$FLOW_HOME` on sky130hd (`flow/config.mk`, slang front end, 40% core
+utilisation), from nothing each time, on 2 threads. The flow repairs the slow and the fast
+Liberty corner together (CORNERS = slow fast: `sky130_fd_sc_hd__ss_100C_1v60` and
+`sky130_fd_sc_hd__ff_n40C_1v95`) with a 0.1 ns hold margin. Its own timing repair after the
+clock tree is replaced by `flow/post_cts.tcl`, which reads the SDC again with the tree built
+(propagated clocks) before `repair_timing`. The flow has unset SDC_FILE by then, so the SDC's
+path comes in as CALCTL_CONSTRAINTS. The script then opens the routed `6_final.odb` twice, one
+Liberty corner a session, reads `flow/constraint.sdc` (5% derates, early 0.95 and late 1.05, on
+cells and nets) and the routed parasitics `6_final.spef` (OpenRCX), and reads back the worst
+slacks and the antenna check (`flow/corner.tcl`). `flow/figures.py` turns the reports into
+figures (tests in `tests/test_flow_figures.py`); a missing or garbled report, or a slack of INF
+(nothing timed), fails the bench.
+
+| Figure | What is counted |
+|---|---|
+| `drc_violations` | the detailed router's violations after its last iteration: the entries of `5_route_drc.rpt`, which must agree with the last count in its log (a clean router leaves an empty report) |
+| `antenna_violations` | nets that break the antenna rule in `check_antennas` on the routed design (worst of the two sessions) |
+| `violations` | the sum of the two: row flow_violations, at most 0 |
+| `setup_slack_slow_ns`, `setup_slack_fast_ns` | worst max-delay slack at each corner: setup, recovery and the reset's max delay |
+| `hold_slack_slow_ns`, `hold_slack_fast_ns` | worst min-delay slack at each corner: hold and removal |
+| `setup_slack_ns`, `hold_slack_ns` | the worse of the two corners: rows flow_setup and flow_hold, at least 0 |
+
+The SDC's numbers and where each comes from:
+
+| Port | Constraint | Source |
+|---|---|---|
+| clk | 1000 ns period, 1.0 ns edge | 1 MHz from the chip; an edge inside the library's 1.5 ns max_transition (the benches' 5 ns edges are off its tables) |
+| rst_n | asynchronous: no removal check, at most 10 ns to the synchronising flops, 1.0 ns edge | the two flops take the release at any time |
+| cmp | 1.5 to 10 ns after CLK falls, 0.5 ns edge | blk_comparator: decision 3.4 to 4.6 ns at ss_cold, 1.9 to 2.8 ns at ff_hot; CMP's edge 0.26 ns rising, 0.08 ns falling (10 to 90%, ss_cold) |
+| t[5:0], th, cal | settled 50 ns after CLK rises, 15 fF | the DAC and the loop settle for the rest of the trial; blk_lvlshift: a level shifter's input is 8.3 to 10.3 fF, plus 5 fF of wire |
+| done | settled 50 ns after CLK rises, 50 fF | leaves the IP for the chip's logic (an allowance) |
+| en | at least 1 ns after CLK rises, settled 2 ns before CLK falls, 15 fF | blk_lvlshift: in the comparator, phi = EN and not CLK, and CLK's level shifter is the slower one, so EN must trail CLK's rise by 0.66 ns (ss_cold) to 0.52 ns (ff_hot), and EN's fall must lead CLK's fall by 0.73 ns (ss_cold) |
+
+`make gatesim` runs `tb/gatesim.sh`: `tb/calctl_tb.sv` and `tb/calctl_reset_tb.sv` on the
+routed netlist (`6_final.v` of the last run in build/flow; `make` runs the flow first if it is
+missing) with the kit's cell models from `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog`
+(FUNCTIONAL, UNIT_DELAY = 1 ns a cell), in Icarus. The benches read the outputs `READ_DELAY`
+after an edge or a reset change: 1 ns on the RTL (tb/run.sh, as before) and 10 ns here, since at
+1 ns a cell the outputs move a few nanoseconds after the edge. It prints `failures` and
+`unknown_outputs` as tb/run.sh does and exits non-zero on any.
+
+Neither run calls the flow's `make lvs`: it fails as installed, and no figure rests on it (the
+drawn analog cells get their LVS from Magic and netgen in signoff's drawn checks). The flow takes
+about 70 s on 2 threads; the two corner sessions and the figures add about 2 s, and `make
+gatesim` under a second.
+
 ## Scripts
 
 - `benches/waveform.py` is the `post` script of drive, ratio and swing. It reads the table that
@@ -102,7 +152,7 @@ mode. What each one does and prints:
 Prints: ron_kohm_<v> at P = 0.3, 1.0, 1.65, 2.3, 3.0 V and ron_max_kohm over 0.3..3.0 V (CAL = 1), rcal_kohm (CAL = 1, P - Q = 0.2 V), c_p_off_ff (CAL = 0, 1 MHz, P at 0.3 / 1.65 / 3.0 V, worst), ileak_p_pa (CAL = 0, P at 0.3 and 3.0 V, worst magnitude), ca_off_mv (CA - VREF with CAL = 0).
 
 **benches/blk_comparator.sp**: StrongARM comparator: decisions on a 1 MHz clock and decision delay
-Sequence of V(CA) - V(CB) (one value a cycle, changed on CLK's rise, during reset): +0.001, -0.001, +0.01, -0.01, +1, -1, +0.0001, -0.0001, +1.5, -1.5, +1, +1, +0.001 EN is low in cycles 10 and 11 (CMP must keep cycle 9's decision), high again in cycle 12; then CLK stays high and EN low for three periods: idle supply current from the last of them. Inputs: VREF +- d/2 through 2 kOhm (about S1's on-resistance); CLK and EN through 50 Ohm, 5 ns edges. Prints: dec_k (CMP sampled 10 ns before CLK's next rise), ok_k, delay_ns_k (CLK fall to CMP at VDDD/2), delay_max_ns, decisions_ok (1/0), mid_level_flags (CMP between 0.3 and 0.7 VDDD at a sample, F5), idle_ua (VDD + VDDD).
+Sequence of V(CA) - V(CB) (one value a cycle, changed on CLK's rise, during reset): +0.001, -0.001, +0.01, -0.01, +1, -1, +0.0001, -0.0001, +1.5, -1.5, +1, +1, +0.001 EN is low in cycles 10 and 11 (CMP must keep cycle 9's decision), high again in cycle 12; then CLK stays high and EN low for three periods: idle supply current from the last of them. Inputs: VREF +- d/2 through 2 kOhm (about S1's on-resistance); CLK and EN through 50 Ohm, 5 ns edges. Prints: dec_k (CMP sampled 10 ns before CLK's next rise), ok_k, delay_ns_k (CLK fall to CMP at VDDD/2), delay_max_ns, decisions_ok (1/0), mid_level_flags (CMP between 0.3 and 0.7 VDDD at a sample, F5), idle_ua (VDD + VDDD), cmp_rise_ns and cmp_fall_ns (CMP's 10 to 90% edges, the input transition the controller's SDC allows for).
 
 **benches/blk_dda_dc.sp**: slave DDA: odd symmetry of the DC transfer (review F2) and common mode at 125 kHz
 Part 1, DC (instance X1): P is forced from 0.3 to 2.7 V by a source; Q carries only 1 pF, so the class-AB output is Q's only DC path. The slave should give Q = 2 VREF - P, so the load's common mode (P + Q)/2 - VREF is the DDA's offset plus the even part of its pairs' transfer. Prints cm_dev_mv_max_3v3 and cm_dev_mv_max_3v0 (max |(P+Q)/2 - VREF| in mV over the sweep, at VDD 3.3 V and 3.0 V), cm_dev_mv_max (the larger), cm_dc_mv_3v3 (the value at P = VREF, i.e. the offset), and vibs_3v0_v (the ibs pin at VDD 3.0 V; the bias cell's cascoded sink needs >= 1.5 V). Then, at 3.0 V, a 96 kOhm load between P and Q, so the class-AB output sinks and sources +-25 uA with Q at 0.3 and 2.7 V: cm_dev_mv_max_25ua shows whether the output keeps up there. Part 2, transient (instance X2, VDD 3.3 V): 40 uA pp at 125 kHz into 100 kOhm between P and Q, P driven by a current source of 20 uA peak (in this block bench only, a stand-in for the master's output leg: 10 MOhm to mid-supply and 1 pF on P), Q with 1 pF. One period settles, two are measured. Prints cm_mvpp (peak-to-peak of (P + Q)/2 at the load terminals), vq_pp_v (the swing of Q) and idd_ua_40uapp (mean supply current of X2 with the drive running). Headroom (review R3): during the 3.0 V sweep, margin_mv_t1na ... margin_mv_t2pb is the least |Vds| - |Vdsat| of one unit of each tail side, and margin_mv_min the least of all eight. Linear range (review R2): range_v_n and range_v_p are each active half's (I_half/2) RS, with the tail current of one side taken at P = VREF + 1.2 V (n half) and VREF - 1.2 V (p half) and RS from a copy of the n half's resistor. Run it at ss_cold with `python3 scripts/cm_rank.py --block`.
@@ -118,6 +168,9 @@ Four copies of ddta_core share the supply: the master probe (replica drain xd ->
 
 **benches/blk_ddta_tran.sp**: ddta at 125 kHz: output current and THD into 1 kOhm, 100 kOhm (and 50 kOhm) to VREF
 Differential sine on INP/INN (each through 1 kOhm, common mode VREF), 50 and 40 mV pp. P drives the load to a VREF source through a 0 V ammeter. Two periods settle, two are measured. Note: 40 uA pp into 100 kOhm to VREF is 4 V pp at P, beyond the rails; in the system P faces 100 kOhm to Q = 2 VREF - P, i.e. 50 kOhm to VREF, so the 50 kOhm cases are the system's swing. Prints iout_uapp_<amp>_<load>, thd_pct_<amp>_<load> (Fourier sums of the load current, harmonics 2..9) and idd_ua (mean supply current of the 40 mV pp, 1 kOhm copy; idd_ua_100k likewise).
+
+**benches/blk_lvlshift.sp**: level shifter: its input capacitance and the comparator's CLK and EN paths
+A level shifter alone, input low and input high (AC at 1 MHz): c_in_low_ff, c_in_high_ff, the load that each controller output drives. The comparator with CLK and EN driven through 50 Ohm with 0.3 ns edges (the controller's output cells), CLK rising at 100 ns and falling at 600 ns, EN rising at 200 ns and falling at 1200 ns: clk_rise_ns and clk_fall_ns (CLK at VDDD/2 to the inverted shifted clock clkbh at VDD/2), en_rise_ns and en_fall_ns (EN to enh). phi = EN and not CLK inside the comparator, so en_lag_ns (clk_rise_ns - en_rise_ns) is how long EN must trail CLK's rise at the pins, and en_lead_ns (en_fall_ns - clk_fall_ns) how long EN's fall must lead CLK's fall; the controller's SDC holds EN to both (see "The controller's flow").
 
 **benches/blk_trim.sp**: trim transfer: DC current out of P against the trim code, through the real ddta (F3)
 bias (IREF 5 uA from VDD, 20 MOhm shunt) -> ibm to the ddta, ibd to the trimdac; the trimdac steers into the ddta's fa, fb. INP, INN and VREF at VDD/2 through 1 kOhm each; P held at VDD/2 by a 0 V source Vp, whose current is the DC current out of P. Bits t0..t5, th from DC sources on VDDD through 50 Ohm (the sky130_fd_sc_hd buffers). The trimdac has its own VDD source (Vdda) so that its supply current (ibd's 1 uA included) is read alone. Sweep: codes 0..63 in order with th = 0, one op each; then code 32 with th = 1. Prints: lsb_ua = (I(63) - I(0)) / 63; dnl_max_lsb = max |step / lsb_ua - 1|; inl_max_lsb (end-point); range_lo_ua, range_hi_ua = I(P) at codes 0 and 63 (signed); range_half_ua = (hi - lo) / 2; i_mid_ua = I(P) at code 32; th_step_lsb = (I(32, th = 1) - I(32, th = 0)) / lsb_ua (0.5); idd_dac_ua = the trimdac's VDD plus VDDD current at code 32; v_ibd (>= 1.5 V), v_fa, v_fb; and ip, I(P) in uA at codes 0..63. Gates nothing (review check F3). Run from benches/: ngspice -b blk_trim.sp (about 25 s, one thread). Corners: tt, 27 C, 3.3 V, VDDD 1.8 V as written. ss_cold: section ss with res and cap high, -20 C, vdd=3.0, vddd=1.62; ff_hot: section ff with res and cap low, 85 C, vdd=3.6, vddd=1.98 (the kit pairs passive corners with tt only; swap parameters_res/cap_nom and rescap as signoff does). The kit's binned models must be chosen by finger width (W/nf), as the kit's ngspice mode ngbehavior=hsa does; plain ngspice does it with wnflag (the trimdac's bits are fingered devices).

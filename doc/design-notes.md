@@ -709,3 +709,43 @@ signoff runs it (ss_cold: ss, res and cap high, -20 C, 3.0 V; ff_hot: ff, res an
     at the locked corners. At the res-low crossing 47 uA pp reaches P and Q at about VREF +- 1.18 V
     and the THD rises to 0.89%, the highest of any corner or crossing, still under 1%. The supply
     row is stated at tt only; it is printed here for reference.
+
+58. **The controller through the stock OpenROAD flow (make flow, make gatesim, commit a3d4a5a).**
+    flow/run.sh on sky130hd, slow and fast Liberty repaired together, read back one corner a
+    session with 5% derates and the routed parasitics: 0 detailed-route DRC violations, 0 antenna
+    violations; worst setup slack 9.77 ns (slow) and 9.98 ns (fast), worst hold slack 0.289 ns
+    (slow) and 0.150 ns (fast). 100 cells (21 registers) on a 51.4 x 51.4 um die. The setup figure
+    is the reset's own 10 ns bound from RST_N to the synchronising flops; the outputs keep 47.4 ns
+    of their 50 ns (slow), and the paths from CMP, launched on CLK's fall, 488 ns. The hold figure
+    is the removal check of the synchronised reset at the state and count flops. Traps met, each
+    with cause and fix:
+    - EN against the comparator's clock. Inside the comparator phi = EN and not CLK, each through
+      its own level shifter, and CLK's path is the slower: EN must reach its pin 0.52 ns (ff_hot)
+      to 0.66 ns (ss_cold) after CLK rises, or phi pulses and the latch decides on the old input,
+      the race of item 30 (blk_lvlshift, block bench copies at tt, ss_cold and ff_hot). Before
+      hold repair the placed logic drove EN 0.63 ns after CLK at the fast corner, about 0.1 ns
+      from the race. Fix: the SDC asks for 1 ns (set_output_delay -min -1.0 on en); the flow
+      inserts two delay cells, and EN now trails CLK by 1.31 ns (fast) and 3.94 ns (slow).
+    - An input edge of 1.5 ns, the library's max_transition, read as slew violations of -0.00 ns
+      at the clock root and the reset's input buffer. Cause: the edge sits on the limit, so the
+      port's wire takes it over. Fix: CLK and RST_N edges of 1.0 ns. The benches' 5 ns edges are
+      outside the cells' tables and are not used in the SDC.
+    - The benches read the outputs 1 ns after an edge. On the routed netlist with the kit's
+      functional models at 1 ns a cell (UNIT_DELAY), the reset test counted 10 unknown outputs and
+      3 failures, all at the reads 1 ns after RST_N changes, and the model bench read every output
+      one cycle late (14831 checks instead of 14183, still passing). Cause: a path is several
+      cells long. Fix: the read delay is the define READ_DELAY, 1 ns for the RTL (tb/run.sh
+      unchanged) and 10 ns in make gatesim: both benches then pass with 14183 checks (5 and 20 ns
+      pass too; the zero-delay functional run passes as well).
+    - A clean detailed route leaves an empty 5_route_drc.rpt, which by itself cannot tell zero
+      violations from a report never written. Fix: flow/figures.py takes the report's entries only
+      when they agree with the router's last "Number of violations" in its log, and fails when
+      either is missing.
+    - After clock tree synthesis the flow has unset SDC_FILE, and sourcing the SDC again creates
+      the clock ideal. Fix: flow/post_cts.tcl reads the SDC by CALCTL_CONSTRAINTS with
+      ::clock_tree_built set, and the SDC sets propagated clocks when it is; the flow's own repair
+      after the tree is skipped (SKIP_CTS_REPAIR_TIMING) for that one.
+    The stock port buffering put clkdlybuf4s15_1 delay buffers on all 12 ports (0.5 to 0.8 ns
+    each); harmless at 1 MHz, left as the stock flow chose. ORFS's KLayout deck (make drc in
+    build/flow, once, outside the bench) found no marker. The flow's make lvs fails as installed
+    and is not called.
