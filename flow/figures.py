@@ -1,4 +1,4 @@
-"""calctl flow figures: detailed-route DRC, antennas, worst slack at each corner."""
+"""Figures of the controller's flow"""
 import argparse
 import math
 import re

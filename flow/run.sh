@@ -1,9 +1,10 @@
 #!/usr/bin/env bash
-# The controller's flow bench (no corners): rtl/calctl.sv through the stock OpenROAD flow on
-# sky130hd, then the routed design read back at the slow and at the fast Liberty corner, one
-# corner a session, with the SDC's 5 % derates and the routed parasitics. Prints violations
-# (detailed-route DRC plus antenna), setup_slack_ns and hold_slack_ns (worst of the two corners)
-# and each corner's slacks; exits non-zero when a step fails or a figure cannot be read.
+# calctl: the flow bench
+# No corners: rtl/calctl.sv through the stock OpenROAD flow on sky130hd, then the routed design
+# read back at the slow and at the fast Liberty corner, one corner a session, with the SDC's 5 %
+# derates and the routed parasitics. Prints violations (detailed-route DRC plus antenna),
+# setup_slack_ns and hold_slack_ns (worst of the two corners) and each corner's slacks; exits
+# non-zero when a step fails or a figure cannot be read.
 # The flow's `make lvs` fails as installed: it is never called here, and no figure rests on it.
 set -euo pipefail
 cd "$(dirname "$0")/.."

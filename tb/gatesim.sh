@@ -1,9 +1,10 @@
 #!/usr/bin/env bash
-# The logic's two benches on the routed netlist (make gatesim): 6_final.v from the last flow run
+# calctl: benches on the routed netlist
+# make gatesim: tb/calctl_tb.sv and tb/calctl_reset_tb.sv around 6_final.v of the last flow run
 # in build/flow, with the kit's functional cell models at 1 ns a cell (UNIT_DELAY), in Icarus.
-# Outputs are read 10 ns after an edge (READ_DELAY), past the few cells of any path.
-# Prints "failures = N" and "unknown_outputs = N" as tb/run.sh does; exits non-zero when a
-# bench does not compile or report, or reports a failure.
+# Outputs are read 10 ns after an edge (READ_DELAY), past the few cells of any path. Prints
+# "failures = N" and "unknown_outputs = N" as tb/run.sh does; exits non-zero when a bench does
+# not compile or report, or reports a failure.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 netlist=${1:-build/flow/results/sky130hd/calctl/base/6_final.v}
