@@ -8,7 +8,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build cosim gmid layout picture drive check test signoff pending blocks crossings review curves clean
+.PHONY: all build cosim gmid layout picture drive check test signoff pending blocks crossings review curves clean flow gatesim
 
 all: build drive
 
@@ -105,6 +105,18 @@ curves: build
 	$(PYTHON) scripts/curves.py --run "$(CURVES_RUN)" --frequency build/curves/frequency \
 	  --calibration build/curves/calibration --values "$(CM_VALUES)" --values-run "$(CM_RUN)" \
 	  --model build/model --out doc
+
+# The controller through the stock OpenROAD flow on sky130hd into build/flow (the flow bench's
+# script; about a minute on 2 threads), and its benches on the routed netlist.
+NETLIST := build/flow/results/sky130hd/calctl/base/6_final.v
+flow:
+	bash flow/run.sh
+
+$(NETLIST):
+	bash flow/run.sh
+
+gatesim: $(NETLIST)
+	bash tb/gatesim.sh $(NETLIST)
 
 pending:
 	@echo "== signoff/pending (not met or not built yet)"; cat signoff/pending

@@ -1,7 +1,5 @@
 #!/usr/bin/env bash
-# The logic's command bench (no corners): the self-checking bench of calctl around the model and
-# the reset test, in Icarus. Prints "failures = N" (both benches together) and
-# "unknown_outputs = N"; exits non-zero when a bench does not compile or does not finish.
+# calctl: the logic bench
 set -euo pipefail
 cd "$(dirname "$0")/.."
 out="${SIGNOFF_DIR:-build/logic}"
