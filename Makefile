@@ -9,6 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all build cosim gmid layout picture drive check test signoff pending blocks crossings review clean
+.PHONY: model-thd model-trim model-cal
 
 all: build drive
 
@@ -44,7 +45,7 @@ drive: build
 	$(SIGNOFF) sim signoff/destac.toml drive --corner tt --samples 0
 
 test: build
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q tests model/tests
 
 signoff: build
 	@rc=0; for c in $(CONFIGS); do \
@@ -89,6 +90,17 @@ review: build
 	grep -hE '^(p_start|q_start|pq_start|done_after|handover|calfall)' build/signoff/review.sim.cal_reset/spec/cal_reset/*/run.log; \
 	$(SIGNOFF) sim signoff/destac.toml drive --corner tt,ss_cold --samples 0 --at esw=0.5,1 > build/review/esw.log 2>&1; \
 	for d in build/signoff/destac.sim.drive/spec/drive/*esw*; do echo "$$d: $$(grep -hE '^(thd_pct|cm_mvpp) ' $$d/post.log | tr '\n' ' ')"; done
+
+# The model's long records (once, outside CI). Each writes build/model/NAME.md and prints its
+# failures; model-cal reads the trim transfers that model-trim writes.
+model-thd: build
+	$(PYTHON) model/records.py thd
+
+model-trim: build
+	$(PYTHON) model/records.py trim
+
+model-cal:
+	$(PYTHON) model/records.py cal
 
 pending:
 	@echo "== signoff/pending (not met or not built yet)"; cat signoff/pending

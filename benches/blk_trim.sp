@@ -1,7 +1,6 @@
 blk_trim: trim transfer through the master
 .param vdd=3.3 vddd=1.8
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
 .option wnflag=1
 .include ../circuit/bias.sp
 .include ../circuit/ddta.sp

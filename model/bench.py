@@ -1,0 +1,232 @@
+"""Destac model bench."""
+import argparse
+import math
+import re
+import subprocess
+import sys
+import threading
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import decks  # noqa: E402
+import equations as eq  # noqa: E402
+import kit  # noqa: E402
+import signals  # noqa: E402
+
+BOLTZMANN = 1.380649e-23
+KELVIN = 273.15
+INPUT_PP = 0.040
+LOAD_100K = 100e3
+# the ratio bench's 1 kOhm share (1.0101 kOhm beside the 100 kOhm load)
+LOAD_1K = 1 / (1 / 1.0101e3 + 1 / 100e3)
+NOISE_LOAD = 1e3
+# the ratio bench's windows, as its post script takes them: ton + 8 us and ton + 32 us
+WINDOW_1K = 44.5e-6
+WINDOW_100K = 68.5e-6
+SETTLED = 8e-6
+
+
+class Missing(RuntimeError):
+    pass
+
+
+def rf_geometry(netlist_text):
+    """W and L of Rf in the ddta as the netlist holds it."""
+    match = re.search(r"(?im)^XRF\s+x\s+y\s+\S+\s+sky130_fd_pr__res_high_po\s+W=([\d.]+)\s+L=([\d.]+)", netlist_text)
+    if not match:
+        raise Missing("Rf (XRF x y ... res_high_po W= L=) not found in the netlist")
+    return float(match[1]), float(match[2])
+
+
+def phasor_angle_deg_of_sine(phasor):
+    """The PHASE of an ngspice sin() source whose signal is Re(phasor e^(jwt))."""
+    return math.degrees(np.angle(phasor / -1j))
+
+
+def master(corner, input_pp=INPUT_PP):
+    """Gm_DDTA, Rf and the legs' ratio from the master deck; I_o by eq. (7)."""
+    w, l = rf_geometry(corner.netlist.read_text())
+    log = decks.run(decks.MODEL / "master.sp", corner, f"master_{input_pp * 1e3:g}m",
+                    {"vinpp": input_pp, "rfw": w, "rfl": l})
+    rf_sim = decks.figures(log, ["rf_sim_ohm"])["rf_sim_ohm"]
+    data = decks.table(corner.folder / "master_tran.txt", ["time", "v(inp)", "v(inn)", "v(xm.x)", "v(xm.y)", "i(vp)"])
+    t = data["time"]
+    v_in = signals.fundamental(t, data["v(inp)"] - data["v(inn)"], SETTLED)
+    v_rf = signals.fundamental(t, data["v(xm.x)"] - data["v(xm.y)"], SETTLED)
+    i_p = signals.fundamental(t, data["i(vp)"], SETTLED)
+    i_rf = v_rf / rf_sim
+    head, body = kit.rf_at_corner(corner.header_text, w, l)
+    rf = head + body
+    if abs(rf / rf_sim - 1) > 0.005:
+        raise Missing(f"Rf from the kit's equations, {rf:.2f} Ohm, differs from the simulator's {rf_sim:.2f} Ohm")
+    gm_ddta = eq.ddta_gm(i_rf, v_in, v_rf)
+    leg_ratio = i_p / i_rf
+    _, held = signals.waveform.window(t, data["i(vp)"], SETTLED, 2)
+    return {"rf": rf, "rf_head": head, "rf_body": body, "rf_sim": rf_sim, "v_in": v_in, "gm_ddta": gm_ddta,
+            "leg_ratio": leg_ratio, "i_held": i_p, "i_o": eq.master_current(v_in, gm_ddta, rf, leg_ratio),
+            "held_samples": held}
+
+
+def legs(corner, step=0.013):
+    """The output leg's I(V_P) at inputs of 0, +-step and +-2 step (differential)."""
+    decks.run(decks.MODEL / "leg.sp", corner, "leg", {"vdstep": step})
+    columns = ["v(ps)"] + [f"i(vp{k})" for k in range(1, 6)]
+    data = decks.table(corner.folder / "leg_ramp.txt", columns)
+    return signals.LegCurves(data["v(ps)"], np.column_stack([data[c] for c in columns[1:]]), corner.vdd / 2)
+
+
+def node(corner, m, load, name, input_pp=INPUT_PP):
+    """Z_P, A_CL and Z_L at the swing that the master's current gives on this load."""
+    swing = abs(m["i_o"]) * load / 2
+    params = {"vinpp": input_pp, "vpamp": f"{swing:.6g}", "vpphase": f"{phasor_angle_deg_of_sine(m['i_o']):.4f}",
+              "rload": "100k", "k1on": 1 if load < LOAD_100K / 2 else 0}
+    decks.run(decks.MODEL / "node.sp", corner, name, params)
+    table = corner.folder / f"{name}_tran.txt"
+    (corner.folder / "node_tran.txt").replace(table)
+    columns = ["time", "v(p)", "v(q)", "v(la)", "v(lb)", "i(vsrc)", "i(vmst)", "i(vsense)"]
+    data = decks.table(table, columns)
+    t = data["time"]
+    h = {key: signals.spectrum(t, data[key], SETTLED, count=signals.PP_HARMONICS) for key in columns[1:]}
+    v_p, v_q, i_l = h["v(p)"][1], h["v(q)"][1], h["i(vsense)"][1]
+    lost = h["i(vsrc)"][1] - i_l + m["i_held"]
+    other = h["i(vsrc)"] - h["i(vsense)"] - h["i(vmst)"]
+    return {"swing": swing, "v_p": v_p, "a_cl": v_q / v_p, "y_p": lost / v_p, "z_l": (v_p - v_q) / i_l,
+            "i_l": i_l, "other": other, "cm": (h["v(la)"] + h["v(lb)"]) / 2, "y_leg": (m["i_held"] + h["i(vmst)"][1]) / v_p}
+
+
+def z_of(y):
+    return math.inf if y == 0 else 1 / y
+
+
+def predict(m, n, legs_curves, vref):
+    """Load current, its waveform and the common mode on one load."""
+    z_p = z_of(n["y_p"])
+    i_l = eq.load_current(m["i_o"], z_p, n["z_l"], n["a_cl"])
+    # one trajectory through the leg curves; the other loads' harmonics placed at the model's V_P phase
+    r_eff = float(np.real(n["z_l"] / (1 - n["a_cl"])))
+    other = np.array(n["other"], dtype=complex)
+    other[:2] = 0
+    v_p_model = eq.node_voltage(m["i_o"], z_p, n["z_l"], n["a_cl"])
+    shift = np.angle(n["v_p"]) - np.angle(v_p_model)
+    other_samples = signals.synthesise(signals.rotate(other, shift))
+    samples = signals.load_waveform(m["held_samples"], r_eff, vref, legs_curves, other_samples)
+    spectrum = np.fft.rfft(samples) * 2 / len(samples)
+    harmonics = spectrum[[2 * k for k in range(signals.PP_HARMONICS + 1)]]
+    harmonics[0] = 0
+    # eq. (1) sets the fundamental; the harmonics keep their places relative to it
+    advance = np.angle(i_l) - np.angle(harmonics[1])
+    scaled = signals.rotate(harmonics, -advance) * abs(i_l) / abs(harmonics[1])
+    waveform = signals.synthesise(scaled)
+    cm = np.array(n["cm"], dtype=complex)
+    cm[0] = 0
+    cm[1] = 0
+    cm = signals.rotate(cm, shift)
+    cm[1] = eq.common_mode(m["i_o"], z_p, n["z_l"], n["a_cl"])
+    return {"i_l": i_l, "pp": signals.pp(waveform), "thd": signals.thd_pct(samples), "cm_pp": signals.pp(signals.synthesise(cm)),
+            "covered": legs_curves.covers(m["held_samples"]), "z_p": z_p}
+
+
+def noise(corner, m, n_1k):
+    """Output current noise at 125 kHz into 1 kOhm: the master's contributions, and the slave's
+    output noise through eq. (3)."""
+    log = decks.run(decks.MODEL / "noise.sp", corner, "noise")
+    devices, total, patched = decks.noise_contributions(log, "master")
+    master_v, dropped = signals.noise_sum(devices)
+    slave_devices, _, _ = decks.noise_contributions(log, "slave")
+    slave_v, _ = signals.noise_sum(slave_devices)
+    rf_parts = [value for name, value in devices.items() if ".xm.x1.xrf." in name or "_r.xm.x1.xrf." in name]
+    kelvin = float(re.findall(r"(?im)^\.temp\s+(\S+)", corner.header_text)[-1]) + KELVIN
+    expected = math.sqrt(4 * BOLTZMANN * kelvin * m["rf"]) / m["rf"] * NOISE_LOAD
+    rf_ratio = math.sqrt(sum(v * v for v in rf_parts)) / expected if rf_parts else 0.0
+    if not 0.8 < rf_ratio < 1.25:
+        raise Missing(f"Rf makes {rf_ratio:.2f} of its thermal noise in .noise: poly resistors silent?")
+    i_master = master_v / NOISE_LOAD
+    i_slave = abs(eq.slave_noise_to_load(slave_v, z_of(n_1k["y_p"]), n_1k["z_l"], n_1k["a_cl"]))
+    return {"total": math.hypot(i_master, i_slave), "master": i_master, "slave": i_slave, "slave_v": slave_v,
+            "ngspice_total": total / NOISE_LOAD, "rf_ratio": rf_ratio, "patched": patched, "dropped": dropped}
+
+
+def transient(corner, result):
+    """The ratio bench's sequence on the whole circuit: calibration, 1 kOhm, then 100 kOhm."""
+    try:
+        log = decks.run(decks.BENCHES / "ratio.sp", corner, "ratio",
+                        before_endc=["wrdata ratio_cm.txt v(la) v(lb)"])
+        result["code"] = decks.figures(log, ["code_at_done"])["code_at_done"]
+        data = decks.table(corner.folder / "ratio_wave.txt", ["time", "iload"])
+        cm = decks.table(corner.folder / "ratio_cm.txt", ["time", "v(la)", "v(lb)"])
+        wave = signals.waveform
+        _, i_1k = wave.window(data["time"], data["iload"], WINDOW_1K, 2)
+        _, i_100k = wave.window(data["time"], data["iload"], WINDOW_100K, 2)
+        _, v_cm = wave.window(cm["time"], (cm["v(la)"] + cm["v(lb)"]) / 2, WINDOW_100K, 2)
+        result |= {"pp_1k": wave.pp(i_1k), "pp_100k": wave.pp(i_100k), "thd": wave.thd_pct(i_100k, 2),
+                   "cm_pp": wave.pp(v_cm)}
+    except (decks.DeckError, Missing, ValueError) as error:
+        result["error"] = str(error)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Destac model bench: block decks, the model, one transient")
+    parser.add_argument("--no-transient", action="store_true", help="the model alone (records)")
+    args = parser.parse_args(argv)
+    corner = decks.Corner.from_environment()
+    print(f"model: corner {corner.name}, {corner.vdd:g} V, folder {corner.folder}", flush=True)
+
+    tran = {}
+    worker = None
+    if not args.no_transient:
+        worker = threading.Thread(target=transient, args=(corner, tran))
+        worker.start()
+
+    m = master(corner)
+    curves = legs(corner)
+    n_100k = node(corner, m, LOAD_100K, "node_100k")
+    n_1k = node(corner, m, LOAD_1K, "node_1k")
+    at_100k = predict(m, n_100k, curves, corner.vdd / 2)
+    at_1k = predict(m, n_1k, curves, corner.vdd / 2)
+    if not at_100k["covered"]:
+        print("model: I_o leaves the leg curves' input range; the leg's change is held at their edge", flush=True)
+    z = noise(corner, m, n_1k)
+    if z["patched"]:
+        print(f"model: {len(z['patched'])} devices with negative thermal noise in .noise kept their other parts", flush=True)
+
+    figures = {
+        "rf_kit_ohm": m["rf"], "rf_sim_ohm": m["rf_sim"], "gm_ddta_ma_v": abs(m["gm_ddta"]) * 1e3,
+        "gm_m_error_pct": (abs(eq.master_gm(m["gm_ddta"], m["rf"])) * m["rf"] - 1) * 100,
+        "leg_ratio": abs(m["leg_ratio"]), "input_mvpp": 2 * abs(m["v_in"]) * 1e3,
+        "model_io_uapp": 2 * abs(m["i_o"]) * 1e6,
+        "a_cl_100k_mag": abs(n_100k["a_cl"]), "a_cl_100k_deg": math.degrees(np.angle(n_100k["a_cl"])),
+        "zp_100k_mohm": abs(at_100k["z_p"]) / 1e6, "rp_100k_mohm": 1 / n_100k["y_p"].real / 1e6,
+        "cp_100k_ff": n_100k["y_p"].imag / (2 * math.pi * signals.F_DRIVE) * 1e15,
+        "leg_r_100k_mohm": 1 / n_100k["y_leg"].real / 1e6, "swing_100k_v": n_100k["swing"],
+        "node_iload_uapp": 2 * abs(n_100k["i_l"]) * 1e6,
+        "model_iload_uapp": at_100k["pp"] * 1e6, "model_iload_1k_uapp": at_1k["pp"] * 1e6,
+        "model_load_ratio_pct": abs(at_100k["pp"] / at_1k["pp"] - 1) * 100,
+        "model_thd_pct": at_100k["thd"], "model_thd_1k_pct": at_1k["thd"], "model_cm_mvpp": at_100k["cm_pp"] * 1e3,
+        "model_noise_pa_rthz": z["total"] * 1e12, "noise_master_pa_rthz": z["master"] * 1e12,
+        "noise_slave_pa_rthz": z["slave"] * 1e12, "noise_ngspice_master_pa_rthz": z["ngspice_total"] * 1e12,
+        "rf_noise_ratio": z["rf_ratio"],
+    }
+    if worker:
+        worker.join()
+        if "error" in tran:
+            raise Missing(f"transient: {tran['error']}")
+        figures |= {"tran_code_at_done": tran["code"], "tran_iload_uapp": tran["pp_100k"] * 1e6,
+                    "tran_iload_1k_uapp": tran["pp_1k"] * 1e6,
+                    "tran_load_ratio_pct": abs(tran["pp_100k"] / tran["pp_1k"] - 1) * 100,
+                    "tran_thd_pct": tran["thd"], "tran_cm_mvpp": tran["cm_pp"] * 1e3}
+        figures["amplitude_error_pct"] = abs(at_100k["pp"] - tran["pp_100k"]) / tran["pp_100k"] * 100
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise Missing(f"{name} is not a number")
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (decks.DeckError, Missing, ValueError, OSError, subprocess.SubprocessError) as error:
+        print(f"model: failed: {error}", file=sys.stderr)
+        sys.exit(1)
