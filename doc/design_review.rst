@@ -146,6 +146,10 @@ crossings`` are the once-only runs of the review's tests outside CI.
    * - R5
      - A model built on DC-point parameters explains 0.6% of the 4.2% load_ratio loss
      - high
-     - Parameters at the corner's own swing
-     - The model's bench (not built yet)
-     - Open: the model is the next part of the work
+     - Parameters at the corner's own swing: P forced at the swing with the master driven, the
+       lost current's fundamental (doc/model.md)
+     - The model bench prints model_load_ratio_pct beside tran_load_ratio_pct (``signoff sim
+       signoff/destac.toml model``, commit 7a6ff8c)
+     - Model 0.417, 0.361, 0.529% against 0.392, 0.337, 0.492% on transistors (tt, ss_cold,
+       ff_hot); amplitude within 0.03%. With the master at rest the loss read half (design notes,
+       item 58)

@@ -102,30 +102,32 @@ def z_of(y):
 
 def predict(m, n, legs_curves, vref):
     """Load current, its waveform and the common mode on one load."""
+    # eq. (1) at the fundamental
     z_p = z_of(n["y_p"])
     i_l = eq.load_current(m["i_o"], z_p, n["z_l"], n["a_cl"])
-    # one trajectory through the leg curves; the other loads' harmonics placed at the model's V_P phase
+    v_p = eq.node_voltage(m["i_o"], z_p, n["z_l"], n["a_cl"])
+    shift = np.angle(n["v_p"]) - np.angle(v_p)
+
+    # harmonics: one trajectory through the leg curves, less the other loads' harmonics at this V_P
     r_eff = float(np.real(n["z_l"] / (1 - n["a_cl"])))
     other = np.array(n["other"], dtype=complex)
     other[:2] = 0
-    v_p_model = eq.node_voltage(m["i_o"], z_p, n["z_l"], n["a_cl"])
-    shift = np.angle(n["v_p"]) - np.angle(v_p_model)
-    other_samples = signals.synthesise(signals.rotate(other, shift))
-    samples = signals.load_waveform(m["held_samples"], r_eff, vref, legs_curves, other_samples)
-    spectrum = np.fft.rfft(samples) * 2 / len(samples)
-    harmonics = spectrum[[2 * k for k in range(signals.PP_HARMONICS + 1)]]
+    samples = signals.load_waveform(m["held_samples"], r_eff, vref, legs_curves,
+                                    signals.synthesise(signals.rotate(other, shift)))
+    harmonics = (np.fft.rfft(samples) * 2 / len(samples))[[2 * k for k in range(signals.PP_HARMONICS + 1)]]
     harmonics[0] = 0
-    # eq. (1) sets the fundamental; the harmonics keep their places relative to it
+
+    # printed waveform: eq. (1)'s fundamental, the harmonics in their places relative to it
     advance = np.angle(i_l) - np.angle(harmonics[1])
-    scaled = signals.rotate(harmonics, -advance) * abs(i_l) / abs(harmonics[1])
-    waveform = signals.synthesise(scaled)
+    waveform = signals.synthesise(signals.rotate(harmonics, -advance) * abs(i_l) / abs(harmonics[1]))
+
+    # common mode: eq. (5) at the fundamental, the slave's measured terms above it
     cm = np.array(n["cm"], dtype=complex)
-    cm[0] = 0
-    cm[1] = 0
+    cm[:2] = 0
     cm = signals.rotate(cm, shift)
     cm[1] = eq.common_mode(m["i_o"], z_p, n["z_l"], n["a_cl"])
-    return {"i_l": i_l, "pp": signals.pp(waveform), "thd": signals.thd_pct(samples), "cm_pp": signals.pp(signals.synthesise(cm)),
-            "covered": legs_curves.covers(m["held_samples"]), "z_p": z_p}
+    return {"i_l": i_l, "pp": signals.pp(waveform), "thd": signals.thd_pct(samples),
+            "cm_pp": signals.pp(signals.synthesise(cm)), "covered": legs_curves.covers(m["held_samples"]), "z_p": z_p}
 
 
 def noise(corner, m, n_1k):

@@ -28,8 +28,8 @@ Rth hi th 50
 Vvdd vdd 0 {vdd}
 Vvddd vddd 0 {vddd}
 
-* P: down to 0.2 V, then a slow ramp to 0.2 V under VDD (15 kV/s at 3.3 V: the
-* junctions' displacement current is a constant 5 nA, which moves no harmonic)
+* P: down to 0.2 V, then a slow ramp to 0.2 V under VDD. At 15 kV/s the leg's 0.11 pF on P
+* takes a nearly constant 2 nA, under 0.01% of the signal.
 Vps ps 0 pwl(0 {vdd/2} 5u 0.2 15u 0.2 215u {vdd-0.2})
 Vp1 p1 ps 0
 Vp2 p2 ps 0

@@ -9,7 +9,9 @@ comparator reading a 100 kOhm calibration resistor, SystemVerilog controller) nu
 DC current. Every analog block is in transistors, the controller runs inside ngspice, and the
 whole circuit calibrates and then drives its load. The slave's core is drawn (a gdstk script
 placing Magic's kit devices); DRC and LVS pass and every whole-circuit row runs on its extracted
-netlist. The Python model, the controller's flow and the datasheet are not built yet.
+netlist. A Python model (`model/`, doc/model.md) predicts the load current, its distortion, the
+common mode and the noise from block simulations at each corner and is checked against a
+transistor transient. The controller's flow and the datasheet are not built yet.
 
 ## Block diagram
 
@@ -33,7 +35,7 @@ slave core's layout script and its picture script), `rtl/` (calctl.sv and its d_
 review's tests), `scripts/` (the slave's common-mode ranking), `gmid/` (gm/ID sweeps), `tb/` (the
 controller's Icarus benches), `signoff/` (sign-off configurations, locked limits, pending list;
 `crossings/` and `review/` hold once-only runs), `doc/` (design notes, review table, benches),
-`tests/` (script tests and planted faults).
+`tests/` (script tests and planted faults), `model/` (the model, its decks, command bench and tests).
 
 ## The drawn slave
 
@@ -86,6 +88,10 @@ the rows missed and the parts not built yet stand in `signoff/pending`.
 (Magic and KLayout) clean, LVS matched, the layout fault caught and slave_cm (40 uA pp into
 100 kOhm, limit 50 mV pp) at 33.6, 35.4 and 35.1 mV pp at tt, ss_cold and ff_hot.
 
+The model's row (model_agreement) was built after the clean-clone run. `signoff sim
+signoff/destac.toml model` at commit 7a6ff8c reads 0.015% (tt), 0.013% (ss_cold) and 0.027%
+(ff_hot) against its limit of 3% (doc/model.md).
+
 The slave's rows side by side, schematic against extracted layout. "Schematic" is `signoff sim
 signoff/destac.toml drive zout loops --corner tt,ss_cold,ff_hot --schematic` at commit e42dba3
 (the circuits of 1b286e2); "extracted" is the clean-clone run above. Every other block is its
@@ -137,6 +143,7 @@ Other targets, none of them in CI:
 | `make review` | the review's once-only tests: reset at the ramp's end and mid-SAR (F4), bench switches at half width (F11) |
 | `make crossings` | drive and cal with 10 samples at the crossings of review F10 |
 | `make picture` | `doc/dda_core_layout.png` from the built GDS |
+| `make model-thd`, `make model-trim`, `make model-cal` | the model's long records into build/model/: THD against amplitude, the trim transfer over 64 codes, calibration yield over 1000 offsets (doc/model.md) |
 | `make gmid`, `make cosim`, `make layout` | the parts of the build |
 
 ## Run times

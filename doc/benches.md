@@ -38,6 +38,7 @@ load's common mode includes i (Ron(V_P) - Ron(V_Q)) / 2, so Ron is kept small an
 | startup | The core from 0 V with a 10 us ramp of VDD and VDDD, CAL held high, mid-code. Settled is the last time V(P) - V(Q), V(Q) - VREF or the master's bias pin leaves a 10 mV band around its final value, over 40 us. | `settle_us` |
 | noise | `.noise` at the drive's operating point, a noiseless 1 kOhm load; the load's voltage noise over 1 kOhm is the output current noise. ngspice has no periodic noise analysis, so this is an estimate. | `density_125k_pa_rthz` |
 | swing | Trim at mid-code and CAL low (a row about headroom, not offset), 50 mV pp at 125 kHz into each load. A leg that runs out of bias current clips a half-wave, which shows as THD. | `thd_pct`, `iload_uapp`, `cm_mvpp` |
+| model | A command bench (`model/bench.py`): the model's block decks, the model, and the ratio bench's transient at one corner (doc/model.md). | `amplitude_error_pct`, the model's and the transient's load current, load_ratio, THD and common mode, the noise estimate, the parameters |
 | slave | The drawn slave alone (`signoff/dda.toml`): P driven by a bench current through 100 kOhm to Q. | `cm_mvpp` |
 
 The Tian probe of the loops bench gives T = -1 / (1 - 1 / (2 (I1 V2 - V1 I2) + V1 + I2)) from
@@ -120,7 +121,7 @@ Four copies of ddta_core share the supply: the master probe (replica drain xd ->
 Differential sine on INP/INN (each through 1 kOhm, common mode VREF), 50 and 40 mV pp. P drives the load to a VREF source through a 0 V ammeter. Two periods settle, two are measured. Note: 40 uA pp into 100 kOhm to VREF is 4 V pp at P, beyond the rails; in the system P faces 100 kOhm to Q = 2 VREF - P, i.e. 50 kOhm to VREF, so the 50 kOhm cases are the system's swing. Prints iout_uapp_<amp>_<load>, thd_pct_<amp>_<load> (Fourier sums of the load current, harmonics 2..9) and idd_ua (mean supply current of the 40 mV pp, 1 kOhm copy; idd_ua_100k likewise).
 
 **benches/blk_trim.sp**: trim transfer: DC current out of P against the trim code, through the real ddta (F3)
-bias (IREF 5 uA from VDD, 20 MOhm shunt) -> ibm to the ddta, ibd to the trimdac; the trimdac steers into the ddta's fa, fb. INP, INN and VREF at VDD/2 through 1 kOhm each; P held at VDD/2 by a 0 V source Vp, whose current is the DC current out of P. Bits t0..t5, th from DC sources on VDDD through 50 Ohm (the sky130_fd_sc_hd buffers). The trimdac has its own VDD source (Vdda) so that its supply current (ibd's 1 uA included) is read alone. Sweep: codes 0..63 in order with th = 0, one op each; then code 32 with th = 1. Prints: lsb_ua = (I(63) - I(0)) / 63; dnl_max_lsb = max |step / lsb_ua - 1|; inl_max_lsb (end-point); range_lo_ua, range_hi_ua = I(P) at codes 0 and 63 (signed); range_half_ua = (hi - lo) / 2; i_mid_ua = I(P) at code 32; th_step_lsb = (I(32, th = 1) - I(32, th = 0)) / lsb_ua (0.5); idd_dac_ua = the trimdac's VDD plus VDDD current at code 32; v_ibd (>= 1.5 V), v_fa, v_fb; and ip, I(P) in uA at codes 0..63. Gates nothing (review check F3). Run from benches/: ngspice -b blk_trim.sp (about 25 s, one thread). Corners: tt, 27 C, 3.3 V, VDDD 1.8 V as written. ss_cold: section ss with res and cap high, -20 C, vdd=3.0, vddd=1.62; ff_hot: section ff with res and cap low, 85 C, vdd=3.6, vddd=1.98 (the kit pairs passive corners with tt only; swap parameters_res/cap_nom and rescap as signoff does). The kit's binned models must be chosen by finger width (W/nf), as the kit's ngspice mode ngbehavior=hsa does; plain ngspice does it with wnflag (the trimdac's bits are fingered devices).
+bias (IREF 5 uA from VDD, 20 MOhm shunt) -> ibm to the ddta, ibd to the trimdac; the trimdac steers into the ddta's fa, fb. INP, INN and VREF at VDD/2 through 1 kOhm each; P held at VDD/2 by a 0 V source Vp, whose current is the DC current out of P. Bits t0..t5, th from DC sources on VDDD through 50 Ohm (the sky130_fd_sc_hd buffers). The trimdac has its own VDD source (Vdda) so that its supply current (ibd's 1 uA included) is read alone. Sweep: codes 0..63 in order with th = 0, one op each; then code 32 with th = 1. Prints: lsb_ua = (I(63) - I(0)) / 63; dnl_max_lsb = max |step / lsb_ua - 1|; inl_max_lsb (end-point); range_lo_ua, range_hi_ua = I(P) at codes 0 and 63 (signed); range_half_ua = (hi - lo) / 2; i_mid_ua = I(P) at code 32; th_step_lsb = (I(32, th = 1) - I(32, th = 0)) / lsb_ua (0.5); idd_dac_ua = the trimdac's VDD plus VDDD current at code 32; v_ibd (>= 1.5 V), v_fa, v_fb; and ip, I(P) in uA at codes 0..63. Gates nothing (review check F3). Run from benches/: ngspice -b blk_trim.sp (about 25 s, one thread). Corners: tt, 3.3 V, VDDD 1.8 V as written, at ngspice's default 27 C; `make model-trim` runs it at tt, ss_cold and ff_hot through signoff (signoff/records/model.toml). ss_cold: section ss with res and cap high, -20 C, vdd=3.0, vddd=1.62; ff_hot: section ff with res and cap low, 85 C, vdd=3.6, vddd=1.98 (the kit pairs passive corners with tt only; swap parameters_res/cap_nom and rescap as signoff does). The kit's binned models must be chosen by finger width (W/nf), as the kit's ngspice mode ngbehavior=hsa does; plain ngspice does it with wnflag (the trimdac's bits are fingered devices).
 
 **benches/blocks/blk_ddta_gain.sp**: master gain against one matched group moved by one sigma
 The ddta alone at the deck's corner, inputs through 1 kOhm, P into 1 kOhm at VREF. The gain is the slope of I(P) over a +-10 mV differential step, in mS. Each group's devices get their threshold raised by one Pelgrom sigma of the group (the kit's sw_mm_vth0 over the square root of the group's gate area, read from the instances), one group at a time, and the gain's move is printed in percent (gain_<group>_pct), with their root sum of squares (gain_sigma_pct).

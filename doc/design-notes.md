@@ -709,3 +709,34 @@ signoff runs it (ss_cold: ss, res and cap high, -20 C, 3.0 V; ff_hot: ff, res an
     at the locked corners. At the res-low crossing 47 uA pp reaches P and Q at about VREF +- 1.18 V
     and the THD rises to 0.89%, the highest of any corner or crossing, still under 1%. The supply
     row is stated at tt only; it is printed here for reference.
+
+## The model
+
+58. **The P node's loss taken with the master at rest (load_ratio half of the transistors').**
+    The first node deck forced P with the 125 kHz swing but left the master's input at rest. At
+    tt it read the output leg as 28.5 MOhm parallel to 113 fF and Z_P as 1.657 MOhm, so eq. (1)
+    put the 100 kOhm fundamental 0.196% under the 1 kOhm one, against 0.343% between the
+    fundamentals of the ratio bench's transient (39.900 and 39.763 uA pp). The cause is the
+    output leg: its output conductance depends on its own current, and at swing the current runs
+    from 10 uA (P high) to 50 uA (P low), where the cascode nears the edge of saturation. The
+    leg ramps of model/leg.sp show it: from VREF down to 0.65 V the current out of P rises by
+    180 nA with the leg at 56 uA, but by 45 nA with the leg at rest. The loss at the
+    fundamental is therefore not the loss at rest. Fix: the node deck drives the master's input
+    with the same sine as the master deck and forces P in phase with I_o, and the lost current is
+    I_src - I_L + I_o. The leg then reads 16.1 MOhm at tt, and model_load_ratio 0.417% against
+    0.392% (signoff sim model at commit 7a6ff8c, all three corners in doc/model.md).
+
+59. **The model's common mode from ten harmonics read 36.0 instead of 41.7 mV pp (ff_hot).** The
+    first model built its peak-to-peak common mode from harmonics 1 to 10 of the node deck. The
+    node deck's own waveform read 40.3 mV pp, so the missing part lay above the tenth harmonic, in
+    the sharp features of the slave's common mode. Fix: 200 harmonics for
+    every peak-to-peak value (common mode and load current). ff_hot then read 40.2 mV pp.
+
+60. **DC sweeps of the master run gmin stepping at every point.** A nested DC sweep of the input
+    and V(P) for the Gm and leg curves (about 3400 points) ran gmin stepping at every point and
+    had done 1670 points after ten minutes, when it was stopped. A single 60-point sweep of V(P)
+    took 68 s with the trim DAC in place and 19 s without it, and blk_ddta_leg's two 241-point
+    sweeps take 86 s the same way. Fix: the leg curves come from slow transient ramps of V(P)
+    (200 us, about 30 s for five masters), and the Gm curve from the 125 kHz transient itself.
+    The ramp's displacement current into the leg's 113 fF at P is about 2 nA and nearly constant,
+    under 0.01% of the signal.
