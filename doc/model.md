@@ -103,6 +103,8 @@ Each run takes about 2 minutes at one corner, most of it the transient.
 From `signoff sim signoff/destac.toml model --corner tt` and `--corner ss_cold,ff_hot` at
 commit 7a6ff8c. "Model" figures are from the model; "transistors" are the ratio bench's
 transient on the whole circuit with the extracted slave and every other block on the schematic.
+`signoff sim signoff/destac.toml model --corner tt,ss_cold,ff_hot` at commit a02a269 gave the
+same figures to the last digit printed.
 
 | Figure | tt model / transistors | ss_cold model / transistors | ff_hot model / transistors |
 |---|---|---|---|
