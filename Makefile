@@ -9,6 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all build cosim gmid layout picture drive check test signoff pending blocks crossings review curves clean flow gatesim
+.PHONY: model-thd model-trim model-cal
 
 all: build drive
 
@@ -44,7 +45,7 @@ drive: build
 	$(SIGNOFF) sim signoff/destac.toml drive --corner tt --samples 0
 
 test: build
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q tests model/tests
 
 signoff: build
 	@rc=0; for c in $(CONFIGS); do \
@@ -117,6 +118,17 @@ $(NETLIST):
 
 gatesim: $(NETLIST)
 	bash tb/gatesim.sh $(NETLIST)
+
+# The model's long records (once, outside CI). Each writes build/model/NAME.md and prints its
+# failures; model-cal reads the trim transfers that model-trim writes.
+model-thd: build
+	$(PYTHON) model/records.py thd
+
+model-trim: build
+	$(PYTHON) model/records.py trim
+
+model-cal:
+	$(PYTHON) model/records.py cal
 
 pending:
 	@echo "== signoff/pending (not met or not built yet)"; cat signoff/pending

@@ -9,8 +9,10 @@ comparator reading a 100 kOhm calibration resistor, SystemVerilog controller) nu
 DC current. Every analog block is in transistors, the controller runs inside ngspice, and the
 whole circuit calibrates and then drives its load. The slave's core is drawn (a gdstk script
 placing Magic's kit devices); DRC and LVS pass and every whole-circuit row runs on its extracted
-netlist. The controller goes through the stock OpenROAD flow on sky130hd (`flow/`). The Python
-model and the datasheet are not built yet.
+netlist. A Python model (`model/`, doc/model.md) predicts the load current, its distortion, the
+common mode and the noise from block simulations at each corner and is checked against a
+transistor transient. The controller goes through the stock OpenROAD flow on sky130hd (`flow/`).
+doc/datasheet.md is the user guide.
 
 ## Block diagram
 
@@ -35,7 +37,7 @@ review's tests), `scripts/` (the slave's common-mode ranking, the datasheet's ta
 `gmid/` (gm/ID sweeps), `tb/` (the controller's Icarus benches and their gate-level run),
 `flow/` (the controller's OpenROAD flow: configuration, SDC, run script), `signoff/` (sign-off
 configurations, locked limits, pending list; `crossings/`, `review/` and `records/` hold once-only
-runs), `doc/` (datasheet, design notes, review table, benches), `tests/` (script tests and planted faults).
+runs), `doc/` (datasheet, design notes, review table, benches), `tests/` (script tests and planted faults)
 
 ## The drawn slave
 
@@ -107,6 +109,10 @@ corner; 9.98 ns fast) and worst hold slack 0.150 ns (fast corner; 0.289 ns slow)
 derates, so flow_violations, flow_setup and flow_hold are met. `make gatesim` at the same commit
 runs the logic's two benches on the routed netlist: 0 failures, 0 unknown outputs.
 
+The model's row (model_agreement) was built after the clean-clone run. `signoff sim
+signoff/destac.toml model` at commit 7a6ff8c reads 0.015% (tt), 0.013% (ss_cold) and 0.027%
+(ff_hot) against its limit of 3% (doc/model.md).
+
 The slave's rows side by side, schematic against extracted layout. "Schematic" is `signoff sim
 signoff/destac.toml drive zout loops --corner tt,ss_cold,ff_hot --schematic` at commit e42dba3
 (the circuits of 1b286e2); "extracted" is the clean-clone run above. Every other block is its
@@ -161,6 +167,7 @@ Other targets, none of them in CI:
 | `make flow` | the controller through the stock OpenROAD flow into build/flow, and its figures (the flow bench's script) |
 | `make gatesim` | the logic's two benches on the routed netlist, with the kit's cell models at unit delay (runs the flow first if build/flow has no netlist) |
 | `make picture` | `doc/dda_core_layout.png` from the built GDS |
+| `make model-thd`, `make model-trim`, `make model-cal` | the model's long records into build/model/: THD against amplitude, the trim transfer over 64 codes, calibration yield over 1000 offsets (doc/model.md) |
 | `make gmid`, `make cosim`, `make layout` | the parts of the build |
 
 ## Run times
