@@ -132,6 +132,15 @@ def record_thd():
             compare.append(f"| {a} | {model_pp:.3f} | {tran_pp:.3f} | {error:.3f} | {model_thd:.3f} | {tran_thd:.3f} |")
             if error > AGREEMENT_PCT:
                 failures.append(f"tt, {a} uA pp: model amplitude {error:.2f}% from the transistors'")
+    # the datasheet's curve reads this table (scripts/curves.py)
+    with open(OUT / "thd_amplitude.csv", "w") as out:
+        out.write("corner,source,iload_uapp,thd_pct\n")
+        for corner, values in model.items():
+            out.write("".join(f"{corner},model,{values[f'iload_uapp_{a}u']:.6g},{values[f'thd_pct_{a}u']:.6g}\n"
+                              for a in AMPLITUDES_UAPP))
+        if tran:
+            out.write("".join(f"tt,transistor,{tran[f'tran_iload_uapp_{a}u']:.6g},{tran[f'tran_thd_pct_{a}u']:.6g}\n"
+                              for a in TRANSISTOR_UAPP))
     text = ["# Model record: THD and amplitude against output amplitude", "",
             f"From `make model-thd`: `signoff sim {CONFIG} model_sweep` at {', '.join(CORNERS)} (the model, "
             "100 kOhm load) and `drive_points` at tt (the whole circuit on transistors).", "",
@@ -168,13 +177,14 @@ def record_trim():
     OUT.mkdir(parents=True, exist_ok=True)
     runs = OUT / "trim-runs"
     signoff_sim("trim", CORNERS, runs)
-    failures, rows = [], []
+    failures, rows, table = [], [], []
     for corner in CORNERS:
         try:
             ip, f = trim_transfer(logged(runs, "trim", corner, "run.log"), corner)
         except decks.DeckError as error:
             failures.append(str(error))
             continue
+        table += [f"{corner},{k},{v:.6g}\n" for k, v in enumerate(ip)]
         with open(OUT / f"trim_{corner}.csv", "w") as out:
             out.write("code,ip_ua\n" + "".join(f"{k},{v:.6g}\n" for k, v in enumerate(ip)))
             out.write(f"th_step_ua,{f['th_step_lsb'] * f['lsb_ua']:.6g}\n")
@@ -188,6 +198,8 @@ def record_trim():
             failures.append(f"ff_hot: LSB {f['lsb_ua']:.3f} uA above {LSB_MAX_UA} uA")
         if f["dnl_max_lsb"] > 0.5:
             failures.append(f"{corner}: DNL {f['dnl_max_lsb']:.3f} LSB above 0.5 LSB")
+    # the datasheet's curve reads this table (scripts/curves.py)
+    (OUT / "trim_transfer.csv").write_text("corner,code,idc_ua\n" + "".join(table))
     text = ["# Model record: trim transfer over 64 codes", "",
             f"From `make model-trim`: `signoff sim {CONFIG} trim` (benches/blk_trim.sp on transistors, "
             "nominal, no mismatch). Each corner's 64 currents are in build/model/trim_CORNER.csv.", "",

@@ -37,7 +37,8 @@ review's tests), `scripts/` (the slave's common-mode ranking, the datasheet's ta
 `gmid/` (gm/ID sweeps), `tb/` (the controller's Icarus benches and their gate-level run),
 `flow/` (the controller's OpenROAD flow: configuration, SDC, run script), `signoff/` (sign-off
 configurations, locked limits, pending list; `crossings/`, `review/` and `records/` hold once-only
-runs), `doc/` (datasheet, design notes, review table, benches), `tests/` (script tests and planted faults)
+runs), `doc/` (datasheet, design notes, review table, benches), `tests/` (script tests and planted faults),
+`model/` (the model, its decks, command bench and tests).
 
 ## The drawn slave
 
