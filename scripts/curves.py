@@ -436,7 +436,7 @@ def draw_trim_transfer(data, path, run, out):
     ax.grid(True, alpha=0.3)
     n = caption(fig, [
         f"Run: the model's records ({path}, make model-trim); {run}.",
-        "Source: transistor level, as make model-trim runs it; the record does not say which netlist.",
+        "Source: schematic (benches/blk_trim.sp: bias, ddta and trimdac on transistors, no drawn block in it).",
     ])
     return save(fig, plt, out, n)
 

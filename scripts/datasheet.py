@@ -129,7 +129,7 @@ def limit_text(spec):
     if "max" in spec:
         parts.append(f"<= {spec['max']:g}")
     text = ", ".join(parts) if parts else "none"
-    if spec.get("stretch"):
+    if spec.get("stretch") and parts:
         text += " (stretch)"
     return text
 

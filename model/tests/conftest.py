@@ -1,3 +1,4 @@
+"""Model tests: the model folder on the path."""
 import sys
 from pathlib import Path
 

@@ -58,20 +58,25 @@ its command, commit and source at its foot.
 
 | Figure | What | Run |
 |---|---|---|
-| [doc/curve_frequency.png](doc/curve_frequency.png) | load current into 1 kOhm and 100 kOhm, and the differential output impedance, 10 kHz to 1 MHz, at tt, ss_cold and ff_hot | `make curves` at commit 1d36e0c, extracted slave |
-| [doc/curve_cm_samples.png](doc/curve_cm_samples.png) | the load's common mode of each mismatch sample (row cm_100k) against its 50 mV pp limit | the clean-clone CI run at a9e7cc7, extracted slave |
-| [doc/curve_calibration.png](doc/curve_calibration.png) | RST_N, the trim code, CMP, DONE, CAL, the current through Rcal and then the load current, at tt | `make curves` at commit 1d36e0c, extracted slave |
-| curve_thd_amplitude.png, curve_trim_transfer.png | THD against amplitude; the trim transfer | not made yet: they need the model's records in `build/model/` |
+| [doc/curve_frequency.png](doc/curve_frequency.png) | load current into 1 kOhm and 100 kOhm, and the differential output impedance, 10 kHz to 1 MHz, at tt, ss_cold and ff_hot | `make curves` at commit f894fe3, extracted slave |
+| [doc/curve_cm_samples.png](doc/curve_cm_samples.png) | the load's common mode of each mismatch sample (row cm_100k) against its 50 mV pp limit | the clean-clone CI run at f894fe3, extracted slave |
+| [doc/curve_calibration.png](doc/curve_calibration.png) | RST_N, the trim code, CMP, DONE, CAL, the current through Rcal and then the load current, at tt | `make curves` at commit f894fe3, extracted slave |
+| [doc/curve_thd_amplitude.png](doc/curve_thd_amplitude.png) | THD against load current, 5 to 50 uA pp into 100 kOhm, model at three corners and transistors at tt | `make model-thd` at commit f894fe3 |
+| [doc/curve_trim_transfer.png](doc/curve_trim_transfer.png) | DC current against trim code at tt, ss_cold and ff_hot | `make model-trim` at commit f894fe3, schematic |
 
 ## Results
 
 The rows of the specification and the project's own rows (return_pm, swing_50u), from `.ci/run` on
-a clean clone at commit 1b286e2, whose `signoff run signoff/destac.toml` wrote
+a clean clone at commit f894fe3 (22 min on 8 cores), whose `signoff run signoff/destac.toml` wrote
 build/signoff/destac/spec/table.md: corners tt, ss_cold and ff_hot, 10 fixed-seed mismatch samples
 a corner where the row asks. The slave core runs as its extracted layout (capacitance only), every
 other block as its schematic, a hand-written netlist with estimated wire loads; signoff marks such
-a figure "on the schematic", because not every block is extracted. The verdict is SIGNOFF OPEN:
-the rows missed and the parts not built yet stand in `signoff/pending`.
+a figure "on the schematic", because not every block is extracted. The model's row compares the
+model with the ratio bench's transient at each corner; the logic's rows are the RTL in Icarus; the
+flow's rows are the controller routed by the stock OpenROAD flow and timed at the kit's slow and
+fast libraries with 5% derates (the flow's `make lvs` fails as installed and is not called; no
+figure rests on it). The verdict is SIGNOFF OPEN: cm_100k and swing_50u are missed and stand in
+`signoff/pending` with their attempts; everything the specification asks for is built.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -90,13 +95,13 @@ the rows missed and the parts not built yet stand in `signoff/pending`.
 | Phase margin of the master's loop through Rf, with the slave in place, at each load | at least 45 | 53.888 | deg | ss_cold rload=1k | 53.888 | 76.615 | met |
 | Phase margin of the slave inverter's loop, at each load | at least 45 | 47.609 | deg | ff_hot rload=100k | 47.609 | 62.293 | met |
 | From the end of a supply ramp to the bias, P and Q settled (bias, cascodes, class-AB loop start) | at most 20 | 2.635 | us | ss_cold | 0.015 | 2.635 | met |
-| Model against transistors: load-current amplitude into 100 kOhm at 125 kHz, 40 uA pp | at most 3 |  | % |  |  |  | not measured |
+| Model against transistors: load-current amplitude into 100 kOhm at 125 kHz, 40 uA pp | at most 3 | 0.026866 | % | ff_hot | 0.012619 | 0.026866 | met |
 | Output current noise density at 125 kHz, an estimate from .noise | no limit | 58.621 | pA/rtHz | tt | 47.494 | 74.653 | measured (stretch) |
 | Self-checking bench of the calibration controller against the model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Reset test in Icarus: outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Stock OpenROAD flow on sky130hd: routing and antenna violations | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack at the slow and fast corners, 5 percent derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack at the slow and fast corners, 5 percent derate | at least 0 |  | ns |  |  |  | not measured |
+| Stock OpenROAD flow on sky130hd: routing and antenna violations | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack at the slow and fast corners, 5 percent derate | at least 0 | 9.7678 | ns | tt | 9.7678 | 9.7678 | met |
+| Worst hold slack at the slow and fast corners, 5 percent derate | at least 0 | 0.1503 | ns | tt | 0.1503 | 0.1503 | met |
 | Phase margin of the master's local return amplifier that holds Y at VREF (its own probe) | at least 45 | 96.527 | deg | ff_hot | 96.527 | 100.8 | met |
 | 50 uA pp into each load at 125 kHz without clipping: load-current THD, trim at mid-code | at most 1 | 1.7037 | % | ff_hot rload=100k | 0.35883 | 1.7037 | missed |
 
@@ -104,15 +109,20 @@ the rows missed and the parts not built yet stand in `signoff/pending`.
 (Magic and KLayout) clean, LVS matched, the layout fault caught and slave_cm (40 uA pp into
 100 kOhm, limit 50 mV pp) at 33.6, 35.4 and 35.1 mV pp at tt, ss_cold and ff_hot.
 
-The flow rows came after the clean-clone run: `signoff sim signoff/destac.toml flow` at commit
-a3d4a5a gives violations 0 (detailed-route DRC and antenna), worst setup slack 9.77 ns (slow
-corner; 9.98 ns fast) and worst hold slack 0.150 ns (fast corner; 0.289 ns slow), with 5%
-derates, so flow_violations, flow_setup and flow_hold are met. `make gatesim` at the same commit
-runs the logic's two benches on the routed netlist: 0 failures, 0 unknown outputs.
+Planted faults, each a patch applied by signoff to a copy (tests/faults/), all caught in that run:
 
-The model's row (model_agreement) was built after the clean-clone run. `signoff sim
-signoff/destac.toml model` at commit 7a6ff8c reads 0.015% (tt), 0.013% (ss_cold) and 0.027%
-(ff_hot) against its limit of 3% (doc/model.md).
+| Fault | Slip | Caught by |
+|---|---|---|
+| logic_half_lsb_off | the controller never raises the half-LSB unit | logic_bench: 2006 failed checks |
+| circuit_rf_width | Rf's width with its digits transposed (1.14 for 1.41 um), moving the model's Gm_M = 1/Rf | drive_tt: 32.3 uA pp (38 to 42) |
+| circuit_q_cap_dropped | the slave's output capacitor on Q left out of the top level | slave_pm: 6.7 deg at ss_cold, 1 kOhm |
+| layout_resistor_end (dda.toml) | the layout script ends the last segment of each split resistor on its body net (VSS) | LVS |
+
+The model against the transistors at the same corners (the model bench's own figures in the same
+run; doc/model.md): load current into 100 kOhm 39.729 / 39.735 (tt), 35.902 / 35.907 (ss_cold),
+44.689 / 44.701 uA pp (ff_hot); load_ratio 0.417 / 0.392, 0.361 / 0.337, 0.529 / 0.492%; THD
+0.542 / 0.550, 0.482 / 0.532, 0.680 / 0.681%. `make gatesim` (commit a3d4a5a) runs the logic's two
+benches on the routed netlist: 0 failures, 0 unknown outputs.
 
 The slave's rows side by side, schematic against extracted layout. "Schematic" is `signoff sim
 signoff/destac.toml drive zout loops --corner tt,ss_cold,ff_hot --schematic` at commit e42dba3
@@ -177,8 +187,9 @@ On 8 cores, at commit 1b286e2 unless the row names another:
 
 | Run | Wall time |
 |---|---|
-| `.ci/run` on a clean clone, empty HOME (tests, both sign-off runs, pending list), at commit a9e7cc7 with nothing else running | 821 s (13.7 min), ending SIGNOFF OPEN, exit 0, the same table as at 1b286e2 |
-| its `signoff run signoff/destac.toml` spec check (every bench, 10 samples a corner) | 721 s |
+| `.ci/run` on a clean clone, empty HOME (tests, both sign-off runs with the model and flow benches, pending list), at commit f894fe3 with the model's records running beside it | 1322 s (22.0 min), ending SIGNOFF OPEN, exit 0 |
+| its `signoff run signoff/destac.toml` spec check (every bench, 10 samples a corner) | 1154 s; faults 113 s |
+| `.ci/run` on a clean clone at a9e7cc7 (before the model and flow benches) with nothing else running | 821 s (13.7 min) |
 | `.ci/run` on a clean clone at 1b286e2, with the block benches running beside it | 1229 s (20.5 min) |
 | its `signoff run signoff/dda.toml` (DRC, LVS, extraction, the slave's row, the layout fault) | about 30 s |
 | `signoff sim signoff/destac.toml flow logic` at commit a3d4a5a, the flow on 2 threads | 73 s (the flow itself 70 to 76 s) |

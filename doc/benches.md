@@ -160,6 +160,14 @@ gatesim` under a second.
   the caller states it (`--run`, `--values-run`, `--model-run`) and the source: whether the slave
   core was extracted, read from the run's `netlists/` folder. A figure whose input is missing or
   garbled is not drawn; the script names the file and exits 1.
+- `scripts/datasheet.py` writes the two generated tables of `doc/datasheet.md`: the electrical
+  characteristics (limit, min, typical, max, unit, status and source of each row, from the
+  `values.csv` of a full sign-off run of destac.toml and dda.toml, with the limits read from the
+  configurations) and the limitations (signoff/pending as a table). Typical is the tt value, or
+  the median of the tt samples. The caller names the run (`--run`). A missing file, an unreadable
+  value, a pending line without a reason or a datasheet without its markers raises.
+  `python3 scripts/datasheet.py --values build/signoff/destac/spec/values.csv
+  build/signoff/dda/spec/values.csv --run "..."` after `make check`.
 - `gmid/sweep.py` (`make gmid`) sweeps VGS from 0 to 3.3 V at abs(VDS) = 1.65 V for each
   g5v0d10v5 device and gate length at the typical corner and 27 C, and writes
   `build/gmid/<device>_L<L>.csv` with vgs, id, gm, gds, gm_id, id_w and vdsat. The circuits'
