@@ -8,6 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import waveform  # noqa: E402
+
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 RECORDS = "signoff/records/records.toml"
@@ -34,25 +37,12 @@ def read_table(path, columns):
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"{path}: missing")
-    lines = [ln.split() for ln in path.read_text().splitlines() if ln.strip()]
-    if len(lines) < 3:
-        raise ValueError(f"{path}: no data")
-    header = lines[0]
-    absent = [c for c in columns if c not in header]
+    whole = waveform.read_table(path)
+    absent = [c for c in columns if c not in whole]
     if absent:
-        raise ValueError(f"{path}: no column {', '.join(absent)} (has {' '.join(header)})")
-    try:
-        data = np.array([[float(x) for x in row] for row in lines[1:]])
-    except ValueError as exc:
-        raise ValueError(f"{path}: {exc}") from None
-    if data.ndim != 2 or data.shape[1] != len(header):
-        raise ValueError(f"{path}: ragged table")
-    table = {c: data[:, header.index(c)] for c in columns}
-    for c, v in table.items():
-        if not np.all(np.isfinite(v)):
-            raise ValueError(f"{path}: {c} not finite")
-    scale = table[columns[0]]
-    if np.any(np.diff(scale) < 0):
+        raise ValueError(f"{path}: no column {', '.join(absent)} (has {' '.join(whole)})")
+    table = {c: whole[c] for c in columns}
+    if np.any(np.diff(table[columns[0]]) < 0):
         raise ValueError(f"{path}: {columns[0]} not increasing")
     return table
 
