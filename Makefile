@@ -1,8 +1,4 @@
-# Destac: build, benches and checks.
-#   make          builds what the benches need (controller, gm/ID tables) and runs the drive
-#                 bench at the typical corner, printing its figures
-#   make check    the tests, then `signoff run` on every configuration in signoff/, then the
-#                 pending list
+# Destac: build, benches and checks
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
@@ -117,7 +113,7 @@ $(NETLIST):
 	bash flow/run.sh
 
 gatesim: $(NETLIST)
-	bash tb/gatesim.sh $(NETLIST)
+	bash tb/run.sh $(NETLIST)
 
 # The model's long records (once, outside CI). Each writes build/model/NAME.md and prints its
 # failures; model-cal reads the trim transfers that model-trim writes.

@@ -1,6 +1,5 @@
 * harness: supplies, clock, reset and controller around destac_core
-* supplies flat unless a bench ramps them from vstart (a fraction) over tramp
-.param vstart=1 tramp=1n tpulse=1 tpw=1u
+.param vstart=1 tramp=1n tpulse=1 tpw=1u $ supplies flat unless a bench ramps them from vstart (a fraction) over tramp
 Vvdd vdd 0 pwl(0 {vdd*vstart} {tramp} {vdd})
 Vvddd vddd 0 pwl(0 {vddd*vstart} {tramp} {vddd})
 Iiref vdd iref 5u

@@ -132,13 +132,13 @@ The SDC's numbers and where each comes from:
 | done | settled 50 ns after CLK rises, 50 fF | leaves the IP for the chip's logic (an allowance) |
 | en | at least 1 ns after CLK rises, settled 2 ns before CLK falls, 15 fF | blk_lvlshift: in the comparator, phi = EN and not CLK, and CLK's level shifter is the slower one, so EN must trail CLK's rise by 0.66 ns (ss_cold) to 0.52 ns (ff_hot), and EN's fall must lead CLK's fall by 0.73 ns (ss_cold) |
 
-`make gatesim` runs `tb/gatesim.sh`: `tb/calctl_tb.sv` and `tb/calctl_reset_tb.sv` on the
+`make gatesim` runs `tb/run.sh` with the routed netlist as its argument: `tb/calctl_tb.sv` and `tb/calctl_reset_tb.sv` on the
 routed netlist (`6_final.v` of the last run in build/flow; `make` runs the flow first if it is
 missing) with the kit's cell models from `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog`
 (FUNCTIONAL, UNIT_DELAY = 1 ns a cell), in Icarus. The benches read the outputs `READ_DELAY`
-after an edge or a reset change: 1 ns on the RTL (tb/run.sh, as before) and 10 ns here, since at
-1 ns a cell the outputs move a few nanoseconds after the edge. It prints `failures` and
-`unknown_outputs` as tb/run.sh does and exits non-zero on any.
+after an edge or a reset change: 1 ns on the RTL and 10 ns here, since at 1 ns a cell the outputs move a few nanoseconds after
+the edge. It prints `failures` and `unknown_outputs` as the RTL run does, and exits non-zero on
+any.
 
 Neither run calls the flow's `make lvs`: it fails as installed, and no figure rests on it (the
 drawn analog cells get their LVS from Magic and netgen in signoff's drawn checks). The flow takes
