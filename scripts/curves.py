@@ -11,6 +11,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import waveform  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import datasheet  # noqa: E402
+
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 RECORDS = "signoff/records/records.toml"
@@ -114,26 +117,22 @@ def read_cm_samples(path, row="cm_100k"):
     if not path.is_file():
         raise FileNotFoundError(f"{path}: missing")
     samples, empty = {}, []
-    with open(path, newline="") as f:
-        reader = csv.DictReader(f)
-        if reader.fieldnames is None or not {"row", "where", "value", "unit"} <= set(reader.fieldnames):
-            raise ValueError(f"{path}: not a values table")
-        for rec in reader:
-            if rec["row"] != row:
-                continue
-            if rec["unit"] != "mV":
-                raise ValueError(f"{path}: {row} at {rec['where']} is in {rec['unit']!r}, not mV")
-            words = rec["where"].split()
-            if len(words) == 1:
-                corner, sample = words[0], 0
-            elif len(words) == 3 and words[1] == "sample" and words[2].isdigit():
-                corner, sample = words[0], int(words[2])
-            else:
-                raise ValueError(f"{path}: {row} at {rec['where']!r}: not a corner or a sample")
-            if rec["value"] == "":
-                empty.append(rec["where"])
-                continue
-            samples.setdefault(corner, []).append((sample, number(path, rec, "value")))
+    for rec in datasheet.read_rows(path):
+        if rec["row"] != row:
+            continue
+        if rec["unit"] != "mV":
+            raise ValueError(f"{path}: {row} at {rec['where']} is in {rec['unit']!r}, not mV")
+        words = rec["where"].split()
+        if len(words) == 1:
+            corner, sample = words[0], 0
+        elif len(words) == 3 and words[1] == "sample" and words[2].isdigit():
+            corner, sample = words[0], int(words[2])
+        else:
+            raise ValueError(f"{path}: {row} at {rec['where']!r}: not a corner or a sample")
+        if rec["value"] is None:
+            empty.append(rec["where"])
+            continue
+        samples.setdefault(corner, []).append((sample, rec["value"]))
     if not any(s for recs in samples.values() for s, _ in recs):
         raise ValueError(f"{path}: no mismatch sample of {row}")
     return samples, empty

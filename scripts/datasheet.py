@@ -60,21 +60,33 @@ def read_limits(paths):
     return specs
 
 
-def read_values(paths):
-    """values.csv rows as {row: [(where, value)]}; a missing file or an unreadable value raises."""
-    values = {}
-    for path in paths:
-        with open(path, newline="") as f:
-            reader = csv.DictReader(f)
-            if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
-                raise ValueError(f"{path}: not a values table")
-            for rec in reader:
-                if rec["value"] == "":
-                    continue
-                value = float(rec["value"])
+def read_rows(path):
+    """values.csv as records {row, where, value, unit}; value is None where the run gave none.
+    A missing file, another header or an unreadable number raises."""
+    rows = []
+    with open(path, newline="") as f:
+        reader = csv.DictReader(f)
+        if reader.fieldnames is None or not {"row", "where", "value", "unit"} <= set(reader.fieldnames):
+            raise ValueError(f"{path}: not a values table")
+        for rec in reader:
+            value = None
+            if rec["value"] != "":
+                try:
+                    value = float(rec["value"])
+                except ValueError:
+                    raise ValueError(f"{path}: {rec['row']} at {rec['where']} is {rec['value']!r}") from None
                 if not math.isfinite(value):
                     raise ValueError(f"{path}: {rec['row']} at {rec['where']} is {rec['value']}")
-                values.setdefault(rec["row"], []).append((rec["where"], value))
+            rows.append({"row": rec["row"], "where": rec["where"], "value": value, "unit": rec["unit"]})
+    return rows
+
+
+def read_values(paths):
+    """{row: [(where, value)]} over the runs; value is None where a run gave none."""
+    values = {}
+    for path in paths:
+        for rec in read_rows(path):
+            values.setdefault(rec["row"], []).append((rec["where"], rec["value"]))
     return values
 
 
@@ -91,17 +103,22 @@ def split_where(where):
 
 
 def summarise(entries):
-    """Per condition: (least, typical, greatest); typical is the tt value, or the median of tt samples."""
+    """Per condition: (least, typical, greatest, runs, runs without a value); typical is the tt
+    value, or the median of the tt samples. A condition with no value at all gives None for the three."""
     groups = {}
     for where, value in entries:
         corner, sampled, at = split_where(where)
         groups.setdefault(at, []).append((corner, sampled, value))
     out = {}
     for at, recs in groups.items():
-        every = [v for _, _, v in recs]
-        typical = [v for c, s, v in recs if c == "tt"]
+        every = [v for _, _, v in recs if v is not None]
+        typical = [v for c, s, v in recs if c == "tt" and v is not None]
         typ = statistics.median(typical) if typical else None
-        out[at] = (min(every), typ, max(every), len(recs))
+        blank = len(recs) - len(every)
+        if every:
+            out[at] = (min(every), typ, max(every), len(recs), blank)
+        else:
+            out[at] = (None, None, None, len(recs), blank)
     return out
 
 
@@ -163,16 +180,24 @@ def table(specs, values, run):
             missing.append(row)
             lines.append(f"| {words} | {cond} | {limit_text(spec)} | - | - | - | {spec.get('unit', '')} | not measured | {source} |")
             continue
-        for at, (least, typ, greatest, n) in sorted(summarise(entries).items()):
+        for at, (least, typ, greatest, n, blank) in sorted(summarise(entries).items()):
             c = cond if not at else (f"{cond}; {at}" if cond else at)
+            if least is None:
+                state = "not measured"
+                missing.append(f"{row} ({at})" if at else row)
+            elif blank:
+                state = f"**{blank} of {n} runs gave no value**"
+                missing.append(f"{row} ({blank} of {n} runs)")
+            else:
+                state = status(spec, least, greatest)
             lines.append(
                 f"| {words} | {c} | {limit_text(spec)} | {fmt(least)} | {fmt(typ)} | {fmt(greatest)} "
-                f"| {spec.get('unit', '')} | {status(spec, least, greatest)} | {source} |"
+                f"| {spec.get('unit', '')} | {state} | {source} |"
             )
     lines += ["", "Sources:", ""]
     lines += [f"- {k}: {v}." for k, v in SOURCES.items()]
     if missing:
-        lines += ["", "Not measured in this run: " + ", ".join(missing) + "."]
+        lines += ["", "Not measured, in whole or in part, in this run: " + ", ".join(missing) + "."]
     lines += ["", END]
     return "\n".join(lines)
 

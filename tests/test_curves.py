@@ -56,18 +56,14 @@ def test_garbled_values_fail():
         curves.read_cm_samples(case("curves_values_garbled.csv"))
 
 
-def test_values_in_another_unit_fail(tmp_path):
-    path = tmp_path / "values.csv"
-    path.write_text("row,where,value,unit,netlist\ncm_100k,tt sample 1,0.05,V,schematic\n")
+def test_values_in_another_unit_fail():
     with pytest.raises(ValueError):
-        curves.read_cm_samples(path)
+        curves.read_cm_samples(case("curves_values_volts.csv"))
 
 
-def test_values_without_samples_fail(tmp_path):
-    path = tmp_path / "values.csv"
-    path.write_text("row,where,value,unit,netlist\ncm_100k,tt,30,mV,schematic\n")
+def test_values_without_samples_fail():
     with pytest.raises(ValueError):
-        curves.read_cm_samples(path)
+        curves.read_cm_samples(case("curves_values_nominal_only.csv"))
 
 
 def test_missing_values_fail():
@@ -106,18 +102,14 @@ def test_trim_record_with_a_repeated_code_fails():
         curves.read_trim_transfer(case("trim_transfer_garbled.csv"))
 
 
-def test_trim_record_with_a_code_out_of_range_fails(tmp_path):
-    path = tmp_path / "trim.csv"
-    path.write_text("corner,code,idc_ua\ntt,64,1.0\n")
+def test_trim_record_with_a_code_out_of_range_fails():
     with pytest.raises(ValueError):
-        curves.read_trim_transfer(path)
+        curves.read_trim_transfer(case("trim_transfer_code_64.csv"))
 
 
-def test_trim_record_with_another_header_fails(tmp_path):
-    path = tmp_path / "trim.csv"
-    path.write_text("corner,code,idc\ntt,1,1.0\n")
+def test_trim_record_with_another_header_fails():
     with pytest.raises(ValueError):
-        curves.read_trim_transfer(path)
+        curves.read_trim_transfer(case("trim_transfer_other_header.csv"))
 
 
 # ---- the record benches' tables ----

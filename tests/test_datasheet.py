@@ -13,13 +13,12 @@ VALUES = os.path.join(CASES, "datasheet_values.csv")
 
 def test_corners_give_min_typ_max():
     values = datasheet.read_values([VALUES])
-    assert datasheet.summarise(values["drive_all"]) == {"": (36.0, 40.0, 44.0, 3)}
+    assert datasheet.summarise(values["drive_all"]) == {"": (36.0, 40.0, 44.0, 3, 0)}
 
 
 def test_samples_give_median_at_tt_and_worst_anywhere():
     values = datasheet.read_values([VALUES])
-    least, typ, greatest, n = datasheet.summarise(values["cm_100k"])[""]
-    assert (least, typ, greatest, n) == (30.0, 40.0, 60.0, 4)
+    assert datasheet.summarise(values["cm_100k"])[""] == (30.0, 40.0, 60.0, 4, 0)
 
 
 def test_worst_does_not_depend_on_order():
@@ -27,7 +26,7 @@ def test_worst_does_not_depend_on_order():
     forward = datasheet.summarise(values["slave_pm"])
     backward = datasheet.summarise(list(reversed(values["slave_pm"])))
     assert forward == backward
-    assert forward["100 kOhm"][0] == 44.0 and forward["1 kOhm"] == (50.0, 50.0, 50.0, 1)
+    assert forward["100 kOhm"][0] == 44.0 and forward["1 kOhm"] == (50.0, 50.0, 50.0, 1, 0)
 
 
 def test_status_against_both_bounds():
@@ -44,7 +43,17 @@ def test_unmet_row_is_marked_in_the_table():
     text = datasheet.table(specs, datasheet.read_values([VALUES]), "test run")
     line = next(l for l in text.splitlines() if l.startswith("| Load common mode |"))
     assert "**unmet**" in line and "| 30.0 | 40.0 | 60.0 |" in line
-    assert "Not measured in this run:" in text
+    assert "Not measured, in whole or in part, in this run:" in text
+
+
+def test_run_without_a_value_is_never_met():
+    specs = {"drive_all": {"name": "drive_all", "min": 30, "max": 50, "unit": "uA"}}
+    values = datasheet.read_values([os.path.join(CASES, "datasheet_blank.csv")])
+    assert datasheet.summarise(values["drive_all"]) == {"": (36.0, 40.0, 40.0, 3, 1)}
+    rows = [r for r in datasheet.ROWS if r[0] == "drive_all"]
+    text = datasheet.table({**{r[0]: {"name": r[0]} for r in datasheet.ROWS}, **specs}, values, "test run")
+    line = next(l for l in text.splitlines() if l.startswith(f"| {rows[0][1]} |"))
+    assert "1 of 3 runs gave no value" in line and "| met |" not in line
 
 
 def test_garbled_value_fails():
