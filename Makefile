@@ -83,7 +83,7 @@ crossings: build
 review: build
 	@mkdir -p build/review; \
 	$(SIGNOFF) sim signoff/review/review.toml cal_reset --corner tt,ss_cold,ff_hot --samples 0 > build/review/cal_reset.log 2>&1; \
-	grep -hE '^(p_start|q_start|pq_start|done_after|handover|calfall)' build/signoff/review.sim.cal_reset/spec/cal_reset/*/run.log; \
+	grep -hE '^(p_start|q_start|pq_start|cal_start|done_after|handover|calfall)' build/signoff/review.sim.cal_reset/spec/cal_reset/*/run.log; \
 	$(SIGNOFF) sim signoff/destac.toml drive --corner tt,ss_cold --samples 0 --at esw=0.5,1 > build/review/esw.log 2>&1; \
 	for d in build/signoff/destac.sim.drive/spec/drive/*esw*; do echo "$$d: $$(grep -hE '^(thd_pct|cm_mvpp) ' $$d/post.log | tr '\n' ' ')"; done
 

@@ -25,6 +25,9 @@ let vh = v(vddd)[length(v(vddd)) - 1] / 2
 meas tran p0 find v(p) at=0.2u
 meas tran q0 find v(q) at=0.2u
 meas tran vref0 find v(vref) at=0.2u
+* CAL at the same moment, as a fraction of VDDD (the controller in d_cosim takes its reset at CLK's first edge)
+meas tran cal0 find v(cal) at=0.2u
+meas tran vddd0 find v(vddd) at=0.2u
 let pq_start_mv = abs(p0 - q0) * 1000
 * the second release, then DONE and CAL's fall
 let t_done = -1
@@ -52,6 +55,8 @@ if t_done > 0
   echo "p_start_mv = $&p_start_mv"
   echo "q_start_mv = $&q_start_mv"
   echo "pq_start_mv = $&pq_start_mv"
+  let cal_start_frac = cal0 / vddd0
+  echo "cal_start_frac = $&cal_start_frac"
   echo "done_after_pulse_us = $&done_after_pulse_us"
   echo "handover_peak_mv = $&handover_peak_mv"
   echo "calfall_peak_mv = $&calfall_peak_mv"

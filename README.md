@@ -119,7 +119,8 @@ Planted faults, each a patch applied by signoff to a copy (tests/faults/), all c
 | layout_resistor_end (dda.toml) | the layout script ends the last segment of each split resistor on its body net (VSS) | LVS |
 
 The model against the transistors at the same corners (the model bench's own figures in the same
-run; doc/model.md): load current into 100 kOhm 39.729 / 39.735 (tt), 35.902 / 35.907 (ss_cold),
+run, the transistor side with the extracted slave and every other block on the schematic;
+doc/model.md): load current into 100 kOhm 39.729 / 39.735 (tt), 35.902 / 35.907 (ss_cold),
 44.689 / 44.701 uA pp (ff_hot); load_ratio 0.417 / 0.392, 0.361 / 0.337, 0.529 / 0.492%; THD
 0.542 / 0.550, 0.482 / 0.532, 0.680 / 0.681%. `make gatesim` (commit a3d4a5a) runs the logic's two
 benches on the routed netlist: 0 failures, 0 unknown outputs.

@@ -162,14 +162,14 @@ calibration over many offsets, the trim transfer.
 1. Power up VDD and VDDD with RST_N low. Reset holds CAL high, so the calibration resistor lies
    across P and Q, and the trim at mid-code (T = 32, TH = 0); P and Q have a DC path from the first
    moment. Keep the electrodes disconnected and the input at mid-scale (INP = INN = VREF). The
-   core settles within 2.7 us of the end of a 10 us supply ramp (startup row).
+   core settles within 2.7 us of the end of a 10 us supply ramp (startup row; clean-clone CI at f894fe3, extracted slave, other blocks on the schematic).
 2. Release RST_N (synchronised to CLK by two flops). The controller waits four cycles at
    mid-code, then decides one bit every two cycles, MSB first: a trial bit rises on a rising CLK
    edge, the comparator decides on the next falling edge, and the controller reads it on the
    rising edge after that. CMP = 1 means the DC current out of P is positive, and the trial bit
    is dropped.
 3. With the last bit the half-LSB unit TH is switched on, which centres the residual to +-LSB/2.
-   DONE rises 16.5 us after the release at 1 MHz, with CAL still high.
+   DONE rises 16.5 us after the release at 1 MHz, with CAL still high (cal_time row; clean-clone CI at f894fe3, extracted slave, other blocks on the schematic).
 4. Connect the electrodes when DONE rises; CAL falls one cycle later (make before break), which
    opens the calibration switches. Start the input signal then.
 5. To calibrate again, pull RST_N low: it acts at once, without a clock edge, also in the middle
@@ -184,7 +184,8 @@ uniformly over 1.1 times the range at each corner (`make model-cal`, the model's
 measured transfer with drawn DAC and comparator mismatch, seed 20240101), every offset inside the
 range ends within 0.57 uA, and the 18 to 43 calibrations a corner that end above 1 uA all start
 outside it. On transistors the residual after trim is at most 0.38 uA over 10 mismatch samples
-at each corner (dc_after_trim in the table), and the largest offset before trim is 10.3 uA.
+at each corner, and the largest offset before trim is 10.3 uA (dc_after_trim and dc_before_trim;
+clean-clone CI at f894fe3, extracted slave, other blocks on the schematic).
 
 ![trim transfer](curve_trim_transfer.png)
 
@@ -193,17 +194,17 @@ at each corner (dc_after_trim in the table), and the largest offset before trim 
 ## Application notes: a hydrogel electrode pair
 
 - **Amplitude.** The current is set by Rf, a kit poly resistor, so it follows the resistor's
-  corner: 35.9 uA pp at ss_cold (res high) to 44.7 uA pp at ff_hot (res low) for 40 mV pp in. If
+  corner: 35.9 uA pp at ss_cold (res high) to 44.7 uA pp at ff_hot (res low) for 40 mV pp in (drive_all; clean-clone CI at f894fe3, extracted slave, other blocks on the schematic). If
   your readout needs the absolute current, measure it against an on-chip reference resistor of
   the same kind (the ratio cancels the sheet resistance) rather than trusting the nominal 1 uA per
   mV.
-- **Load range.** From 1 kOhm to 100 kOhm the current changes by less than 0.5% (load_ratio). The
+- **Load range.** From 1 kOhm to 100 kOhm the current changes by less than 0.5% (load_ratio; clean-clone CI at f894fe3, extracted slave, other blocks on the schematic). The
   electrodes' impedance at 125 kHz must keep the swing inside 0.3 V of each rail: each terminal
   swings I_peak |Z_L| / 2 about VREF, so at 3.0 V and 40 uA pp |Z_L| can reach 100 kOhm (P and Q
   at VREF +- 1.0 V). At 50 uA pp the THD reaches 1.7% at ff_hot (see Limitations).
 - **DC path.** P is a current-source node and Q follows it, so the load must carry DC: the gel's
   resistance, or a shunt across the electrodes. A purely capacitive electrode interface would
-  integrate the residual DC (up to 0.38 uA) until P reaches a rail. A shunt of R_sh across P and
+  integrate the residual DC (up to 0.38 uA, dc_after_trim above) until P reaches a rail. A shunt of R_sh across P and
   Q takes |Z_L| / R_sh of the signal current and sets a DC voltage of I_residual R_sh across the
   electrodes (for example 0.38 V with 1 MOhm); this is arithmetic from the figures above, not a
   simulated case.
@@ -212,14 +213,15 @@ at each corner (dc_after_trim in the table), and the largest offset before trim 
   level shifter. Their on-resistance mismatch adds i (Ron(V_P) - Ron(V_Q)) / 2 to the common
   mode, so keep them at least that size and flat over 0.3 to 3.0 V.
 - **Common mode.** The slave holds the load's common mode near VREF: at the worst of 10 mismatch
-  samples it reads 52.7 to 59.7 mV pp at 40 uA pp into 100 kOhm, above the 50 mV pp limit (see
-  Limitations). Into smaller loads the swing, and with it the common mode, is smaller.
+  samples it reads 52.7 to 59.7 mV pp at 40 uA pp into 100 kOhm, above the 50 mV pp limit (clean-clone CI at f894fe3, extracted slave, other blocks on the schematic; see
+  Limitations). By eq. (5) the common mode follows the swing, so into smaller loads it should be smaller; no
+  other load was simulated for this row.
 - **Amplitude above 40 uA pp.** The model's THD (`make model-thd`, commit f894fe3) rises from
   0.54% at 40 uA pp to 0.88% (tt), 1.04% (ss_cold) and 0.92% (ff_hot) at 50 uA pp into 100 kOhm,
-  where P's low crest comes within 0.25 V of VSS at ss_cold. Keep I_pp |Z_L| under about 4 V pp at
+  where P's low crest comes within 0.25 V of VSS at ss_cold (the model's record). Keep I_pp |Z_L| under about 4 V pp at
   3.0 V if THD matters.
 - **Noise.** The output current noise density at 125 kHz is about 59 pA/rtHz at tt (47 to 75 over
-  corners), an estimate from .noise at the drive's operating point: ngspice has no periodic
+  corners; noise row, clean-clone CI at f894fe3, extracted slave, other blocks on the schematic), an estimate from .noise at the drive's operating point: ngspice has no periodic
   noise analysis and the trim and switches' clocked behaviour is not in it.
 - **Temperature and supply changes.** The trim nulls the offset at the conditions of the last
   calibration. Recalibrate after a large change of temperature or supply.
@@ -253,6 +255,5 @@ What the specification asks and this version does not yet meet; each stands in
 | blk_ddta_leg | listed miss: the output leg's I(P) moves 0.76% (tt), 0.53% (ss_cold), 1.24% (ff) over P = 0.3 to 2.7 V at 3.0 V against the plan's 0.3%; four attempts and the analysis in doc/design-notes.md (items 37, 39) |
 | blk_dda_dc | listed miss: at ss_cold, 3.0 V the clipped p half's tails keep 2 mV (signal side) and 64 mV (VREF side) above Vdsat against the plan's 100 mV (review R3), and (P + Q)/2 - VREF reaches 12.8 mV against the plan's 4 mV |
 | model_thd_50u_ss_cold | listed miss: the model's THD at ss_cold, 50 uA pp into 100 kOhm reads 1.044% against 1% (make model-thd at f894fe3; doc/model.md): P's low crest reaches 0.25 V and the output leg's current moves by 1.34 uA there; swing_50u, with its fixed 50 mV pp input, drives about 45 uA pp at ss_cold and does not reach it |
-| cosim_reset_start | listed miss: in d_cosim the controller's registers start at 0 and take the reset only at the first clock edge (0.5 us), so CAL is low for the first 0.5 us of every whole-circuit bench; the rows read after 20 us, but the review test cal_reset reads P and Q at 0.2 us and was not checked against it (design notes, item 58) |
 
 <!-- pending: end -->

@@ -722,8 +722,12 @@ signoff runs it (ss_cold: ss, res and cap high, -20 C, 3.0 V; ff_hot: ff, res an
     d_cosim does not. Every whole-circuit bench starts so; cal, drive and ratio take their figures
     after the release at 20 us, and in this record I(Rcal) reads a steady 0.015 uA from 15 us on.
     Not fixed. cal_reset (review F4) reads P and Q at 0.2 us, where its supplies are still ramping;
-    whether CAL is low there too is not checked. The calibration curve starts 5 us before the
-    release.
+    it now prints CAL there as a fraction of VDDD: `signoff sim signoff/review/review.toml
+    cal_reset --corner tt` (at the commit that adds this print, extracted slave) reads VDDD
+    36 mV and cal_start_frac 1.0e-5, so at 0.2 us no device of the controller's path is on, and
+    the first clock edge comes at about 90 mV of VDDD in that 10 us ramp. No row or review figure
+    reads inside the first 0.5 us of a flat-supply bench. The calibration curve starts 5 us
+    before the release.
 
 59. **The controller through the stock OpenROAD flow (make flow, make gatesim, commit a3d4a5a).**
     flow/run.sh on sky130hd, slow and fast Liberty repaired together, read back one corner a
@@ -795,3 +799,12 @@ signoff runs it (ss_cold: ss, res and cap high, -20 C, 3.0 V; ff_hot: ff, res an
     (200 us, about 30 s for five masters), and the Gm curve from the 125 kHz transient itself.
     The ramp's displacement current into the leg's 113 fF at P is about 2 nA and nearly constant,
     under 0.01% of the signal.
+
+63. **The datasheet's table would have hidden a run without a value (scripts/datasheet.py, found
+    by reading the change).** The first version of the generator dropped an empty value of
+    values.csv (a run whose measure failed) and took min, typical and max over the rest, so such a
+    row could read "met". Fix: scripts/datasheet.py reads values.csv once (`read_rows`, also used by
+    scripts/curves.py for the CM curve), keeps each empty value, and a row with one reads "N of M
+    runs gave no value" and is named under the table; tests/test_datasheet.py holds the case
+    (tests/cases/datasheet_blank.csv). The run at f894fe3 has no empty value, so the committed
+    table did not change.
