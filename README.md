@@ -188,8 +188,9 @@ On 8 cores, at commit 1b286e2 unless the row names another:
 
 | Run | Wall time |
 |---|---|
-| `.ci/run` on a clean clone, empty HOME (tests, both sign-off runs with the model and flow benches, pending list), at commit 9877116 with nothing else running | 977 s (16.3 min), ending SIGNOFF OPEN, exit 0, the same table as at f894fe3 |
-| its `signoff run signoff/destac.toml` spec check (every bench, 10 samples a corner) | 830 s; faults 92 s |
+| `.ci/run` on a clean clone, empty HOME (tests, both sign-off runs with the model and flow benches, pending list), at commit dbad12d with nothing else running | 1012 s (16.9 min), ending SIGNOFF OPEN, exit 0, the same table as at f894fe3 |
+| its `signoff run signoff/destac.toml` spec check (every bench, 10 samples a corner) | 867 s; faults 94 s |
+| `.ci/run` on a clean clone at 9877116 | 977 s (16.3 min); spec 830 s |
 | `.ci/run` on a clean clone at f894fe3, with the model's records running beside it | 1322 s (22.0 min); spec 1154 s |
 | `.ci/run` on a clean clone at a9e7cc7 (before the model and flow benches) with nothing else running | 821 s (13.7 min) |
 | `.ci/run` on a clean clone at 1b286e2, with the block benches running beside it | 1229 s (20.5 min) |
