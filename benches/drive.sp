@@ -1,6 +1,6 @@
 drive: calibration, then 40 uA pp into 100 kOhm
 .param vdd=3.3 vddd=1.8
-.param trel=20u ton=36.5u rload=100k
+.param trel=5u ton=21.5u rload=100k
 .include ../circuit/destac_core.sp
 .include harness.sp
 
@@ -18,9 +18,9 @@ Vpton pton 0 {ton}
 Rload la lsense {rload}
 Vsense lsense lb 0
 
-.save v(vddd) v(pton) v(done) v(la) v(lb) i(vsense) i(vvdd)
+.save v(vddd) v(pton) v(done) v(la) v(lb) v(p) v(vref) i(vsense) i(vvdd)
 .tran 20n {ton+24u}
-.option method=gear
+.option method=gear klu
 .control
 set num_threads=1
 run
@@ -38,7 +38,7 @@ if t_done > 0
     let iload = i(vsense)
     set wr_singlescale
     set wr_vecnames
-    wrdata drive_wave.txt iload v(la) v(lb)
+    wrdata drive_wave.txt iload v(la) v(lb) v(p) v(vref)
   else
     echo "drive: DONE did not rise within 0.1 us of ton, where the input starts"
   end

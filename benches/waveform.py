@@ -51,6 +51,27 @@ def harmonics(y, periods, count=10):
     return np.array([abs(spec[k * periods]) for k in range(1, count + 1)])
 
 
+def phasor(y, periods, k=1):
+    """Complex amplitude of harmonic k of the drive in y (whole periods, uniform samples)."""
+    return complex(np.fft.rfft(y)[k * periods]) * 2 / len(y)
+
+
+def cm_split(cm, ref, periods, count=10):
+    """The common mode's parts, each in mV pp: its fundamental in phase with ref's (signed, + where
+    the CM rises with ref) and in quadrature (signed, + where the CM leads ref), its second harmonic,
+    and its even harmonics 2, 4, ... together (pp of their sum)."""
+    r = phasor(ref, periods)
+    if abs(r) <= 0:
+        raise ValueError("no fundamental in the reference")
+    c = phasor(cm, periods) * abs(r) / r
+    n = len(cm)
+    u = np.arange(n) / n
+    even = sum((phasor(cm, periods, k) * np.exp(2j * math.pi * k * u)).real
+               for k in range(2, count + 1, 2))
+    return {"cm_h1_inphase_mvpp": 2e3 * c.real, "cm_h1_quad_mvpp": 2e3 * c.imag,
+            "cm_h2_mvpp": 2e3 * abs(phasor(cm, periods, 2)), "cm_even_mvpp": 1e3 * pp(even)}
+
+
 def thd_pct(y, periods):
     h = harmonics(y, periods)
     if h[0] <= 0:
@@ -77,18 +98,35 @@ def main(argv=None):
     ap.add_argument("--current", default="iload", help="load-current column, A")
     ap.add_argument("--la", default="v(la)")
     ap.add_argument("--lb", default="v(lb)")
+    ap.add_argument("--split", action="store_true",
+                    help="also split the CM into parts against V(P) - VREF (columns --p, --vref)")
+    ap.add_argument("--p", default="v(p)")
+    ap.add_argument("--vref", default="v(vref)")
+    ap.add_argument("--fixed-start", type=float,
+                    help="swing bench: start of a second window, at the fixed input")
     args = ap.parse_args(argv)
     path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.table)
     tab = read_table(path)
     t = column(tab, "time")
     i = column(tab, args.current)
     if len(args.start) == 1:
-        _, iw = window(t, i, args.start[0], args.periods)
-        _, la = window(t, column(tab, args.la), args.start[0], args.periods)
-        _, lb = window(t, column(tab, args.lb), args.start[0], args.periods)
+        t0 = args.start[0]
+        _, iw = window(t, i, t0, args.periods)
+        _, la = window(t, column(tab, args.la), t0, args.periods)
+        _, lb = window(t, column(tab, args.lb), t0, args.periods)
+        cm = (la + lb) / 2
         print(f"iload_uapp = {pp(iw) * 1e6:.6g}")
         print(f"thd_pct = {thd_pct(iw, args.periods):.6g}")
-        print(f"cm_mvpp = {pp((la + lb) / 2) * 1e3:.6g}")
+        print(f"cm_mvpp = {pp(cm) * 1e3:.6g}")
+        if args.split:
+            _, vp = window(t, column(tab, args.p), t0, args.periods)
+            _, vr = window(t, column(tab, args.vref), t0, args.periods)
+            for name, value in cm_split(cm, vp - vr, args.periods).items():
+                print(f"{name} = {value:.6g}")
+        if args.fixed_start is not None:
+            _, i2 = window(t, i, args.fixed_start, args.periods)
+            print(f"iload_fixed_uapp = {pp(i2) * 1e6:.6g}")
+            print(f"thd_fixed_pct = {thd_pct(i2, args.periods):.6g}")
     elif len(args.start) == 2:
         _, i1 = window(t, i, args.start[0], args.periods)
         _, i2 = window(t, i, args.start[1], args.periods)

@@ -71,7 +71,7 @@ XMQX4  rx   ibm  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=20 nf=1 ad=5 as=10 p
 XMQX5  rx   ibm  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=20 nf=1 ad=5 as=10 pd=21 ps=42
 XMQX6  rx   ibm  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=20 nf=1 ad=5 as=10 pd=21 ps=42
 XMQXC  xd   vcpo rx  vdd sky130_fd_pr__pfet_g5v0d10v5 L=1 W=160 nf=2 ad=40 as=80 pd=161 ps=322  $ p cascode of the x return, same as P's
-XRF    x    y    vss sky130_fd_pr__res_high_po W=1.41 L=3.14                                      $ Rf = 1.00 kOhm with its head resistance (simulated)
+XRF    x    y    vss ddta_rf                                                                    $ Rf (ddta_rf below; the swing bench reads a replica)
 Cw_x   x    vss  5f   $ wire estimate
 Cw_y   y    vss  5f   $ wire estimate
 
@@ -106,3 +106,8 @@ XMNF   vdd  ra   yd  vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=40 nf=1 ad=10 as=2
 XMPF   vss  rb   yd  yd  sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=40 nf=1 ad=10 as=20 pd=41 ps=82    $ sinks current from y, own n-well at y
 XCR    rb   vss  sky130_fd_pr__cap_mim_m3_1 W=12 L=12                                            $ dominant pole of the return loop
 .ends ddta_core
+
+* ddta_rf: Rf between a and b
+.subckt ddta_rf a b vss
+XR a b vss sky130_fd_pr__res_high_po W=1.41 L=3.14 $ Rf = 1.00 kOhm with its head resistance (simulated)
+.ends ddta_rf

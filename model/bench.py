@@ -23,8 +23,8 @@ LOAD_100K = 100e3
 LOAD_1K = 1 / (1 / 1.0101e3 + 1 / 100e3)
 NOISE_LOAD = 1e3
 # the ratio bench's windows, as its post script takes them: ton + 8 us and ton + 32 us
-WINDOW_1K = 44.5e-6
-WINDOW_100K = 68.5e-6
+WINDOW_1K = 29.5e-6
+WINDOW_100K = 53.5e-6
 SETTLED = 8e-6
 
 
@@ -33,10 +33,11 @@ class Missing(RuntimeError):
 
 
 def rf_geometry(netlist_text):
-    """W and L of Rf in the ddta as the netlist holds it."""
-    match = re.search(r"(?im)^XRF\s+x\s+y\s+\S+\s+sky130_fd_pr__res_high_po\s+W=([\d.]+)\s+L=([\d.]+)", netlist_text)
+    """W and L of Rf (subcircuit ddta_rf) as the netlist holds it."""
+    match = re.search(r"(?ims)^\.subckt\s+ddta_rf\s+a\s+b\s+vss\s*$\s*^XR\s+a\s+b\s+vss\s+"
+                      r"sky130_fd_pr__res_high_po\s+W=([\d.]+)\s+L=([\d.]+)", netlist_text)
     if not match:
-        raise Missing("Rf (XRF x y ... res_high_po W= L=) not found in the netlist")
+        raise Missing("Rf (.subckt ddta_rf a b vss, XR a b vss res_high_po W= L=) not found in the netlist")
     return float(match[1]), float(match[2])
 
 

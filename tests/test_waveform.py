@@ -127,3 +127,76 @@ def test_time_going_back_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(ValueError):
         wave.main(["w.txt", "--start", "8e-6"])
+
+
+def split_record(tmp_path, inphase, quad, h2, h4, t_end=24e-6, n=3000, name="s.txt"):
+    # P = VREF + 1 V sin(wt); the CM carries the given amplitudes (V) of each part
+    u = np.linspace(0, 1, n)
+    t = t_end * (u + 0.02 * np.sin(2 * math.pi * 3 * u) / (2 * math.pi * 3))
+    w = 2 * math.pi * F
+    p = 1.65 + 1.0 * np.sin(w * t)
+    cm = (inphase * np.sin(w * t) + quad * np.cos(w * t) + h2 * np.cos(2 * w * t)
+          + h4 * np.sin(4 * w * t))
+    q = 2 * 1.65 - p + 2 * cm
+    write(tmp_path / name, t, {"iload": 20e-6 * np.sin(w * t), "v(la)": p, "v(lb)": q,
+                               "v(p)": p, "v(vref)": 1.65 + 0 * t})
+    return name
+
+
+def test_cm_split_known_parts(tmp_path, monkeypatch, capsys):
+    # distinct amplitudes: a factor of 2, a swap of in-phase and quadrature, or a reference taken
+    # from Q (which flips both signs) each moves a figure far outside the tolerance
+    name = split_record(tmp_path, inphase=3e-3, quad=-7e-3, h2=2e-3, h4=0.5e-3)
+    out = run(tmp_path, monkeypatch, capsys, [name, "--start", "8e-6", "--split"])
+    assert out["cm_h1_inphase_mvpp"] == pytest.approx(6.0, abs=0.05)
+    assert out["cm_h1_quad_mvpp"] == pytest.approx(-14.0, abs=0.05)
+    assert out["cm_h2_mvpp"] == pytest.approx(4.0, abs=0.05)
+    u = np.linspace(0, 1, 100000, endpoint=False)
+    even = 2e-3 * np.cos(2 * 2 * math.pi * u) + 0.5e-3 * np.sin(4 * 2 * math.pi * u)
+    assert out["cm_even_mvpp"] == pytest.approx(1e3 * (even.max() - even.min()), abs=0.05)
+    assert out["cm_mvpp"] > 14.0
+
+
+def test_cm_split_quadrature_lead_is_positive(tmp_path, monkeypatch, capsys):
+    # the slave's lag: Q = -P (1 - j e) puts a CM that leads P by 90 degrees
+    name = split_record(tmp_path, inphase=0.0, quad=10e-3, h2=0.0, h4=0.0)
+    out = run(tmp_path, monkeypatch, capsys, [name, "--start", "8e-6", "--split"])
+    assert out["cm_h1_quad_mvpp"] == pytest.approx(20.0, abs=0.05)
+    assert abs(out["cm_h1_inphase_mvpp"]) < 0.05
+    assert out["cm_h2_mvpp"] < 0.05 and out["cm_even_mvpp"] < 0.05
+
+
+def test_cm_split_needs_its_columns(tmp_path, monkeypatch):
+    i = lambda t: 20e-6 * np.sin(2 * math.pi * F * t)
+    name = record(tmp_path, i, i, i)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(ValueError):
+        wave.main([name, "--start", "8e-6", "--split"])
+
+
+def test_cm_split_short_record_fails(tmp_path, monkeypatch):
+    name = split_record(tmp_path, 3e-3, 7e-3, 2e-3, 0.0, t_end=20e-6)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(ValueError):
+        wave.main([name, "--start", "8e-6", "--split"])
+
+
+def test_cm_split_garbled_record_fails(tmp_path, monkeypatch):
+    name = split_record(tmp_path, 3e-3, 7e-3, 2e-3, 0.0)
+    lines = (tmp_path / name).read_text().splitlines()
+    lines[1500] = lines[1500].replace("e-", "x-", 1)
+    (tmp_path / name).write_text("\n".join(lines) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(ValueError):
+        wave.main([name, "--start", "8e-6", "--split"])
+
+
+def test_swing_fixed_window(tmp_path, monkeypatch, capsys):
+    # 25 uA amplitude to 24 us, then 28 uA (the fixed input at a low Rf)
+    i = lambda t: np.where(t < 24e-6, 25e-6, 28e-6) * np.sin(2 * math.pi * F * t)
+    z = lambda t: 1.65 + 0 * t
+    name = record(tmp_path, i, z, z, t_end=48e-6, n=6000)
+    out = run(tmp_path, monkeypatch, capsys, [name, "--start", "8e-6", "--fixed-start", "32e-6"])
+    assert out["iload_uapp"] == pytest.approx(50.0, rel=1e-3)
+    assert out["iload_fixed_uapp"] == pytest.approx(56.0, rel=1e-3)
+    assert out["thd_fixed_pct"] < 0.01

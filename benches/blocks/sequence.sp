@@ -1,6 +1,6 @@
 sequence: calibration, then 40 uA pp into 100 kOhm, with the controller's pins saved
 .param vdd=3.3 vddd=1.8
-.param trel=20u ton=36.5u rload=100k
+.param trel=5u ton=21.5u rload=100k
 .include ../../circuit/destac_core.sp
 .include ../harness.sp
 

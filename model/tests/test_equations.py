@@ -86,9 +86,12 @@ def test_kit_expression_is_plain_arithmetic():
 
 
 def test_rf_geometry_read_and_missing():
-    assert bench.rf_geometry("XRF    x    y    vss sky130_fd_pr__res_high_po W=1.41 L=3.14  $ Rf") == (1.41, 3.14)
+    rf = ".subckt ddta_rf a b vss\nXR a b vss sky130_fd_pr__res_high_po W=1.41 L=3.14 $ Rf\n.ends ddta_rf\n"
+    assert bench.rf_geometry("* other\n" + rf) == (1.41, 3.14)
     with pytest.raises(bench.Missing):
-        bench.rf_geometry("XRG x y vss sky130_fd_pr__res_high_po W=1.41 L=3.14")
+        bench.rf_geometry(rf.replace("ddta_rf", "ddta_rg"))
+    with pytest.raises(bench.Missing):
+        bench.rf_geometry("XRF x y vss sky130_fd_pr__res_high_po W=1.41 L=3.14")
 
 
 def test_sine_phase_for_ngspice():
