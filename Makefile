@@ -140,3 +140,21 @@ clean:
 .PHONY: cm-rank
 cm-rank:
 	$(PYTHON) scripts/cm_rank.py --out build/cm-rank
+
+# The slave's steering paths inside its loop (benches/blocks/steer_loop.sp): the main loop's gain
+# with each steering gate cut to a DC copy, and each path's own return ratio, at both loads.
+# STEER_SOURCE=circuit/dda_core.sp probes the schematic instead of the extracted slave.
+.PHONY: steer-loop
+STEER_SOURCE ?= build/extracted/dda_core.spice
+STEER_CORNERS ?= tt,ss_cold,ff_hot
+steer-loop: layout
+	@mkdir -p build/steer-loop
+	$(SIGNOFF) extract signoff/dda.toml
+	awk '$$1 ~ /^\.subckt$$/ && $$2 == "dda_core" { $$2 = "dda_steer"; $$0 = $$0 " sp sq" } \
+	  /^X/ && $$5 == "vdd" && (($$2 == "s1t" && $$4 == "d1p") || ($$2 == "d1p" && $$4 == "s1t")) && $$3 == "p" { $$3 = "sp" } \
+	  /^X/ && $$5 == "vdd" && (($$2 == "s2t" && $$4 == "d2p") || ($$2 == "d2p" && $$4 == "s2t")) && $$3 == "q" { $$3 = "sq" } \
+	  { print }' $(STEER_SOURCE) > build/steer-loop/dda_steer.sp
+	@test $$(grep -cE '^X\S+ (s1t sp d1p|d1p sp s1t|s2t sq d2p|d2p sq s2t) ' build/steer-loop/dda_steer.sp) -ge 2 || \
+	  { echo "steer-loop: steering devices not found in $(STEER_SOURCE)"; exit 1; }
+	$(SIGNOFF) sim signoff/records/records.toml steer_loop --corner $(STEER_CORNERS) --at rload=1k,100k \
+	  -j 2 --out build/steer-loop/runs

@@ -86,6 +86,9 @@ COLUMNS = [
 
 # nodes inside the slave's loop: shortest wires
 FAST = ["gp", "gn", "ta", "tb", "ba", "bb", "tg", "bg", "qd", "q"]
+# summing nodes and mirror diodes: in the rows below the line their drain and source stubs go up,
+# into the channel that faces the pair above, so each net keeps to one channel and a short spine
+FACING = ["ta", "tb", "ba", "bb", "tg", "bg"]
 
 GAP = 0.6          # between device cells
 PITCH = 1.4        # track pitch
@@ -280,6 +283,16 @@ def terminals(key, cell):
                 bottom=(centre(bottom)[0], bottom[0][1], "m4", "down"))
 
 
+def stub(row, unit, terminal, pins):
+    """Side of a terminal's stub and its x offset from the terminal."""
+    tx, ty, layer, side = pins[terminal]
+    if not (row["part"] == "below" and terminal in ("d", "s") and unit["nets"][terminal] in FACING):
+        return side, 0.0
+    # an up stub beside a short gate's contact jogs away from it (M2 spacing)
+    gx = pins["g"][0]
+    return "up", (0.0 if abs(tx - gx) > 0.5 else math.copysign(0.3, tx - gx))
+
+
 # ---------------------------------------------------------------- drawing helpers
 def rect(cell, layer, x0, y0, x1, y1):
     cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
@@ -412,9 +425,11 @@ def main():
         row["up"], row["down"] = {}, {}
         for _, units in row["groups"]:
             for unit in units:
-                for terminal, (tx, ty, layer, side) in cells[unit["cell"]][1].items():
+                pins = cells[unit["cell"]][1]
+                for terminal, (tx, ty, layer, side) in pins.items():
                     net = unit["nets"][terminal]
-                    row[side].setdefault(net, []).append(unit["x"] + tx)
+                    side, jog = stub(row, unit, terminal, pins)
+                    row[side].setdefault(net, []).append(unit["x"] + tx + jog)
     appear, right_side = {}, {}
     for row in rows:
         for side in ("up", "down"):
@@ -521,9 +536,17 @@ def main():
             top.add(gdstk.Reference(cell, (unit["x"], uy)))
             for terminal, (tx, ty, layer, side) in pins.items():
                 net = unit["nets"][terminal]
+                side, jog = stub(row, unit, terminal, pins)
                 x, y0 = unit["x"] + tx, uy + ty
                 ty_track = row[side + "_y"][net]
-                if layer == "m1":
+                if layer == "m1" and jog:
+                    yj = uy + pins["g"][1] - 0.6
+                    via1(top, x, y0)
+                    rect(top, M2, x - 0.15, y0, x + 0.15, yj + 0.15)
+                    rect(top, M2, min(x, x + jog) - 0.15, yj - 0.15, max(x, x + jog) + 0.15, yj + 0.15)
+                    rect(top, M2, x + jog - 0.15, yj - 0.15, x + jog + 0.15, ty_track)
+                    via2(top, x + jog, ty_track)
+                elif layer == "m1":
                     via1(top, x, y0)
                     rect(top, M2, x - 0.15, y0, x + 0.15, ty_track)
                     via2(top, x, ty_track)
