@@ -89,6 +89,8 @@ FAST = ["gp", "gn", "ta", "tb", "ba", "bb", "tg", "bg", "qd", "q"]
 # summing nodes and mirror diodes: in the rows below the line their drain and source stubs go up,
 # into the channel that faces the pair above, so each net keeps to one channel and a short spine
 FACING = ["ta", "tb", "ba", "bb", "tg", "bg"]
+# steering diodes: inside the loop through pair 2's steering (and pair 1's at 1 kOhm)
+SPACED = ["d1n", "d1p", "d2n", "d2p"]
 
 GAP = 0.6          # between device cells
 PITCH = 1.4        # track pitch
@@ -349,16 +351,19 @@ def ring(cell, box, kind, hv):
 
 # ---------------------------------------------------------------- placement and routing
 def lanes(intervals):
-    """Left-edge lane assignment: net -> lane index."""
+    """Left-edge lane assignment: net -> lane index. A SPACED net opens a lane of its own with an
+    empty lane after it, so no two of them run side by side."""
     ends, lane_of = [], {}
     for net, (a, b) in sorted(intervals.items(), key=lambda item: (item[1][0], item[0])):
         for i, end in enumerate(ends):
-            if a > end + 1.0:
+            if net not in SPACED and a > end + 1.0:
                 ends[i], lane_of[net] = b, i
                 break
         else:
             ends.append(b)
             lane_of[net] = len(ends) - 1
+            if net in SPACED:
+                ends.append(math.inf)
     return lane_of, len(ends)
 
 
@@ -460,9 +465,15 @@ def main():
     order = [net for net in order if net not in block]
     at = next((i for i, net in enumerate(order) if rank(net)[0] == 1), len(order))
     order[at:at] = block
+    # the steering diodes' spines, long and in antiphase, get an empty slot either side
+    slots = []
+    for net in order:
+        if slots and (net in SPACED or slots[-1] in SPACED):
+            slots.append(None)
+        slots.append(net)
     start = 2 * RING + 3.0
-    spine_x = {net: start + i * SPINE for i, net in enumerate(order)}
-    right = start + (len(order) - 1) * SPINE + 2 * RING + 3.0
+    spine_x = {net: start + i * SPINE for i, net in enumerate(slots) if net}
+    right = start + (len(slots) - 1) * SPINE + 2 * RING + 3.0
     for row in rows:
         shift = -row["width"] if row["column"] == 0 else right
         row["x0"], row["x1"] = shift, shift + row["width"]
