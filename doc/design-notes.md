@@ -808,3 +808,75 @@ signoff runs it (ss_cold: ss, res and cap high, -20 C, 3.0 V; ff_hot: ff, res an
     runs gave no value" and is named under the table; tests/test_datasheet.py holds the case
     (tests/cases/datasheet_blank.csv). The run at f894fe3 has no empty value, so the committed
     table did not change.
+
+## Third revision: the slave's margin
+
+64. **The steering paths carry part of the slave's loop gain (slave_pm).** `make steer-loop`
+    (benches/blocks/steer_loop.sp) runs the loops bench's core with a copy of dda_core whose two
+    steering gates (XS1A on P, XS2A on Q) are ports of their own. Three copies are probed at QD/Q
+    as in the loops bench: with each steering gate driven from its own signal (ideal unity-gain
+    copy, k = 1), with pair 2's steering gate on a DC copy of Q (1 GOhm into 1 F), and with both
+    gates on DC copies. Two more copies break each steering path alone with a Tian probe at its
+    gate, main loop closed. The share is |T_full - T_cut| / |T_full| at the full loop's crossover.
+    The unity-gain copy takes the steering gates' capacitance off Q and P, so the bench's full-loop
+    figure reads 0.9 to 1.7 deg under the loops bench's; only differences inside the bench are used.
+    Extracted slave of commit 0d96467:
+
+    | Corner, load | full (deg) | pair 2 cut | both cut | pair 2's share at crossover | both pairs' share | pair 2's share at 125 kHz | pair 2's own return ratio at crossover (dB) |
+    |---|---|---|---|---|---|---|---|
+    | tt, 1k | 52.1 | 47.0 | 42.0 | 7.6% | 15.3% | 1.5% | -21.1 |
+    | tt, 100k | 55.2 | 45.6 | 42.8 | 18.4% | 23.2% | 1.5% | -13.7 |
+    | ss_cold, 1k | 51.3 | 46.1 | 40.9 | 8.0% | 16.2% | 1.8% | -20.4 |
+    | ss_cold, 100k | 60.6 | 48.2 | 45.6 | 21.2% | 26.1% | 1.8% | -13.1 |
+    | ff_hot, 1k | 47.7 | 43.5 | 39.5 | 6.4% | 12.9% | 1.3% | -22.0 |
+    | ff_hot, 100k | 46.8 | 39.9 | 37.5 | 13.9% | 17.6% | 1.3% | -14.9 |
+
+    On the schematic at tt the bench reads 63.1 / 61.3 deg with the steering, 53.1 / 49.9 with
+    both gates on DC copies, which agrees with the ideal low-passed copy of P tried before
+    (64.0 / 61.8 to 53.6 / 50.7). So pair 2's steering is worth 4 to 5 deg at 1 kOhm and 7 to
+    12 deg at 100 kOhm, and pair 1's (P follows Q through the load) another 3 to 5 deg at 1 kOhm.
+    At 125 kHz the path carries only 1.3 to 1.8% of the loop gain, against 6 to 21% at the
+    crossover. This fits this reading (not proven here): a tail current moved between the n and p
+    halves reaches both sides of the summing mirrors, which cancel it below their diode poles
+    (tg, bg) but not near the crossover, so the steering acts as a fast path around those poles. Larger tail
+    gates (item 44, attempt 4) and the steering diodes' wiring (item 65) slow that path. Any change
+    to the tails or the steering is measured with this bench at both loads, ss_cold and ff_hot.
+
+65. **Summing nodes, mirror diodes and steering diodes rewired (slave_pm on the extracted
+    slave).** Two changes to layout/dda.py. (1) In the rows below the line, the drain and source
+    stubs on ta, tb, ba, bb, tg and bg go up, into the channel that faces the pair above, so each of
+    those nets keeps to one channel: their spines fell from 45 to 50 um to 14 to 25 um (ta, tb, ba,
+    bb) and from 29 to 33 um to 0 to 2 um (tg, bg). A drain or source stub beside an L = 0.5 gate's
+    contact jogs 0.3 um away from it (M2 spacing). (2) The steering diodes d1n, d1p, d2n and d2p
+    (long spines, in antiphase) get an empty spine slot either side and an empty lane after each of
+    their tracks, which halves their coupling (d2n to d2p 19.4 to 10.7 fF, d1n to d1p 20.1 to
+    11.0 fF). Removing nets' wiring from the extracted netlist first set the ceiling, at ff_hot
+    after change (1): all wiring on the six nets +6.7 / +5.0 deg (1k / 100k), their coupling
+    to the RS ends +1.5 / +0.4, to the rails +2.0 / +1.3, to each other +1.8 / +1.4; all wiring on
+    the steering diodes d1n..d2p and e1p, e2p +3.7 / +2.2. Much of the six nets' capacitance sits
+    in the devices' own strips and stubs (ba couples 21 fF to pair p's sources), which wiring cannot
+    move.
+
+    Wiring capacitance (fF, Magic, `signoff extract signoff/dda.toml`), commit 0d96467 against the
+    change: ta 41.7 / 36.0, tb 40.8 / 34.7, ba 52.4 / 49.1, bb 52.2 / 47.3, tg 42.1 / 37.9,
+    bg 31.1 / 24.3, d1n 88.0 / 79.0, d1p 74.9 / 64.1, d2n 85.3 / 75.4, d2p 68.4 / 60.2,
+    q 53.6 / 54.7, p 57.8 / 59.0; whole cell 5466 / 5599.
+
+    | Figure (extracted slave) | tt before / after | ss_cold before / after | ff_hot before / after |
+    |---|---|---|---|
+    | slave_pm 1 kOhm (deg) | 53.3 / 54.0 | 52.7 / 53.0 | 48.9 / 49.9 |
+    | slave_pm 100 kOhm (deg) | 56.4 / 57.8 | 62.3 / 63.5 | 47.6 / 49.2 |
+    | slave_cm, signoff/dda.toml (mV pp) | 33.56 / 33.17 | 35.36 / 35.25 | 35.14 / 34.81 |
+    | zout_125k (MOhm) | 6.088 / 6.065 | 6.024 / 6.002 | 6.130 / 6.107 |
+    | zout_300k (kOhm) | 2515 / 2505 | 2502 / 2492 | 2505 / 2496 |
+
+    The drive's nominal CM at tt reads 34.00 before and 33.61 mV pp after (fundamental in quadrature
+    20.90 / 20.82, in phase 0.61 / 0.60, even harmonics 10.27 / 10.27, split from drive_wave.txt).
+    zout falls 0.4% with about 1 fF more on P and on Q (the channel is 7 um wider).
+    Change (1) alone gave +0.5 / +0.7 (tt), +0.3 / +0.6 (ss_cold), +0.7 / +0.9 deg (ff_hot); (2) gave
+    another +0.3 / +0.7 deg at ff_hot. Tried and not kept: pair_p at one 16 um finger a unit
+    in place of two of 8 um cut ba and bb by 6 fF and gained 1.0 deg at ff_hot, 1 kOhm, but lost
+    0.4 deg at 100 kOhm (less RS-end capacitance, item 52) and raised slave_cm at ss_cold from
+    35.5 to 38.5 mV pp. A track pitch of 2.0 um in place of 1.4 raised every net (ta 36.0 to 37.5 fF,
+    ba 49.1 to 51.0 fF): the stubs and spines grow more than the coupling falls.
+    Left: s2pa to s2pb couple 11.7 fF against 8.1 fF for pair 1 (11.0 and 7.6 before; item 55).
