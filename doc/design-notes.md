@@ -872,7 +872,9 @@ signoff runs it (ss_cold: ss, res and cap high, -20 C, 3.0 V; ff_hot: ff, res an
 
     The drive's nominal CM at tt reads 34.00 before and 33.61 mV pp after (fundamental in quadrature
     20.90 / 20.82, in phase 0.61 / 0.60, even harmonics 10.27 / 10.27, split from drive_wave.txt).
-    zout falls 0.4% with about 1 fF more on P and on Q (the channel is 7 um wider).
+    zout falls 0.4% with about 1 fF more on P and on Q (the cell grew from 280.5 x 468.4 to
+    286.1 x 478.1 um). The RS ends keep item 55's symmetry (s1na to s2nb 10.4 fF, s1nb to s2na
+    10.0 fF; 9.7 and 9.2 before) and s2na to s2nb stays at 4.4 fF.
     Change (1) alone gave +0.5 / +0.7 (tt), +0.3 / +0.6 (ss_cold), +0.7 / +0.9 deg (ff_hot); (2) gave
     another +0.3 / +0.7 deg at ff_hot. Tried and not kept: pair_p at one 16 um finger a unit
     in place of two of 8 um cut ba and bb by 6 fF and gained 1.0 deg at ff_hot, 1 kOhm, but lost
