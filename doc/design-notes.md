@@ -838,9 +838,10 @@ signoff runs it (ss_cold: ss, res and cap high, -20 C, 3.0 V; ff_hot: ff, res an
     At 125 kHz the path carries only 1.3 to 1.8% of the loop gain, against 6 to 21% at the
     crossover. This fits this reading (not proven here): a tail current moved between the n and p
     halves reaches both sides of the summing mirrors, which cancel it below their diode poles
-    (tg, bg) but not near the crossover, so the steering acts as a fast path around those poles. Larger tail
-    gates (item 44, attempt 4) and the steering diodes' wiring (item 65) slow that path. Any change
-    to the tails or the steering is measured with this bench at both loads, ss_cold and ff_hot.
+    (tg, bg) but not near the crossover, so the steering acts as a fast path around those poles.
+    Larger tail gates (item 44, attempt 4) and the steering diodes' wiring (item 65) slow that
+    path. Any change to the tails or the steering is measured with this bench at both loads,
+    ss_cold and ff_hot.
 
 65. **Summing nodes, mirror diodes and steering diodes rewired (slave_pm on the extracted
     slave).** Two changes to layout/dda.py. (1) In the rows below the line, the drain and source
