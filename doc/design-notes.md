@@ -840,8 +840,14 @@ signoff runs it (ss_cold: ss, res and cap high, -20 C, 3.0 V; ff_hot: ff, res an
     halves reaches both sides of the summing mirrors, which cancel it below their diode poles
     (tg, bg) but not near the crossover, so the steering acts as a fast path around those poles.
     Larger tail gates (item 44, attempt 4) and the steering diodes' wiring (item 65) slow that
-    path. Any change to the tails or the steering is measured with this bench at both loads,
-    ss_cold and ff_hot.
+    path. The bench shows it for attempt 4's n units (every n tail and fold unit W 9 L 11.3 in place
+    of W 6.4 L 8, about twice the area; schematic, ss_cold, `make steer-loop
+    STEER_SOURCE=COPY STEER_CORNERS=ss_cold`, copy in build/ only): with the steering, slave_pm
+    fell from 52.8 / 68.0 to 44.1 / 60.4 deg (1k / 100k); with both steering gates on DC copies it
+    went from 45.8 / 55.3 to 43.0 / 55.9, and pair 2's share at the crossover halved (6.1 to 3.1%
+    at 1k, 18.4 to 8.1% at 100k). So about 6 of the 8.7 deg that the larger tails cost at 1 kOhm
+    goes through the steering path, and all of it at 100 kOhm. Any change to the tails or the
+    steering is measured with this bench at both loads, ss_cold and ff_hot.
 
 65. **Summing nodes, mirror diodes and steering diodes rewired (slave_pm on the extracted
     slave).** Two changes to layout/dda.py. (1) In the rows below the line, the drain and source
