@@ -86,6 +86,11 @@ COLUMNS = [
 
 # nodes inside the slave's loop: shortest wires
 FAST = ["gp", "gn", "ta", "tb", "ba", "bb", "tg", "bg", "qd", "q"]
+# summing nodes and mirror diodes: in the rows below the line their drain and source stubs go up,
+# into the channel that faces the pair above, so each net keeps to one channel and a short spine
+FACING = ["ta", "tb", "ba", "bb", "tg", "bg"]
+# steering diodes: inside the loop through pair 2's steering (and pair 1's at 1 kOhm)
+SPACED = ["d1n", "d1p", "d2n", "d2p"]
 
 GAP = 0.6          # between device cells
 PITCH = 1.4        # track pitch
@@ -280,6 +285,16 @@ def terminals(key, cell):
                 bottom=(centre(bottom)[0], bottom[0][1], "m4", "down"))
 
 
+def stub(row, unit, terminal, pins):
+    """Side of a terminal's stub and its x offset from the terminal."""
+    tx, ty, layer, side = pins[terminal]
+    if not (row["part"] == "below" and terminal in ("d", "s") and unit["nets"][terminal] in FACING):
+        return side, 0.0
+    # an up stub beside a short gate's contact jogs away from it (M2 spacing)
+    gx = pins["g"][0]
+    return "up", (0.0 if abs(tx - gx) > 0.5 else math.copysign(0.3, tx - gx))
+
+
 # ---------------------------------------------------------------- drawing helpers
 def rect(cell, layer, x0, y0, x1, y1):
     cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
@@ -336,16 +351,19 @@ def ring(cell, box, kind, hv):
 
 # ---------------------------------------------------------------- placement and routing
 def lanes(intervals):
-    """Left-edge lane assignment: net -> lane index."""
+    """Left-edge lane assignment: net -> lane index. A SPACED net opens a lane of its own with an
+    empty lane after it, so no two of them run side by side."""
     ends, lane_of = [], {}
     for net, (a, b) in sorted(intervals.items(), key=lambda item: (item[1][0], item[0])):
         for i, end in enumerate(ends):
-            if a > end + 1.0:
+            if net not in SPACED and a > end + 1.0:
                 ends[i], lane_of[net] = b, i
                 break
         else:
             ends.append(b)
             lane_of[net] = len(ends) - 1
+            if net in SPACED:
+                ends.append(math.inf)
     return lane_of, len(ends)
 
 
@@ -412,9 +430,11 @@ def main():
         row["up"], row["down"] = {}, {}
         for _, units in row["groups"]:
             for unit in units:
-                for terminal, (tx, ty, layer, side) in cells[unit["cell"]][1].items():
+                pins = cells[unit["cell"]][1]
+                for terminal, (tx, ty, layer, side) in pins.items():
                     net = unit["nets"][terminal]
-                    row[side].setdefault(net, []).append(unit["x"] + tx)
+                    side, jog = stub(row, unit, terminal, pins)
+                    row[side].setdefault(net, []).append(unit["x"] + tx + jog)
     appear, right_side = {}, {}
     for row in rows:
         for side in ("up", "down"):
@@ -445,9 +465,15 @@ def main():
     order = [net for net in order if net not in block]
     at = next((i for i, net in enumerate(order) if rank(net)[0] == 1), len(order))
     order[at:at] = block
+    # the steering diodes' spines, long and in antiphase, get an empty slot either side
+    slots = []
+    for net in order:
+        if slots and (net in SPACED or slots[-1] in SPACED):
+            slots.append(None)
+        slots.append(net)
     start = 2 * RING + 3.0
-    spine_x = {net: start + i * SPINE for i, net in enumerate(order)}
-    right = start + (len(order) - 1) * SPINE + 2 * RING + 3.0
+    spine_x = {net: start + i * SPINE for i, net in enumerate(slots) if net}
+    right = start + (len(slots) - 1) * SPINE + 2 * RING + 3.0
     for row in rows:
         shift = -row["width"] if row["column"] == 0 else right
         row["x0"], row["x1"] = shift, shift + row["width"]
@@ -521,9 +547,17 @@ def main():
             top.add(gdstk.Reference(cell, (unit["x"], uy)))
             for terminal, (tx, ty, layer, side) in pins.items():
                 net = unit["nets"][terminal]
+                side, jog = stub(row, unit, terminal, pins)
                 x, y0 = unit["x"] + tx, uy + ty
                 ty_track = row[side + "_y"][net]
-                if layer == "m1":
+                if layer == "m1" and jog:
+                    yj = uy + pins["g"][1] - 0.6
+                    via1(top, x, y0)
+                    rect(top, M2, x - 0.15, y0, x + 0.15, yj + 0.15)
+                    rect(top, M2, min(x, x + jog) - 0.15, yj - 0.15, max(x, x + jog) + 0.15, yj + 0.15)
+                    rect(top, M2, x + jog - 0.15, yj - 0.15, x + jog + 0.15, ty_track)
+                    via2(top, x + jog, ty_track)
+                elif layer == "m1":
                     via1(top, x, y0)
                     rect(top, M2, x - 0.15, y0, x + 0.15, ty_track)
                     via2(top, x, ty_track)
