@@ -62,15 +62,19 @@ XT1PA2 s1pa e1p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=8 W=17 nf=1 ad=8.5 as=8.5
 XT1PB1 s1pb e1p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=8 W=17 nf=1 ad=8.5 as=8.5 pd=35 ps=35
 XT1PB2 s1pb e1p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=8 W=17 nf=1 ad=8.5 as=8.5 pd=35 ps=35
 
-* pair 1 n half
+* pair 1 n half; lead network on the signal side, never on pair 2
 XN1S ta p s1na vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=16 nf=1 ad=8 as=8 pd=33 ps=33
 XN1R tb vref s1nb vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=16 nf=1 ad=8 as=8 pd=33 ps=33
 XR1N s1na s1nb vss sky130_fd_pr__res_high_po W=0.69 L=1040 $ 490 kOhm
+XC1N s1na c1n sky130_fd_pr__cap_mim_m3_1 W=5.9 L=5.9 $ 74 fF: lead that cancels the slave's lag at 125 kHz
+XQ1N c1n s1nb vss sky130_fd_pr__res_high_po W=0.35 L=1030 $ 1 MOhm bounds the lead's gain near the crossover
 
 * pair 1 p half
 XP1S ba p s1pa vdd sky130_fd_pr__pfet_g5v0d10v5 L=1 W=32 nf=1 ad=16 as=16 pd=65 ps=65
 XP1R bb vref s1pb vdd sky130_fd_pr__pfet_g5v0d10v5 L=1 W=32 nf=1 ad=16 as=16 pd=65 ps=65
 XR1P s1pa s1pb vss sky130_fd_pr__res_high_po W=0.69 L=1070 $ 3% longer: n/p slope factors
+XC1P s1pa c1p sky130_fd_pr__cap_mim_m3_1 W=5.9 L=5.9
+XQ1P c1p s1pb vss sky130_fd_pr__res_high_po W=0.35 L=1030
 
 * pair 2 steering: (Q, VREF), as pair 1
 XS2T s2t ibs vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=4 W=14.5 nf=1 ad=7.25 as=7.25 pd=30 ps=30
@@ -135,9 +139,9 @@ XON qd gn vss vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=22 nf=1 ad=11 as=11 pd=45 p
 XOP qd gp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=1 W=64 nf=1 ad=32 as=32 pd=129 ps=129
 
 * compensation on the output gates
-XCLP gp lp sky130_fd_pr__cap_mim_m3_1 W=13.5 L=13.5
-XRLP lp vdd vdd sky130_fd_pr__res_high_po W=0.69 L=190 $ 90 kOhm: zero near 5 MHz; 106 kOhm left 45.2 deg on the drawn slave
-XCLN gn ln sky130_fd_pr__cap_mim_m3_1 W=13.5 L=13.5
-XRLN ln vss vss sky130_fd_pr__res_high_po W=0.69 L=190
+XCLP gp lp sky130_fd_pr__cap_mim_m3_1 W=18 L=18 $ 0.66 pF with 73 kOhm: margin the lead spends at 1 kOhm
+XRLP lp vdd vdd sky130_fd_pr__res_high_po W=0.69 L=158 $ zero near 3.3 MHz
+XCLN gn ln sky130_fd_pr__cap_mim_m3_1 W=18 L=18
+XRLN ln vss vss sky130_fd_pr__res_high_po W=0.69 L=158
 XCAB gp gn sky130_fd_pr__cap_mim_m3_1 W=16 L=16 $ ties the gates at +-25 uA
 .ends dda_core

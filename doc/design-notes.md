@@ -808,3 +808,55 @@ signoff runs it (ss_cold: ss, res and cap high, -20 C, 3.0 V; ff_hot: ff, res an
     runs gave no value" and is named under the table; tests/test_datasheet.py holds the case
     (tests/cases/datasheet_blank.csv). The run at f894fe3 has no empty value, so the committed
     table did not change.
+
+## Third revision: the slave's lag
+
+64. **The slave's lag at 125 kHz cancelled by a lead in pair 1 (schematic; the layout does not
+    draw it yet).** At 0d96467 the nominal drive CM on the schematic held a fundamental in
+    quadrature with P of 17.1 (tt), 16.7 (ss_cold) and 18.1 mV pp (ff_hot), Q = -P (1 - j e) with
+    e = 1.6 to 1.9%. The Tian probe reads |T| = 585 to 675 at 125 kHz at both loads, so this is not
+    1/T: it is the load current the slave must deliver through its integrating gates, P + Q =
+    I_L / Gt with Gt about 1.2 mS at 125 kHz (20 uA peak for 17 mV peak of P + Q). A capacitor from
+    pair 1's signal-side sources (s1na, s1pa) feeds that current forward; to first order it needs
+    C = 2 C_gates / (gm_out R_load), whatever RS, so it follows the gates' MIM but not the output
+    devices' gm: too much lead at ss_cold, too little at ff_hot.
+
+    Method: copies of the kept loops and drive decks (`signoff sim signoff/destac.toml loops|drive
+    --corner C --schematic`, --samples 0) with dda_core replaced (build/tools/exp.py, build/ only).
+    slave_pm 1 kOhm / 100 kOhm in deg, quadrature part in mV pp, schematic:
+
+    | Variant | tt pm | ss_cold pm | ff_hot pm | quad tt / ss_cold / ff_hot |
+    |---|---|---|---|---|
+    | none (0d96467) | 64.0 / 61.8 | 53.7 / 69.2 | 58.1 / 49.4 | 17.1 / 16.7 / 18.1 |
+    | 57 fF across RS | 34.1 / 51.4 | | | -2.7 / - / - |
+    | 57 fF, 0.5 MOhm to the cold end | 49.8 / 53.7 | | | |
+    | 57 fF, 1 MOhm to the cold end | 54.7 / 57.1 | | | -2.8 / - / - |
+    | 57 fF, 2 MOhm to the cold end | 55.4 / 58.8 | | | -2.6 / - / - |
+    | 57 fF, 1 MOhm at the hot end | 52.1 / 55.8 | | | |
+    | 57 fF between two 0.5 MOhm halves | 52.7 / 55.3 | | | |
+    | 49 fF, 1 MOhm | 55.2 / 57.4 | 43.7 / 64.5 | 53.5 / 45.9 | |
+    | 49 fF, 2 MOhm | 55.9 / 59.0 | 42.0 / 64.2 | 56.1 / 47.8 | |
+    | 49 fF, 3 MOhm | 55.0 / 59.1 | 40.1 / 63.5 | 56.6 / 48.3 | |
+    | 49 fF, 1 MOhm, R_L 73 kOhm | 62.4 / 55.6 | 52.9 / 66.8 | 55.7 / 43.5 | |
+    | 49 fF, 1 MOhm, C_L 0.45 pF | 56.3 / 60.4 | 44.0 / 66.4 | 56.2 / 49.7 | |
+    | 49 fF, 1 MOhm, C_L 0.66 pF, R_L 73 kOhm | 67.4 / 65.0 | 53.9 / 73.9 | 65.2 / 54.2 | 7.8 / 5.1 / 11.4 |
+    | 86 fF, the same | 66.0 / 64.0 | 52.5 / 73.2 | 64.0 / 53.2 | -4.6 / -8.5 / +0.4 |
+    | 74 fF, the same (kept) | 66.3 / 64.2 | 52.8 / 73.4 | 64.3 / 53.4 | -0.4 / -3.9 / +4.1 |
+
+    The capacitor alone across RS is a zero with no upper bound: at 1 kOhm P follows Q through the
+    crossover and pair 1's gain rises there (review T1). A series resistor bounds the rise to
+    1 + RS / R_series without changing the lead at 125 kHz (2 pi f RS C to first order). It goes to
+    the cold end (s1nb, s1pb, which sit still): at the hot end its end capacitance bypasses RS
+    directly. Longer than 1 MOhm buys nothing: res_high_po at W 0.35 carries about 0.14 fF per
+    kOhm, half of it on the node between the MIM and the resistor, which turns the branch back into
+    a capacitor near the crossover, and at ss_cold (cap high) 2 and 3 MOhm lost more than 1. The
+    pole of R_series C (2.2 MHz) also moves pair 1's gain at 125 kHz: the in-phase part went from
+    +0.5 to -2.0 mV pp at tt. Even bounded, the lead left ss_cold at 1 kOhm below 45 deg, so the
+    gates' compensation was retuned: R_L down (73 kOhm) lowers the 1 kOhm crossover but costs
+    ff_hot at 100 kOhm (43.5 deg); C_L up (0.66 pF) wins that back and keeps the zero at 3.3 MHz.
+    A larger C_L also needs a larger lead (49 fF left 7.8 mV pp at tt), since the feed-forward
+    current integrates on the same gates. Kept: 74 fF (MIM W = L = 5.9) with 1 MOhm (res_high_po
+    W 0.35 L 1030) from each signal-side source to the VREF-side source of pair 1, C_L 0.66 pF (W =
+    L = 18), R_L 73 kOhm (L 158). Pair 2, the tails and the bias are unchanged.
+    The residual quadrature part spreads -3.9 (ss_cold) to +4.1 mV pp (ff_hot) because of the
+    gm_out dependence above; a lead that follows the output devices' gm would narrow it.
