@@ -860,3 +860,9 @@ signoff runs it (ss_cold: ss, res and cap high, -20 C, 3.0 V; ff_hot: ff, res an
     L = 18), R_L 73 kOhm (L 158). Pair 2, the tails and the bias are unchanged.
     The residual quadrature part spreads -3.9 (ss_cold) to +4.1 mV pp (ff_hot) because of the
     gm_out dependence above; a lead that follows the output devices' gm would narrow it.
+    With the kit's mismatch (`signoff sim signoff/destac.toml drive --corner tt --schematic -j 2`)
+    cm_100k read 13.8 to 42.0 mV pp (worst sample 3: in phase +24.7, quadrature -2.9, second
+    harmonic 16.1) against 26.9 to 54.1 before (worst sample 7: in phase -41.5, quadrature +19.8).
+    The quadrature part stayed within -2.9 to +1.6 mV pp over the ten samples. The new devices
+    carry mismatch terms of their own, so the kit draws differently from them on and sample n is
+    not the same circuit before and after: compare the spread, not the samples.
