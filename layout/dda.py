@@ -41,8 +41,10 @@ GROUPS = [
     (r"XRB", "res", "deg_n"),
     (r"XB9R$", "res", "replica_r"),
     (r"XR[12][NP]$", "res", "rs"),
+    (r"XQ1[NP]$", "res", "lead_r"),
     (r"XRLN$", "res", "rl_n"),
     (r"XRLP$", "res", "rl_p"),
+    (r"XC1[NP]$", "cap", "lead_c"),
     (r"XC", "cap", "cap"),
 ]
 # group: widest finger (MOS) or segments (resistor), order, dummy ends
@@ -64,6 +66,8 @@ ARRAYS = {
     "bias_p": dict(wmax=10, order="name", dummy=False),
     "bias_n": dict(wmax=5, order="name", dummy=False),
     "rs": dict(segments=8, order="centroid", dummy=True, ends="bottom"),
+    "lead_r": dict(segments=8, order="centroid", dummy=True, ends="bottom"),
+    "lead_c": dict(order="name", dummy=False),
     "deg_p": dict(segments=4, order="centroid", dummy=True, body="vdd"),
     "deg_n": dict(segments=4, order="centroid", dummy=True),
     "replica_r": dict(segments=22, order="name", dummy=False),
@@ -80,7 +84,7 @@ COLUMNS = [
                 ("p", ["pair_p"])],
          below=[("n", ["out_n", "sum_n", "casc_n"]), ("n", ["replica_r", "deg_n"]), ("c", ["cap"]),
                 ("n", ["bias_n"])]),
-    dict(above=[("r", ["rs"]), ("n", ["tail_n1"]), ("n", ["tail_n2"]), ("n", ["pair_n"])],
+    dict(above=[("c", ["lead_c"]), ("r", ["rs", "lead_r"]), ("n", ["tail_n1"]), ("n", ["tail_n2"]), ("n", ["pair_n"])],
          below=[("p", ["casc_p", "sum_p", "out_p"]), ("p", ["deg_p"]), ("r", ["rl_n", "rl_p"])]),
 ]
 
@@ -243,7 +247,8 @@ def generate(keys):
             dev = "sky130_fd_pr__%s_g5v0d10v5" % kind
             params = "w %g l %g nf 1 guard 0 topc 1 botc 0" % (width, length)
         elif kind == "res":
-            dev, params = "sky130_fd_pr__res_high_po_0p69", "w %g l %g guard 0" % (width, length)
+            dev = "sky130_fd_pr__res_high_po_0p35" if width < 0.69 else "sky130_fd_pr__res_high_po_0p69"
+            params = "w %g l %g guard 0" % (width, length)
         else:
             dev, params = "sky130_fd_pr__cap_mim_m3_1", "w %g l %g" % (width, length)
         script.append("make %s %s {%s}" % (cell_name(key), dev, params))
