@@ -68,9 +68,9 @@ XN1R tb vref s1nb vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=16 nf=1 ad=8 as=8 pd=33
 XR1N s1na s1nb vss sky130_fd_pr__res_high_po W=0.69 L=1040 $ 490 kOhm
 
 * pair 1 p half
-XP1S ba p s1pa vdd sky130_fd_pr__pfet_g5v0d10v5 L=1 W=32 nf=1 ad=16 as=16 pd=65 ps=65
-XP1R bb vref s1pb vdd sky130_fd_pr__pfet_g5v0d10v5 L=1 W=32 nf=1 ad=16 as=16 pd=65 ps=65
-XR1P s1pa s1pb vss sky130_fd_pr__res_high_po W=0.69 L=1070 $ 3% longer: n/p slope factors
+XP1S ba p s1pa vdd sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=48 nf=1 ad=24 as=24 pd=97 ps=97 $ L 0.5: Vsg 0.12 V less at ss_cold, for the tails
+XP1R bb vref s1pb vdd sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=48 nf=1 ad=24 as=24 pd=97 ps=97
+XR1P s1pa s1pb vss sky130_fd_pr__res_high_po W=0.69 L=1090 $ 5% longer: n/p slope factors at L 0.5
 
 * pair 2 steering: (Q, VREF), as pair 1
 XS2T s2t ibs vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=4 W=14.5 nf=1 ad=7.25 as=7.25 pd=30 ps=30
@@ -103,9 +103,9 @@ XN2R tb vref s2nb vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=16 nf=1 ad=8 as=8 pd=33
 XR2N s2na s2nb vss sky130_fd_pr__res_high_po W=0.69 L=1040
 
 * pair 2 p half
-XP2S ba q s2pa vdd sky130_fd_pr__pfet_g5v0d10v5 L=1 W=32 nf=1 ad=16 as=16 pd=65 ps=65
-XP2R bb vref s2pb vdd sky130_fd_pr__pfet_g5v0d10v5 L=1 W=32 nf=1 ad=16 as=16 pd=65 ps=65
-XR2P s2pa s2pb vss sky130_fd_pr__res_high_po W=0.69 L=1070
+XP2S ba q s2pa vdd sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=48 nf=1 ad=24 as=24 pd=97 ps=97
+XP2R bb vref s2pb vdd sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=48 nf=1 ad=24 as=24 pd=97 ps=97
+XR2P s2pa s2pb vss sky130_fd_pr__res_high_po W=0.69 L=1090
 
 * top summing mirror, degenerated
 XRT1 vdd ut1 vdd sky130_fd_pr__res_high_po W=1 L=45 $ 15 kOhm: 0.1 V at rest; longer or wider cost slave_pm
