@@ -56,11 +56,11 @@ XT1NB2 s1nb d1n vss vss sky130_fd_pr__nfet_g5v0d10v5 L=8 W=6.4 nf=1 ad=3.2 as=3.
 * pair 1 p tails: folded once, diode and 2 units a side
 XT1PF  d1p d1p vss vss sky130_fd_pr__nfet_g5v0d10v5 L=8 W=6.4 nf=1 ad=3.2 as=3.2 pd=13.8 ps=13.8
 XT1PX  e1p d1p vss vss sky130_fd_pr__nfet_g5v0d10v5 L=8 W=6.4 nf=1 ad=3.2 as=3.2 pd=13.8 ps=13.8
-XT1PD  e1p e1p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=8 W=17 nf=1 ad=8.5 as=8.5 pd=35 ps=35
-XT1PA1 s1pa e1p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=8 W=17 nf=1 ad=8.5 as=8.5 pd=35 ps=35 $ gm/ID 9.5 (not 8): Vdsat 0.18 V leaves 0.1 V at ss_cold
-XT1PA2 s1pa e1p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=8 W=17 nf=1 ad=8.5 as=8.5 pd=35 ps=35
-XT1PB1 s1pb e1p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=8 W=17 nf=1 ad=8.5 as=8.5 pd=35 ps=35
-XT1PB2 s1pb e1p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=8 W=17 nf=1 ad=8.5 as=8.5 pd=35 ps=35
+XT1PD  e1p e1p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=5.6 W=12 nf=1 ad=6 as=6 pd=25 ps=25
+XT1PA1 s1pa e1p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=5.6 W=12 nf=1 ad=6 as=6 pd=25 ps=25 $ half the n area at gm/ID 9.5: the p path (two poles) keeps pace with the n path
+XT1PA2 s1pa e1p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=5.6 W=12 nf=1 ad=6 as=6 pd=25 ps=25
+XT1PB1 s1pb e1p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=5.6 W=12 nf=1 ad=6 as=6 pd=25 ps=25
+XT1PB2 s1pb e1p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=5.6 W=12 nf=1 ad=6 as=6 pd=25 ps=25
 
 * pair 1 n half
 XN1S ta p s1na vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=16 nf=1 ad=8 as=8 pd=33 ps=33
@@ -91,11 +91,11 @@ XT2NB2 s2nb d2n vss vss sky130_fd_pr__nfet_g5v0d10v5 L=8 W=6.4 nf=1 ad=3.2 as=3.
 * pair 2 p tails
 XT2PF  d2p d2p vss vss sky130_fd_pr__nfet_g5v0d10v5 L=8 W=6.4 nf=1 ad=3.2 as=3.2 pd=13.8 ps=13.8
 XT2PX  e2p d2p vss vss sky130_fd_pr__nfet_g5v0d10v5 L=8 W=6.4 nf=1 ad=3.2 as=3.2 pd=13.8 ps=13.8
-XT2PD  e2p e2p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=8 W=17 nf=1 ad=8.5 as=8.5 pd=35 ps=35
-XT2PA1 s2pa e2p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=8 W=17 nf=1 ad=8.5 as=8.5 pd=35 ps=35
-XT2PA2 s2pa e2p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=8 W=17 nf=1 ad=8.5 as=8.5 pd=35 ps=35
-XT2PB1 s2pb e2p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=8 W=17 nf=1 ad=8.5 as=8.5 pd=35 ps=35
-XT2PB2 s2pb e2p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=8 W=17 nf=1 ad=8.5 as=8.5 pd=35 ps=35
+XT2PD  e2p e2p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=5.6 W=12 nf=1 ad=6 as=6 pd=25 ps=25
+XT2PA1 s2pa e2p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=5.6 W=12 nf=1 ad=6 as=6 pd=25 ps=25
+XT2PA2 s2pa e2p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=5.6 W=12 nf=1 ad=6 as=6 pd=25 ps=25
+XT2PB1 s2pb e2p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=5.6 W=12 nf=1 ad=6 as=6 pd=25 ps=25
+XT2PB2 s2pb e2p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=5.6 W=12 nf=1 ad=6 as=6 pd=25 ps=25
 
 * pair 2 n half
 XN2S ta q s2na vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=16 nf=1 ad=8 as=8 pd=33 ps=33
