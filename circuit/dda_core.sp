@@ -57,7 +57,7 @@ XT1NB2 s1nb d1n vss vss sky130_fd_pr__nfet_g5v0d10v5 L=8 W=6.4 nf=1 ad=3.2 as=3.
 XT1PF  d1p d1p vss vss sky130_fd_pr__nfet_g5v0d10v5 L=8 W=6.4 nf=1 ad=3.2 as=3.2 pd=13.8 ps=13.8
 XT1PX  e1p d1p vss vss sky130_fd_pr__nfet_g5v0d10v5 L=8 W=6.4 nf=1 ad=3.2 as=3.2 pd=13.8 ps=13.8
 XT1PD  e1p e1p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=5.6 W=12 nf=1 ad=6 as=6 pd=25 ps=25
-XT1PA1 s1pa e1p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=5.6 W=12 nf=1 ad=6 as=6 pd=25 ps=25 $ half the n area at gm/ID 9.5: the p path (two poles) keeps pace with the n path
+XT1PA1 s1pa e1p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=5.6 W=12 nf=1 ad=6 as=6 pd=25 ps=25 $ 67 um2 at gm/ID 9.5: the two-pole p path keeps pace with the n path
 XT1PA2 s1pa e1p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=5.6 W=12 nf=1 ad=6 as=6 pd=25 ps=25
 XT1PB1 s1pb e1p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=5.6 W=12 nf=1 ad=6 as=6 pd=25 ps=25
 XT1PB2 s1pb e1p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=5.6 W=12 nf=1 ad=6 as=6 pd=25 ps=25
