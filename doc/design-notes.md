@@ -808,3 +808,41 @@ signoff runs it (ss_cold: ss, res and cap high, -20 C, 3.0 V; ff_hot: ff, res an
     runs gave no value" and is named under the table; tests/test_datasheet.py holds the case
     (tests/cases/datasheet_blank.csv). The run at f894fe3 has no empty value, so the committed
     table did not change.
+
+## Third revision: the slave's headroom and even harmonics
+
+64. **The clipped p half's tail at ss_cold, 3.0 V (review R3).** blk_dda_dc at ss_cold read the
+    clipped p half's signal-side tail 2 mV above Vdsat and the active half's VREF-side tail 64 mV,
+    with 12.8 mV of even DC deviation; now 105 mV, 196 mV and 2.5 mV. Cause: the p input devices (W 32 L 1) need Vsg 1.18 V at
+    0.42 uA at ss, -20 C, so the p half's VREF-side source sits 0.30 V under VDD, and on the
+    clipped side the floor adds 0.24 V across RS ((I_floor / 2) RS, both units' floor current
+    through one end), leaving the tail 77 mV of Vds against a weak-inversion Vdsat of 75 mV. The
+    tail going soft cut the clipped floor current (0.42 against 0.46 uA for the n half) and that
+    gap, about 0.3 mV of CM a nA, is the even DC step once both halves clip. Fix: p input devices
+    at L = 0.5, W = 48 (125 mV less Vsg at 0.42 uA and ss, -20 C; 24 um2 of gate against 32).
+    W 32 L 0.5 gave 98 mV (2 mV short), W 64 L 0.5 120 mV with twice the drain on the summing
+    nodes. The shorter p devices moved the n/p balance: the DC step went to +10 mV at ss and
+    +8 mV at tt; the p halves' RS at 1090 um (from 1070) brings it back (1% of RS_p moves the step
+    by about 5 mV). Tried and not kept: the p floors 6% wider (CM 3.3 mV, but the larger floor
+    drop left the clipped p tail 96 mV), the n floors 6% narrower with RS_p 1075 (within 3.7 mV at
+    ss and tt). Quick sweeps: build/dc/quick.sp, sweepf.sp (op points, not committed).
+    At the skews (-20 C, 3.0 V, res high, the kit's corner sections in a copy of blk_dda_dc): fs
+    keeps 145 mV (the n tails) with 6.5 mV of DC deviation; sf leaves the clipped p tail 31 mV
+    (before: -29 mV) with 7.8 mV (before: 36.9). At sf the p input's Vsg is 34 mV above ss and
+    the n/p balance leans the other way, so R3 is met at ss_cold but not whichever way the
+    process leans. Not tried: the p input wells tied to their sources (about 100 mV of Vsg at
+    ss, -20 C, from a one-device deck), which puts well capacitance on the RS ends.
+
+65. **Even harmonics of the drive's CM: the p tails' two-pole path.** With only the headroom fixed
+    the nominal even harmonics read 11.3 / 10.3 / 16.2 mV pp (tt / ss_cold / ff_hot, schematic),
+    against 10.1 / 16.1 / 16.3 before: the headroom was the cold part, but ff_hot (3.6 V, no
+    headroom shortage) was untouched. Cause: at each handover the p tails follow the steering
+    through two poles (the fold diode and the PMOS diode e1p, five W 17 L 8 gates, about 680 um2),
+    the n tails through one (256 um2), so the rising p half lags the fading n half and the CM
+    dips twice a period (item 46). Fix: p tail diode and units at W 12 L 5.6 (67 um2 each, the same
+    W/L and Vdsat, half the area): even harmonics 5.2 / 5.7 / 4.3 mV pp, CM 21.6 / 19.9 /
+    23.5 mV pp. slave_pm rose at every corner and load: 65.8 / 66.1, 55.5 / 75.1 and
+    60.6 / 52.2 deg at 1 kOhm / 100 kOhm (tt / ss_cold / ff_hot, schematic) against 64.0 / 61.8,
+    53.7 / 69.2 and 58.1 / 49.4, since pair 2's steering from Q runs through the same diode (item
+    44, attempt 4, the other way round). The p tails' Pelgrom sigma rises by
+    1.4 (dVt about 1.0 mV a side): their share of the mismatch CM is checked by cm_100k.
