@@ -845,4 +845,8 @@ signoff runs it (ss_cold: ss, res and cap high, -20 C, 3.0 V; ff_hot: ff, res an
     60.6 / 52.2 deg at 1 kOhm / 100 kOhm (tt / ss_cold / ff_hot, schematic) against 64.0 / 61.8,
     53.7 / 69.2 and 58.1 / 49.4, since pair 2's steering from Q runs through the same diode (item
     44, attempt 4, the other way round). The p tails' Pelgrom sigma rises by
-    1.4 (dVt about 1.0 mV a side): their share of the mismatch CM is checked by cm_100k.
+    1.4 (dVt about 1.0 mV a side). cm_100k with the kit's 10 samples (`signoff sim
+    signoff/destac.toml drive --corner ss_cold --schematic`): worst 63.6 mV pp (sample 7), range
+    21.2 to 63.6, against 62.8 and 28.9 to 62.8 before; sample 7's even harmonics fell from 23.2
+    to 16.2 mV pp but its in-phase fundamental rose from 47.0 to 52.0 (the flipping offset,
+    review T2, which the smaller p tails feed). ff_hot: worst 53.0 mV pp, sample 7 again.
