@@ -56,11 +56,11 @@ XT1NB2 s1nb d1n vss vss sky130_fd_pr__nfet_g5v0d10v5 L=8 W=6.4 nf=1 ad=3.2 as=3.
 * pair 1 p tails: folded once, diode and 2 units a side
 XT1PF  d1p d1p vss vss sky130_fd_pr__nfet_g5v0d10v5 L=8 W=6.4 nf=1 ad=3.2 as=3.2 pd=13.8 ps=13.8
 XT1PX  e1p d1p vss vss sky130_fd_pr__nfet_g5v0d10v5 L=8 W=6.4 nf=1 ad=3.2 as=3.2 pd=13.8 ps=13.8
-XT1PD  e1p e1p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=8 W=17 nf=1 ad=8.5 as=8.5 pd=35 ps=35
-XT1PA1 s1pa e1p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=8 W=17 nf=1 ad=8.5 as=8.5 pd=35 ps=35 $ gm/ID 9.5 (not 8): Vdsat 0.18 V leaves 0.1 V at ss_cold
-XT1PA2 s1pa e1p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=8 W=17 nf=1 ad=8.5 as=8.5 pd=35 ps=35
-XT1PB1 s1pb e1p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=8 W=17 nf=1 ad=8.5 as=8.5 pd=35 ps=35
-XT1PB2 s1pb e1p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=8 W=17 nf=1 ad=8.5 as=8.5 pd=35 ps=35
+XT1PD  e1p e1p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=5.6 W=12 nf=1 ad=6 as=6 pd=25 ps=25
+XT1PA1 s1pa e1p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=5.6 W=12 nf=1 ad=6 as=6 pd=25 ps=25 $ 67 um2 at gm/ID 9.5: the two-pole p path keeps pace with the n path
+XT1PA2 s1pa e1p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=5.6 W=12 nf=1 ad=6 as=6 pd=25 ps=25
+XT1PB1 s1pb e1p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=5.6 W=12 nf=1 ad=6 as=6 pd=25 ps=25
+XT1PB2 s1pb e1p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=5.6 W=12 nf=1 ad=6 as=6 pd=25 ps=25
 
 * pair 1 n half; lead network on the signal side, never on pair 2
 XN1S ta p s1na vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=16 nf=1 ad=8 as=8 pd=33 ps=33
@@ -70,9 +70,9 @@ XC1N s1na c1n sky130_fd_pr__cap_mim_m3_1 W=5.9 L=5.9 $ 74 fF: lead that cancels 
 XQ1N c1n s1nb vss sky130_fd_pr__res_high_po W=0.35 L=1030 $ 1 MOhm bounds the lead's gain near the crossover
 
 * pair 1 p half
-XP1S ba p s1pa vdd sky130_fd_pr__pfet_g5v0d10v5 L=1 W=32 nf=1 ad=16 as=16 pd=65 ps=65
-XP1R bb vref s1pb vdd sky130_fd_pr__pfet_g5v0d10v5 L=1 W=32 nf=1 ad=16 as=16 pd=65 ps=65
-XR1P s1pa s1pb vss sky130_fd_pr__res_high_po W=0.69 L=1070 $ 3% longer: n/p slope factors
+XP1S ba p s1pa vdd sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=48 nf=1 ad=24 as=24 pd=97 ps=97 $ L 0.5: Vsg 0.12 V less at ss_cold, for the tails
+XP1R bb vref s1pb vdd sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=48 nf=1 ad=24 as=24 pd=97 ps=97
+XR1P s1pa s1pb vss sky130_fd_pr__res_high_po W=0.69 L=1090 $ 5% longer: n/p slope factors at L 0.5
 XC1P s1pa c1p sky130_fd_pr__cap_mim_m3_1 W=5.9 L=5.9
 XQ1P c1p s1pb vss sky130_fd_pr__res_high_po W=0.35 L=1030
 
@@ -95,11 +95,11 @@ XT2NB2 s2nb d2n vss vss sky130_fd_pr__nfet_g5v0d10v5 L=8 W=6.4 nf=1 ad=3.2 as=3.
 * pair 2 p tails
 XT2PF  d2p d2p vss vss sky130_fd_pr__nfet_g5v0d10v5 L=8 W=6.4 nf=1 ad=3.2 as=3.2 pd=13.8 ps=13.8
 XT2PX  e2p d2p vss vss sky130_fd_pr__nfet_g5v0d10v5 L=8 W=6.4 nf=1 ad=3.2 as=3.2 pd=13.8 ps=13.8
-XT2PD  e2p e2p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=8 W=17 nf=1 ad=8.5 as=8.5 pd=35 ps=35
-XT2PA1 s2pa e2p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=8 W=17 nf=1 ad=8.5 as=8.5 pd=35 ps=35
-XT2PA2 s2pa e2p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=8 W=17 nf=1 ad=8.5 as=8.5 pd=35 ps=35
-XT2PB1 s2pb e2p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=8 W=17 nf=1 ad=8.5 as=8.5 pd=35 ps=35
-XT2PB2 s2pb e2p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=8 W=17 nf=1 ad=8.5 as=8.5 pd=35 ps=35
+XT2PD  e2p e2p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=5.6 W=12 nf=1 ad=6 as=6 pd=25 ps=25
+XT2PA1 s2pa e2p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=5.6 W=12 nf=1 ad=6 as=6 pd=25 ps=25
+XT2PA2 s2pa e2p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=5.6 W=12 nf=1 ad=6 as=6 pd=25 ps=25
+XT2PB1 s2pb e2p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=5.6 W=12 nf=1 ad=6 as=6 pd=25 ps=25
+XT2PB2 s2pb e2p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=5.6 W=12 nf=1 ad=6 as=6 pd=25 ps=25
 
 * pair 2 n half
 XN2S ta q s2na vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=16 nf=1 ad=8 as=8 pd=33 ps=33
@@ -107,9 +107,9 @@ XN2R tb vref s2nb vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=16 nf=1 ad=8 as=8 pd=33
 XR2N s2na s2nb vss sky130_fd_pr__res_high_po W=0.69 L=1040
 
 * pair 2 p half
-XP2S ba q s2pa vdd sky130_fd_pr__pfet_g5v0d10v5 L=1 W=32 nf=1 ad=16 as=16 pd=65 ps=65
-XP2R bb vref s2pb vdd sky130_fd_pr__pfet_g5v0d10v5 L=1 W=32 nf=1 ad=16 as=16 pd=65 ps=65
-XR2P s2pa s2pb vss sky130_fd_pr__res_high_po W=0.69 L=1070
+XP2S ba q s2pa vdd sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=48 nf=1 ad=24 as=24 pd=97 ps=97
+XP2R bb vref s2pb vdd sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=48 nf=1 ad=24 as=24 pd=97 ps=97
+XR2P s2pa s2pb vss sky130_fd_pr__res_high_po W=0.69 L=1090
 
 * top summing mirror, degenerated
 XRT1 vdd ut1 vdd sky130_fd_pr__res_high_po W=1 L=45 $ 15 kOhm: 0.1 V at rest; longer or wider cost slave_pm
