@@ -56,11 +56,11 @@ XT1NB2 s1nb d1n vss vss sky130_fd_pr__nfet_g5v0d10v5 L=8 W=6.4 nf=1 ad=3.2 as=3.
 * pair 1 p tails: folded once, diode and 2 units a side
 XT1PF  d1p d1p vss vss sky130_fd_pr__nfet_g5v0d10v5 L=8 W=6.4 nf=1 ad=3.2 as=3.2 pd=13.8 ps=13.8
 XT1PX  e1p d1p vss vss sky130_fd_pr__nfet_g5v0d10v5 L=8 W=6.4 nf=1 ad=3.2 as=3.2 pd=13.8 ps=13.8
-XT1PD  e1p e1p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=5.6 W=12 nf=1 ad=6 as=6 pd=25 ps=25
-XT1PA1 s1pa e1p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=5.6 W=12 nf=1 ad=6 as=6 pd=25 ps=25 $ 67 um2 at gm/ID 9.5: the two-pole p path keeps pace with the n path
-XT1PA2 s1pa e1p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=5.6 W=12 nf=1 ad=6 as=6 pd=25 ps=25
-XT1PB1 s1pb e1p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=5.6 W=12 nf=1 ad=6 as=6 pd=25 ps=25
-XT1PB2 s1pb e1p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=5.6 W=12 nf=1 ad=6 as=6 pd=25 ps=25
+XT1PD  e1p e1p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=6.8 W=14.5 nf=1 ad=7.25 as=7.25 pd=30 ps=30
+XT1PA1 s1pa e1p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=6.8 W=14.5 nf=1 ad=7.25 as=7.25 pd=30 ps=30 $ 67 um2 at gm/ID 9.5: the two-pole p path keeps pace with the n path
+XT1PA2 s1pa e1p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=6.8 W=14.5 nf=1 ad=7.25 as=7.25 pd=30 ps=30
+XT1PB1 s1pb e1p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=6.8 W=14.5 nf=1 ad=7.25 as=7.25 pd=30 ps=30
+XT1PB2 s1pb e1p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=6.8 W=14.5 nf=1 ad=7.25 as=7.25 pd=30 ps=30
 
 * pair 1 n half; lead network on the signal side, never on pair 2
 XN1S ta p s1na vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=16 nf=1 ad=8 as=8 pd=33 ps=33
@@ -95,11 +95,11 @@ XT2NB2 s2nb d2n vss vss sky130_fd_pr__nfet_g5v0d10v5 L=8 W=6.4 nf=1 ad=3.2 as=3.
 * pair 2 p tails
 XT2PF  d2p d2p vss vss sky130_fd_pr__nfet_g5v0d10v5 L=8 W=6.4 nf=1 ad=3.2 as=3.2 pd=13.8 ps=13.8
 XT2PX  e2p d2p vss vss sky130_fd_pr__nfet_g5v0d10v5 L=8 W=6.4 nf=1 ad=3.2 as=3.2 pd=13.8 ps=13.8
-XT2PD  e2p e2p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=5.6 W=12 nf=1 ad=6 as=6 pd=25 ps=25
-XT2PA1 s2pa e2p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=5.6 W=12 nf=1 ad=6 as=6 pd=25 ps=25
-XT2PA2 s2pa e2p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=5.6 W=12 nf=1 ad=6 as=6 pd=25 ps=25
-XT2PB1 s2pb e2p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=5.6 W=12 nf=1 ad=6 as=6 pd=25 ps=25
-XT2PB2 s2pb e2p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=5.6 W=12 nf=1 ad=6 as=6 pd=25 ps=25
+XT2PD  e2p e2p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=6.8 W=14.5 nf=1 ad=7.25 as=7.25 pd=30 ps=30
+XT2PA1 s2pa e2p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=6.8 W=14.5 nf=1 ad=7.25 as=7.25 pd=30 ps=30
+XT2PA2 s2pa e2p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=6.8 W=14.5 nf=1 ad=7.25 as=7.25 pd=30 ps=30
+XT2PB1 s2pb e2p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=6.8 W=14.5 nf=1 ad=7.25 as=7.25 pd=30 ps=30
+XT2PB2 s2pb e2p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=6.8 W=14.5 nf=1 ad=7.25 as=7.25 pd=30 ps=30
 
 * pair 2 n half
 XN2S ta q s2na vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=16 nf=1 ad=8 as=8 pd=33 ps=33
