@@ -57,7 +57,7 @@ XT1NB2 s1nb d1n vss vss sky130_fd_pr__nfet_g5v0d10v5 L=8 W=6.4 nf=1 ad=3.2 as=3.
 XT1PF  d1p d1p vss vss sky130_fd_pr__nfet_g5v0d10v5 L=8 W=6.4 nf=1 ad=3.2 as=3.2 pd=13.8 ps=13.8
 XT1PX  e1p d1p vss vss sky130_fd_pr__nfet_g5v0d10v5 L=8 W=6.4 nf=1 ad=3.2 as=3.2 pd=13.8 ps=13.8
 XT1PD  e1p e1p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=6.8 W=14.5 nf=1 ad=7.25 as=7.25 pd=30 ps=30
-XT1PA1 s1pa e1p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=6.8 W=14.5 nf=1 ad=7.25 as=7.25 pd=30 ps=30 $ 67 um2 at gm/ID 9.5: the two-pole p path keeps pace with the n path
+XT1PA1 s1pa e1p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=6.8 W=14.5 nf=1 ad=7.25 as=7.25 pd=30 ps=30 $ 99 um2 at gm/ID 9.5: the p path keeps pace with the n path, 1.4x the area of W 12 L 5.6 for match
 XT1PA2 s1pa e1p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=6.8 W=14.5 nf=1 ad=7.25 as=7.25 pd=30 ps=30
 XT1PB1 s1pb e1p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=6.8 W=14.5 nf=1 ad=7.25 as=7.25 pd=30 ps=30
 XT1PB2 s1pb e1p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=6.8 W=14.5 nf=1 ad=7.25 as=7.25 pd=30 ps=30
@@ -66,14 +66,14 @@ XT1PB2 s1pb e1p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=6.8 W=14.5 nf=1 ad=7.25 a
 XN1S ta p s1na vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=16 nf=1 ad=8 as=8 pd=33 ps=33
 XN1R tb vref s1nb vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=16 nf=1 ad=8 as=8 pd=33 ps=33
 XR1N s1na s1nb vss sky130_fd_pr__res_high_po W=0.69 L=1040 $ 490 kOhm
-XC1N s1na c1n sky130_fd_pr__cap_mim_m3_1 W=5.9 L=5.9 $ 74 fF: lead that cancels the slave's lag at 125 kHz
+XC1N s1na c1n sky130_fd_pr__cap_mim_m3_1 W=5.65 L=5.65 $ 68 fF: lead that cancels the slave's lag at 125 kHz
 XQ1N c1n s1nb vss sky130_fd_pr__res_high_po W=0.35 L=1030 $ 1 MOhm bounds the lead's gain near the crossover
 
 * pair 1 p half
 XP1S ba p s1pa vdd sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=48 nf=1 ad=24 as=24 pd=97 ps=97 $ L 0.5: Vsg 0.12 V less at ss_cold, for the tails
 XP1R bb vref s1pb vdd sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=48 nf=1 ad=24 as=24 pd=97 ps=97
 XR1P s1pa s1pb vss sky130_fd_pr__res_high_po W=0.69 L=1090 $ 5% longer: n/p slope factors at L 0.5
-XC1P s1pa c1p sky130_fd_pr__cap_mim_m3_1 W=5.9 L=5.9
+XC1P s1pa c1p sky130_fd_pr__cap_mim_m3_1 W=5.65 L=5.65
 XQ1P c1p s1pb vss sky130_fd_pr__res_high_po W=0.35 L=1030
 
 * pair 2 steering: (Q, VREF), as pair 1
