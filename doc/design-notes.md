@@ -809,7 +809,12 @@ signoff runs it (ss_cold: ss, res and cap high, -20 C, 3.0 V; ff_hot: ff, res an
     (tests/cases/datasheet_blank.csv). The run at f894fe3 has no empty value, so the committed
     table did not change.
 
-## Third revision: the slave's margin
+## Third revision: the slave's common mode
+
+The plan's third revision (architecture, section 1, "Slave, third revision") closes cm_100k in
+parts: the loop's margin first (items 64, 65), the lag at 125 kHz (item 66), the headroom at cold
+and the even harmonics (items 67, 68), then the tails' match and the attempts on the row
+(item 71). Items 69 and 70 are the sign-off's run time and the swing bench.
 
 64. **The steering paths carry part of the slave's loop gain (slave_pm).** `make steer-loop`
     (benches/blocks/steer_loop.sp) runs the loops bench's core with a copy of dda_core whose two
@@ -890,8 +895,6 @@ signoff runs it (ss_cold: ss, res and cap high, -20 C, 3.0 V; ff_hot: ff, res an
     ba 49.1 to 51.0 fF): the stubs and spines grow more than the coupling falls.
     Left: s2pa to s2pb couple 11.7 fF against 8.1 fF for pair 1 (11.0 and 7.6 before; item 55).
 
-## Third revision: the slave's lag
-
 66. **The slave's lag at 125 kHz cancelled by a lead in pair 1 (schematic; the layout does not
     draw it yet).** At 0d96467 the nominal drive CM on the schematic held a fundamental in
     quadrature with P of 17.1 (tt), 16.7 (ss_cold) and 18.1 mV pp (ff_hot), Q = -P (1 - j e) with
@@ -947,8 +950,6 @@ signoff runs it (ss_cold: ss, res and cap high, -20 C, 3.0 V; ff_hot: ff, res an
     The quadrature part stayed within -2.9 to +1.6 mV pp over the ten samples. The new devices
     carry mismatch terms of their own, so the kit draws differently from them on and sample n is
     not the same circuit before and after: compare the spread, not the samples.
-
-## Third revision: the slave's headroom and even harmonics
 
 67. **The clipped p half's tail at ss_cold, 3.0 V (review R3).** blk_dda_dc at ss_cold read the
     clipped p half's signal-side tail 2 mV above Vdsat and the active half's VREF-side tail 64 mV,
