@@ -158,3 +158,10 @@ steer-loop: layout
 	  { echo "steer-loop: steering devices not found in $(STEER_SOURCE)"; exit 1; }
 	$(SIGNOFF) sim signoff/records/records.toml steer_loop --corner $(STEER_CORNERS) --at rload=1k,100k \
 	  -j 2 --out build/steer-loop/runs
+
+# Each block's current from the 3.3 V rail at tt with 40 uA pp running (benches/blocks/supply.sp,
+# 0 V sources in the deck's own copy of destac_core's wiring): the supply split.
+.PHONY: supply-split
+supply-split: build
+	$(SIGNOFF) sim signoff/records/records.toml supply --corner tt --samples 0 -j 1 --out build/supply-split
+	@grep -hE '^(total|iref|bias|ddta|dda|trimdac|comparator|calsw|blocks_sum)_ua = ' build/supply-split/spec/supply/tt/run.log

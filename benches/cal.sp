@@ -1,6 +1,6 @@
 cal: calibration of the whole circuit
 .param vdd=3.3 vddd=1.8
-.param trel=5u
+.param trel=2u
 .include ../circuit/destac_core.sp
 .include harness.sp
 
@@ -13,8 +13,8 @@ Irep 0 rrep 1u
 XRrep rrep 0 0 calsw_rcal
 
 .save v(vddd) v(ptrel) v(done) v(rrep) v(xcore.ca) v(xcore.cb)
-.tran 20n 22.5u
-.option method=gear klu
+.tran 20n 19.5u
+.option method=trap klu
 .control
 set num_threads=1
 run

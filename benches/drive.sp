@@ -1,6 +1,6 @@
 drive: calibration, then 40 uA pp into 100 kOhm
 .param vdd=3.3 vddd=1.8
-.param trel=5u ton=21.5u rload=100k
+.param trel=2u ton=18.5u rload=100k
 .include ../circuit/destac_core.sp
 .include harness.sp
 
@@ -20,7 +20,7 @@ Vsense lsense lb 0
 
 .save v(vddd) v(pton) v(done) v(la) v(lb) v(p) v(vref) i(vsense) i(vvdd)
 .tran 20n {ton+24u}
-.option method=gear klu
+.option method=trap klu
 .control
 set num_threads=1
 run

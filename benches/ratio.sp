@@ -1,6 +1,6 @@
 ratio: load current into 100 kOhm against 1 kOhm
 .param vdd=3.3 vddd=1.8
-.param trel=5u ton=21.5u
+.param trel=2u ton=18.5u
 .include ../circuit/destac_core.sp
 .include harness.sp
 
@@ -24,7 +24,7 @@ R1k lk lsense 1.0101k
 
 .save v(vddd) v(pton) v(done) v(la) v(lb) i(vsense) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5)
 .tran 20n {ton+48u}
-.option method=gear klu
+.option method=trap klu
 .control
 set num_threads=1
 run

@@ -23,8 +23,8 @@ LOAD_100K = 100e3
 LOAD_1K = 1 / (1 / 1.0101e3 + 1 / 100e3)
 NOISE_LOAD = 1e3
 # the ratio bench's windows, as its post script takes them: ton + 8 us and ton + 32 us
-WINDOW_1K = 29.5e-6
-WINDOW_100K = 53.5e-6
+WINDOW_1K = 26.5e-6
+WINDOW_100K = 50.5e-6
 SETTLED = 8e-6
 
 

@@ -24,7 +24,7 @@ THD_LIMIT_PCT = 1.0
 AGREEMENT_PCT = 3.0
 # the drive bench's input: 10 mV amplitude a side, its post's window
 DRIVE_SIDE_AMPLITUDE = "10m"
-DRIVE_WINDOW = 29.5e-6
+DRIVE_WINDOW = 26.5e-6
 # trim: range at ss_cold and LSB at ff_hot from review F3; offsets for the yield
 RANGE_MIN_UA = 11.0
 LSB_MAX_UA = 0.7

@@ -19,7 +19,7 @@ ROWS = [
     ("load_ratio", "Amplitude 100 kOhm against 1 kOhm", "abs(I100k/I1k - 1), 40 uA pp", "X"),
     ("thd_100k", "Load-current THD", "40 uA pp, 125 kHz, 100 kOhm", "X"),
     ("thd_100k_tt", "Load-current THD, typical (stretch)", "40 uA pp, 125 kHz, 100 kOhm", "X"),
-    ("swing_50u", "THD at 50 uA pp", "50 mV pp in, trim mid-code", "X"),
+    ("swing_50u", "THD at 50 uA pp", "input set from a replica of Rf for 50 uA pp, trim mid-code", "X"),
     ("cm_100k", "Load common mode", "40 uA pp, 100 kOhm, 10 mismatch samples a corner", "X"),
     ("slave_cm", "Load common mode, slave alone", "40 uA pp, 100 kOhm", "L"),
     ("zout_125k", "Differential output impedance", "125 kHz", "X"),

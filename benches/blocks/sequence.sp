@@ -1,6 +1,6 @@
 sequence: calibration, then 40 uA pp into 100 kOhm, with the controller's pins saved
 .param vdd=3.3 vddd=1.8
-.param trel=5u ton=21.5u rload=100k
+.param trel=2u ton=18.5u rload=100k
 .include ../../circuit/destac_core.sp
 .include ../harness.sp
 
@@ -24,7 +24,7 @@ XRrep rrep 0 0 calsw_rcal
 .save v(vddd) v(pton) v(ptrel) v(rst_n) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(th)
 .save v(cmp) v(done) v(cal) v(xcore.ca) v(xcore.cb) v(rrep) i(vsense)
 .tran 20n {ton+24u}
-.option method=gear
+.option method=trap klu
 .control
 set num_threads=1
 run

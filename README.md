@@ -174,6 +174,7 @@ Other targets, none of them in CI:
 | `make blocks` | the block benches `benches/blk_*.sp` at typical in the kit's hsa mode (sizing and the review's checks) |
 | `make cm-rank` | the slave's common mode with one matched group moved by one Pelgrom sigma, at ff_hot and ss_cold |
 | `make steer-loop` | the slave's loop with each steering gate cut to a DC copy, and each steering path's own return ratio (`benches/blocks/steer_loop.sp`), at both loads, tt, ss_cold and ff_hot, on the extracted slave (`STEER_SOURCE=circuit/dda_core.sp` for the schematic) |
+| `make supply-split` | each block's current from the 3.3 V rail at tt with 40 uA pp running (`benches/blocks/supply.sp`, 0 V sources in the deck's own copy of the top level's wiring) |
 | `make review` | the review's once-only tests: reset at the ramp's end and mid-SAR (F4), bench switches at half width (F11) |
 | `make crossings` | drive and cal with 10 samples at the crossings of review F10 |
 | `make curves` | the record benches of `signoff/records/records.toml`, then `scripts/curves.py`: the datasheet's curves `doc/curve_*.png` |

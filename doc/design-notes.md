@@ -990,3 +990,46 @@ and the even harmonics (items 67, 68), then the tails' match and the attempts on
     21.2 to 63.6, against 62.8 and 28.9 to 62.8 before; sample 7's even harmonics fell from 23.2
     to 16.2 mV pp but its in-phase fundamental rose from 47.0 to 52.0 (the flipping offset,
     review T2, which the smaller p tails feed). ff_hot: worst 53.0 mV pp, sample 7 again.
+
+69. **The sign-off's run time (CPU time summed over the runs).** Another 8-core machine took
+    46 min for a clean-clone `.ci/run` at 0d96467, 40 of them in the destac spec check, and a
+    later machine may have 2 cores. Two changes, each checked to leave the figures as they were:
+    - The whole-circuit benches (cal, drive, ratio and the sequence record) released RST_N at
+      20 us for a start-up that settles within 2.64 us at the worst corner from a 10 us ramp, and
+      their supplies are flat from an operating point that converges. RST_N now rises at 5 us
+      (first figure at 8 us, idc_before_ua), so a cal run is 22.5 us instead of 37.5 and a drive
+      run 45.5 instead of 60.5. The windows of the post scripts and the model bench moved by the
+      same 15 us.
+    - Those decks and the swing and supply decks use KLU (`.option klu`) in place of the default
+      sparse solver; the noise deck keeps the default (KLU breaks .noise). On one drive run at tt
+      KLU took 54.0 s of CPU against 67.3 s, with iload_uapp 39.7357 / 39.7359, thd_pct
+      0.525148 / 0.525164 and cm_mvpp 33.9998 / 33.9992.
+    `signoff sim signoff/destac.toml drive cal ratio --corner tt,ss_cold,ff_hot --samples 0` with
+    both changes (commit 73cf506, the slave of 0d96467) gave the same figures as before to the
+    printed digits: drive 39.736 / 35.907 / 44.702 uA pp, thd 0.52516 / 0.4983 / 0.65588%, cm
+    34.0 / 31.17 / 41.66 mV pp, cal idc_after_ua 0.24641 / 0.21966 / 0.28733, done_us 16.506,
+    ratio 0.39244 / 0.33688 / 0.49204%. The whole destac spec check (`signoff run
+    signoff/destac.toml --only spec -j 3`, CPU time of every process it started, from
+    /usr/bin/time) took 6609 s of CPU at 0d96467's circuits and benches (commit 5bf6233, 38 min
+    wall with other work on the machine); see the README's run-time table for the same check at
+    the final commit.
+
+70. **swing_50u with 50 uA pp at every corner.** The swing bench applied a fixed 50 mV pp, which
+    drives 55.1 uA pp at ff_hot (Rf 887 Ohm with its head) and 44.7 uA pp at ss_cold (1109 Ohm),
+    so it asked for more than the specification's "up to 50 uA pp" at one corner and less at the
+    other. It now sets each input side to 12.5 uA times a replica of Rf at the corner (the
+    subcircuit ddta_rf, which the master's XRF also instantiates, carrying 1 uA), from 0 to 24 us,
+    and then the fixed 50 mV pp from 24 to 48 us; both windows are two periods after one period
+    of settling, and the post script prints the fixed-input figures beside the row's. Load
+    current 49.0 to 49.9 uA pp at every corner and load. THD at 50 uA pp: 0.60 / 0.84% (tt,
+    1 kOhm / 100 kOhm), 0.56 / 1.047% (ss_cold), 0.71 / 0.86% (ff_hot); at the fixed input 0.60 /
+    0.84, 0.36 / 0.63 and 1.53 / 1.70% (`signoff sim signoff/destac.toml swing --corner
+    tt,ss_cold,ff_hot` at commit 71e6ec4, extracted slave). So the miss moved from ff_hot's
+    fixed input (too much current for the 30 uA legs) to ss_cold at 50 uA pp and 3.0 V, where
+    P's low crest comes to about 0.28 V and the output leg compresses; the model's record read the
+    same, 1.044% (make model-thd, item 38 and doc/model.md). The largest input that keeps 1% at
+    every corner: copies of the ff_hot deck with the fixed input at 46, 47 and 48 mV pp read
+    0.997 / 1.11 / 1.25% into 100 kOhm (51.2 / 52.2 / 53.2 uA pp) and 0.85 / 0.96 / 1.10% into
+    1 kOhm, so 46 mV pp, set by ff_hot into 100 kOhm; at ss_cold it drives 41 uA pp. The row stays
+    missed (pending, its reason updated); it is the master's output leg near the rail, outside
+    the slave's revision.
