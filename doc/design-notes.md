@@ -720,14 +720,16 @@ signoff runs it (ss_cold: ss, res and cap high, -20 C, 3.0 V; ff_hot: ff, res an
     edge comes, and the first clock edge applies the reset. A kit flip-flop's reset is
     level-sensitive, so the gate-level controller would hold CAL high from power-up; the RTL in
     d_cosim does not. Every whole-circuit bench starts so; cal, drive and ratio take their figures
-    after the release at 20 us, and in this record I(Rcal) reads a steady 0.015 uA from 15 us on.
+    after the release (at 20 us then, at 2 us since item 69), and in this record I(Rcal) read a
+    steady 0.015 uA from 15 us on. With the release at 2 us the first figure is read at 5 us, and
+    every figure of cal and drive, nominal and sampled, agrees with the release at 5 us (item 69).
     Not fixed. cal_reset (review F4) reads P and Q at 0.2 us, where its supplies are still ramping;
     it now prints CAL there as a fraction of VDDD: `signoff sim signoff/review/review.toml
     cal_reset --corner tt` (at the commit that adds this print, extracted slave) reads VDDD
     36 mV and cal_start_frac 1.0e-5, so at 0.2 us no device of the controller's path is on, and
     the first clock edge comes at about 90 mV of VDDD in that 10 us ramp. No row or review figure
-    reads inside the first 0.5 us of a flat-supply bench. The calibration curve starts 5 us
-    before the release.
+    reads inside the first 0.5 us of a flat-supply bench. The calibration curve starts at time
+    zero, 2 us before the release.
 
 59. **The controller through the stock OpenROAD flow (make flow, make gatesim, commit a3d4a5a).**
     flow/run.sh on sky130hd, slow and fast Liberty repaired together, read back one corner a
@@ -993,26 +995,28 @@ and the even harmonics (items 67, 68), then the tails' match and the attempts on
 
 69. **The sign-off's run time (CPU time summed over the runs).** Another 8-core machine took
     46 min for a clean-clone `.ci/run` at 0d96467, 40 of them in the destac spec check, and a
-    later machine may have 2 cores. Two changes, each checked to leave the figures as they were:
-    - The whole-circuit benches (cal, drive, ratio and the sequence record) released RST_N at
-      20 us for a start-up that settles within 2.64 us at the worst corner from a 10 us ramp, and
-      their supplies are flat from an operating point that converges. RST_N now rises at 5 us
-      (first figure at 8 us, idc_before_ua), so a cal run is 22.5 us instead of 37.5 and a drive
-      run 45.5 instead of 60.5. The windows of the post scripts and the model bench moved by the
-      same 15 us.
-    - Those decks and the swing and supply decks use KLU (`.option klu`) in place of the default
-      sparse solver; the noise deck keeps the default (KLU breaks .noise). On one drive run at tt
-      KLU took 54.0 s of CPU against 67.3 s, with iload_uapp 39.7357 / 39.7359, thd_pct
-      0.525148 / 0.525164 and cm_mvpp 33.9998 / 33.9992.
-    `signoff sim signoff/destac.toml drive cal ratio --corner tt,ss_cold,ff_hot --samples 0` with
-    both changes (commit 73cf506, the slave of 0d96467) gave the same figures as before to the
-    printed digits: drive 39.736 / 35.907 / 44.702 uA pp, thd 0.52516 / 0.4983 / 0.65588%, cm
-    34.0 / 31.17 / 41.66 mV pp, cal idc_after_ua 0.24641 / 0.21966 / 0.28733, done_us 16.506,
-    ratio 0.39244 / 0.33688 / 0.49204%. The whole destac spec check (`signoff run
-    signoff/destac.toml --only spec -j 3`, CPU time of every process it started, from
-    /usr/bin/time) took 6609 s of CPU at 0d96467's circuits and benches (commit 5bf6233, 38 min
-    wall with other work on the machine); see the README's run-time table for the same check at
-    the final commit.
+    later machine may have 2 cores. Three changes to the whole-circuit decks (cal, drive, ratio,
+    and the sequence record), each checked to leave the figures as they were:
+    - RST_N was released at 20 us for a start-up that settles within 2.64 us of a 10 us ramp at
+      the worst corner, while these benches start from flat supplies at a converged operating
+      point. It is now released at 2 us (idc_before_ua read at 5 us), so a cal run is 19.5 us
+      instead of 37.5 and a drive run 42.5 instead of 60.5; the post scripts' windows and the
+      model bench's moved by the same 18 us.
+    - KLU (`.option klu`) in place of the default sparse solver, in these decks and the swing and
+      supply decks; the noise deck keeps the default (KLU breaks .noise). One drive run at tt:
+      54.0 s of CPU against 67.3 s, iload_uapp 39.7357 / 39.7359, thd_pct 0.525148 / 0.525164,
+      cm_mvpp 33.9998 / 33.9992 (the slave of 0d96467).
+    - Trapezoidal integration in place of gear in the same decks: one drive run at tt 49.2 s
+      against 58.1 s. Over all 66 runs of cal and drive (three corners, nominal and 10 samples
+      each, the final slave) against gear with the release at 5 us: cm_mvpp within 0.13 mV,
+      idc_after_ua within 2.1 nA (the same trim codes), thd_pct within 0.0003%, iload_uapp
+      within 0.0004 uA.
+    A larger maximum step (50 ns against 20 ns) cut the drive's points by 13% and its CPU time by
+    nothing: the clock's edges, not the sine, set the steps. With the release at 5 us and KLU, cal,
+    drive and ratio at the three corners, nominal, gave the same figures as at 0d96467 to the
+    printed digits (drive 39.736 / 35.907 / 44.702 uA pp, cm 34.0 / 31.17 / 41.66 mV pp, cal
+    idc_after_ua 0.24641 / 0.21966 / 0.28733, ratio 0.39244 / 0.33688 / 0.49204%; commit
+    73cf506). The README's run-time table has the spec check's CPU time before and after.
 
 70. **swing_50u with 50 uA pp at every corner.** The swing bench applied a fixed 50 mV pp, which
     drives 55.1 uA pp at ff_hot (Rf 887 Ohm with its head) and 44.7 uA pp at ss_cold (1109 Ohm),
@@ -1033,3 +1037,55 @@ and the even harmonics (items 67, 68), then the tails' match and the attempts on
     1 kOhm, so 46 mV pp, set by ff_hot into 100 kOhm; at ss_cold it drives 41 uA pp. The row stays
     missed (pending, its reason updated); it is the master's output leg near the rail, outside
     the slave's revision.
+
+71. **cm_100k closed (attempts 5 to 7), with the common mode's split.** Each attempt is the whole
+    circuit with the slave extracted from its layout (`signoff sim signoff/destac.toml drive
+    --corner tt,ss_cold,ff_hot`, nominal plus 10 fixed-seed samples), at the commit named; the
+    parts are the drive's post script's (benches/waveform.py --split, mV pp). The kit draws each
+    sample from the devices in the netlist, so a change of devices or sizes draws other circuits:
+    compare the spread and the worst, not sample n with sample n.
+
+    | Attempt | Change | Worst sample tt / ss_cold / ff_hot | Nominal tt / ss_cold / ff_hot | slave_pm worst (deg) |
+    |---|---|---|---|---|
+    | 5 (bd4648e) | the lead network of item 66 (74 fF, 1 MOhm) and the gates' compensation retuned, drawn in the rewired layout of item 65 | 36.6 / 49.4 (sample 7) / 39.2: met | 15.0 / 23.5 / 20.4 | 50.0 (ss_cold, 1 kOhm) |
+    | 6 (64308af) | as 5, with the headroom and p tails of items 67 and 68 (p tails W 12 L 5.6) | 41.5 / 50.4 (sample 9) / 34.8: missed at ss_cold | 12.3 / 15.4 / 13.1 | 51.2 (ss_cold, 1 kOhm) |
+    | 7 (71e6ec4) | as 6, p tails W 14.5 L 6.8 (1.48 times the gate area, the same W/L and Vdsat), lead 68 fF | 32.8 / 40.5 (sample 7) / 29.5: met | 11.8 / 14.8 / 13.3 | 49.3 (ss_cold, 1 kOhm) |
+
+    Attempt 5's worst sample (ss_cold 7) split as in phase +29.7, quadrature -7.1, second
+    harmonic 33.9, even harmonics 33.2: the lead took the quadrature away and left the mismatch's
+    parts. Attempt 6 took the even harmonics down (second harmonic at most 18.7 / 20.9 / 16.1
+    over the samples, against up to 33.9) but the in-phase part spread further (sigma over the
+    samples 22.7 / 26.1 / 19.5 against 14.5 / 15.6 / 12.6): that part is the halves' offsets,
+    which flip between half cycles (review T2), and the smaller p tails of item 68 have 1.4 times
+    the Pelgrom sigma. Two variants of the p tails between them (signoff sim at ss_cold, samples;
+    tt and ff_hot nominal and loops): W 17 L 8 (attempt 5's) read worst 43.6 mV pp at ss_cold and
+    an in-phase sigma of 12.0, but nominal even harmonics of 10.7 (tt) and 14.9 mV pp (ff_hot),
+    over the plan's 10, and slave_pm 49.0 / 48.6 deg at 1 kOhm (tt / ff_hot); W 14.5 L 6.8 read
+    worst 38.9 / 44.1 / 35.5 with even harmonics at most 7.7 and slave_pm at least 49.0 deg, and
+    the nominal quadrature at ss_cold -6.3 mV pp, over the plan's 5: the lead was too large where
+    RS and the MIM are both high. At 68 fF (the quadrature moves about -0.3 mV pp a fF) it reads
+    -0.46 / -4.04 / +3.95. Kept: attempt 7.
+
+    The final split (the clean-clone run named in the README):
+
+    | Corner | Worst sample | cm_mvpp | In phase | Quadrature | 2nd harmonic | Even harmonics |
+    |---|---|---|---|---|---|---|
+    | tt | 7 | 32.8 | +31.4 | -4.0 | 6.6 | 9.8 |
+    | ss_cold | 7 | 40.5 | +36.1 | -8.1 | 7.1 | 9.2 |
+    | ff_hot | 7 | 29.5 | +27.0 | +0.9 | 5.3 | 11.0 |
+    | tt, nominal | | 11.8 | -2.8 | -0.5 | 4.7 | 7.0 |
+    | ss_cold, nominal | | 14.8 | -3.6 | -4.0 | 5.5 | 7.7 |
+    | ff_hot, nominal | | 13.3 | -1.8 | +4.0 | 3.5 | 7.3 |
+
+    Against the plan's third-revision budget (architecture, section 3): quadrature at most 5 mV pp
+    nominal, met at every corner; even harmonics at most 10 nominal, met (7.0 to 7.7); second
+    harmonic at most 15 at the worst sample, met (7.1); in-phase fundamental at most 20 at the
+    worst sample, missed (27.0 to 36.1); 40 mV pp at the worst sample, met at tt and ff_hot and
+    missed by 0.5 mV at ss_cold. The row itself (50 mV pp) is met at every corner. What is left
+    is the in-phase part: sample 7 is the worst at all three corners, so it is one draw of the
+    tails' side-to-side match, whose offset (dI/I)(I_half/2) RS / 2 flips between the half
+    cycles (item 44's analysis). More tail area slows pair 2's steering inside the slave's loop
+    (item 64: about 6 of the 8.7 deg that twice the n tail area costs at 1 kOhm); attempt 7
+    leaves slave_pm at 49.3 deg, 4.3 deg above the row, which is about what half again the n
+    tails' area would cost. The steering is unchanged, so no recovery row was needed (the plan
+    asks for one only where the steering changes).
