@@ -2,7 +2,7 @@ Destac: design review table
 ===========================
 
 Every finding of the reviews of the plan (Destac: design review of the plan, first round F1 to
-F11, second round R1 to R5) and the three cases of the second reading of the plan (S1 to S3),
+F11, second round R1 to R5, third round T1 to T5) and the three cases of the second reading of the plan (S1 to S3),
 with the failing case, its severity, the fix or the reason for none, the test or run that shows
 it, and the result. Severity: *high* means a locked row would fail, *medium* a margin or a check
 that could not be trusted, *low* a cost in run time or a bench's accuracy.
@@ -12,6 +12,8 @@ Unless a cell names another run, results come from ``signoff run signoff/destac.
 asks), with the slave core extracted from its layout and every other block on the schematic.
 "Block" means a block bench in plain ngspice in the kit's hsa mode; ``make review`` and ``make
 crossings`` are the once-only runs of the review's tests outside CI.
+The third round's results (T1 to T5), and the third-revision figures in F2 and R3, come from the
+clean-clone run that the README's results table names, with the slave extracted.
 
 .. list-table::
    :header-rows: 1
@@ -37,7 +39,7 @@ crossings`` are the once-only runs of the review's tests outside CI.
      - high
      - Steered, degenerated complementary pairs with a tail floor; the p halves' RS 3% longer
      - blk_dda_dc ((P+Q)/2 - VREF over P = 0.3 to 2.7 V); drive.cm_mvpp nominal and with samples
-     - CM nominal 34.0 (tt), 31.2 (ss_cold), 41.7 mV pp (ff_hot); worst sample 52.7, 59.7, 57.6 mV pp: cm_100k open after four attempts (design notes, items 43, 44). blk_dda_dc (schematic): (P+Q)/2 - VREF within 3.0 mV at tt, 12.8 mV at ss_cold and 3.0 V, 4.6 mV at ff_hot
+     - Third revision (see T1, T2; design notes, items 64 to 71): CM nominal 11.8 (tt), 14.8 (ss_cold), 13.3 mV pp (ff_hot); worst sample 32.8, 40.5, 29.5 mV pp: cm_100k met (clean-clone run named in the README). Before: nominal 34.0, 31.2, 41.7; worst 52.7, 59.7, 57.6 mV pp after four attempts (items 43, 44). blk_dda_dc (schematic): (P+Q)/2 - VREF within 3.0 mV at tt, 12.8 mV at ss_cold and 3.0 V, 4.6 mV at ff_hot
    * - F3
      - dc_after_trim at ff_hot, worst sample: a sign-only SAR truncates and the LSB scales with
        the corner
@@ -136,7 +138,7 @@ crossings`` are the once-only runs of the review's tests outside CI.
      - high
      - Floor current at 0.23 uA from a strong-inversion reference; p tails sized for headroom
      - blk_dda_dc prints every tail's Vds - Vdsat at ss_cold over P = 0.3 to 2.7 V
-     - p tails at ss_cold, 3.0 V: 2 mV (signal side) and 64 mV (VREF side) above Vdsat against 100 mV; n tails 171 and 275 mV. Not met: listed in signoff/pending (blk_dda_dc)
+     - Third revision (p inputs W 48 L 0.5, design notes item 67; blk_dda_dc on the schematic at the final commit): at ss_cold, 3.0 V every tail keeps at least 105.6 mV (p tails 105.6 and 195.5, n tails 171 and 275 mV) and (P+Q)/2 - VREF stays within 2.8 mV: met there. Not whichever way the process leans: at sf, -20 C, 3.0 V the clipped p tail keeps 31.8 mV and the DC deviation reaches 8.0 mV, at fs 7.2 mV; listed in signoff/pending (blk_dda_dc). Before: 2 mV (signal side) and 64 mV (VREF side), 12.8 mV
    * - R4
      - Extracting ``dda`` joins QD and Q, so loops cannot break the slave's loop
      - high
@@ -153,3 +155,54 @@ crossings`` are the once-only runs of the review's tests outside CI.
      - Model 0.417, 0.361, 0.529% against 0.392, 0.337, 0.492% on transistors (tt, ss_cold,
        ff_hot); amplitude within 0.03%. With the master at rest the loss read half (design notes,
        item 60)
+   * - T1
+     - slave_pm at ss_cold and ff_hot, 1 kOhm: a phase-lead capacitor across pair 1's RS and
+       larger tails sit inside the slave's loop, since P follows Q through the load at the
+       crossover
+     - high
+     - The margin found first: the steering paths' share of the loop measured, the summing nodes'
+       and mirror diodes' wiring shortened (design notes, items 64, 65); the lead bounded by
+       1 MOhm in series with each 68 fF MIM, from pair 1's signal-side sources to their VREF
+       sides, and the gates' compensation retuned (C_L 0.66 pF, R_L 73 kOhm; item 66); the p
+       tails sized against slave_pm at both loads (item 71)
+     - loops at both loads, every corner, extracted slave; ``make steer-loop``
+     - slave_pm at least 49.3 deg (ss_cold, 1 kOhm; limit 45, aim 50) against 47.6 before; pair 2's
+       steering carries 6 to 21% of the loop gain at the crossover and 1.3 to 1.8% at 125 kHz;
+       the nominal CM's quadrature part -0.5 / -4.0 / +4.0 mV pp (tt / ss_cold / ff_hot) against
+       20.9 / 20.3 / 22.3
+   * - T2
+     - cm_100k at ss_cold, worst sample: the budget added the common mode's parts as if they were
+       in phase, and gave the nominal even harmonics nothing
+     - high
+     - The budget as parts (architecture, section 3); the drive's post script splits the CM; the
+       even harmonics traced to the p halves' headroom at cold and the p tails' handover and closed
+       there (items 67, 68); the tails' match balanced against slave_pm (item 71)
+     - drive with ``--split`` at every sample (cm_h1_inphase_mvpp, cm_h1_quad_mvpp, cm_h2_mvpp,
+       cm_even_mvpp); tests/test_waveform.py on synthetic records
+     - cm_100k worst sample 32.8 / 40.5 / 29.5 mV pp (limit 50): met at every corner. Nominal even
+       harmonics 7.0 / 7.7 / 7.3 (budget 10); worst sample's second harmonic at most 7.1 (budget
+       15); worst sample's in-phase part 31.4 / 36.1 / 27.0 (budget 20, missed: the tails'
+       flipping offset, item 71)
+   * - T3
+     - master_pm at the lower amplitude settings, and the 1/8 setting's ratio under mismatch
+     - high
+     - Input attenuator with gate-only taps preferred; master_pm and slave_pm rows at every setting
+     - loops at every setting
+     - Not built in this version: the amplitude setting is the later work of the plan
+       (architecture, section 6); no run
+   * - T4
+     - dc_after_trim after AMP changes with the electrodes on: a calibration restarted against the
+       signal
+     - medium
+     - AMP sampled at reset release only wherever the DC current depends on the setting
+     - a bench that changes AMP after DONE
+     - Not built in this version (architecture, section 6); no run
+   * - T5
+     - The supply budget that would fund larger tails from the slave's bias: it is 9 uA, not 15
+     - medium
+     - The split corrected in the plan; the third revision's changes draw no current
+     - ``make supply-split`` (benches/blocks/supply.sp: 0 V sources in the deck's own copy of the
+       top level's wiring, tt, 40 uA pp into 100 kOhm)
+     - ddta 91.2, dda 50.3, trimdac 2.25, comparator 0.0001, calsw 0.00004, IREF 5.05 uA; 148.8 in
+       all against the drive's 148.78 uA (supply row, limit 150), unchanged by the lead, the
+       headroom and the tails

@@ -44,10 +44,13 @@ runs), `doc/` (datasheet, design notes, review table, benches), `tests/` (script
 
 ![dda_core layout](doc/dda_core_layout.png)
 
-`layout/dda.py` draws `dda_core` (280.5 x 468.4 um) from `circuit/dda_core.sp`: the two pairs'
+`layout/dda.py` draws `dda_core` (288.9 x 491.5 um) from `circuit/dda_core.sp`: the two pairs'
 signal and VREF devices in common-centroid arrays with dummies, RS interdigitated, tail,
-steering and summing mirrors one array each, guard rings, ports labelled on metal 4, QD and Q
-apart. `signoff run signoff/dda.toml` checks it with Magic's and KLayout's DRC, netgen's LVS and
+steering and summing mirrors one array each, pair 1's phase-lead network (two 68 fF MIMs in a
+row above RS, their 1 MOhm resistors common-centroid with dummy ends beside RS), guard rings,
+ports labelled on metal 4, QD and Q apart. The summing nodes and mirror diodes are wired toward
+the pairs they serve and the steering diodes' long spines are spaced (design notes, item 65).
+`signoff run signoff/dda.toml` checks it with Magic's and KLayout's DRC, netgen's LVS and
 Magic's extraction, and holds the slave alone to its row. The GDS is built into `build/layout/`.
 
 ## Curves
@@ -67,7 +70,7 @@ its command, commit and source at its foot.
 ## Results
 
 The rows of the specification and the project's own rows (return_pm, swing_50u), from `.ci/run` on
-a clean clone at commit f894fe3 (22 min on 8 cores), whose `signoff run signoff/destac.toml` wrote
+a clean clone at commit CIRUN, whose `signoff run signoff/destac.toml` wrote
 build/signoff/destac/spec/table.md: corners tt, ss_cold and ff_hot, 10 fixed-seed mismatch samples
 a corner where the row asks. The slave core runs as its extracted layout (capacitance only), every
 other block as its schematic, a hand-written netlist with estimated wire loads; signoff marks such
@@ -75,35 +78,58 @@ a figure "on the schematic", because not every block is extracted. The model's r
 model with the ratio bench's transient at each corner; the logic's rows are the RTL in Icarus; the
 flow's rows are the controller routed by the stock OpenROAD flow and timed at the kit's slow and
 fast libraries with 5% derates (the flow's `make lvs` fails as installed and is not called; no
-figure rests on it). The verdict is SIGNOFF OPEN: cm_100k and swing_50u are missed and stand in
-`signoff/pending` with their attempts; everything the specification asks for is built.
+figure rests on it). The verdict is SIGNOFF OPEN: swing_50u (the project's own row) is missed at
+ss_cold and stands in `signoff/pending` with its attempts; every row of the specification is met,
+and everything it asks for is built.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Differential output impedance at 125 kHz, with the extracted slave | at least 1 | 6.0242 | MOhm | ss_cold | 6.0242 | 6.1302 | met |
-| Common mode on 100 kOhm at 125 kHz, 40 uA pp, worst mismatch sample (pp) | at most 50 | 59.688 | mV | ss_cold sample 4 | 31.625 | 59.688 | missed |
-| Load-current THD at 40 uA pp into 100 kOhm at 125 kHz | at most 1 | 0.65587 | % | ff_hot | 0.4983 | 0.65587 | met |
-| Load-current amplitude into 100 kOhm against 1 kOhm, at 125 kHz and 40 uA pp: \|I100k/I1k - 1\| | at most 10 | 0.49185 | % | ff_hot | 0.33687 | 0.49185 | met |
-| DC current through the calibration resistor when calibration ends, every mismatch sample (magnitude) | at most 1 | 0.37968 | uA | ff_hot sample 9 | 0.0083116 | 0.37968 | met |
-| DC current through the calibration resistor before trim, printed beside the trimmed value (magnitude) | no limit | 4.4791 | uA | tt sample 1 | 0.06506 | 10.266 | measured (stretch) |
+| Differential output impedance at 125 kHz, with the extracted slave | at least 1 | 6.0551 | MOhm | ss_cold | 6.0551 | 6.1362 | met |
+| Common mode on 100 kOhm at 125 kHz, 40 uA pp, worst mismatch sample (pp) | at most 50 | 40.613 | mV | ss_cold sample 7 | 14.847 | 40.613 | met |
+| Load-current THD at 40 uA pp into 100 kOhm at 125 kHz | at most 1 | 0.65509 | % | ff_hot | 0.47266 | 0.65509 | met |
+| Load-current amplitude into 100 kOhm against 1 kOhm, at 125 kHz and 40 uA pp: \|I100k/I1k - 1\| | at most 10 | 0.52692 | % | ff_hot | 0.40076 | 0.52692 | met |
+| DC current through the calibration resistor when calibration ends, every mismatch sample (magnitude) | at most 1 | 0.44519 | uA | ff_hot sample 1 | 0.0058162 | 0.44519 | met |
+| DC current through the calibration resistor before trim, printed beside the trimmed value (magnitude) | no limit | 4.3878 | uA | tt sample 1 | 0.0098279 | 10.261 | measured (stretch) |
 | Calibration done after reset release, 1 MHz clock, whole circuit | at most 50 | 16.506 | us | ss_cold | 16.506 | 16.506 | met |
-| Supply current from the 3.3 V rail with 40 uA pp running, reference current included | at most 150 | 148.75 | uA | tt | 148.75 | 148.75 | met |
-| Stretch: differential output impedance at 300 kHz, with the extracted slave | at least 500 | 2501.7 | kOhm | ss_cold | 2501.7 | 2514.8 | met (stretch) |
-| Stretch: THD into 100 kOhm at typical | at most 0.4 | 0.52516 | % | tt | 0.52516 | 0.52516 | missed (stretch) |
-| Load current into 100 kOhm for a 40 mV pp differential input at 125 kHz, typical (pp) | at least 38, at most 42 | 39.736 | uA | tt | 39.736 | 39.736 | met |
-| Load current into 100 kOhm for a 40 mV pp differential input at 125 kHz, every corner (pp) | at least 30, at most 50 | 44.702 | uA | ff_hot | 35.907 | 44.702 | met |
-| Phase margin of the master's loop through Rf, with the slave in place, at each load | at least 45 | 53.888 | deg | ss_cold rload=1k | 53.888 | 76.615 | met |
-| Phase margin of the slave inverter's loop, at each load | at least 45 | 47.609 | deg | ff_hot rload=100k | 47.609 | 62.293 | met |
+| Supply current from the 3.3 V rail with 40 uA pp running, reference current included | at most 150 | 148.78 | uA | tt | 148.78 | 148.78 | met |
+| Stretch: differential output impedance at 300 kHz, with the extracted slave | at least 500 | 2515.6 | kOhm | ff_hot | 2515.6 | 2535.3 | met (stretch) |
+| Stretch: THD into 100 kOhm at typical | at most 0.4 | 0.52786 | % | tt | 0.52786 | 0.52786 | missed (stretch) |
+| Load current into 100 kOhm for a 40 mV pp differential input at 125 kHz, typical (pp) | at least 38, at most 42 | 39.723 | uA | tt | 39.723 | 39.723 | met |
+| Load current into 100 kOhm for a 40 mV pp differential input at 125 kHz, every corner (pp) | at least 30, at most 50 | 44.692 | uA | ff_hot | 35.892 | 44.692 | met |
+| Phase margin of the master's loop through Rf, with the slave in place, at each load | at least 45 | 53.738 | deg | ss_cold rload=1k | 53.738 | 76.213 | met |
+| Phase margin of the slave inverter's loop, at each load | at least 45 | 49.275 | deg | ss_cold rload=1k | 49.275 | 67.545 | met |
 | From the end of a supply ramp to the bias, P and Q settled (bias, cascodes, class-AB loop start) | at most 20 | 2.635 | us | ss_cold | 0.015 | 2.635 | met |
-| Model against transistors: load-current amplitude into 100 kOhm at 125 kHz, 40 uA pp | at most 3 | 0.026866 | % | ff_hot | 0.012619 | 0.026866 | met |
-| Output current noise density at 125 kHz, an estimate from .noise | no limit | 58.621 | pA/rtHz | tt | 47.494 | 74.653 | measured (stretch) |
+| Model against transistors: load-current amplitude into 100 kOhm at 125 kHz, 40 uA pp | at most 3 | 0.027082 | % | ff_hot | 0.0055218 | 0.027082 | met |
+| Output current noise density at 125 kHz, an estimate from .noise | no limit | 58.624 | pA/rtHz | tt | 47.496 | 74.656 | measured (stretch) |
 | Self-checking bench of the calibration controller against the model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Reset test in Icarus: outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Stock OpenROAD flow on sky130hd: routing and antenna violations | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack at the slow and fast corners, 5 percent derate | at least 0 | 9.7678 | ns | tt | 9.7678 | 9.7678 | met |
 | Worst hold slack at the slow and fast corners, 5 percent derate | at least 0 | 0.1503 | ns | tt | 0.1503 | 0.1503 | met |
-| Phase margin of the master's local return amplifier that holds Y at VREF (its own probe) | at least 45 | 96.527 | deg | ff_hot | 96.527 | 100.8 | met |
-| 50 uA pp into each load at 125 kHz without clipping: load-current THD, trim at mid-code | at most 1 | 1.7037 | % | ff_hot rload=100k | 0.35883 | 1.7037 | missed |
+| Phase margin of the master's local return amplifier that holds Y at VREF (its own probe) | at least 45 | 96.526 | deg | ff_hot | 96.526 | 100.81 | met |
+| 50 uA pp into each load at 125 kHz without clipping: load-current THD, trim at mid-code | at most 1 | 1.0473 | % | ss_cold rload=100k | 0.55576 | 1.0473 | missed |
+
+The slave's common mode (row cm_100k) in parts, from the drive bench's post script in the same
+run (mV pp; in phase and quadrature are the fundamental's parts against V(P) - VREF, signed):
+
+| Corner | Sample | cm_mvpp | In phase | Quadrature | 2nd harmonic | Even harmonics |
+|---|---|---|---|---|---|---|
+| tt | worst, 7 | 32.9 | +31.4 | -4.0 | 6.6 | 9.8 |
+| ss_cold | worst, 7 | 40.6 | +36.1 | -8.1 | 7.1 | 9.2 |
+| ff_hot | worst, 7 | 29.5 | +27.0 | +0.9 | 5.3 | 11.0 |
+| tt | nominal | 11.8 | -2.8 | -0.5 | 4.7 | 7.0 |
+| ss_cold | nominal | 14.7 | -3.6 | -4.0 | 5.5 | 7.7 |
+| ff_hot | nominal | 13.4 | -1.8 | +4.0 | 3.5 | 7.3 |
+
+At 0d96467 the worst samples read 52.7, 59.7 and 57.6 mV pp and the nominal held 20 to 22 mV pp
+in quadrature (the slave's lag at 125 kHz) and 10 to 17 mV pp of even harmonics. The slave's
+third revision (doc/design-notes.md, items 64 to 71): a phase-lead network on pair 1 (68 fF MIM in
+series with 1 MOhm from each signal-side source to its VREF side) with the output gates'
+compensation retuned cancels the lag; wider, shorter p input devices give the p tails their
+headroom at ss_cold (review R3) and smaller p tails hand over as fast as the n tails, which takes
+the even harmonics down; the summing nodes, mirror diodes and steering diodes are rewired for the
+loop's margin. What is left at the worst samples is the in-phase fundamental, the tails'
+side-to-side mismatch, whose offset flips between the half cycles.
 
 `signoff run signoff/dda.toml` (the drawn slave alone) at the same commit: SIGNOFF PASS, with DRC
 (Magic and KLayout) clean, LVS matched, the layout fault caught and slave_cm (40 uA pp into

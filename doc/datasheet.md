@@ -79,7 +79,7 @@ passes the controller's two benches with the kit's cell models at unit delay (`m
 | Temperature | -20 | 27 | 85 | C | corners ss_cold (-20 C, 3.0 V) and ff_hot (85 C, 3.6 V) |
 | IREF | | 5 | | uA | sunk by the IP |
 | VREF | | VDD/2 | | V | |
-| Input differential amplitude | | 40 | 50 | mV pp | 1 uA pp per mV pp |
+| Input differential amplitude | | 40 | 46 | mV pp | 1 uA pp per mV pp at tt; 46 mV pp is the largest input that keeps THD within 1% at every corner (ff_hot into 100 kOhm sets it, 51.2 uA pp there) |
 | Input common mode | | VREF | | V | |
 | Drive frequency | | 125 | | kHz | the rows are taken at 125 kHz; curves below 10 kHz to 1 MHz |
 | CLK frequency | | 1 | | MHz | calibration takes 16.5 cycles after release, at most 50 us |
@@ -138,21 +138,40 @@ Sources:
 
 <!-- characteristics: end -->
 
+### Supply current by block
+
+`make supply-split` (benches/blocks/supply.sp: each block's VDD through its own 0 V source in the
+deck's copy of the top level's wiring; tt, 3.3 V, 40 uA pp into 100 kOhm, trim at mid-code; commit
+71e6ec4, the slave extracted, the other blocks on the schematic):
+
+| Block | Current from VDD (uA) |
+|---|---|
+| ddta (master) | 91.16 |
+| dda (slave) | 50.37 |
+| trimdac | 2.25 |
+| comparator | 0.0001 |
+| calsw | 0.00004 |
+| bias (its own VDD pin) | 0 |
+| IREF (sunk by the IP, sourced from VDD) | 5.05 |
+| Total | 148.83 |
+
+The supply row's 148.78 uA comes from the drive bench (calibrated trim, extracted slave).
+
 ### The model
 
 `model/` predicts the load current, its THD, the common mode and the noise from block
 simulations at the same corner (eqs. (1), (2), (4), (5), (7) and (12) of the reference, section II
 and III; doc/model.md). Against the ratio bench's transient on the whole circuit it reads (model /
-transistors; `signoff sim signoff/destac.toml model` at commit 7a6ff8c, extracted slave, other
+transistors; the model bench of the clean-clone CI at f894fe3, extracted slave, other
 blocks on the schematic):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Load current into 100 kOhm (uA pp) | 39.729 / 39.735 | 35.902 / 35.907 | 44.689 / 44.701 |
-| Amplitude error (%, limit 3) | 0.015 | 0.013 | 0.027 |
-| Amplitude 100 kOhm against 1 kOhm (%) | 0.417 / 0.392 | 0.361 / 0.337 | 0.529 / 0.492 |
-| THD into 100 kOhm (%) | 0.542 / 0.550 | 0.482 / 0.532 | 0.680 / 0.681 |
-| Common mode on 100 kOhm, no mismatch (mV pp) | 33.0 / 34.0 | 31.0 / 31.2 | 40.2 / 41.7 |
+| Load current into 100 kOhm (uA pp) | 39.714 / 39.718 | 35.884 / 35.886 | 44.676 / 44.688 |
+| Amplitude error (%, limit 3) | 0.010 | 0.006 | 0.027 |
+| Amplitude 100 kOhm against 1 kOhm (%) | 0.468 / 0.441 | 0.425 / 0.401 | 0.568 / 0.527 |
+| THD into 100 kOhm (%) | 0.540 / 0.553 | 0.473 / 0.499 | 0.680 / 0.679 |
+| Common mode on 100 kOhm, no mismatch (mV pp) | 11.8 / 11.9 | 15.1 / 14.8 | 13.2 / 13.5 |
 
 Use the model for what the benches do not cover: other amplitudes (the THD curve below),
 calibration over many offsets, the trim transfer.
@@ -198,28 +217,38 @@ clean-clone CI at f894fe3, extracted slave, other blocks on the schematic).
   your readout needs the absolute current, measure it against an on-chip reference resistor of
   the same kind (the ratio cancels the sheet resistance) rather than trusting the nominal 1 uA per
   mV.
-- **Load range.** From 1 kOhm to 100 kOhm the current changes by less than 0.5% (load_ratio; clean-clone CI at f894fe3, extracted slave, other blocks on the schematic). The
+- **Load range.** From 1 kOhm to 100 kOhm the current changes by less than 0.6% (load_ratio; clean-clone CI at f894fe3, extracted slave, other blocks on the schematic). The
   electrodes' impedance at 125 kHz must keep the swing inside 0.3 V of each rail: each terminal
   swings I_peak |Z_L| / 2 about VREF, so at 3.0 V and 40 uA pp |Z_L| can reach 100 kOhm (P and Q
-  at VREF +- 1.0 V). At 50 uA pp the THD reaches 1.7% at ff_hot (see Limitations).
+  at VREF +- 1.0 V). At 50 uA pp into 100 kOhm the THD reaches 1.05% at ss_cold and 3.0 V, where
+  P's low crest comes to about 0.28 V (swing_50u; see Limitations).
 - **DC path.** P is a current-source node and Q follows it, so the load must carry DC: the gel's
   resistance, or a shunt across the electrodes. A purely capacitive electrode interface would
-  integrate the residual DC (up to 0.38 uA, dc_after_trim above) until P reaches a rail. A shunt of R_sh across P and
+  integrate the residual DC (up to 0.45 uA, dc_after_trim above) until P reaches a rail. A shunt of R_sh across P and
   Q takes |Z_L| / R_sh of the signal current and sets a DC voltage of I_residual R_sh across the
-  electrodes (for example 0.38 V with 1 MOhm); this is arithmetic from the figures above, not a
+  electrodes (for example 0.45 V with 1 MOhm); this is arithmetic from the figures above, not a
   simulated case.
 - **Electrode switches.** The benches connect P and Q to the load through transmission gates of
   40 um n-channel and 120 um p-channel devices at L = 0.5 um, driven from DONE through the IP's
   level shifter. Their on-resistance mismatch adds i (Ron(V_P) - Ron(V_Q)) / 2 to the common
   mode, so keep them at least that size and flat over 0.3 to 3.0 V.
-- **Common mode.** The slave holds the load's common mode near VREF: at the worst of 10 mismatch
-  samples it reads 52.7 to 59.7 mV pp at 40 uA pp into 100 kOhm, above the 50 mV pp limit (clean-clone CI at f894fe3, extracted slave, other blocks on the schematic; see
-  Limitations). By eq. (5) the common mode follows the swing, so into smaller loads it should be smaller; no
-  other load was simulated for this row.
+- **Common mode.** The slave holds the load's common mode near VREF: 11.8 to 14.7 mV pp at
+  40 uA pp into 100 kOhm without mismatch, and 29.5 to 40.6 mV pp at the worst of 10 mismatch
+  samples a corner, within the 50 mV pp limit (clean-clone CI at f894fe3, extracted slave, other
+  blocks on the schematic). What is left at the worst sample is a fundamental in phase with P
+  (27 to 36 mV pp): the offsets of the slave's active halves, which differ between the two half
+  cycles. Into 1 kOhm at 50 uA pp the swing bench reads 20 to 26 mV pp (CAL low, trim at
+  mid-code, no mismatch); no other load was simulated for this row.
 - **Amplitude above 40 uA pp.** The model's THD (`make model-thd`, commit f894fe3) rises from
   0.54% at 40 uA pp to 0.88% (tt), 1.04% (ss_cold) and 0.92% (ff_hot) at 50 uA pp into 100 kOhm,
-  where P's low crest comes within 0.25 V of VSS at ss_cold (the model's record). Keep I_pp |Z_L| under about 4 V pp at
-  3.0 V if THD matters.
+  where P's low crest comes within 0.25 V of VSS at ss_cold (the model's record). On transistors
+  the swing bench, which sets 50 uA pp at each corner from a replica of Rf, reads 0.84% (tt),
+  1.05% (ss_cold) and 0.86% (ff_hot) into 100 kOhm, and 0.56 to 0.71% into 1 kOhm (clean-clone CI
+  at f894fe3, extracted slave). The largest input that keeps THD within 1% at every corner is
+  46 mV pp: at ff_hot it drives 51.2 uA pp into 100 kOhm at 0.997%, and 47 and 48 mV pp read 1.11
+  and 1.25% (copies of the swing bench's ff_hot deck with its fixed input at 46, 47 and 48 mV pp,
+  commit 71e6ec4, extracted slave; 0.85, 0.96 and 1.10% into 1 kOhm). Keep I_pp |Z_L| under about
+  4.5 V pp at 3.0 V if THD matters.
 - **Noise.** The output current noise density at 125 kHz is about 59 pA/rtHz at tt (47 to 75 over
   corners; noise row, clean-clone CI at f894fe3, extracted slave, other blocks on the schematic), an estimate from .noise at the drive's operating point: ngspice has no periodic
   noise analysis and the trim and switches' clocked behaviour is not in it.
@@ -236,7 +265,7 @@ Each plot names its run in its caption; scripts/curves.py generates them.
 
 ![common mode over the mismatch samples at each corner](curve_cm_samples.png)
 
-The drawn slave core (280.5 x 468.4 um), from `make picture`:
+The drawn slave core (288.9 x 491.5 um), from `make picture` at commit 71e6ec4:
 
 ![dda_core layout](dda_core_layout.png)
 
