@@ -67,7 +67,7 @@ XN1S ta p s1na vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=16 nf=1 ad=8 as=8 pd=33 ps
 XN1R tb vref s1nb vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=16 nf=1 ad=8 as=8 pd=33 ps=33
 XR1N s1na s1nb vss sky130_fd_pr__res_high_po W=0.69 L=1040 $ 490 kOhm
 XC1N s1na c1n sky130_fd_pr__cap_mim_m3_1 W=5.65 L=5.65 $ 68 fF: lead that cancels the slave's lag at 125 kHz
-XQ1N c1n s1nb vss sky130_fd_pr__res_high_po W=0.35 L=1030 $ 1 MOhm bounds the lead's gain near the crossover
+XQ1N c1n s1nb vss sky130_fd_pr__res_high_po W=0.35 L=1030 $ 1 MOhm bounds the phase lead's gain near the crossover
 
 * pair 1 p half
 XP1S ba p s1pa vdd sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=48 nf=1 ad=24 as=24 pd=97 ps=97 $ L 0.5: Vsg 0.12 V less at ss_cold, for the tails
@@ -139,7 +139,7 @@ XON qd gn vss vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=22 nf=1 ad=11 as=11 pd=45 p
 XOP qd gp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=1 W=64 nf=1 ad=32 as=32 pd=129 ps=129
 
 * compensation on the output gates
-XCLP gp lp sky130_fd_pr__cap_mim_m3_1 W=18 L=18 $ 0.66 pF with 73 kOhm: margin the lead spends at 1 kOhm
+XCLP gp lp sky130_fd_pr__cap_mim_m3_1 W=18 L=18 $ 0.66 pF with 73 kOhm: margin the phase lead spends at 1 kOhm
 XRLP lp vdd vdd sky130_fd_pr__res_high_po W=0.69 L=158 $ zero near 3.3 MHz
 XCLN gn ln sky130_fd_pr__cap_mim_m3_1 W=18 L=18
 XRLN ln vss vss sky130_fd_pr__res_high_po W=0.69 L=158

@@ -161,7 +161,7 @@ clean-clone run that the README's results table names, with the slave extracted.
        crossover
      - high
      - The margin found first: the steering paths' share of the loop measured, the summing nodes'
-       and mirror diodes' wiring shortened (design notes, items 64, 65); the lead bounded by
+       and mirror diodes' wiring shortened (design notes, items 64, 65); the phase lead bounded by
        1 MOhm in series with each 68 fF MIM, from pair 1's signal-side sources to their VREF
        sides, and the gates' compensation retuned (C_L 0.66 pF, R_L 73 kOhm; item 66); the p
        tails sized against slave_pm at both loads (item 71)
@@ -204,5 +204,5 @@ clean-clone run that the README's results table names, with the slave extracted.
      - ``make supply-split`` (benches/blocks/supply.sp: 0 V sources in the deck's own copy of the
        top level's wiring, tt, 40 uA pp into 100 kOhm)
      - ddta 91.2, dda 50.3, trimdac 2.25, comparator 0.0001, calsw 0.00004, IREF 5.05 uA; 148.8 in
-       all against the drive's 148.78 uA (supply row, limit 150), unchanged by the lead, the
+       all against the drive's 148.78 uA (supply row, limit 150), unchanged by the phase lead, the
        headroom and the tails

@@ -132,8 +132,9 @@ loop's margin. What is left at the worst samples is the in-phase fundamental, th
 side-to-side mismatch, whose offset flips between the half cycles.
 
 `signoff run signoff/dda.toml` (the drawn slave alone) at the same commit: SIGNOFF PASS, with DRC
-(Magic and KLayout) clean, LVS matched, the layout fault caught and slave_cm (40 uA pp into
-100 kOhm, limit 50 mV pp) at 33.6, 35.4 and 35.1 mV pp at tt, ss_cold and ff_hot.
+(Magic and KLayout) clean, LVS matched, the layout fault and the phase-lead fault caught and
+slave_cm (40 uA pp into 100 kOhm, limit 50 mV pp) at DDA_TT, DDA_SS and DDA_FF mV pp at tt,
+ss_cold and ff_hot (33.6, 35.4 and 35.1 at 0d96467).
 
 Planted faults, each a patch applied by signoff to a copy (tests/faults/), all caught in that run:
 
@@ -143,6 +144,7 @@ Planted faults, each a patch applied by signoff to a copy (tests/faults/), all c
 | circuit_rf_width | Rf's width with its digits transposed (1.14 for 1.41 um), moving the model's Gm_M = 1/Rf | drive_tt: 32.3 uA pp (38 to 42) |
 | circuit_q_cap_dropped | the slave's output capacitor on Q left out of the top level | slave_pm: 6.7 deg at ss_cold, 1 kOhm |
 | layout_resistor_end (dda.toml) | the layout script ends the last segment of each split resistor on its body net (VSS) | LVS |
+| circuit_lead_on_pair2 (dda.toml) | pair 1's phase-lead networks wired across pair 2's RS instead (the layout rebuilt from the patched netlist) | slave_cm: LEADFAULT mV pp (limit 50) |
 
 The model against the transistors at the same corners (the model bench's own figures in the same
 run, the transistor side with the extracted slave and every other block on the schematic;

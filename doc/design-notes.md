@@ -931,13 +931,13 @@ and the even harmonics (items 67, 68), then the tails' match and the attempts on
 
     The capacitor alone across RS is a zero with no upper bound: at 1 kOhm P follows Q through the
     crossover and pair 1's gain rises there (review T1). A series resistor bounds the rise to
-    1 + RS / R_series without changing the lead at 125 kHz (2 pi f RS C to first order). It goes to
+    1 + RS / R_series without changing the phase lead at 125 kHz (2 pi f RS C to first order). It goes to
     the cold end (s1nb, s1pb, which sit still): at the hot end its end capacitance bypasses RS
     directly. Longer than 1 MOhm buys nothing: res_high_po at W 0.35 carries about 0.14 fF per
     kOhm, half of it on the node between the MIM and the resistor, which turns the branch back into
     a capacitor near the crossover, and at ss_cold (cap high) 2 and 3 MOhm lost more than 1. The
     pole of R_series C (2.2 MHz) also moves pair 1's gain at 125 kHz: the in-phase part went from
-    +0.5 to -2.0 mV pp at tt. Even bounded, the lead left ss_cold at 1 kOhm below 45 deg, so the
+    +0.5 to -2.0 mV pp at tt. Even bounded, the phase lead left ss_cold at 1 kOhm below 45 deg, so the
     gates' compensation was retuned: R_L down (73 kOhm) lowers the 1 kOhm crossover but costs
     ff_hot at 100 kOhm (43.5 deg); C_L up (0.66 pF) wins that back and keeps the zero at 3.3 MHz.
     A larger C_L also needs a larger lead (49 fF left 7.8 mV pp at tt), since the feed-forward
@@ -1016,7 +1016,14 @@ and the even harmonics (items 67, 68), then the tails' match and the attempts on
     drive and ratio at the three corners, nominal, gave the same figures as at 0d96467 to the
     printed digits (drive 39.736 / 35.907 / 44.702 uA pp, cm 34.0 / 31.17 / 41.66 mV pp, cal
     idc_after_ua 0.24641 / 0.21966 / 0.28733, ratio 0.39244 / 0.33688 / 0.49204%; commit
-    73cf506). The README's run-time table has the spec check's CPU time before and after.
+    73cf506). The whole destac spec check, `signoff run signoff/destac.toml --only spec -j 4`,
+    run side by side at 5bf6233 (0d96467's circuits and benches) and at 331f539 (this revision's
+    circuits and benches), CPU time of every process it started from /usr/bin/time: 6794 s before
+    and 3664 s after, 46% less (before: 28 min wall; after: 15 min). An earlier run of the same
+    check at 5bf6233 (-j 3, beside three other simulation jobs) took 6609 s. At the per-run level
+    (both trees' benches at tt, side by side, `signoff sim ... --corner tt --samples 0 -j 4`): a
+    drive run 97 to 70 s and a cal run 57 to 30 s before the trapezoidal change, the model bench
+    about 180 to 142 s; the swing bench doubled (two windows, item 70) but is 6 short runs.
 
 70. **swing_50u with 50 uA pp at every corner.** The swing bench applied a fixed 50 mV pp, which
     drives 55.1 uA pp at ff_hot (Rf 887 Ohm with its head) and 44.7 uA pp at ss_cold (1109 Ohm),
@@ -1047,12 +1054,12 @@ and the even harmonics (items 67, 68), then the tails' match and the attempts on
 
     | Attempt | Change | Worst sample tt / ss_cold / ff_hot | Nominal tt / ss_cold / ff_hot | slave_pm worst (deg) |
     |---|---|---|---|---|
-    | 5 (bd4648e) | the lead network of item 66 (74 fF, 1 MOhm) and the gates' compensation retuned, drawn in the rewired layout of item 65 | 36.6 / 49.4 (sample 7) / 39.2: met | 15.0 / 23.5 / 20.4 | 50.0 (ss_cold, 1 kOhm) |
+    | 5 (bd4648e) | the phase-lead network of item 66 (74 fF, 1 MOhm) and the gates' compensation retuned, drawn in the rewired layout of item 65 | 36.6 / 49.4 (sample 7) / 39.2: met | 15.0 / 23.5 / 20.4 | 50.0 (ss_cold, 1 kOhm) |
     | 6 (64308af) | as 5, with the headroom and p tails of items 67 and 68 (p tails W 12 L 5.6) | 41.5 / 50.4 (sample 9) / 34.8: missed at ss_cold | 12.3 / 15.4 / 13.1 | 51.2 (ss_cold, 1 kOhm) |
     | 7 (71e6ec4) | as 6, p tails W 14.5 L 6.8 (1.48 times the gate area, the same W/L and Vdsat), lead 68 fF | 32.8 / 40.5 (sample 7) / 29.5: met | 11.8 / 14.8 / 13.3 | 49.3 (ss_cold, 1 kOhm) |
 
     Attempt 5's worst sample (ss_cold 7) split as in phase +29.7, quadrature -7.1, second
-    harmonic 33.9, even harmonics 33.2: the lead took the quadrature away and left the mismatch's
+    harmonic 33.9, even harmonics 33.2: the phase lead took the quadrature away and left the mismatch's
     parts. Attempt 6 took the even harmonics down (second harmonic at most 18.7 / 20.9 / 16.1
     over the samples, against up to 33.9) but the in-phase part spread further (sigma over the
     samples 22.7 / 26.1 / 19.5 against 14.5 / 15.6 / 12.6): that part is the halves' offsets,
@@ -1062,7 +1069,7 @@ and the even harmonics (items 67, 68), then the tails' match and the attempts on
     an in-phase sigma of 12.0, but nominal even harmonics of 10.7 (tt) and 14.9 mV pp (ff_hot),
     over the plan's 10, and slave_pm 49.0 / 48.6 deg at 1 kOhm (tt / ff_hot); W 14.5 L 6.8 read
     worst 38.9 / 44.1 / 35.5 with even harmonics at most 7.7 and slave_pm at least 49.0 deg, and
-    the nominal quadrature at ss_cold -6.3 mV pp, over the plan's 5: the lead was too large where
+    the nominal quadrature at ss_cold -6.3 mV pp, over the plan's 5: the phase lead was too large where
     RS and the MIM are both high. At 68 fF (the quadrature moves about -0.3 mV pp a fF) it reads
     -0.46 / -4.04 / +3.95. Kept: attempt 7.
 
