@@ -70,7 +70,7 @@ its command, commit and source at its foot.
 ## Results
 
 The rows of the specification and the project's own rows (return_pm, swing_50u), from `.ci/run` on
-a clean clone at commit CIRUN, whose `signoff run signoff/destac.toml` wrote
+a clean clone at commit 2fa753c (11.3 min on 8 cores), whose `signoff run signoff/destac.toml` wrote
 build/signoff/destac/spec/table.md: corners tt, ss_cold and ff_hot, 10 fixed-seed mismatch samples
 a corner where the row asks. The slave core runs as its extracted layout (capacitance only), every
 other block as its schematic, a hand-written netlist with estimated wire loads; signoff marks such
@@ -133,7 +133,7 @@ side-to-side mismatch, whose offset flips between the half cycles.
 
 `signoff run signoff/dda.toml` (the drawn slave alone) at the same commit: SIGNOFF PASS, with DRC
 (Magic and KLayout) clean, LVS matched, the layout fault and the phase-lead fault caught and
-slave_cm (40 uA pp into 100 kOhm, limit 50 mV pp) at DDA_TT, DDA_SS and DDA_FF mV pp at tt,
+slave_cm (40 uA pp into 100 kOhm, limit 50 mV pp) at 11.4, 15.8 and 11.3 mV pp at tt,
 ss_cold and ff_hot (33.6, 35.4 and 35.1 at 0d96467).
 
 Planted faults, each a patch applied by signoff to a copy (tests/faults/), all caught in that run:
@@ -142,40 +142,41 @@ Planted faults, each a patch applied by signoff to a copy (tests/faults/), all c
 |---|---|---|
 | logic_half_lsb_off | the controller never raises the half-LSB unit | logic_bench: 2006 failed checks |
 | circuit_rf_width | Rf's width with its digits transposed (1.14 for 1.41 um), moving the model's Gm_M = 1/Rf | drive_tt: 32.3 uA pp (38 to 42) |
-| circuit_q_cap_dropped | the slave's output capacitor on Q left out of the top level | slave_pm: 6.7 deg at ss_cold, 1 kOhm |
+| circuit_q_cap_dropped | the slave's output capacitor on Q left out of the top level | slave_pm: -0.04 deg at ss_cold, 1 kOhm |
 | layout_resistor_end (dda.toml) | the layout script ends the last segment of each split resistor on its body net (VSS) | LVS |
-| circuit_lead_on_pair2 (dda.toml) | pair 1's phase-lead networks wired across pair 2's RS instead (the layout rebuilt from the patched netlist) | slave_cm: LEADFAULT mV pp (limit 50) |
+| circuit_lead_on_pair2 (dda.toml) | pair 1's phase-lead networks wired across pair 2's RS instead (the layout rebuilt from the patched netlist) | slave_cm: 55.7 to 72.9 mV pp (limit 50) |
 
 The model against the transistors at the same corners (the model bench's own figures in the same
 run, the transistor side with the extracted slave and every other block on the schematic;
-doc/model.md): load current into 100 kOhm 39.729 / 39.735 (tt), 35.902 / 35.907 (ss_cold),
-44.689 / 44.701 uA pp (ff_hot); load_ratio 0.417 / 0.392, 0.361 / 0.337, 0.529 / 0.492%; THD
-0.542 / 0.550, 0.482 / 0.532, 0.680 / 0.681%. `make gatesim` (commit a3d4a5a) runs the logic's two
+doc/model.md): load current into 100 kOhm 39.714 / 39.718 (tt), 35.884 / 35.886 (ss_cold),
+44.676 / 44.688 uA pp (ff_hot); load_ratio 0.468 / 0.441, 0.425 / 0.401, 0.568 / 0.527%; THD
+0.540 / 0.553, 0.473 / 0.499, 0.680 / 0.679%; common mode without mismatch 11.8 / 11.9, 15.1 /
+14.8, 13.2 / 13.5 mV pp. `make gatesim` (commit a3d4a5a) runs the logic's two
 benches on the routed netlist: 0 failures, 0 unknown outputs.
 
 The slave's rows side by side, schematic against extracted layout. "Schematic" is `signoff sim
-signoff/destac.toml drive zout loops --corner tt,ss_cold,ff_hot --schematic` at commit e42dba3
-(the circuits of 1b286e2); "extracted" is the clean-clone run above. Every other block is its
-schematic in both.
+signoff/destac.toml drive zout loops --corner tt,ss_cold,ff_hot --schematic` at commit 894f500
+(the circuits and benches of 2fa753c); "extracted" is the clean-clone run above. Every other block
+is its schematic in both.
 
 | Figure | Limit | tt schematic / extracted | ss_cold schematic / extracted | ff_hot schematic / extracted |
 |---|---|---|---|---|
-| cm_100k, worst of 10 samples (mV pp) | at most 50 | 54.1 / 52.7 | 62.8 / 59.7 | 49.5 / 57.6 |
-| Common mode, nominal (mV pp) |  | 29.4 / 34.0 | 29.6 / 31.2 | 37.3 / 41.7 |
-| thd_100k (%) | at most 1 | 0.523 / 0.525 | 0.500 / 0.498 | 0.652 / 0.656 |
-| zout_125k (MOhm) | at least 1 | 7.30 / 6.09 | 7.21 / 6.02 | 7.36 / 6.13 |
-| zout_300k (kOhm, stretch) | at least 500 | 3012 / 2515 | 2993 / 2502 | 2998 / 2505 |
-| slave_pm at 1 kOhm (deg) | at least 45 | 64.0 / 53.3 | 53.7 / 52.7 | 58.1 / 48.9 |
-| slave_pm at 100 kOhm (deg) | at least 45 | 61.8 / 56.3 | 69.2 / 62.3 | 49.4 / 47.6 |
-| master_pm at 1 kOhm (deg) | at least 45 | 66.0 / 65.8 | 53.8 / 53.9 | 73.0 / 73.3 |
-| master_pm at 100 kOhm (deg) | at least 45 | 73.0 / 73.2 | 62.0 / 61.8 | 75.3 / 76.6 |
-| drive_all (uA pp) | 30 to 50 | 39.74 / 39.74 | 35.91 / 35.91 | 44.70 / 44.70 |
+| cm_100k, worst of 10 samples (mV pp) | at most 50 | 36.8 / 32.9 | 40.3 / 40.6 | 38.6 / 29.5 |
+| Common mode, nominal (mV pp) |  | 10.3 / 11.8 | 12.5 / 14.7 | 14.8 / 13.4 |
+| thd_100k (%) | at most 1 | 0.524 / 0.528 | 0.470 / 0.473 | 0.651 / 0.655 |
+| zout_125k (MOhm) | at least 1 | 7.41 / 6.10 | 7.33 / 6.06 | 7.46 / 6.14 |
+| zout_300k (kOhm, stretch) | at least 500 | 3067 / 2535 | 3064 / 2535 | 3041 / 2516 |
+| slave_pm at 1 kOhm (deg) | at least 45 | 65.4 / 51.1 | 52.5 / 49.3 | 64.4 / 50.5 |
+| slave_pm at 100 kOhm (deg) | at least 45 | 65.8 / 61.9 | 75.4 / 67.5 | 54.3 / 54.2 |
+| master_pm at 1 kOhm (deg) | at least 45 | 66.0 / 65.8 | 53.7 / 53.7 | 73.6 / 73.8 |
+| master_pm at 100 kOhm (deg) | at least 45 | 72.6 / 72.7 | 62.1 / 61.8 | 74.6 / 76.2 |
+| drive_all (uA pp) | 30 to 50 | 39.73 / 39.72 | 35.90 / 35.89 | 44.70 / 44.69 |
 
-The drawn slave costs phase margin (its summing nodes and mirror diodes carry 30 to 50 fF of
-wiring where the schematic has none), output impedance (about 60 fF more on P) and 1.6 to 4.6 mV
-pp of nominal common mode; the design notes (items 52 to 55) say where it comes from. The worst
-mismatch sample differs between the two because the extracted netlist's devices draw their
-mismatch in another order.
+The drawn slave costs phase margin (its summing nodes and mirror diodes carry wiring where the
+schematic has none; 14 deg at tt, 1 kOhm), output impedance (about 60 fF more on P) and 1.5 to
+2.2 mV pp of nominal common mode at tt and ss_cold; the design notes (items 52 to 55, 65) say
+where it comes from. The worst mismatch samples differ between the two because the extracted
+netlist's devices draw their mismatch in another order.
 
 ## Set-up and use
 
@@ -214,7 +215,18 @@ Other targets, none of them in CI:
 
 ## Run times
 
-On 8 cores, at commit 1b286e2 unless the row names another:
+Judge the sign-off's cost by CPU time summed over its runs: wall time differs almost threefold
+between machines, and a later machine may have 2 cores, where CI must finish within 120 minutes.
+CPU times are from /usr/bin/time (every process a command started). On 8 cores:
+
+| Run | Wall time | CPU time |
+|---|---|---|
+| `.ci/run` on a clean clone at 2fa753c, empty HOME, CI=true, nothing else running (tests, both sign-off runs with the model and flow benches, pending list) | 680 s (11.3 min), ending SIGNOFF PASS (dda) and SIGNOFF OPEN (destac), exit 0 | 4628 s (77 core-min): about 39 min on 2 such cores, and about 104 min on 2 cores of a machine 2.7 times slower |
+| the destac spec check, `signoff run signoff/destac.toml --only spec -j 4`, at 331f539 (this revision's circuits and benches), beside the next row | 900 s | 3664 s |
+| the same check at 5bf6233 (0d96467's circuits and benches), beside the row above | 1668 s | 6794 s: the spec check's CPU time fell by 46% (design notes, item 69) |
+| the same check at 5bf6233, -j 3, beside three other simulation jobs | 2283 s | 6609 s |
+
+Earlier runs, on 8 cores, at commit 1b286e2 unless the row names another:
 
 | Run | Wall time |
 |---|---|
