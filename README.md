@@ -61,11 +61,14 @@ its command, commit and source at its foot.
 
 | Figure | What | Run |
 |---|---|---|
-| [doc/curve_frequency.png](doc/curve_frequency.png) | load current into 1 kOhm and 100 kOhm, and the differential output impedance, 10 kHz to 1 MHz, at tt, ss_cold and ff_hot | `make curves` at commit f894fe3, extracted slave |
-| [doc/curve_cm_samples.png](doc/curve_cm_samples.png) | the load's common mode of each mismatch sample (row cm_100k) against its 50 mV pp limit | the clean-clone CI run at f894fe3, extracted slave |
-| [doc/curve_calibration.png](doc/curve_calibration.png) | RST_N, the trim code, CMP, DONE, CAL, the current through Rcal and then the load current, at tt | `make curves` at commit f894fe3, extracted slave |
+| [doc/curve_frequency.png](doc/curve_frequency.png) | load current into 1 kOhm and 100 kOhm, and the differential output impedance, 10 kHz to 1 MHz, at tt, ss_cold and ff_hot | `make curves` at commit 894f500, extracted slave |
+| [doc/curve_cm_samples.png](doc/curve_cm_samples.png) | the load's common mode of each mismatch sample (row cm_100k) against its 50 mV pp limit | the clean-clone CI run at 2fa753c, extracted slave |
+| [doc/curve_calibration.png](doc/curve_calibration.png) | RST_N, the trim code, CMP, DONE, CAL, the current through Rcal and then the load current, at tt | `make curves` at commit 894f500, extracted slave |
 | [doc/curve_thd_amplitude.png](doc/curve_thd_amplitude.png) | THD against load current, 5 to 50 uA pp into 100 kOhm, model at three corners and transistors at tt | `make model-thd` at commit f894fe3 |
 | [doc/curve_trim_transfer.png](doc/curve_trim_transfer.png) | DC current against trim code at tt, ss_cold and ff_hot | `make model-trim` at commit f894fe3, schematic |
+
+The two model records were not rerun for the slave's third revision: they show the circuits of
+f894fe3 (the THD is the master's; the trim transfer does not involve the slave).
 
 ## Results
 
