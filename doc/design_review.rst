@@ -167,7 +167,8 @@ clean-clone run that the README's results table names, with the slave extracted.
        tails sized against slave_pm at both loads (item 71)
      - loops at both loads, every corner, extracted slave; ``make steer-loop``
      - slave_pm at least 49.3 deg (ss_cold, 1 kOhm; limit 45, aim 50) against 47.6 before; pair 2's
-       steering carries 6 to 21% of the loop gain at the crossover and 1.3 to 1.8% at 125 kHz;
+       steering carries 6 to 21% of the loop gain at the crossover and 1.3 to 1.8% at 125 kHz
+       (``make steer-loop`` on the extracted slave of 0d96467, design notes item 64);
        the nominal CM's quadrature part -0.5 / -4.0 / +4.0 mV pp (tt / ss_cold / ff_hot) against
        20.9 / 20.3 / 22.3
    * - T2
@@ -203,6 +204,7 @@ clean-clone run that the README's results table names, with the slave extracted.
      - The split corrected in the plan; the third revision's changes draw no current
      - ``make supply-split`` (benches/blocks/supply.sp: 0 V sources in the deck's own copy of the
        top level's wiring, tt, 40 uA pp into 100 kOhm)
-     - ddta 91.2, dda 50.3, trimdac 2.25, comparator 0.0001, calsw 0.00004, IREF 5.05 uA; 148.8 in
-       all against the drive's 148.78 uA (supply row, limit 150), unchanged by the phase lead, the
-       headroom and the tails
+     - ``make supply-split`` with the circuits of 71e6ec4, slave extracted: ddta 91.16, dda 50.37,
+       trimdac 2.25, comparator 0.0001, calsw 0.00004, IREF 5.05 uA; 148.83 in all against the
+       drive's 148.78 uA (supply row, limit 150). With the slave of 0d96467 the same bench read
+       dda 50.33 and 148.80 in all: the phase lead, the headroom and the tails draw no current

@@ -14,12 +14,14 @@ and the cells, and judges the figures. Block benches for sizing (`benches/blk_*.
 | Supplies | VDD and VDDD from the corner |
 | IREF | 5 uA sourced from VDD (counted in the supply current), 20 MOhm shunt |
 | VREF | VDD/2 through 1 kOhm |
-| CLK, RST_N | on VDDD through 50 Ohm with 5 ns edges; 1 MHz; RST_N released at `trel` = 5 us, after start-up (the supplies are flat from an operating point; design notes, item 69) |
+| CLK, RST_N | on VDDD through 50 Ohm with 5 ns edges; 1 MHz; RST_N released at `trel` = 2 us, after start-up (the supplies are flat from an operating point; design notes, item 69) |
 | Controller | `rtl/calctl.sv` built by Verilator into `build/cosim/`, run in d_cosim; its outputs restored by kit sky130_fd_sc_hd cells on VDDD, as the routed logic would drive them |
 
 The deck that includes the harness defines `trel` and the input sources on INP and INN. Control
 sections read VDDD and the release time from the nodes `vddd` and `ptrel`, because braces are not
 evaluated there.
+The whole-circuit decks (cal, drive, ratio, the sequence record) integrate with the trapezoidal
+rule and the KLU solver; the figures agree with gear and the default solver (design notes, item 69).
 
 The bench's electrode switches (`benches/esw.sp`, not part of the IP) connect P and Q to the load
 through kit transmission gates of 40 um n-channel and 120 um p-channel devices at L = 0.5 um. The
@@ -30,8 +32,8 @@ load's common mode includes i (Ron(V_P) - Ron(V_Q)) / 2, so Ron is kept small an
 
 | Bench | Circuit and sequence | Prints |
 |---|---|---|
-| cal | Input at mid-scale, only Rcal across P and Q. RST_N released at 5 us; the run stops 1 us after DONE, before CAL falls. | `done_us`, `idc_before_ua` (mid-code, before the first trial), `idc_after_ua` (final code, CAL high) |
-| drive | Calibration, then the electrode switches close at DONE (through the project's level shifter) and a 40 mV pp differential sine at 125 kHz starts at `ton` = 21.5 us; the deck checks DONE against `ton`. One period settles, two are measured. | `idd_ua`; `benches/waveform.py --split` adds `iload_uapp`, `thd_pct`, `cm_mvpp` and the CM's parts: `cm_h1_inphase_mvpp` and `cm_h1_quad_mvpp` (the fundamental in phase with V(P) - VREF and in quadrature, signed, + where the CM rises with P or leads it), `cm_h2_mvpp` (second harmonic), `cm_even_mvpp` (pp of harmonics 2, 4, ... 10 together) |
+| cal | Input at mid-scale, only Rcal across P and Q. RST_N released at 2 us; the run stops 1 us after DONE, before CAL falls. | `done_us`, `idc_before_ua` (mid-code, before the first trial), `idc_after_ua` (final code, CAL high) |
+| drive | Calibration, then the electrode switches close at DONE (through the project's level shifter) and a 40 mV pp differential sine at 125 kHz starts at `ton` = 18.5 us; the deck checks DONE against `ton`. One period settles, two are measured. | `idd_ua`; `benches/waveform.py --split` adds `iload_uapp`, `thd_pct`, `cm_mvpp` and the CM's parts: `cm_h1_inphase_mvpp` and `cm_h1_quad_mvpp` (the fundamental in phase with V(P) - VREF and in quadrature, signed, + where the CM rises with P or leads it), `cm_h2_mvpp` (second harmonic), `cm_even_mvpp` (pp of harmonics 2, 4, ... 10 together) |
 | ratio | One calibration, then 1 kOhm (1 + 2 periods) and 100 kOhm (1 + 2 periods) in one transient: a 1.0101 kOhm load beside the 100 kOhm one is switched out at `ton` + 24 us. | `code_at_done` (the code at the DAC's pins); `deviation_pct` = abs(I100k / I1k - 1) x 100 |
 | zout | `.ac` on the core, CAL low, mid-code. A 1 A test current enters P and leaves Q; the DC path (100 kOhm) carries a 0 V sense source, and Z = V(P,Q) / (I_test - I_path), so the path's value does not enter the figure (review F7). Last, the same over 10 kHz to 1 MHz (20 points a decade) into `zout_curve.txt` for the datasheet's curve. | `zdiff_125k_mohm`, `zdiff_300k_kohm` |
 | loops | Three copies of the core, each with one Tian probe: the replica leg's drain into X (master), the return's output into Y (return), the class-AB drains into Q (slave, both paths of review F8). Load between P and Q. | `master_pm_deg`, `return_pm_deg`, `slave_pm_deg`, DC gains, crossovers, `core_idle_ua` |

@@ -79,7 +79,7 @@ passes the controller's two benches with the kit's cell models at unit delay (`m
 | Temperature | -20 | 27 | 85 | C | corners ss_cold (-20 C, 3.0 V) and ff_hot (85 C, 3.6 V) |
 | IREF | | 5 | | uA | sunk by the IP |
 | VREF | | VDD/2 | | V | |
-| Input differential amplitude | | 40 | 46 | mV pp | 1 uA pp per mV pp at tt; 46 mV pp is the largest input that keeps THD within 1% at every corner (ff_hot into 100 kOhm sets it, 51.2 uA pp there) |
+| Input differential amplitude | | 40 | 46 | mV pp | 1 uA pp per mV pp at tt; 46 mV pp is the largest input that keeps THD within 1% at every corner (ff_hot into 100 kOhm sets it, 51.2 uA pp there; copies of the swing bench, circuits of 71e6ec4, extracted slave) |
 | Input common mode | | VREF | | V | |
 | Drive frequency | | 125 | | kHz | the rows are taken at 125 kHz; curves below 10 kHz to 1 MHz |
 | CLK frequency | | 1 | | MHz | calibration takes 16.5 cycles after release, at most 50 us |
@@ -141,8 +141,8 @@ Sources:
 ### Supply current by block
 
 `make supply-split` (benches/blocks/supply.sp: each block's VDD through its own 0 V source in the
-deck's copy of the top level's wiring; tt, 3.3 V, 40 uA pp into 100 kOhm, trim at mid-code; commit
-71e6ec4, the slave extracted, the other blocks on the schematic):
+deck's copy of the top level's wiring; tt, 3.3 V, 40 uA pp into 100 kOhm, trim at mid-code; the
+circuits of 71e6ec4, the slave extracted, the other blocks on the schematic):
 
 | Block | Current from VDD (uA) |
 |---|---|
@@ -237,8 +237,8 @@ clean-clone CI at 2fa753c, extracted slave, other blocks on the schematic).
   samples a corner, within the 50 mV pp limit (clean-clone CI at 2fa753c, extracted slave, other
   blocks on the schematic). What is left at the worst sample is a fundamental in phase with P
   (27 to 36 mV pp): the offsets of the slave's active halves, which differ between the two half
-  cycles. Into 1 kOhm at 50 uA pp the swing bench reads 20 to 26 mV pp (CAL low, trim at
-  mid-code, no mismatch); no other load was simulated for this row.
+  cycles. Into 1 kOhm at 50 uA pp the swing bench of the same run reads 20 to 26 mV pp (CAL low,
+  trim at mid-code, no mismatch); no other load was simulated for this row.
 - **Amplitude above 40 uA pp.** The model's THD (`make model-thd`, commit f894fe3) rises from
   0.54% at 40 uA pp to 0.88% (tt), 1.04% (ss_cold) and 0.92% (ff_hot) at 50 uA pp into 100 kOhm,
   where P's low crest comes within 0.25 V of VSS at ss_cold (the model's record). On transistors
@@ -247,7 +247,7 @@ clean-clone CI at 2fa753c, extracted slave, other blocks on the schematic).
   at 2fa753c, extracted slave). The largest input that keeps THD within 1% at every corner is
   46 mV pp: at ff_hot it drives 51.2 uA pp into 100 kOhm at 0.997%, and 47 and 48 mV pp read 1.11
   and 1.25% (copies of the swing bench's ff_hot deck with its fixed input at 46, 47 and 48 mV pp,
-  commit 71e6ec4, extracted slave; 0.85, 0.96 and 1.10% into 1 kOhm). Keep I_pp |Z_L| under about
+  the circuits of 71e6ec4, extracted slave; 0.85, 0.96 and 1.10% into 1 kOhm). Keep I_pp |Z_L| under about
   4.5 V pp at 3.0 V if THD matters.
 - **Noise.** The output current noise density at 125 kHz is about 59 pA/rtHz at tt (47 to 75 over
   corners; noise row, clean-clone CI at 2fa753c, extracted slave, other blocks on the schematic), an estimate from .noise at the drive's operating point: ngspice has no periodic
@@ -265,7 +265,7 @@ Each plot names its run in its caption; scripts/curves.py generates them.
 
 ![common mode over the mismatch samples at each corner](curve_cm_samples.png)
 
-The drawn slave core (288.9 x 491.5 um), from `make picture` at commit 71e6ec4:
+The drawn slave core (288.9 x 491.5 um), from `make picture` with the layout script and netlist of 71e6ec4:
 
 ![dda_core layout](dda_core_layout.png)
 

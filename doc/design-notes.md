@@ -1035,7 +1035,7 @@ and the even harmonics (items 67, 68), then the tails' match and the attempts on
     current 49.0 to 49.9 uA pp at every corner and load. THD at 50 uA pp: 0.60 / 0.84% (tt,
     1 kOhm / 100 kOhm), 0.56 / 1.047% (ss_cold), 0.71 / 0.86% (ff_hot); at the fixed input 0.60 /
     0.84, 0.36 / 0.63 and 1.53 / 1.70% (`signoff sim signoff/destac.toml swing --corner
-    tt,ss_cold,ff_hot` at commit 71e6ec4, extracted slave). So the miss moved from ff_hot's
+    tt,ss_cold,ff_hot` with the circuits of 71e6ec4, extracted slave). So the miss moved from ff_hot's
     fixed input (too much current for the 30 uA legs) to ss_cold at 50 uA pp and 3.0 V, where
     P's low crest comes to about 0.28 V and the output leg compresses; the model's record read the
     same, 1.044% (make model-thd, item 38 and doc/model.md). The largest input that keeps 1% at
@@ -1073,22 +1073,23 @@ and the even harmonics (items 67, 68), then the tails' match and the attempts on
     RS and the MIM are both high. At 68 fF (the quadrature moves about -0.3 mV pp a fF) it reads
     -0.46 / -4.04 / +3.95. Kept: attempt 7.
 
-    The final split (the clean-clone run named in the README):
+    The final split (the clean-clone run at 2fa753c, trapezoidal integration, item 69; attempt 7's
+    run above used gear):
 
     | Corner | Worst sample | cm_mvpp | In phase | Quadrature | 2nd harmonic | Even harmonics |
     |---|---|---|---|---|---|---|
-    | tt | 7 | 32.8 | +31.4 | -4.0 | 6.6 | 9.8 |
-    | ss_cold | 7 | 40.5 | +36.1 | -8.1 | 7.1 | 9.2 |
+    | tt | 7 | 32.9 | +31.4 | -4.0 | 6.6 | 9.8 |
+    | ss_cold | 7 | 40.6 | +36.1 | -8.1 | 7.1 | 9.2 |
     | ff_hot | 7 | 29.5 | +27.0 | +0.9 | 5.3 | 11.0 |
     | tt, nominal | | 11.8 | -2.8 | -0.5 | 4.7 | 7.0 |
-    | ss_cold, nominal | | 14.8 | -3.6 | -4.0 | 5.5 | 7.7 |
-    | ff_hot, nominal | | 13.3 | -1.8 | +4.0 | 3.5 | 7.3 |
+    | ss_cold, nominal | | 14.7 | -3.6 | -4.0 | 5.5 | 7.7 |
+    | ff_hot, nominal | | 13.4 | -1.8 | +4.0 | 3.5 | 7.3 |
 
     Against the plan's third-revision budget (architecture, section 3): quadrature at most 5 mV pp
     nominal, met at every corner; even harmonics at most 10 nominal, met (7.0 to 7.7); second
     harmonic at most 15 at the worst sample, met (7.1); in-phase fundamental at most 20 at the
     worst sample, missed (27.0 to 36.1); 40 mV pp at the worst sample, met at tt and ff_hot and
-    missed by 0.5 mV at ss_cold. The row itself (50 mV pp) is met at every corner. What is left
+    missed by 0.6 mV at ss_cold. The row itself (50 mV pp) is met at every corner. What is left
     is the in-phase part: sample 7 is the worst at all three corners, so it is one draw of the
     tails' side-to-side match, whose offset (dI/I)(I_half/2) RS / 2 flips between the half
     cycles (item 44's analysis). More tail area slows pair 2's steering inside the slave's loop
