@@ -63,13 +63,13 @@ def cm_split(cm, ref, periods, count=10):
     r = phasor(ref, periods)
     if abs(r) <= 0:
         raise ValueError("no fundamental in the reference")
-    c = phasor(cm, periods) * abs(r) / r
     n = len(cm)
+    spec = np.fft.rfft(cm) * 2 / n
+    c = spec[periods] * abs(r) / r
     u = np.arange(n) / n
-    even = sum((phasor(cm, periods, k) * np.exp(2j * math.pi * k * u)).real
-               for k in range(2, count + 1, 2))
+    even = sum((spec[k * periods] * np.exp(2j * math.pi * k * u)).real for k in range(2, count + 1, 2))
     return {"cm_h1_inphase_mvpp": 2e3 * c.real, "cm_h1_quad_mvpp": 2e3 * c.imag,
-            "cm_h2_mvpp": 2e3 * abs(phasor(cm, periods, 2)), "cm_even_mvpp": 1e3 * pp(even)}
+            "cm_h2_mvpp": 2e3 * abs(spec[2 * periods]), "cm_even_mvpp": 1e3 * pp(even)}
 
 
 def thd_pct(y, periods):
