@@ -225,7 +225,8 @@ CPU times are from /usr/bin/time (every process a command started). On 8 cores:
 | Run | Wall time | CPU time |
 |---|---|---|
 | `.ci/run` on a clean clone at 2fa753c, empty HOME, CI=true, nothing else running (tests, both sign-off runs with the model and flow benches, pending list) | 680 s (11.3 min), ending SIGNOFF PASS (dda) and SIGNOFF OPEN (destac), exit 0 | 4628 s (77 core-min): about 39 min on 2 such cores, and about 104 min on 2 cores of a machine 2.7 times slower |
-| the same at 4ad296c (the final documents; the same circuits, benches and table) | 539 s (9.0 min), the same verdicts, exit 0 | 3540 s (59 core-min) |
+| the same at 695a1cf (documents and the post script's one-spectrum split; the same circuits, benches and table) | 586 s (9.8 min), the same verdicts, exit 0 | 3871 s (65 core-min) |
+| the same at 4ad296c (the same circuits, benches and table) | 539 s (9.0 min), the same verdicts, exit 0 | 3540 s (59 core-min) |
 | the destac spec check, `signoff run signoff/destac.toml --only spec -j 4`, at 331f539 (this revision's circuits and benches), beside the next row | 900 s | 3664 s |
 | the same check at 5bf6233 (0d96467's circuits and benches), beside the row above | 1668 s | 6794 s: the spec check's CPU time fell by 46% (design notes, item 69) |
 | the same check at 5bf6233, -j 3, beside three other simulation jobs | 2283 s | 6609 s |
