@@ -1,6 +1,7 @@
 blk_ddta_leg: output leg current against V(P)
 .param vdd=3.3
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../circuit/ddta_core.sp
 .include ../circuit/ddta.sp
 
 .subckt legdut p params: vs=3.3

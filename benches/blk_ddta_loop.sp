@@ -1,6 +1,7 @@
 blk_ddta_loop: master and return loops, Tian probes
 .param vdd=3.3
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../circuit/ddta_core.sp
 .include ../circuit/ddta.sp
 .param inj=0
 Vdd vdd 0 {vdd}

@@ -1,6 +1,7 @@
 blk_ddta_tran: master at 125 kHz, current and THD
 .param vdd=3.3
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../circuit/ddta_core.sp
 .include ../circuit/ddta.sp
 .param f0=125k
 

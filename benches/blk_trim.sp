@@ -3,6 +3,7 @@ blk_trim: trim transfer through the master
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .option wnflag=1
 .include ../circuit/bias.sp
+.include ../circuit/ddta_core.sp
 .include ../circuit/ddta.sp
 .include ../circuit/lvlshift.sp
 .include ../circuit/trimdac.sp

@@ -1,5 +1,6 @@
 * destac_core: the analog core, leaf cells wired
 .include dda.sp
+.include ddta.sp
 .subckt destac_core vdd vss vddd iref vref inp inn p q clk en cal t0 t1 t2 t3 t4 t5 th cmp
 Xbias vdd vss iref ibm ibs ibd bias
 Xddta vdd vss inp inn vref p fa fb ibm ddta

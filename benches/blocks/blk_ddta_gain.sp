@@ -1,6 +1,7 @@
 blk_ddta_gain: master gain against one matched group
 .param vdd=3.3
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../../circuit/ddta_core.sp
 .include ../../circuit/ddta.sp
 Vdd vdd 0 {vdd}
 Vrs vrs 0 {vdd/2}
