@@ -13,7 +13,15 @@ Vrst rst0 0 pwl(0 0 {trel} 0 {trel+5n} {vddd} {tpulse} {vddd} {tpulse+5n} 0 {tpu
 Rrst rst0 rst_n 50
 Vptrel ptrel 0 {trel}
 
-Xcore vdd 0 vddd iref vref inp inn p q clk en cal t0 t1 t2 t3 t4 t5 th cmp destac_core
+* amplitude setting AMP[1:0] held at amp; from tamp a bench may count it up by one every tstep
+.param amp=0 tamp=1 tstep=1
+.param bit0='amp - 2 * floor(amp / 2)' bit1='floor(amp / 2)'
+Vamp0 amp0_drive 0 pulse({vddd*bit0} {vddd*(1-bit0)} {tamp} 5n 5n {tstep-5n} {2*tstep})
+Vamp1 amp1_drive 0 pulse({vddd*bit1} {vddd*(1-bit1)} {tamp+tstep*(1-bit0)} 5n 5n {2*tstep-5n} {4*tstep})
+Ramp0 amp0_drive amp0 50
+Ramp1 amp1_drive amp1 50
+
+Xcore vdd 0 vddd iref vref inp inn p q clk en cal t0 t1 t2 t3 t4 t5 th cmp amp0 amp1 destac_core
 
 * --- calibration controller (logic) -----------------------------------------------------
 actl_in [cmp rst_n clk] [d_cmp d_rst d_clk] ctl_adc

@@ -2,6 +2,7 @@ loops: Tian probes of the three feedback loops
 .param vdd=3.3 vddd=1.8 rload=100k
 .param inj=0
 .include ../circuit/destac_core.sp
+.include lcore.sp
 
 Vvdd vdd 0 {vdd}
 Vvddd vddd 0 {vddd}
@@ -14,29 +15,16 @@ Rinn vref inn 1k
 Vt5 t5 0 {vddd}
 Vlo lo 0 0
 
-.subckt lcore vdd vddd vref inp inn t5 lo xd x yd y qd q p
-Iiref vdd iref 5u
-Riref vdd iref 20meg
-Xbias vdd 0 iref ibm ibs ibd bias
-Xddta vdd 0 inp inn vref p fa fb ibm xd x yd y ddta_core
-Xdda vdd 0 p vref qd q ibs dda_core
-Xtrim vdd 0 vddd lo lo lo lo lo t5 lo ibd fa fb trimdac
-Xcmp vdd 0 vddd ca cb lo lo cmp comparator
-Xsw vdd 0 vddd lo vref p q ca cb calsw
-Xw 0 p q fa fb ca cb destac_wires
-Rl p q {rload}
-.ends lcore
-
 * master probe
-Xm vdd vddd vref inp inn t5 lo xm xmp ym ym qm qm pm lcore
+Xm vdd vddd vref inp inn t5 lo xm xmp ym ym qm qm pm lo lo lcore
 Vim xmp xm dc 0 ac {1-inj}
 Iim 0 xmp dc 0 ac {inj}
 * return probe
-Xr vdd vddd vref inp inn t5 lo xr xr yr yrp qr qr pr lcore
+Xr vdd vddd vref inp inn t5 lo xr xr yr yrp qr qr pr lo lo lcore
 Vir yrp yr dc 0 ac {1-inj}
 Iir 0 yrp dc 0 ac {inj}
 * slave probe
-Xs vdd vddd vref inp inn t5 lo xs xs ys ys qs qsp ps lcore
+Xs vdd vddd vref inp inn t5 lo xs xs ys ys qs qsp ps lo lo lcore
 Vis qsp qs dc 0 ac {1-inj}
 Iis 0 qsp dc 0 ac {inj}
 * reference copy: destac_core itself, unprobed, on its own supply, with the same load and levels;
@@ -45,7 +33,7 @@ Iis 0 qsp dc 0 ac {inj}
 Vvddr vddr 0 {vdd}
 Iirefr vddr irefr 5u
 Rirefr vddr irefr 20meg
-Xref vddr 0 vddd irefr vref inp inn pref qref lo lo lo lo lo lo lo lo t5 lo cmpr destac_core
+Xref vddr 0 vddd irefr vref inp inn pref qref lo lo lo lo lo lo lo lo t5 lo cmpr lo lo destac_core
 Rlr pref qref {rload}
 
 .control

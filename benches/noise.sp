@@ -14,7 +14,7 @@ Rinn vref inn 1k
 Vt5 t5 0 {vddd}
 Vlo lo 0 0
 
-Xcore vdd 0 vddd iref vref inp inn p q lo lo lo lo lo lo lo lo t5 lo cmp destac_core
+Xcore vdd 0 vddd iref vref inp inn p q lo lo lo lo lo lo lo lo t5 lo cmp lo lo destac_core
 Rload p q 1k noisy=0
 
 .control

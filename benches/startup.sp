@@ -14,7 +14,7 @@ Vt5 t5 0 pwl(0 0 10u {vddd})
 Vcal cal 0 pwl(0 0 10u {vddd})
 Vlo lo 0 0
 
-Xcore vdd 0 vddd iref vref inp inn p q lo lo cal lo lo lo lo lo t5 lo cmp destac_core
+Xcore vdd 0 vddd iref vref inp inn p q lo lo cal lo lo lo lo lo t5 lo cmp lo lo destac_core
 
 .save v(p) v(q) v(vref) v(xcore.ibm)
 .tran 10n 50u uic

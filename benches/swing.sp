@@ -19,7 +19,7 @@ Rinp inp0 inp 1k
 Rinn inn0 inn 1k
 Vt5 t5 0 {vddd}
 Vlo lo 0 0
-Xcore vdd 0 vddd iref vref inp inn p q lo lo lo lo lo lo lo lo t5 lo cmp destac_core
+Xcore vdd 0 vddd iref vref inp inn p q lo lo lo lo lo lo lo lo t5 lo cmp lo lo destac_core
 
 Von on 0 {vdd}
 Vonb onb 0 0

@@ -83,6 +83,44 @@ def pp(y):
     return float(np.max(y) - np.min(y))
 
 
+SETTINGS = (("full", 1), ("half", 2), ("quarter", 4), ("eighth", 8))
+
+
+def setting_figures(tab, start, step, periods, current, vddd_level):
+    """The amplitude bench: one window a setting (AMP = 00, 01, 10, 11), the first at start and
+    each next one step later. Per setting: the load current's fundamental against its ideal share
+    of the full scale's, its THD, its DC (mean over whole periods) and the supply current."""
+    t = column(tab, "time")
+    out = {}
+    h1, dc = {}, {}
+    for k, (name, divide) in enumerate(SETTINGS):
+        t0 = start + k * step
+        for bit, col in enumerate(("v(amp0)", "v(amp1)")):
+            _, level = window(t, column(tab, col), t0, periods)
+            want = vddd_level * ((k >> bit) & 1)
+            if abs(float(np.mean(level)) - want) > 0.1 * vddd_level:
+                raise ValueError(f"AMP bit {bit} is not {want:g} V in the {name} window at {t0:.4g} s")
+        _, iw = window(t, column(tab, current), t0, periods)
+        _, idd = window(t, column(tab, "idd"), t0, periods)
+        h1[name] = abs(phasor(iw, periods))
+        dc[name] = float(np.mean(iw))
+        out[f"iload_{name}_uapp"] = pp(iw) * 1e6
+        out[f"thd_{name}_pct"] = thd_pct(iw, periods)
+        out[f"idc_{name}_ua"] = dc[name] * 1e6
+        out[f"idd_{name}_ua"] = float(np.mean(idd)) * 1e6
+        if k:
+            out[f"step_{name}_pct"] = 100 * (h1[name] * divide / h1["full"] - 1)
+    if h1["full"] <= 0:
+        raise ValueError("no fundamental at full scale")
+    reduced = [name for name, _ in SETTINGS[1:]]
+    out["step_error_pct"] = max(abs(out[f"step_{name}_pct"]) for name in reduced)
+    out["thd_worst_pct"] = max(out[f"thd_{name}_pct"] for name, _ in SETTINGS)
+    out["idc_worst_ua"] = max(abs(dc[name]) for name, _ in SETTINGS) * 1e6
+    out["idc_change_ua"] = (max(dc.values()) - min(dc.values())) * 1e6
+    out["idd_worst_ua"] = max(out[f"idd_{name}_ua"] for name, _ in SETTINGS)
+    return out
+
+
 def column(tab, name):
     if name not in tab:
         raise ValueError(f"column {name} missing; have {sorted(tab)}")
@@ -104,12 +142,22 @@ def main(argv=None):
     ap.add_argument("--vref", default="v(vref)")
     ap.add_argument("--fixed-start", type=float,
                     help="swing bench: start of a second window, at the fixed input")
+    ap.add_argument("--step", type=float,
+                    help="amplitude bench: time from one setting's window to the next one's")
+    ap.add_argument("--vddd", type=float, default=float(os.environ.get("SIGNOFF_VDDD", "nan")),
+                    help="amplitude bench: the AMP pins' high level, V (default $SIGNOFF_VDDD)")
     args = ap.parse_args(argv)
     path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.table)
     tab = read_table(path)
     t = column(tab, "time")
     i = column(tab, args.current)
-    if len(args.start) == 1:
+    if args.step is not None:
+        if len(args.start) != 1 or not args.vddd > 0:
+            raise ValueError("the amplitude bench takes one --start, a --step and the VDDD level")
+        for name, value in setting_figures(tab, args.start[0], args.step, args.periods, args.current,
+                                           args.vddd).items():
+            print(f"{name} = {value:.6g}")
+    elif len(args.start) == 1:
         t0 = args.start[0]
         _, iw = window(t, i, t0, args.periods)
         _, la = window(t, column(tab, args.la), t0, args.periods)

@@ -12,8 +12,11 @@ Rinp vref inp 1k
 Rinn vref inn 1k
 Vt5 t5 0 {vddd}
 Vlo lo 0 0
+* AMP: full scale; the control block steps it at the end
+Vamp0 amp0 0 0
+Vamp1 amp1 0 0
 
-Xcore vdd 0 vddd iref vref inp inn p q lo lo lo lo lo lo lo lo t5 lo cmp destac_core
+Xcore vdd 0 vddd iref vref inp inn p q lo lo lo lo lo lo lo lo t5 lo cmp amp0 amp1 destac_core
 
 Itest q p dc 0 ac 1
 Rpath p pathm {rpath}
@@ -57,5 +60,30 @@ let zphase_deg = 180 / pi * cph((v(p) - v(q)) / (1 - i(vpath)))
 set wr_singlescale
 set wr_vecnames
 wrdata zout_curve.txt zdiff_ohm zphase_deg
+
+* each reduced amplitude setting at 125 kHz (the full scale is the figure above)
+let vh = @vvddd[dc]
+set vhigh = $&vh
+alter vamp0 dc = $vhigh
+ac lin 1 125k 125k
+let zdiff_125k_half_mohm = mag((v(p) - v(q)) / (1 - i(vpath))) / 1e6
+print zdiff_125k_half_mohm
+set zhalf = $&zdiff_125k_half_mohm
+alter vamp0 dc = 0
+alter vamp1 dc = $vhigh
+ac lin 1 125k 125k
+let zdiff_125k_quarter_mohm = mag((v(p) - v(q)) / (1 - i(vpath))) / 1e6
+print zdiff_125k_quarter_mohm
+set zquarter = $&zdiff_125k_quarter_mohm
+alter vamp0 dc = $vhigh
+ac lin 1 125k 125k
+let zdiff_125k_eighth_mohm = mag((v(p) - v(q)) / (1 - i(vpath))) / 1e6
+let z = vector(4)
+let z[0] = $znom
+let z[1] = $zhalf
+let z[2] = $zquarter
+let z[3] = zdiff_125k_eighth_mohm
+let zdiff_125k_amp_mohm = vecmin(z)
+print zdiff_125k_eighth_mohm zdiff_125k_amp_mohm
 .endc
 .end

@@ -1,9 +1,10 @@
 * destac_core: the analog core, leaf cells wired
 .include dda.sp
 .include ddta.sp
-.subckt destac_core vdd vss vddd iref vref inp inn p q clk en cal t0 t1 t2 t3 t4 t5 th cmp
+.subckt destac_core vdd vss vddd iref vref inp inn p q clk en cal t0 t1 t2 t3 t4 t5 th cmp amp0 amp1
 Xbias vdd vss iref ibm ibs ibd bias
-Xddta vdd vss inp inn vref p fa fb ibm ddta
+Xatt vdd vss vddd amp0 amp1 inp inn ina inb atten
+Xddta vdd vss ina inb vref p fa fb ibm ddta
 Xdda vdd vss p vref q ibs dda
 Xtrim vdd vss vddd t0 t1 t2 t3 t4 t5 th ibd fa fb trimdac
 Xcmp vdd vss vddd ca cb clk en cmp comparator

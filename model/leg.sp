@@ -13,7 +13,8 @@ Rinp inp0 inp 1k
 Rinn inn0 inn 1k
 Xb vdd 0 iref ibm ibs ibd bias
 Ribs vdd ibs 100k
-Xm vdd 0 inp inn vref p fa fb ibm ddta
+Xa vdd 0 vddd 0 0 inp inn ina inb atten
+Xm vdd 0 ina inb vref p fa fb ibm ddta
 Xt vdd 0 vddd t0 t1 t2 t3 t4 t5 th ibd fa fb trimdac
 Vhi hi 0 {vddd}
 Rt0 0 t0 50

@@ -22,7 +22,8 @@ Vp p ps 0
 
 Xb vdd 0 iref ibm ibs ibd bias
 Ribs vdd ibs 100k
-Xm vdd 0 inp inn vref p fa fb ibm ddta
+Xa vdd 0 vddd 0 0 inp inn ina inb atten
+Xm vdd 0 ina inb vref p fa fb ibm ddta
 Xt vdd 0 vddd t0 t1 t2 t3 t4 t5 th ibd fa fb trimdac
 
 * trim at mid-code with the half-LSB unit on, as after calibration

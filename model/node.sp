@@ -23,7 +23,8 @@ Vsrc pd p 0
 Vmst p pm 0
 
 Xb vdd 0 iref ibm ibs ibd bias
-Xm vdd 0 inp inn vref pm fa fb ibm ddta
+Xa vdd 0 vddd 0 0 inp inn ina inb atten
+Xm vdd 0 ina inb vref pm fa fb ibm ddta
 Xs vdd 0 p vref q ibs dda
 Xt vdd 0 vddd t0 t1 t2 t3 t4 t5 th ibd fa fb trimdac
 Xsw vdd 0 vddd cal vref p q ca cb calsw

@@ -17,7 +17,8 @@ Vps ps 0 {vdd/2}
 Rpm p ps 1k noisy=0
 Xb vdd 0 iref ibm ibs ibd bias
 Ribs vdd ibs 100k
-Xm vdd 0 inp inn vref p fa fb ibm ddta
+Xa vdd 0 vddd 0 0 inp inn ina inb atten
+Xm vdd 0 ina inb vref p fa fb ibm ddta
 Xt vdd 0 vddd t0 t1 t2 t3 t4 t5 th ibd fa fb trimdac
 Vhi hi 0 {vddd}
 Rt0 0 t0 50

@@ -200,3 +200,70 @@ def test_swing_fixed_window(tmp_path, monkeypatch, capsys):
     assert out["iload_uapp"] == pytest.approx(50.0, rel=1e-3)
     assert out["iload_fixed_uapp"] == pytest.approx(56.0, rel=1e-3)
     assert out["thd_fixed_pct"] < 0.01
+
+
+def amp_record(tmp_path, amplitudes, dcs, thirds=(0, 0, 0, 0), idd=(150e-6, 145e-6, 143e-6, 142e-6),
+               bits=None, vddd=1.8, name="a.txt"):
+    # four settings of 9 us each from 13.5 us (the amplitude bench's timing), AMP counting 00..11
+    t = np.linspace(0, 49.5e-6, 12000)
+    k = np.clip(((t - 13.5e-6) // 9e-6).astype(int) + 1, 0, 3)
+    w = 2 * math.pi * F * t
+    a = np.array(amplitudes)[k]
+    i = np.array(dcs)[k] + a * np.sin(w) + np.array(thirds)[k] * a * np.sin(3 * w)
+    code = k if bits is None else np.array(bits)[k]
+    write(tmp_path / name, t, {"iload": i, "idd": np.array(idd)[k], "v(la)": 0 * t, "v(lb)": 0 * t,
+                               "v(amp0)": vddd * (code & 1), "v(amp1)": vddd * (code >> 1 & 1)})
+    return name
+
+
+def amp_run(tmp_path, monkeypatch, capsys, name):
+    return run(tmp_path, monkeypatch, capsys, [name, "--start", "5.5e-6", "--step", "9e-6", "--periods", "1",
+                                               "--vddd", "1.8"])
+
+
+def test_amp_settings_known_steps(tmp_path, monkeypatch, capsys):
+    # half 2% high, quarter exact, eighth 1% low; 1% third harmonic at full scale only
+    amps = [25e-6, 12.75e-6, 6.25e-6, 3.09375e-6]
+    name = amp_record(tmp_path, amps, [0.30e-6, 0.25e-6, -0.40e-6, 0.20e-6], thirds=(0.01, 0, 0, 0))
+    out = amp_run(tmp_path, monkeypatch, capsys, name)
+    assert out["step_half_pct"] == pytest.approx(2.0, abs=0.01)
+    assert out["step_quarter_pct"] == pytest.approx(0.0, abs=0.01)
+    assert out["step_eighth_pct"] == pytest.approx(-1.0, abs=0.01)
+    assert out["step_error_pct"] == pytest.approx(2.0, abs=0.01)
+    assert out["thd_full_pct"] == pytest.approx(1.0, rel=0.01)
+    assert out["thd_worst_pct"] == pytest.approx(1.0, rel=0.01)
+    assert out["idc_quarter_ua"] == pytest.approx(-0.40, abs=1e-3)
+    assert out["idc_worst_ua"] == pytest.approx(0.40, abs=1e-3)
+    assert out["idc_change_ua"] == pytest.approx(0.70, abs=1e-3)
+    assert out["idd_full_ua"] == pytest.approx(150.0, rel=1e-6)
+    assert out["idd_worst_ua"] == pytest.approx(150.0, rel=1e-6)
+    assert out["iload_eighth_uapp"] == pytest.approx(2 * 3.09375, rel=1e-3)
+
+
+@pytest.mark.parametrize("amps,worst", [([25e-6, 12.0e-6, 6.25e-6, 3.125e-6], 4.0),
+                                        ([25e-6, 12.5e-6, 6.25e-6, 3.0e-6], 4.0),
+                                        ([25e-6, 12.5e-6, 6.5e-6, 3.125e-6], 4.0)])
+def test_amp_settings_worst_step_wherever_it_is(tmp_path, monkeypatch, capsys, amps, worst):
+    name = amp_record(tmp_path, amps, [0, 0, 0, 0])
+    out = amp_run(tmp_path, monkeypatch, capsys, name)
+    assert out["step_error_pct"] == pytest.approx(worst, abs=0.01)
+
+
+def test_amp_settings_wrong_count_fails(tmp_path, monkeypatch):
+    # AMP counting in the wrong order (00, 10, 01, 11): the windows are not the settings named
+    name = amp_record(tmp_path, [25e-6, 12.5e-6, 6.25e-6, 3.125e-6], [0, 0, 0, 0], bits=[0, 2, 1, 3])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(ValueError):
+        wave.main([name, "--start", "5.5e-6", "--step", "9e-6", "--periods", "1", "--vddd", "1.8"])
+
+
+def test_amp_settings_need_their_columns_and_level(tmp_path, monkeypatch):
+    t = np.linspace(0, 49.5e-6, 6000)
+    write(tmp_path / "n.txt", t, {"iload": np.sin(2 * math.pi * F * t), "v(la)": 0 * t, "v(lb)": 0 * t})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_VDDD", raising=False)
+    with pytest.raises(ValueError):
+        wave.main(["n.txt", "--start", "5.5e-6", "--step", "9e-6", "--periods", "1", "--vddd", "1.8"])
+    name = amp_record(tmp_path, [25e-6, 12.5e-6, 6.25e-6, 3.125e-6], [0, 0, 0, 0])
+    with pytest.raises(ValueError):
+        wave.main([name, "--start", "5.5e-6", "--step", "9e-6", "--periods", "1"])

@@ -19,7 +19,7 @@ Rinn inn0 inn 1k
 * trim at mid-code, CAL low, controller pins quiet
 Vt5 t5 0 {vddd}
 Vlo lo 0 0
-Xcore vdd 0 vddd iref vref inp inn p q lo lo lo lo lo lo lo lo t5 lo cmp destac_core
+Xcore vdd 0 vddd iref vref inp inn p q lo lo lo lo lo lo lo lo t5 lo cmp lo lo destac_core
 
 * load between P and Q with a 0 V sense source
 Rload p lsense {rload}

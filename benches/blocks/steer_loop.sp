@@ -22,7 +22,8 @@ Vlo lo 0 0
 Iiref vdd iref 5u
 Riref vdd iref 20meg
 Xbias vdd 0 iref ibm ibs ibd bias
-Xddta vdd 0 inp inn vref p fa fb ibm ddta
+Xatt vdd 0 vddd lo lo inp inn ina inb atten
+Xddta vdd 0 ina inb vref p fa fb ibm ddta
 Xdda vdd 0 p vref qd q ibs sp sq dda_steer
 Xtrim vdd 0 vddd lo lo lo lo lo t5 lo ibd fa fb trimdac
 Xcmp vdd 0 vddd ca cb lo lo cmp comparator

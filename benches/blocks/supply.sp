@@ -20,7 +20,9 @@ Riref vdd_iref iref 20meg
 Vbias vdd vdd_bias 0
 Xbias vdd_bias 0 iref ibm ibs ibd bias
 Vddta vdd vdd_ddta 0
-Xddta vdd_ddta 0 inp inn vref p fa fb ibm ddta
+Xddta vdd_ddta 0 ina inb vref p fa fb ibm ddta
+Vatt vdd vdd_att 0
+Xatt vdd_att 0 vddd lo lo inp inn ina inb atten
 Vdda vdd vdd_dda 0
 Xdda vdd_dda 0 p vref q ibs dda
 Vtrim vdd vdd_trim 0
@@ -36,7 +38,7 @@ Vonb onb 0 0
 .include ../esw.sp
 Rload la lb 100k
 
-.save i(vvdd) i(viref) i(vbias) i(vddta) i(vdda) i(vtrim) i(vcmp) i(vsw)
+.save i(vvdd) i(viref) i(vbias) i(vddta) i(vdda) i(vtrim) i(vcmp) i(vsw) i(vatt)
 .tran 20n 24u
 .option method=gear klu
 .control
@@ -50,6 +52,7 @@ meas tran i_dda avg i(vdda) from=8u to=24u
 meas tran i_trim avg i(vtrim) from=8u to=24u
 meas tran i_cmp avg i(vcmp) from=8u to=24u
 meas tran i_sw avg i(vsw) from=8u to=24u
+meas tran i_att avg i(vatt) from=8u to=24u
 let total_ua = -i_total * 1e6
 let iref_ua = i_iref * 1e6
 let bias_ua = i_bias * 1e6
@@ -58,7 +61,8 @@ let dda_ua = i_dda * 1e6
 let trimdac_ua = i_trim * 1e6
 let comparator_ua = i_cmp * 1e6
 let calsw_ua = i_sw * 1e6
-let blocks_sum_ua = iref_ua + bias_ua + ddta_ua + dda_ua + trimdac_ua + comparator_ua + calsw_ua
-print total_ua iref_ua bias_ua ddta_ua dda_ua trimdac_ua comparator_ua calsw_ua blocks_sum_ua
+let atten_ua = i_att * 1e6
+let blocks_sum_ua = iref_ua + bias_ua + ddta_ua + dda_ua + trimdac_ua + comparator_ua + calsw_ua + atten_ua
+print total_ua iref_ua bias_ua ddta_ua dda_ua trimdac_ua comparator_ua calsw_ua atten_ua blocks_sum_ua
 .endc
 .end
