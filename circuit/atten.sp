@@ -31,7 +31,7 @@ XR16 r15 inn vss atten_unit
 * The switches charge only the input gates, at VREF +- 12.5 mV, where one n-channel device with
 * its gate at VDD has about 2.5 kOhm at ss, -20 C, 3.0 V: no p-channel half is needed. At W = 4
 * the four switches that are on add 9 pA/rtHz to the output's 59 at full scale (tt). At most
-* 4 units (125 kOhm) of Thevenin resistance with about 0.35 pF of gate keep each 125 kHz step
+* 4 units (125 kOhm) of Thevenin resistance with about 0.33 pF of gate keep each 125 kHz step
 * within 0.1% of its ratio (benches/blk_atten.sp).
 XMa1  inp a0b ga1 vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=4 nf=1 ad=2 as=2 pd=9 ps=9  $ full scale
 XMa2  p2  a0  ga1 vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=4 nf=1 ad=2 as=2 pd=9 ps=9  $ half

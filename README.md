@@ -17,8 +17,8 @@ doc/datasheet.md is the user guide.
 ## Block diagram
 
 ```
-                 +----------------------- ddta (master) ------------------------+
- INP, INN ------>| n+p input pairs --+                    +-> M_rep -> X -[Rf]- Y |  Y held at VREF
+  AMP[1:0]       +----------------------- ddta (master) ------------------------+
+ INP,INN -atten->| n+p input pairs --+                    +-> M_rep -> X -[Rf]- Y |  Y held at VREF
                  | n+p sense pairs --+-> folded cascode --+         (local return)|
  trimdac -FA,FB->| (X, Y)            |   (dominant pole)  +-> M_out -----------------+--> P
    ^ T[5:0], TH  +-------------------+--------------------+----------------------+  |
@@ -30,7 +30,8 @@ doc/datasheet.md is the user guide.
 ```
 
 Files: `circuit/` (one subcircuit a block: ddta, dda_core with its wrapper dda, bias, trimdac,
-comparator, calsw, and the level shifter lvlshift; `destac_core.sp` wires them), `layout/` (the
+comparator, calsw, the amplitude setting's input attenuator atten (AMP[1:0]), and the level
+shifter lvlshift; `destac_core.sp` wires them), `layout/` (the
 slave core's layout script and its picture script), `rtl/` (calctl.sv and its d_cosim wrapper),
 `benches/` (the row benches; `blk_*.sp` and `blocks/` hold the block benches for sizing and the
 review's tests), `scripts/` (the slave's common-mode ranking, the datasheet's table and curves),

@@ -28,8 +28,8 @@ Typical use: 40 uA pp at 125 kHz into an electrode pair of 1 kOhm to 100 kOhm, u
 ## Block diagram
 
 ```
-                 +----------------------- ddta (master) ------------------------+
- INP, INN ------>| n+p input pairs --+                    +-> M_rep -> X -[Rf]- Y |  Y held at VREF
+  AMP[1:0]       +----------------------- ddta (master) ------------------------+
+ INP,INN -atten->| n+p input pairs --+                    +-> M_rep -> X -[Rf]- Y |  Y held at VREF
                  | n+p sense pairs --+-> folded cascode --+         (local return)|
  trimdac -FA,FB->| (X, Y)            |   (dominant pole)  +-> M_out -----------------+--> P
    ^ T[5:0], TH  +-------------------+--------------------+----------------------+  |
@@ -55,6 +55,7 @@ Typical use: 40 uA pp at 125 kHz into an electrode pair of 1 kOhm to 100 kOhm, u
 | CLK | input | VDDD | 1 MHz clock for the calibration controller |
 | RST_N | input | VDDD | active-low reset; asserting it starts over, releasing it starts calibration |
 | DONE | output | VDDD | high once the trim code is set: connect the electrodes |
+| AMP1, AMP0 | input | VDDD | amplitude setting: 00 full scale (50 uA pp for 50 mV pp), 01 half, 10 quarter, 11 eighth; may change at any time |
 
 Inside the IP the controller `calctl` (rtl/calctl.sv) drives the trim code T[5:0] and TH, CAL
 and EN of the analog core `destac_core` (circuit/destac_core.sp) through level shifters, and
@@ -209,6 +210,79 @@ clean-clone CI at 2fa753c, extracted slave, other blocks on the schematic).
 ![trim transfer](curve_trim_transfer.png)
 
 ![calibration and drive](curve_calibration.png)
+
+## Amplitude setting
+
+AMP[1:0] sets the full scale for the same input: the load current is the input times Gm, and
+AMP divides Gm by 1, 2, 4 or 8.
+
+| AMP1 AMP0 | Gm | Full scale for 50 mV pp in |
+|---|---|---|
+| 00 | 1/Rf (1 mS) | 50 uA pp |
+| 01 | 1/(2 Rf) | 25 uA pp |
+| 10 | 1/(4 Rf) | 12.5 uA pp |
+| 11 | 1/(8 Rf) | 6.25 uA pp |
+
+An attenuator (circuit/atten.sp) sits between the INP and INN pins and the master: a string of
+16 equal poly resistors, 1 MOhm in all, across INP and INN, whose taps at 1, 1/2, 1/4 and 1/8 of
+the differential input reach the master's input gates through n-channel switches. The gates draw
+no current, so each step is a ratio of equal resistors, and the master, Rf and the trim are those
+of the full scale. One calibration therefore serves every setting, and you may change AMP at any
+time, also with the electrodes connected and the input running: the load current takes its new
+amplitude within 1 us, and its DC moves by at most 0.06 uA (below). The string loads your source:
+with 1 kOhm a side, as benched, the full scale is 0.2% lower than without it.
+
+Each setting at its own full scale into 100 kOhm: the input set from a replica of Rf for 50 uA pp
+at AMP = 00 (50.05, 55.47 and 44.37 mV pp at tt, ss_cold and ff_hot), calibrated once at AMP = 00,
+then AMP stepped with the electrodes on (`signoff sim signoff/destac.toml amp` at commit
+d095355; the impedance, margins and noise from zout, loops, loops_amp and noise at the same
+commit; nominal, the slave extracted, the other blocks on the schematic):
+
+| Figure | AMP | tt | ss_cold | ff_hot | Unit |
+|---|---|---|---|---|---|
+| Load current | 00 | 49.36 | 49.00 | 49.33 | uA pp |
+| | 01 | 24.84 | 24.86 | 24.81 | uA pp |
+| | 10 | 12.43 | 12.44 | 12.41 | uA pp |
+| | 11 | 6.216 | 6.220 | 6.209 | uA pp |
+| Step against its ratio (fundamental) | 01 | +0.32 | +0.59 | +0.32 | % |
+| | 10 | +0.38 | +0.65 | +0.39 | % |
+| | 11 | +0.41 | +0.67 | +0.41 | % |
+| THD | 00 | 0.855 | **1.017** | 0.891 | % |
+| | 01 | 0.332 | 0.380 | 0.245 | % |
+| | 10 | 0.146 | 0.227 | 0.081 | % |
+| | 11 | 0.066 | 0.121 | 0.041 | % |
+| DC load current | 00 | 0.294 | 0.280 | 0.330 | uA |
+| | 01 | 0.255 | 0.225 | 0.296 | uA |
+| | 10 | 0.252 | 0.223 | 0.291 | uA |
+| | 11 | 0.251 | 0.222 | 0.290 | uA |
+| Supply current from VDD | 00 | 151.8 | 148.4 | 155.0 | uA |
+| | 01 | 145.3 | 141.7 | 148.6 | uA |
+| | 10 | 142.8 | 139.1 | 146.4 | uA |
+| | 11 | 142.0 | 138.3 | 145.7 | uA |
+| Differential output impedance, 125 kHz | every setting | 6.104 | 6.055 | 6.136 | MOhm |
+| Master loop phase margin, 1 kOhm | 00 / 01 / 10 / 11 | 65.7 / 66.4 / 66.1 / 65.5 | 53.5 / 56.1 / 55.7 / 54.9 | 73.7 / 73.3 / 73.1 / 73.1 | deg |
+| Master loop phase margin, 100 kOhm | 00 / 01 / 10 / 11 | 72.6 / 72.8 / 72.5 / 72.1 | 61.6 / 63.9 / 63.5 / 62.6 | 76.1 / 75.4 / 75.3 / 75.4 | deg |
+| Slave loop phase margin, 1 kOhm | 00 / 01 / 10 / 11 | 51.2 / 51.3 / 51.3 / 51.4 | 49.4 / 49.7 / 49.7 / 49.8 | 50.5 / 50.6 / 50.6 / 50.6 | deg |
+| Slave loop phase margin, 100 kOhm | 00 / 01 / 10 / 11 | 61.9 / 62.1 / 62.1 / 62.0 | 67.5 / 67.7 / 67.7 / 67.7 | 54.1 / 54.3 / 54.3 / 54.3 | deg |
+| Output current noise density, 125 kHz (estimate) | 00 / 01 / 10 / 11 | 59.3 / 87.2 / 81.0 / 72.6 | 48.3 / 73.6 / 68.1 / 60.5 | 75.3 / 105.9 / 99.0 / 89.7 | pA/rtHz |
+
+The project's rows hold the steps within 3% of 1/2, 1/4 and 1/8, the THD within 1%, the DC within
+1 uA and its change between settings within 0.25 uA, the impedance above 1 MOhm and the margins
+above 45 deg at every setting. The full scale's THD at ss_cold, 1.017%, is the one miss: P's low
+crest reaches about 0.28 V at 3.0 V, where the output leg compresses, as for the 50 uA pp row
+below (see [Limitations](#limitations)). The steps read slightly above their ratios because the
+full scale itself is compressed at 100 kOhm; within the attenuator alone they are within 0.07% of
+their ratios at every corner (benches/blk_atten.sp).
+
+Changing AMP after DONE: in the same run the DC load current, averaged over one period at each
+setting, moves by at most 0.043, 0.058 and 0.041 uA at tt, ss_cold and ff_hot. The three reduced
+settings agree within 7 nA; the full scale's slightly higher DC is the rectified distortion of its
+larger swing. No recalibration is needed after a change.
+
+Noise at the reduced settings is higher than at full scale, while the signal is smaller: the
+string's own thermal noise at the tap reaches the master's gates undivided. If the signal-to-noise
+ratio matters more than the amplitude, lower the input at AMP = 00 instead of using a reduced
+setting.
 
 ## Application notes: a hydrogel electrode pair
 

@@ -1097,3 +1097,148 @@ and the even harmonics (items 67, 68), then the tails' match and the attempts on
     leaves slave_pm at 49.3 deg, 4.3 deg above the row, which is about what half again the n
     tails' area would cost. The steering is unchanged, so no recovery row was needed (the plan
     asks for one only where the steering changes).
+
+## The amplitude setting
+
+Items B72 to B79 build the plan's amplitude setting (the plan, section 6; review T3 and T4). The
+figures below are on the schematic of every block except the slave core, which runs extracted,
+at nominal (no mismatch), from `signoff sim signoff/destac.toml BENCH --corner C --samples 0 -j 1`
+on the circuits and benches of commit d095355 unless an item names another.
+
+B72. **The input attenuator.** AMP[1:0] selects 50, 25, 12.5 or 6.25 uA pp for the same input.
+    The plan's way was taken and no other was tried: a string of equal res_high_po units across
+    INP and INN, whose symmetric taps feed the master's input gates through switches. The gates
+    draw no current, so the switches do not enter the gain, the steps are ratios of units, and the
+    master's loop, legs, Rf and DC point are those of the full scale, so one calibration serves
+    every setting.
+    - String: 16 units of W 0.69, L 131.6 um, each 62.5 kOhm with its head (1.000 MOhm in all,
+      checked with an operating point at tt). The taps sit 4, 6 and 7 units from each end, at
+      1/2, 1/4 and 1/8 of the differential input. The kit's Pelgrom term gives 0.37% a unit, so
+      the 1/8 tap's ratio has a sigma near 0.35%, a tenth of the 3% the rows allow.
+    - Load on the input pair's gates: differential Thevenin resistance 125, 94 and 55 kOhm a
+      side at the half, quarter and eighth taps. The half tap's phase against the full scale,
+      1.9 deg at 125 kHz (tt), puts about 0.33 pF on each gate node (both input pairs, the
+      switches and 20 fF of wire), a pole near 4 MHz.
+    - Selection: AMP0 and AMP1 come on VDDD and the project's level shifter takes each to VDD
+      with both polarities. A two-level tree of n-channel switches a side selects the tap, AMP0
+      in the first level and AMP1 in the second, so no decoder is needed (item B73). At VREF
+      +- 12.5 mV one n-channel switch with its gate at VDD has 2.5 kOhm at ss, -20 C, 3.0 V
+      (W 4, L 0.5, operating point), so no p-channel half is needed.
+    - benches/blk_atten.sp (the attenuator and the master with its bias, `.ac` at 125 kHz, each
+      corner's kit sections in a copy of the deck, as blk_trim's text describes) gives each
+      step's gain against its ratio:
+
+      | Corner | Half | Quarter | Eighth | Phase at the half tap | Full-scale gain |
+      |---|---|---|---|---|---|
+      | tt | -0.052% | -0.030% | -0.011% | -1.90 deg | 0.99800 |
+      | ss_cold | -0.067% | -0.038% | -0.015% | -2.14 deg | 0.99818 |
+      | ff_hot | -0.039% | -0.022% | -0.008% | -1.65 deg | 0.99777 |
+
+      The full-scale gain is the string's load on the two 1 kOhm sources (item B75).
+
+B73. **The first selection cost a quarter of every whole-circuit transient.** The first cut
+    decoded the two bits on VDD into four one-hot selects (four NOR2 with an inverter each) and
+    used eight kit transmission gates (n W 2, p W 4), as calsw does: 60 devices with the two
+    level shifters, taking destac_core from 463 to 523 MOS devices. Its amp figures were the final
+    cell's within 0.002% on the steps, with the same load currents and THD to four digits, but the drive bench's deck at tt, run side by side with the deck of b17b956 by
+    plain ngspice, took 52.3 s of CPU against 41.8 s, and the cal deck 24.3 s against 20.8 s.
+    Two variants of the same drive deck, run side by side with the reference (55.7 s): the string
+    alone with the gates tied to INP and INN took 56.2 s, the switches and decoder without the
+    string 64.0 s. So the devices, not the string, cost the time, and every whole-circuit run
+    of the sign-off carries them. Fix: the tree of item B72, 12 n-channel switches and the two
+    shifters, 32 devices, which the shifters' two polarities drive with no decoder.
+
+B74. **The full scale's THD: 50 mV pp is 55 uA pp at ff_hot, and ss_cold misses 1%.** The
+    first amp bench applied a fixed 50 mV pp. At ff_hot (Rf 14% low) that is 54.98 uA pp at full
+    scale and the THD read 1.83% (ss_cold 44.63 uA pp, 0.64%; tt 49.31 uA pp, 0.85%). That input
+    lies above the 46 mV pp that the datasheet allows at every corner, and the setting's full scale
+    is a current, so the bench now sets its input from a replica of Rf, as the swing bench does:
+    12.5 uA times Rf a side, 55.47 mV pp at ss_cold and 44.37 at ff_hot. The full scale then reads
+    0.855, 1.017 and 0.891% at tt, ss_cold and ff_hot. The ss_cold figure misses the project's 1%
+    by the mechanism of row swing_50u (1.047% there, trim at mid-code): P's low crest near 0.28 V
+    at 3.0 V, where the output leg compresses (items 38 and 70). The attenuator plays no part in
+    it (the reduced settings read 0.380, 0.227 and 0.121% there), so no attempt was made here, and
+    row amp_thd stands in signoff/pending with its figure.
+
+B75. **The string's load on the sources at full scale.** The plan gave 0.1% for about 1 MOhm
+    differential; the two 1 kOhm sources are 2 kOhm differential, so the full scale falls by 0.2%.
+    Every other row at AMP = 00 is as it was. The rows' benches at tt, the circuits of b17b956
+    against those of d095355 (`signoff sim ... --corner tt --samples 0`):
+
+    | Bench | Figure | b17b956 | d095355 |
+    |---|---|---|---|
+    | drive | iload_uapp (uA pp) | 39.723 | 39.644 |
+    | drive | thd_pct (%) | 0.52786 | 0.52653 |
+    | drive | cm_mvpp (mV pp) | 11.800 | 11.772 |
+    | drive | idd_ua (uA) | 148.781 | 148.758 |
+    | ratio | deviation_pct (%) | 0.44103 | 0.43917 |
+    | ratio | code_at_done | 32 | 32 |
+    | cal | done_us (us) | 16.506 | 16.506 |
+    | cal | idc_after_ua (uA) | 0.24763 | 0.24763 |
+    | cal | idc_before_ua (uA) | 0.01510 | 0.01510 |
+    | zout | zdiff_125k_mohm (MOhm) | 6.1044 | 6.1044 |
+    | zout | zdiff_300k_kohm (kOhm) | 2535.28 | 2535.29 |
+    | loops, 1 kOhm | master_pm_deg, slave_pm_deg (deg) | 65.821, 51.134 | 65.692, 51.184 |
+    | loops, 100 kOhm | master_pm_deg, slave_pm_deg (deg) | 72.743, 61.879 | 72.620, 61.861 |
+    | loops | return_pm_deg, core_idle_ua | 98.661, 141.562 | 98.657, 141.562 |
+    | startup | settle_us (us) | 0.015 | 0.025 |
+    | swing, 100 kOhm | thd_pct (%), iload_uapp (uA pp) | 0.83911, 49.439 | 0.83258, 49.346 |
+    | swing, 1 kOhm | thd_pct (%), iload_uapp (uA pp) | 0.60042, 49.874 | 0.59482, 49.776 |
+    | noise | density_125k_pa_rthz (pA/rtHz) | 58.624 | 59.301 |
+
+    The noise rises by the four conducting switches (9 pA/rtHz in quadrature, read from the
+    noise deck's contributions, all positive; the first cut's transmission gates gave 59.15 and
+    n-channel switches of W 1 gave 61.56). The start-up figure is a single 10 ns step of the
+    bench's band test at tt either way.
+
+B76. **AMP changed after DONE (review T4).** The amp bench calibrates once at AMP = 00, closes
+    the electrodes (100 kOhm) at DONE with the input running and then steps AMP through 01, 10
+    and 11, each 9 us, reading each setting over the period before the next step. The DC load
+    current (mean over the period) at each setting, uA:
+
+    | Corner | 00 | 01 | 10 | 11 | Largest change |
+    |---|---|---|---|---|---|
+    | tt | 0.2936 | 0.2552 | 0.2516 | 0.2508 | 0.0428 |
+    | ss_cold | 0.2798 | 0.2248 | 0.2226 | 0.2222 | 0.0576 |
+    | ff_hot | 0.3305 | 0.2957 | 0.2908 | 0.2896 | 0.0409 |
+
+    The reduced settings agree within 7 nA, and at tt they equal the cal bench's trim residual
+    (0.2476 uA) within 4 nA; the full scale's excess grows faster than its amplitude (0.004 uA at
+    the half, 0.043 at the full scale, tt), so it is the rectified even-order distortion of the
+    largest swing, not a move of the master's DC point. The bound judged by is 0.25 uA (row
+    amp_dc_change), a quarter of dc_after_trim's 1 uA and about half the trim's LSB at tt: a change
+    under it cannot be told from a trim residual, and a calibration could not improve on it. The
+    largest change is 0.058 uA, so AMP need not be sampled at reset release; the datasheet says it
+    may change at any time. The settling after a step: one period read from 0.5, 1 and 2 us after
+    the step gave the same DC within 0.4 nA and THD within 0.01% (tt, first amp run), so the bench
+    leaves 1 us, and 4 us after DONE (2 us already gave the same figures).
+
+B77. **Loops and output impedance at each setting (review T3).** zout steps AMP after its curve
+    and reads 6.1044 to 6.1046 MOhm at tt (the same to 0.0002 MOhm at ss_cold and ff_hot). The
+    loops_amp bench (the loops bench's master and slave probes in `benches/lcore.sp`, shared with
+    loops) alters AMP and the injections without a reset, 100 kHz to 1 GHz at the loops bench's
+    20 points a decade (the same frequencies). Against the loops bench at AMP = 00 the slave's
+    margin moves by at most 0.4 deg and the master's by -0.9 to +2.6 deg, most at ss_cold into
+    1 kOhm (53.5 deg at 00; 56.1, 55.7 and 54.9 at 01, 10 and 11), its crossover by 2 to 4%. The
+    only change is the impedance behind the input gates (1 kOhm at full scale, 55 to 125 kOhm at
+    the taps); its path into the loop was not traced. The least margins over the settings are
+    the full scale's: 53.5 deg (master) and 49.4 deg (slave), both at ss_cold into 1 kOhm. At
+    ss_cold the loops bench's reference copy reads core_idle_ua 220.1 at both loads, the
+    comparator latch's metastable operating point that the tool notes describe (there seen with
+    1 kOhm only; the first cut of item B73 read 138.1 with 1 kOhm). It is not a row, and the
+    probed copies sit at its operating point (op_dev_mv under 1 uV).
+
+B78. **Noise at the reduced settings.** The noise bench steps AMP after its figure: 59.3 pA/rtHz
+    at full scale, 87.2, 81.0 and 72.6 at 01, 10 and 11 (tt, an estimate from .noise). The
+    string's thermal noise at the tap joins at the gates and is not divided: its differential
+    Thevenin resistance of 250, 188 and 110 kOhm gives 64, 56 and 43 pA/rtHz at the output, which
+    added in quadrature to 59 accounts for the figures. A string of 250 kOhm would halve that
+    noise but take 0.8% off the full scale through the 1 kOhm sources; the plan's 1 MOhm is kept,
+    and the datasheet gives the figures.
+
+B79. **The run time the setting adds.** CPU seconds of the new runs, one process each, from
+    /usr/bin/time around `signoff sim` (d095355): amp 65.1 (tt), 68.2 (ss_cold), 66.7 (ff_hot);
+    loops_amp 44.5 (tt, both loads), 51.9 (ss_cold), 35.5 (ff_hot); zout's AMP steps are three
+    one-point `.ac` runs (12.9 s a run against 13.9 before, within the spread). That is 332 s,
+    9.1% of the 3664 s that the destac spec check took at 331f539 (item 69). The attenuator's 32
+    devices also slow every whole-circuit run: FILL_OVERHEAD.
