@@ -156,7 +156,8 @@ circuits of 71e6ec4, the slave extracted, the other blocks on the schematic):
 | IREF (sunk by the IP, sourced from VDD) | 5.05 |
 | Total | 148.83 |
 
-The supply row's 148.78 uA comes from the drive bench (calibrated trim, extracted slave).
+The supply row's 148.78 uA comes from the drive bench (calibrated trim, extracted slave). The amplitude
+setting's attenuator draws 0.00005 uA (the same bench at commit d095355: 148.81 uA in all).
 
 ### The model
 

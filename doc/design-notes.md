@@ -1241,4 +1241,23 @@ B79. **The run time the setting adds.** CPU seconds of the new runs, one process
     loops_amp 44.5 (tt, both loads), 51.9 (ss_cold), 35.5 (ff_hot); zout's AMP steps are three
     one-point `.ac` runs (12.9 s a run against 13.9 before, within the spread). That is 332 s,
     9.1% of the 3664 s that the destac spec check took at 331f539 (item 69). The attenuator's 32
-    devices also slow every whole-circuit run: FILL_OVERHEAD.
+    devices (destac_core from 463 to 495 MOS devices) also slow every whole-circuit run. The drive
+    and cal decks of b17b956 and d095355 at tt, run by plain ngspice in pairs side by side, four
+    pairs each on the shared machine: drive 46.3, 39.9, 36.3, 38.8 s against 44.1, 44.9, 38.7,
+    44.1 s, cal 25.4, 23.5, 21.9, 21.7 s against 26.7, 26.5, 22.9, 23.3 s. The fastest of each
+    gives +6% for drive and +5.5% for cal; pair by pair the change is -5 to +14%. Counted from
+    this item's per-run times (drive 33 runs, cal 33, ratio 3, swing 6 and the model's ratio
+    transient 3), the transients make about 2900 s of the check, so +6% is about 170 s, and the
+    setting adds about 500 s, 14% of the check (an estimate: the check was not rerun whole),
+    against the 15% that the sign-off may grow by in all. Little is left for the master's
+    extraction. The first cut (item B73) would have added
+    about 25% to those runs alone.
+
+B80. **The model's master and leg decks lost their subcircuit.** With the attenuator in its
+    decks the model bench stopped at tt with "unknown subckt: xm ... ddta". model/master.sp and
+    model/leg.sp name the wrapper `ddta`, which since b17b956 lives in circuit/ddta.sp around the
+    listed cell ddta_core, and neither deck included it (node.sp and noise.sp reach it through
+    destac_core.sp). b17b956's decks and cell list are the same in this respect, so the bench
+    failed there too (not rerun). Fix: both decks include ../circuit/ddta.sp. The model bench at
+    tt then reads amplitude_error_pct 0.0107 (transistors 39.639, model 39.635 uA pp; input
+    39.92 mV pp at the gates after the string's 0.2%), against 0.0102 at 2fa753c; 119.7 s of CPU.
