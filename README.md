@@ -6,8 +6,9 @@ a tactile-sensor chip, built as SKY130 IP on the 3.3 V rail with g5v0d10v5 devic
 a hydrogel electrode pair; a slave DDA unity-gain inverter returns the current and holds the load's
 common mode at mid-supply (active common-mode reduction); after reset a 6-bit SAR trim (StrongARM
 comparator reading a 100 kOhm calibration resistor, SystemVerilog controller) nulls the master's
-DC current. Every analog block is in transistors, the controller runs inside ngspice, and the
-whole circuit calibrates and then drives its load. The slave's core is drawn (a gdstk script
+DC current. AMP[1:0] divides the full scale by 1, 2, 4 or 8 through an input attenuator
+(doc/datasheet.md, "Amplitude setting"). Every analog block is in transistors, the controller
+runs inside ngspice, and the whole circuit calibrates and then drives its load. The slave's core is drawn (a gdstk script
 placing Magic's kit devices); DRC and LVS pass and every whole-circuit row runs on its extracted
 netlist. A Python model (`model/`, doc/model.md) predicts the load current, its distortion, the
 common mode and the noise from block simulations at each corner and is checked against a
