@@ -1139,9 +1139,10 @@ B72. **The input attenuator.** AMP[1:0] selects 50, 25, 12.5 or 6.25 uA pp for t
 B73. **The first selection cost a quarter of every whole-circuit transient.** The first cut
     decoded the two bits on VDD into four one-hot selects (four NOR2 with an inverter each) and
     used eight kit transmission gates (n W 2, p W 4), as calsw does: 60 devices with the two
-    level shifters, taking destac_core from 463 to 523 MOS devices. Its amp figures were the final
-    cell's within 0.002% on the steps, with the same load currents and THD to four digits, but the drive bench's deck at tt, run side by side with the deck of b17b956 by
-    plain ngspice, took 52.3 s of CPU against 41.8 s, and the cal deck 24.3 s against 20.8 s.
+    level shifters, taking destac_core from 463 to 523 MOS devices. Its amp figures were the
+    final cell's within 0.002% on the steps, with the same load currents and THD to four digits,
+    but the drive bench's deck at tt, run side by side with the deck of b17b956 by plain ngspice,
+    took 52.3 s of CPU against 41.8 s, and the cal deck 24.3 s against 20.8 s.
     Two variants of the same drive deck, run side by side with the reference (55.7 s): the string
     alone with the gates tied to INP and INN took 56.2 s, the switches and decoder without the
     string 64.0 s. So the devices, not the string, cost the time, and every whole-circuit run
@@ -1149,7 +1150,7 @@ B73. **The first selection cost a quarter of every whole-circuit transient.** Th
     shifters, 32 devices, which the shifters' two polarities drive with no decoder.
 
 B74. **The full scale's THD: 50 mV pp is 55 uA pp at ff_hot, and ss_cold misses 1%.** The
-    first amp bench applied a fixed 50 mV pp. At ff_hot (Rf 14% low) that is 54.98 uA pp at full
+    first amp bench applied a fixed 50 mV pp. At ff_hot (Rf 887 Ohm) that is 54.98 uA pp at full
     scale and the THD read 1.83% (ss_cold 44.63 uA pp, 0.64%; tt 49.31 uA pp, 0.85%). That input
     lies above the 46 mV pp that the datasheet allows at every corner, and the setting's full scale
     is a current, so the bench now sets its input from a replica of Rf, as the swing bench does:
@@ -1162,7 +1163,7 @@ B74. **The full scale's THD: 50 mV pp is 55 uA pp at ff_hot, and ss_cold misses 
 
 B75. **The string's load on the sources at full scale.** The plan gave 0.1% for about 1 MOhm
     differential; the two 1 kOhm sources are 2 kOhm differential, so the full scale falls by 0.2%.
-    Every other row at AMP = 00 is as it was. The rows' benches at tt, the circuits of b17b956
+    Every other figure at AMP = 00 moves by that much or less, except the noise. The rows' benches at tt, the circuits of b17b956
     against those of d095355 (`signoff sim ... --corner tt --samples 0`):
 
     | Bench | Figure | b17b956 | d095355 |
@@ -1250,8 +1251,10 @@ B79. **The run time the setting adds.** CPU seconds of the new runs, one process
     transient 3), the transients make about 2900 s of the check, so +6% is about 170 s, and the
     setting adds about 500 s, 14% of the check (an estimate: the check was not rerun whole),
     against the 15% that the sign-off may grow by in all. Little is left for the master's
-    extraction. The first cut (item B73) would have added
-    about 25% to those runs alone.
+    extraction. The first cut (item B73) would have added about 25% to those runs alone. A last
+    `signoff sim signoff/destac.toml amp loops_amp zout --corner tt,ss_cold,ff_hot --samples 0
+    -j 3` at commit 36f8008 repeated every figure of the setting's rows to the printed digits
+    (353 s of CPU for its 12 runs, zout included); only amp_thd misses, at ss_cold.
 
 B80. **The model's master and leg decks lost their subcircuit.** With the attenuator in its
     decks the model bench stopped at tt with "unknown subckt: xm ... ddta". model/master.sp and
