@@ -39,7 +39,7 @@ load's common mode includes i (Ron(V_P) - Ron(V_Q)) / 2, so Ron is kept small an
 | zout | `.ac` on the core, CAL low, mid-code. A 1 A test current enters P and leaves Q; the DC path (100 kOhm) carries a 0 V sense source, and Z = V(P,Q) / (I_test - I_path), so the path's value does not enter the figure (review F7). Then the same over 10 kHz to 1 MHz (20 points a decade) into `zout_curve.txt` for the datasheet's curve; last, 125 kHz at AMP = 01, 10 and 11. | `zdiff_125k_mohm`, `zdiff_300k_kohm` (AMP = 00); `zdiff_125k_half_mohm`, `zdiff_125k_quarter_mohm`, `zdiff_125k_eighth_mohm`, `zdiff_125k_amp_mohm` (the least of the four) |
 | loops | Three copies of the core, each with one Tian probe: the replica leg's drain into X (master), the return's output into Y (return), the class-AB drains into Q (slave, both paths of review F8). Load between P and Q. | `master_pm_deg`, `return_pm_deg`, `slave_pm_deg`, DC gains, crossovers, `core_idle_ua` |
 | startup | The core from 0 V with a 10 us ramp of VDD and VDDD, CAL held high, mid-code. Settled is the last time V(P) - V(Q), V(Q) - VREF or the master's bias pin leaves a 10 mV band around its final value, over 40 us. | `settle_us` |
-| noise | `.noise` at the drive's operating point, a noiseless 1 kOhm load; the load's voltage noise over 1 kOhm is the output current noise. ngspice has no periodic noise analysis, so this is an estimate. | `density_125k_pa_rthz` |
+| noise | `.noise` at the drive's operating point, a noiseless 1 kOhm load; the load's voltage noise over 1 kOhm is the output current noise. ngspice has no periodic noise analysis, so this is an estimate. Last, the same at AMP = 01, 10 and 11. | `density_125k_pa_rthz` (AMP = 00); `density_125k_half_pa_rthz`, `density_125k_quarter_pa_rthz`, `density_125k_eighth_pa_rthz` |
 | amp | The amplitude setting (doc/datasheet.md). Calibration at AMP = 00, then the electrode switches close at DONE into 100 kOhm and the input starts at `ton` = 18.5 us, each side 12.5 uA times a replica of Rf at the corner (50 uA pp at full scale, 50 mV pp at 1 kOhm). AMP counts 00, 01, 10, 11 at `ton` + 12, 21 and 30 us; each setting is read over the one period before the next step (4 us after DONE and 1 us after each step settle it). | `input_mvpp`; `benches/waveform.py --step` adds for each setting (full, half, quarter, eighth) `iload_*_uapp`, `thd_*_pct`, `idc_*_ua` (mean over the period), `idd_*_ua`, and `step_*_pct` (the fundamental times 2, 4 or 8 over the full scale's, less 1); then `step_error_pct`, `thd_worst_pct`, `idc_worst_ua`, `idc_change_ua` (largest DC less smallest), `idd_worst_ua`. The script checks that AMP is at the named setting in each window. |
 | loops_amp | The loops bench's master and slave probes (`benches/lcore.sp`, the core that loops uses) at AMP = 01, 10, 11: AMP and the injections are altered in the control block without a reset, 100 kHz to 1 GHz, 20 points a decade. AMP = 00 is the loops bench. | `master_pm_*_deg`, `slave_pm_*_deg` for half, quarter, eighth; `master_pm_amp_deg`, `slave_pm_amp_deg` (the worst) |
 | swing | Trim at mid-code and CAL low (a row about headroom, not offset), into each load. From 0 to 24 us each input side is 12.5 uA times a replica of Rf at the corner (subcircuit ddta_rf carrying 1 uA), so the load current is 50 uA pp at every corner; from 24 to 48 us the fixed 50 mV pp. A leg that runs out of bias current, or an output near a rail, clips a half-wave, which shows as THD. | `rf_ohm`, `input_mvpp`; `thd_pct`, `iload_uapp`, `cm_mvpp` (the 50 uA pp window), `thd_fixed_pct`, `iload_fixed_uapp` (the fixed input) |
