@@ -6,8 +6,9 @@ a tactile-sensor chip, built as SKY130 IP on the 3.3 V rail with g5v0d10v5 devic
 a hydrogel electrode pair; a slave DDA unity-gain inverter returns the current and holds the load's
 common mode at mid-supply (active common-mode reduction); after reset a 6-bit SAR trim (StrongARM
 comparator reading a 100 kOhm calibration resistor, SystemVerilog controller) nulls the master's
-DC current. Every analog block is in transistors, the controller runs inside ngspice, and the
-whole circuit calibrates and then drives its load. The slave's core is drawn (a gdstk script
+DC current. AMP[1:0] divides the full scale by 1, 2, 4 or 8 through an input attenuator
+(doc/datasheet.md, "Amplitude setting"). Every analog block is in transistors, the controller
+runs inside ngspice, and the whole circuit calibrates and then drives its load. The slave's core is drawn (a gdstk script
 placing Magic's kit devices); DRC and LVS pass and every whole-circuit row runs on its extracted
 netlist. A Python model (`model/`, doc/model.md) predicts the load current, its distortion, the
 common mode and the noise from block simulations at each corner and is checked against a
@@ -17,8 +18,8 @@ doc/datasheet.md is the user guide.
 ## Block diagram
 
 ```
-                 +----------------------- ddta (master) ------------------------+
- INP, INN ------>| n+p input pairs --+                    +-> M_rep -> X -[Rf]- Y |  Y held at VREF
+  AMP[1:0]       +----------------------- ddta (master) ------------------------+
+ INP,INN -atten->| n+p input pairs --+                    +-> M_rep -> X -[Rf]- Y |  Y held at VREF
                  | n+p sense pairs --+-> folded cascode --+         (local return)|
  trimdac -FA,FB->| (X, Y)            |   (dominant pole)  +-> M_out -----------------+--> P
    ^ T[5:0], TH  +-------------------+--------------------+----------------------+  |
@@ -30,7 +31,8 @@ doc/datasheet.md is the user guide.
 ```
 
 Files: `circuit/` (one subcircuit a block: ddta, dda_core with its wrapper dda, bias, trimdac,
-comparator, calsw, and the level shifter lvlshift; `destac_core.sp` wires them), `layout/` (the
+comparator, calsw, the amplitude setting's input attenuator atten (AMP[1:0]), and the level
+shifter lvlshift; `destac_core.sp` wires them), `layout/` (the
 slave core's layout script and its picture script), `rtl/` (calctl.sv and its d_cosim wrapper),
 `benches/` (the row benches; `blk_*.sp` and `blocks/` hold the block benches for sizing and the
 review's tests), `scripts/` (the slave's common-mode ranking, the datasheet's table and curves),
