@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build cosim gmid layout picture drive check test signoff pending blocks crossings review curves clean flow gatesim
+.PHONY: all build cosim gmid layout picture drive check test signoff pending blocks crossings review curves clean flow gatesim ddta-hd2
 .PHONY: model-thd model-trim model-cal
 
 all: build drive
@@ -65,6 +65,25 @@ blocks:
 	  sed -e 's#/opt/pdk#$(PDK_ROOT)#g' -e 's#\.\./circuit/#$(CURDIR)/circuit/#g' benches/$$b.sp > build/blocks/$$b.sp; \
 	  ( cd build/blocks && SPICE_USERINIT_DIR=$(CURDIR)/build/blocks ngspice -b $$b.sp > $$b.log 2>&1 ) || { echo "$$b: ngspice failed"; rc=1; }; \
 	  echo "== $$b"; grep -E '^[a-z][a-z0-9_]* += ' build/blocks/$$b.log | grep -v '^[a-z0-9_]* *= .* at=' ; \
+	done; exit $$rc
+
+# The master's second harmonic against one matched group (benches/blocks/ddta_hd2.sp): each group
+# moved by its Pelgrom sigma, the trim stand-in nulling the DC load current, at the process section,
+# temperature and supply of tt, ss_cold and ff_hot (resistors typical). Logs go to build/ddta-hd2/.
+HD2_CORNERS := tt:tt:27:3.3 ss_cold:ss:-20:3.0 ff_hot:ff:85:3.6
+.PHONY: ddta-hd2
+ddta-hd2:
+	@mkdir -p build/ddta-hd2; rc=0; \
+	printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n' > build/ddta-hd2/.spiceinit; \
+	for c in $(HD2_CORNERS); do \
+	  set -- $$(echo $$c | tr : ' '); \
+	  sed -e 's#/opt/pdk#$(PDK_ROOT)#g' -e 's#\.\./\.\./circuit/#$(CURDIR)/circuit/#g' \
+	    -e "s#sky130.lib.spice tt#sky130.lib.spice $$2#" -e "s#^\.temp 27#.temp $$3#" \
+	    -e "s#^\.param vdd=3.3#.param vdd=$$4#" benches/blocks/ddta_hd2.sp > build/ddta-hd2/$$1.sp; \
+	  ( cd build/ddta-hd2 && SPICE_USERINIT_DIR=$(CURDIR)/build/ddta-hd2 ngspice -b $$1.sp > $$1.log 2>&1 ) || { echo "$$1: ngspice failed"; rc=1; }; \
+	  echo "== $$1"; grep -E '^[a-z_]+: sigma_mv = ' build/ddta-hd2/$$1.log; \
+	  n=$$(grep -cE '^[a-z_]+: sigma_mv = [-0-9.eE]+ gain_pct = [-0-9.eE+]+ h2_static_pct = [-0-9.eE+]+ ' build/ddta-hd2/$$1.log); \
+	  [ "$$n" -eq 11 ] || { echo "$$1: $$n of 11 cases printed"; rc=1; }; \
 	done; exit $$rc
 
 # Review F10's crossings: drive and cal with 10 mismatch samples at each (once, outside CI; about

@@ -10,8 +10,8 @@ XMNVT  vbpt vbn  vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=5 nf=1 ad=2.5 as=2.5
 XMPVT  vbpt vbpt vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=8 W=4 nf=1 ad=2 as=2 pd=9 ps=9           $ long p diode: low gm/Id for the FC top sources
 * cascode gate references
 XMPGO  vcno ibm  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=1 nf=1 ad=0.5 as=0.5 pd=3 ps=3        $ 0.5 uA
-XMNGO  vcno vcno vcn1 vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=0.42 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84   $ vcno ~1.1 V: two L = 2 devices in series, the leg cascodes' bin, so it follows their Vgs over the corners
-XMNGO2 vcn1 vcno vss  vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=0.42 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XMNGO  vcno vcno vcn1 vss sky130_fd_pr__nfet_g5v0d10v5 L=4 W=0.42 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84   $ vcno ~1.3 V: two L = 4 devices in series, so that the legs' units stay saturated at 50 uA above their source resistors
+XMNGO2 vcn1 vcno vss  vss sky130_fd_pr__nfet_g5v0d10v5 L=4 W=0.42 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XMPGF  vcnf ibm  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=1 nf=1 ad=0.5 as=0.5 pd=3 ps=3        $ 0.5 uA
 XMNGF  vcnf vcnf vss vss sky130_fd_pr__nfet_g5v0d10v5 L=20 W=1 nf=1 ad=0.5 as=0.5 pd=3 ps=3       $ vcnf ~1.4 V: fa, fb at ~0.5 V
 XMNGP  vcpo vbn  vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=1 nf=1 ad=0.5 as=0.5 pd=3 ps=3            $ 0.25 uA
@@ -55,10 +55,11 @@ Cw_mb  mb   vss  5f   $ wire estimate
 
 *** replica leg: M_rep (4 units, same gate and size as M_out), n cascode, p return 30 uA, Rf to y
 * No capacitor at mb: the eight leg units' gate (64 um2) is the loop's dominant pole.
-XMR1   dnr  mb   vss vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=8 nf=1 ad=2 as=4 pd=9 ps=18   $ unit of M_rep; 4 units = W32 L1: the legs' gate is the dominant pole at mb and their match is the gain's
-XMR2   dnr  mb   vss vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=8 nf=1 ad=2 as=4 pd=9 ps=18
-XMR3   dnr  mb   vss vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=8 nf=1 ad=2 as=4 pd=9 ps=18
-XMR4   dnr  mb   vss vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=8 nf=1 ad=2 as=4 pd=9 ps=18
+XMR1   dnr  mb   snr vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=8 nf=1 ad=2 as=4 pd=9 ps=18   $ unit of M_rep; 4 units = W32 L1: the legs' gate is the dominant pole at mb and their match is the gain's
+XMR2   dnr  mb   snr vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=8 nf=1 ad=2 as=4 pd=9 ps=18
+XMR3   dnr  mb   snr vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=8 nf=1 ad=2 as=4 pd=9 ps=18
+XMR4   dnr  mb   snr vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=8 nf=1 ad=2 as=4 pd=9 ps=18
+XRSR   snr  vss  vss sky130_fd_pr__res_high_po W=2.82 L=15                                      $ source resistor of M_rep, ~2 kOhm: gm Rs ~1 flattens the legs' copy against current
 XMRC   xd   vcno dnr vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=80 nf=2 ad=20 as=40 pd=81 ps=162  $ n cascode, low Vdsat at 50 uA; L2 for gm ro ~1000 (I(P) flat against V(P))
 XMQX1  rx   ibm  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=20 nf=1 ad=5 as=10 pd=21 ps=42      $ x return: 6 units of 5 uA (copies of MPB)
 XMQX2  rx   ibm  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=20 nf=1 ad=5 as=10 pd=21 ps=42
@@ -72,10 +73,11 @@ Cw_x   x    vss  5f   $ wire estimate
 Cw_y   y    vss  5f   $ wire estimate
 
 *** output leg: copy of the replica into P (only the two cascode drains touch P)
-XMO1   dno  mb   vss vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=8 nf=1 ad=2 as=4 pd=9 ps=18   $ unit of M_out
-XMO2   dno  mb   vss vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=8 nf=1 ad=2 as=4 pd=9 ps=18
-XMO3   dno  mb   vss vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=8 nf=1 ad=2 as=4 pd=9 ps=18
-XMO4   dno  mb   vss vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=8 nf=1 ad=2 as=4 pd=9 ps=18
+XMO1   dno  mb   sno vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=8 nf=1 ad=2 as=4 pd=9 ps=18   $ unit of M_out
+XMO2   dno  mb   sno vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=8 nf=1 ad=2 as=4 pd=9 ps=18
+XMO3   dno  mb   sno vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=8 nf=1 ad=2 as=4 pd=9 ps=18
+XMO4   dno  mb   sno vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=8 nf=1 ad=2 as=4 pd=9 ps=18
+XRSO   sno  vss  vss sky130_fd_pr__res_high_po W=2.82 L=15                                      $ source resistor of M_out, as XRSR
 XMOC   p    vcno dno vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=80 nf=2 ad=20 as=40 pd=81 ps=162  $ n cascode on P
 XMQP1  rp   ibm  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=20 nf=1 ad=5 as=10 pd=21 ps=42      $ P return: 6 units of 5 uA
 XMQP2  rp   ibm  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=20 nf=1 ad=5 as=10 pd=21 ps=42

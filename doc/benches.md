@@ -216,6 +216,9 @@ bias (IREF 5 uA from VDD, 20 MOhm shunt) -> ibm to the ddta, ibd to the trimdac;
 **benches/blocks/blk_ddta_gain.sp**: master gain against one matched group moved by one sigma
 The ddta alone at the deck's corner, inputs through 1 kOhm, P into 1 kOhm at VREF. The gain is the slope of I(P) over a +-10 mV differential step, in mS. Each group's devices get their threshold raised by one Pelgrom sigma of the group (the kit's sw_mm_vth0 over the square root of the group's gate area, read from the instances), one group at a time, and the gain's move is printed in percent (gain_<group>_pct), with their root sum of squares (gain_sigma_pct).
 
+**benches/blocks/ddta_hd2.sp** (`make ddta-hd2`): master's second harmonic against one matched group moved by one sigma
+The ddta alone, 40 mV pp at 125 kHz on INP/INN (each through 1 kOhm about VREF), P into 50 kOhm to VREF (the system's 100 kOhm to Q = 2 VREF - P) with 0.5 pF on P (the slave's gates and the wiring). A DC current from FA to FB stands in for the trim DAC: before each transient a secant step on it nulls the DC load current, as calibration does. Each case raises one matched group's threshold by its Pelgrom sigma (all its units together; the kit's sw_mm_vth0 over the square root of the group's gate area): output leg, replica leg, one device of each input and sense pair (n and p), the X and P returns, the folding mirror's output side and one top source. Two periods settle, two are measured. Prints one line a case: sigma_mv, gain_pct (the load current's fundamental against the nominal case), h2_static_pct (the second harmonic's part in phase with a memoryless nonlinearity of the load current, sign kept), h2_quadrature_pct (the rest), h3_pct, idc_ua (DC load current left) and trim_ua. `make ddta-hd2` runs it at the process section, temperature and supply of tt, ss_cold and ff_hot (resistors typical) and fails unless all 11 cases print at each.
+
 **benches/blocks/dda_cm.sp**: slave alone: common mode at 125 kHz, 40 uA pp into 100 kOhm
 P is driven by a 20 uA-peak current source through the load (10 MOhm to mid-supply, 1 pF), Q carries the core's 0.88 pF MIM and 0.15 pF of wiring. One period settles, two are measured. Prints cm_mvpp (peak-to-peak of (P + Q)/2) and cm_mean_mv (its mean against VREF). The models, corner, temperature and VDD come from the header that scripts/cm_rank.py writes.
 
