@@ -1097,3 +1097,208 @@ and the even harmonics (items 67, 68), then the tails' match and the attempts on
     leaves slave_pm at 49.3 deg, 4.3 deg above the row, which is about what half again the n
     tails' area would cost. The steering is unchanged, so no recovery row was needed (the plan
     asks for one only where the steering changes).
+
+## The master's second harmonic under mismatch
+
+A72. **Baseline: THD over the drive's mismatch samples, nearly all second harmonic.** thd_100k is
+    judged at the nominal point; over the samples four runs exceeded 1%. Rerun on the circuits of
+    commit b17b956 (`signoff sim signoff/destac.toml drive --corner tt,ss_cold,ff_hot -j 3`,
+    nominal plus 10 fixed-seed samples a corner, slave extracted, the rest schematic). The
+    harmonics are taken from each run's drive_wave.txt over the drive bench's window (26.5 us,
+    two periods) with benches/waveform.py's window and FFT. The second harmonic is split against
+    the fundamental's phase: "static" is the part that a memoryless nonlinearity of the load
+    current gives (sign kept), "quadrature" the part 90 degrees from it (%, of the fundamental):
+
+    | Corner | Figure (%) | nominal | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+    |---|---|---|---|---|---|---|---|---|---|---|---|---|
+    | tt | THD | 0.53 | 0.52 | 0.62 | 0.61 | 0.44 | 0.43 | 0.81 | 1.17 | 0.62 | 0.63 | 0.88 |
+    | tt | H2 static | +0.06 | +0.03 | +0.23 | -0.31 | -0.09 | +0.01 | -0.59 | +1.08 | +0.37 | -0.23 | -0.66 |
+    | tt | H2 quadrature | -0.51 | -0.51 | -0.56 | -0.52 | -0.43 | -0.41 | -0.54 | -0.43 | -0.47 | -0.58 | -0.58 |
+    | ss_cold | THD | 0.47 | 0.48 | 0.57 | 0.56 | 0.42 | 0.37 | 0.81 | 1.10 | 0.57 | 0.59 | 0.85 |
+    | ss_cold | H2 static | +0.04 | -0.04 | +0.22 | -0.30 | -0.14 | -0.01 | -0.63 | +1.02 | +0.32 | -0.26 | -0.69 |
+    | ss_cold | H2 quadrature | -0.46 | -0.46 | -0.51 | -0.46 | -0.39 | -0.36 | -0.49 | -0.40 | -0.45 | -0.52 | -0.49 |
+    | ff_hot | THD | 0.66 | 0.69 | 0.80 | 0.72 | 0.51 | 0.52 | 0.86 | 1.28 | 0.76 | 0.77 | 1.03 |
+    | ff_hot | H2 static | +0.06 | +0.12 | +0.22 | -0.36 | -0.05 | +0.01 | -0.59 | +1.12 | +0.42 | -0.25 | -0.67 |
+    | ff_hot | H2 quadrature | -0.58 | -0.61 | -0.68 | -0.57 | -0.46 | -0.46 | -0.55 | -0.47 | -0.53 | -0.66 | -0.71 |
+
+    Over 1%: tt 7 (1.17), ss_cold 7 (1.10), ff_hot 7 (1.28), ff_hot 10 (1.03), as in the earlier
+    clean-clone run. The third harmonic is at most 0.31%. The quadrature part is the nominal one
+    on every sample (0.36 to 0.71); the mismatch puts a static part on top, of either sign, up
+    to 1.1%, and the two add as squares. The content between the harmonics is under 0.001%: the
+    window is settled.
+
+A73. **Decomposition on the worst samples: the replica leg against the output leg.** Whole
+    circuit, the drive deck of the sample's own run (same seed, so the same draws), with every
+    device outside the kept groups given mult = 1e8 (the kit uses mult only in its mismatch term;
+    the slave, the other blocks, the bench switches and the logic cells included), so calibration
+    and drive run with only the kept groups' mismatch. Scratch decks from the runs of item A72; tt:
+
+    | Kept | Sample 7: iload uA pp / H2 static / H2 quad (%) | Sample 10 | Sample 6 |
+    |---|---|---|---|
+    | whole sample | 40.90 / +1.08 / -0.43 | 38.95 / -0.66 / -0.58 | 39.95 / -0.59 / -0.54 |
+    | the master's devices only | 40.92 / +1.07 / -0.46 | 38.97 / -0.65 / -0.56 | 39.94 / -0.58 / -0.53 |
+    | legs (units and cascodes) | 40.55 / +0.97 / -0.45 | 39.20 / -0.51 / -0.54 | 39.29 / -0.44 / -0.54 |
+    | replica and output units | 40.63 / +0.92 / -0.46 | 39.19 / -0.50 / -0.54 | |
+    | replica units only | 40.62 / +0.89 / -0.46 | | |
+    | output units only | 39.73 / +0.09 / -0.51 | | |
+    | leg cascodes only | 39.63 / +0.12 / -0.50 | 39.74 / +0.05 / -0.51 | |
+    | input and sense pairs | 39.72 / +0.05 / -0.51 | 39.73 / -0.04 / -0.50 | 39.72 / -0.08 / -0.50 |
+    | tails | 40.47 / +0.07 / -0.52 | 39.61 / +0.06 / -0.51 | |
+    | folded cascode | 39.72 / +0.05 / -0.50 | 39.72 / +0.05 / -0.51 | 39.72 / +0.05 / -0.50 |
+    | bias returns | 39.72 / +0.06 / -0.51 | | |
+    | local return, bias chains, Rf | 39.38 / +0.08 / -0.51 | | |
+    | none (nominal) | 39.72 / +0.06 / -0.51 | | |
+
+    Sample 7's threshold shifts (the kit's delvto with and without MC_MM_SWITCH, from an operating
+    point of the same deck): replica units +7.91, +5.86, +1.29, +0.26 mV (mean +3.83), output
+    units -3.57, +2.98, -3.74, +4.06 mV (mean -0.07). Only the two legs' means count (the output
+    units' own spread gives +0.03%): 3.9 mV, 1.9 sigma of the difference (8.2 mV um over
+    sqrt(32 um2), times sqrt 2: 2.05 mV). The pairs, tails, folded cascode and returns each move
+    the static part by under 0.15%. The same mismatch moves the gain (the legs alone raise sample 7's by 2.3%,
+    hence "high-gain samples"), but the gain has other parts: sample 6's legs lower the gain while its whole
+    draw raises it.
+
+A74. **Cause: the output leg copies the replica with an error of -dVt gm(I), and the legs' gm is
+    curved over the swing.** The legs are class A: 30 uA each, 10 to 50 uA at 40 uA pp. The copy
+    error of a threshold offset dVt between the legs is -dVt gm of the legs at the instant's
+    current; its part linear in the current is the gain error, its curvature a static second
+    harmonic of the offset's sign. One unit (W 8 L 1) at tt, master alone, P at VREF through
+    1 kOhm, DC input from -25 to +25 mV (scratch operating-point deck): unit current 13.4, 10.3,
+    7.16, 4.05, 0.94 uA, gm 110, 104, 88, 61, 17.5 uS, gm/Id 8.2 to 18.6 /V. Between 4 and 13 uA
+    the second difference of gm is -11 uS a 3.1 uA step, 2.5 times a square law's, because the
+    units leave saturation at the top of the swing: the cascode gate vcno sat at 1.12 V, the units'
+    drains at 0.13 V at 54 uA against a Vdsat of 0.155 V, and gds rose from 8.6 uS (7.2 uA) to
+    46 uS (13.4 uA). The new block bench benches/blocks/ddta_hd2.sp (`make ddta-hd2`, the master
+    alone, 40 mV pp into 50 kOhm to VREF with 0.5 pF on P, a DC current between FA and FB nulling
+    the DC load current as the trim does) moves one group by its Pelgrom sigma; circuits of
+    b17b956, (sigma mV) gain % / H2 static %, nominal subtracted:
+
+    | Group, one sigma | tt | ss_cold | ff_hot |
+    |---|---|---|---|
+    | replica leg, 4 units (1.45 mV) | +0.80 / +0.318 | +1.14 / +0.340 | +0.47 / +0.300 |
+    | output leg, 4 units (1.45 mV) | -0.76 / -0.313 | -1.08 / -0.333 | -0.44 / -0.297 |
+    | one input n device (1.06 mV) | -0.01 / +0.054 | -0.01 / +0.068 | -0.01 / +0.042 |
+    | one sense n device (1.06 mV) | 0.00 / +0.054 | +0.01 / +0.068 | 0.00 / +0.042 |
+    | one input p device (1.34 mV) | 0.00 / +0.039 | 0.00 / +0.049 | 0.00 / +0.031 |
+    | X return, 6 units (0.77 mV) | 0.00 / +0.019 | 0.00 / +0.025 | 0.00 / +0.015 |
+    | P return, 6 units (0.77 mV) | 0.00 / -0.017 | -0.01 / -0.023 | 0.00 / -0.012 |
+    | folding mirror, output side (4.1 mV) | 0.00 / 0.000 | 0.00 / 0.000 | 0.00 / 0.000 |
+    | one top source (1.06 mV) | 0.00 / 0.000 | 0.00 / 0.000 | 0.00 / 0.000 |
+    | nominal H2 static / quadrature | +0.064 / -0.241 | +0.061 / -0.256 | +0.058 / -0.202 |
+
+    The legs' 0.32% a sigma, times 1.9 sigma on sample 7, is the 0.83% seen there. The
+    decomposition and the bench agree: the second harmonic under mismatch is the legs' match
+    through the curvature of their gm, and the other candidates of the plan (the pairs' offsets
+    against their gm, the returns, the local return) are a sixth of it or less. The nominal
+    quadrature part of the whole circuit (0.46 to 0.58%) is twice the master's alone (0.20 to
+    0.26% here); the rest is outside the master (P and Q's junction capacitance at 2 V pp) and
+    was not traced further.
+
+A75. **Attempts on the legs (block benches).** Each on a copy of ddta_core: ddta_hd2 (replica
+    leg plus one sigma, H2 static change a sigma and the nominal quadrature part), blk_ddta_loop
+    (master_pm at 1 kOhm; its crossover at tt) and blk_ddta_leg's I(P) deviation at P = 0.3 V,
+    3.3 V (tt). Corners as in item A74 (process section, temperature, supply; resistors typical).
+
+    | Attempt | Static H2 a sigma (%) tt / ss_cold / ff_hot | Nominal quadrature (%) | master_pm 1k (deg) | Crossover tt (MHz) | I(P) at 0.3 V (%) |
+    |---|---|---|---|---|---|
+    | b17b956: units W 8 L 1, vcno from two L 2 diodes | 0.318 / 0.340 / 0.300 | -0.24 / -0.26 / -0.20 | 66.6 / 59.6 / 72.1 | 8.9 | 0.25 |
+    | 1: units W 16 L 1 | 0.223 / 0.240 / 0.220 | -0.52 / -0.51 / -0.53 | 74.5 / 70.4 / 77.5 | 5.6 | |
+    | 2: units W 16 L 2 | 0.151 / 0.158 / 0.143 | -0.81 / -0.88 / -0.62 | 81.4 / 79.8 / 82.3 | 2.4 | |
+    | 3: vcno diodes L 3 | 0.230 / 0.274 / 0.203 | -0.26 / -0.25 / -0.27 | 61.6 / 53.8 / 67.7 | 10.9 | |
+    | 4: vcno diodes L 4 | 0.207 / 0.260 / 0.168 | -0.27 / -0.24 / -0.29 | 58.2 / 49.9 / 64.7 | 12.2 | |
+    | 5: vcno diodes L 6 | 0.196 / 0.259 / 0.153 | -0.28 / -0.21 / -0.32 | 55.2 / 46.7 / 62.2 | 13.3 | |
+    | 6: 1 kOhm under each leg (W 1.41 L 3.14), vcno L 4 | 0.170 / 0.201 / 0.149 | -0.23 / -0.21 / -0.24 | 65.6 / 59.5 / 70.3 | 9.4 | |
+    | 7: 2 kOhm (W 1.41 L 7.5), vcno L 6 | 0.118 / 0.141 / 0.101 | -0.23 / -0.17 / -0.25 | 67.7 / 62.7 / 71.7 | 8.7 | |
+    | 8: 1 kOhm, vcno L 6 | 0.157 / 0.195 / 0.128 | -0.26 / -0.20 / -0.29 | 62.6 / 56.3 / 67.7 | 10.6 | |
+    | 9: 1.87 kOhm (W 2.82 L 15), vcno L 6 | 0.122 / 0.146 / 0.104 | -0.23 / -0.18 / -0.26 | 67.1 / 61.9 / 71.2 | 8.9 | 1.07 |
+    | 10: as 9, vcno L 2 | 0.276 / 0.310 / 0.201 | +0.88 / +0.28 / +2.39 | 76.7 / 72.3 / 79.9 | | |
+    | 11: as 9, vcno L 3 | 0.204 / 0.200 / 0.209 | -0.06 / -0.12 / +0.07 | 72.6 / 68.1 / 76.1 | | 0.40 |
+    | 12: as 9, vcno L 4 (kept) | 0.146 / 0.160 / 0.142 | -0.17 / -0.16 / -0.14 | 70.1 / 65.2 / 73.8 | | 0.66 |
+    | 13: 1 kOhm (W 2.82 L 7.5), vcno L 4 | 0.170 / 0.168 / 0.177 | -0.23 / -0.23 / -0.21 | 65.6 / 59.6 / 70.4 | | 0.71 |
+
+    More leg area (1, 2) lowers the sigma but moves the dominant pole at mb down, and the nominal
+    quadrature part grows as the crossover falls: the folded cascode charges the legs' gate
+    through the curved 1/gm(I), an error that the loop divides by its gain at 125 kHz. A higher
+    cascode gate alone (3 to 5) keeps the units saturated at 50 uA and takes the curvature's
+    triode part away, but raises the legs' gm and crossover and costs master_pm (46.7 deg at
+    ss_cold with L 6). A source resistor under each leg (6 to 13) makes the copy follow
+    gm/(1 + gm Rs), flat toward 1/Rs: the curvature, the gain error a sigma (0.80 to 0.31% at tt)
+    and the crossover all fall, master_pm rises, and the quadrature part does not grow, since
+    1/gm + Rs is less curved than 1/gm. The resistor takes 0.1 V at 54 uA, so the cascode gate
+    must rise with it (10: the units in triode). The price is the headroom at P's low crest:
+    vcno sets the output cascode's source, and blk_ddta_leg's I(P) at P = 0.3 V moves 0.66%
+    (12) against 0.25%. Attempt 11 keeps more headroom at 1.4 times the second harmonic;
+    attempt 13 halves the resistor's drop. On the whole circuit at ss_cold, swing (50 uA pp into
+    100 kOhm, `signoff sim signoff/destac.toml swing --corner ss_cold --at rload=100k`) read 1.047%
+    at b17b956, 1.458% with 12, 1.375% with 11 and 1.230% with 13.
+
+A76. **The fix: 1.87 kOhm under each leg, the leg cascode gate from two L = 4 diodes (attempt
+    12; commit 5caa6a7).** New devices in ddta_core: XRSR (under the four replica units, source
+    node snr) and XRSO (under the four output units, sno), res_high_po W 2.82 L 15 each, 1.87 kOhm
+    with its head (0.100 V at 53.6 uA, tt); XMNGO and XMNGO2 go from L 2 to L 4 (vcno 1.12 to
+    1.30 V at tt, same 0.5 uA). No current is added: supply 148.73 uA at tt (148.78 before).
+    Whole circuit on the circuits of 5caa6a7 (runs made on the same files before the commit),
+    `signoff sim signoff/destac.toml drive --corner tt,ss_cold,ff_hot -j 3`:
+
+    | Corner | Figure (%) | nominal | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+    |---|---|---|---|---|---|---|---|---|---|---|---|---|
+    | tt | THD | 0.45 | 0.54 | 0.52 | 0.48 | 0.41 | 0.39 | 0.52 | 0.73 | 0.49 | 0.51 | 0.52 |
+    | tt | H2 static | -0.03 | -0.32 | +0.18 | -0.17 | -0.13 | +0.13 | -0.36 | +0.52 | +0.15 | -0.12 | -0.12 |
+    | tt | H2 quadrature | -0.44 | -0.43 | -0.47 | -0.43 | -0.38 | -0.35 | -0.36 | -0.48 | -0.45 | -0.48 | -0.48 |
+    | ss_cold | THD | 0.40 | 0.50 | 0.47 | 0.41 | 0.40 | 0.35 | 0.50 | 0.66 | 0.43 | 0.46 | 0.47 |
+    | ss_cold | H2 static | -0.03 | -0.31 | +0.23 | -0.13 | -0.15 | +0.14 | -0.38 | +0.48 | +0.14 | -0.14 | -0.18 |
+    | ss_cold | H2 quadrature | -0.38 | -0.37 | -0.40 | -0.37 | -0.35 | -0.31 | -0.31 | -0.43 | -0.39 | -0.41 | -0.41 |
+    | ff_hot | THD | 0.62 | 0.68 | 0.71 | 0.67 | 0.50 | 0.48 | 0.65 | 0.87 | 0.66 | 0.73 | 0.71 |
+    | ff_hot | H2 static | -0.08 | -0.35 | +0.10 | -0.24 | -0.13 | +0.09 | -0.40 | +0.54 | +0.11 | -0.15 | -0.14 |
+    | ff_hot | H2 quadrature | -0.55 | -0.54 | -0.61 | -0.55 | -0.44 | -0.40 | -0.44 | -0.58 | -0.57 | -0.63 | -0.60 |
+
+    The new devices change the kit's draw, so sample n is not the old sample n (item 71). The
+    static part's worst is 0.54% (was 1.12%), the nominal THD fell at every corner (the
+    quadrature part with it), and the worst THD over the 30 samples is 0.87% at ff_hot sample 7
+    (was 1.28%). `make ddta-hd2` on the final circuit: replica leg +0.146 / +0.160 / +0.142% a
+    sigma, output leg -0.144 / -0.156 / -0.141%, every other group under 0.07%; gain a sigma
+    of the legs 0.31 / 0.37 / 0.24% (was 0.80 / 1.14 / 0.47). The resistors' own mismatch
+    (res_high_po 2.06% um, head 6.3% um^0.5) is in the whole-circuit samples only.
+
+    The load current spread further over this draw (tt 37.71 to 41.74 uA pp, was 38.95 to
+    40.90): decomposed the same way, samples 1 and 3 read 38.31 and 41.32 uA pp with Rf's
+    mismatch alone and 39.73 / 39.62 with the legs and their resistors. Rf (W 1.41 L 3.14) has
+    about 1.5% sigma, mostly the kit's head term; the earlier draw gave it less. That is Rf's
+    absolute value, which no trim corrects (drive_all at ff_hot reads 46.92 uA pp at most).
+
+    Costs, measured: the master's DC loop gain fell (loops bench master_t0 526 / 785 / 322 to
+    296 / 377 / 220 at tt / ss_cold / ff_hot), under the plan's 300 at tt and ff_hot (a gain
+    error of 0.34% and 0.45%; drive_tt at tt reads 39.74 uA pp, 39.72 before); swing_50u at
+    ss_cold into 100 kOhm 1.047 to 1.458% (tt 0.839 to 0.762, ff_hot 0.859 to 0.825), since P's
+    low crest reaches 0.28 V there and the output cascode's source now sits 0.13 V higher at 54 uA (0.26 against 0.13 V);
+    blk_ddta_leg's worst over 0.3 to 2.7 V is unchanged (tt 0.763 to 0.755, ss 0.467 to 0.529,
+    ff 1.447 to 1.435, at the kit's sections without res corners), but at P = 0.3 V it moves
+    0.66% against 0.25%. slave_pm lost up to 1.2 deg (worst, ss_cold at 1 kOhm, 49.3 to 48.6).
+
+    The rows the change must keep, before (circuits of b17b956) and after (5caa6a7), all from
+    `signoff sim signoff/destac.toml BENCH --corner tt,ss_cold,ff_hot -j 3` (drive and cal with
+    their 10 samples a corner; loops, zout, ratio and swing with `--samples 0`), slave extracted:
+
+    | Row (limit) | tt before / after | ss_cold before / after | ff_hot before / after |
+    |---|---|---|---|
+    | thd_100k, nominal (1%) | 0.528 / 0.451 | 0.473 / 0.401 | 0.655 / 0.625 |
+    | THD, worst sample (stretch row, 1%) | 1.174 / 0.730 | 1.103 / 0.658 | 1.280 / 0.871 |
+    | drive_tt (38 to 42 uA pp, tt) | 39.72 / 39.74 | | |
+    | drive_all (30 to 50 uA pp) | 39.72 / 39.74 | 35.89 / 35.89 | 44.69 / 44.74 |
+    | load current over the samples (uA pp) | 38.95 to 40.90 / 37.71 to 41.74 | 34.99 to 37.43 / 34.00 to 37.75 | 43.93 to 45.49 / 42.54 to 46.92 |
+    | cm_100k, worst sample (50 mV pp) | 32.9 / 36.2 | 40.6 / 42.3 | 29.5 / 37.7 |
+    | supply (150 uA, tt) | 148.78 / 148.73 | | |
+    | master_pm 1k / 100k (45 deg) | 65.8, 72.7 / 69.1, 73.1 | 53.7, 61.8 / 61.4, 66.2 | 73.8, 76.2 / 74.7, 76.5 |
+    | return_pm, worse load (45 deg) | 98.7 / 98.6 | 100.8 / 100.5 | 96.5 / 96.8 |
+    | slave_pm 1k / 100k (45 deg) | 51.1, 61.9 / 50.3, 61.1 | 49.3, 67.5 / 48.6, 67.1 | 50.5, 54.2 / 49.5, 53.0 |
+    | zout_125k (1 MOhm) | 6.10 / 6.11 | 6.06 / 6.05 | 6.14 / 6.15 |
+    | load_ratio (10%) | 0.44 / 0.25 | 0.40 / 0.27 | 0.53 / 0.25 |
+    | dc_after_trim, worst sample (1 uA) | 0.369 / 0.319 | 0.253 / 0.237 | 0.445 / 0.525 |
+    | swing_50u into 100 kOhm (1%, project's own, pending) | 0.839 / 0.762 | 1.047 / 1.458 | 0.859 / 0.825 |
+
+    cm_100k's worst rose on the new draw (the spread is the slave's, item 71; the samples differ)
+    and stays within its row.
+
+    The project's own stretch row thd_100k_samples (drive.thd_pct, samples = 10) prints the THD
+    of every sample from the drive runs that cm_100k already makes: `signoff sim` of drive made
+    33 runs (3 nominal, 30 samples) before and after the row was added.
