@@ -59,7 +59,7 @@ XMR1   dnr  mb   snr vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=8 nf=1 ad=2 as=4 pd=
 XMR2   dnr  mb   snr vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=8 nf=1 ad=2 as=4 pd=9 ps=18
 XMR3   dnr  mb   snr vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=8 nf=1 ad=2 as=4 pd=9 ps=18
 XMR4   dnr  mb   snr vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=8 nf=1 ad=2 as=4 pd=9 ps=18
-XRSR   snr  vss  vss sky130_fd_pr__res_high_po W=2.82 L=15                                      $ source resistor of M_rep, ~2 kOhm: gm Rs ~1 flattens the legs' copy against current
+XRSR   snr  vss  vss sky130_fd_pr__res_high_po W=2.82 L=15                                      $ source resistor of M_rep, 1.87 kOhm with its head: gm Rs ~0.7 flattens the legs' copy against current
 XMRC   xd   vcno dnr vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=80 nf=2 ad=20 as=40 pd=81 ps=162  $ n cascode, low Vdsat at 50 uA; L2 for gm ro ~1000 (I(P) flat against V(P))
 XMQX1  rx   ibm  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=20 nf=1 ad=5 as=10 pd=21 ps=42      $ x return: 6 units of 5 uA (copies of MPB)
 XMQX2  rx   ibm  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=20 nf=1 ad=5 as=10 pd=21 ps=42
