@@ -11,6 +11,7 @@ Vinp inp0 0 {vdd/2+vd/2}
 Vinn inn0 0 {vdd/2-vd/2}
 Rinp inp0 inp 1k
 Rinn inn0 inn 1k
+.include ../circuit/ddta.sp
 Xb vdd 0 iref ibm ibs ibd bias
 Ribs vdd ibs 100k
 Xm vdd 0 inp inn vref p fa fb ibm ddta

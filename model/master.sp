@@ -20,6 +20,7 @@ Rinn inn0 inn 1k
 Vps ps 0 dc {vdd/2}
 Vp p ps 0
 
+.include ../circuit/ddta.sp
 Xb vdd 0 iref ibm ibs ibd bias
 Ribs vdd ibs 100k
 Xm vdd 0 inp inn vref p fa fb ibm ddta

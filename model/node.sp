@@ -22,6 +22,7 @@ Vpd pd 0 dc {vdd/2} sin({vdd/2} {vpamp} 125k 0 0 {vpphase})
 Vsrc pd p 0
 Vmst p pm 0
 
+.include ../circuit/ddta.sp
 Xb vdd 0 iref ibm ibs ibd bias
 Xm vdd 0 inp inn vref pm fa fb ibm ddta
 Xs vdd 0 p vref q ibs dda

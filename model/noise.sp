@@ -15,6 +15,7 @@ Rinp inp0 inp 1k
 Rinn vref inn 1k
 Vps ps 0 {vdd/2}
 Rpm p ps 1k noisy=0
+.include ../circuit/ddta.sp
 Xb vdd 0 iref ibm ibs ibd bias
 Ribs vdd ibs 100k
 Xm vdd 0 inp inn vref p fa fb ibm ddta
