@@ -1309,6 +1309,6 @@ A77. **The model's decks lost the master's wrapper (model_agreement could not ru
     noise.sp, which instantiate `ddta`, stopped with "unknown subckt" (`signoff sim
     signoff/destac.toml model`, seen on the circuits of 5caa6a7; the cause is the same at
     b17b956, not rerun there). Fix: each of the four decks includes ../circuit/ddta.sp, as the
-    block benches do. On the circuits of A76: model_agreement 0.005 to 0.022% (3%); a run of startup and noise on the same circuits read
-    startup 0.025 / 2.645 / 0.325 us and noise 58.1 / 46.7 / 74.4 pA/rtHz (tt / ss_cold / ff_hot;
+    block benches do. On the circuits of A76: model_agreement 0.005 to 0.022% (3%); a run of
+    startup and noise on the same circuits read startup 0.025 / 2.645 / 0.325 us and noise 58.1 / 46.7 / 74.4 pA/rtHz (tt / ss_cold / ff_hot;
     the clean-clone run at 2fa753c read startup at most 2.635 us and noise 58.6 at tt).
