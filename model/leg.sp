@@ -12,6 +12,7 @@ Vinp inp0 0 {vdd/2+vd/2}
 Vinn inn0 0 {vdd/2-vd/2}
 Rinp inp0 inp 1k
 Rinn inn0 inn 1k
+.include ../circuit/ddta.sp
 Xb vdd 0 iref ibm ibs ibd bias
 Ribs vdd ibs 100k
 Xa vdd 0 vddd 0 0 inp inn ina inb atten

@@ -21,6 +21,7 @@ Rinn inn0 inn 1k
 Vps ps 0 dc {vdd/2}
 Vp p ps 0
 
+.include ../circuit/ddta.sp
 Xb vdd 0 iref ibm ibs ibd bias
 Ribs vdd ibs 100k
 Xa vdd 0 vddd 0 0 inp inn ina inb atten

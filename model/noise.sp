@@ -15,6 +15,7 @@ Rinp inp0 inp 1k
 Rinn vref inn 1k
 Vps ps 0 {vdd/2}
 Rpm p ps 1k noisy=0
+.include ../circuit/ddta.sp
 Xb vdd 0 iref ibm ibs ibd bias
 Ribs vdd ibs 100k
 Xa vdd 0 vddd 0 0 inp inn ina inb atten
