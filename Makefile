@@ -27,14 +27,18 @@ gmid: build/gmid/nfet_L1.csv
 build/gmid/nfet_L1.csv: gmid/sweep.py
 	$(PYTHON) gmid/sweep.py build/gmid
 
-# The slave core's layout: Magic's device generator draws each device, layout/dda.py places and
-# wires them (build/layout, not committed). The picture is committed as doc/dda_core_layout.png.
-layout: build/layout/dda_core.gds
-build/layout/dda_core.gds: layout/dda.py circuit/dda_core.sp
+# The two drawn cores' layouts: Magic's device generator draws each device, layout/dda.py (slave)
+# and layout/ddta.py (master) place and wire them with layout/drawing.py (build/layout, not
+# committed). The pictures are committed as doc/dda_core_layout.png and doc/ddta_core_layout.png.
+layout: build/layout/dda_core.gds build/layout/ddta_core.gds
+build/layout/dda_core.gds: layout/dda.py layout/drawing.py circuit/dda_core.sp
 	$(PYTHON) layout/dda.py
+build/layout/ddta_core.gds: layout/ddta.py layout/drawing.py circuit/ddta_core.sp
+	$(PYTHON) layout/ddta.py
 
-picture: build/layout/dda_core.gds
+picture: build/layout/dda_core.gds build/layout/ddta_core.gds
 	$${PYTHON_EXE:-python3} layout/picture.py build/layout/dda_core.gds doc/dda_core_layout.png
+	$${PYTHON_EXE:-python3} layout/picture.py build/layout/ddta_core.gds doc/ddta_core_layout.png
 
 # the drive bench at typical without mismatch samples (the drive_tt row); make check runs the rest
 drive: build

@@ -1,4 +1,4 @@
-"""Generates the layout picture doc/dda_core_layout.png from the slave core's GDS."""
+"""Layout pictures for the docs"""
 import sys
 
 import klayout.db as db
