@@ -50,9 +50,9 @@ ARRAYS = {
     "casc_p": dict(wmax=2, order="centroid", dummy=True),
     "casc_n": dict(wmax=2, order="centroid", dummy=True),
     "leg": dict(wmax=8, order="centroid", dummy=True, classes=True),
-    "leg_casc": dict(wmax=10, order="centroid", dummy=True),
+    "leg_casc": dict(wmax=10, order="name", dummy=True, reverse=True),
     "return": dict(wmax=10, order="centroid", dummy=True, classes=True),
-    "return_casc": dict(wmax=10, order="centroid", dummy=True),
+    "return_casc": dict(wmax=10, order="name", dummy=True, reverse=True),
     "amp_p": dict(wmax=2, order="centroid", dummy=True),
     "amp_n": dict(wmax=4, order="centroid", dummy=True),
     "follow_p": dict(wmax=10, order="name", dummy=False, wells=True),
@@ -63,14 +63,16 @@ ARRAYS = {
     "cap": dict(order="name", dummy=False),
 }
 # two columns of rows, top to bottom, either side of one spine channel; "above" ends and "below"
-# starts at one line across both. Each pair sits over the folding sources its drains go to
-# (pair_n over the top sources, pair_p over the bottom ones), and the folded cascode's p and n
-# halves face each other across the channel at the line, where ma and mb cross.
+# starts at one line across both. The master's loop (pairs, folded cascode, legs' gate, replica leg,
+# Rf, the x return's cascode) keeps to the right column, so its nets run no track across the
+# channel: the pairs sit over the folding sources their drains go to, the folded cascode's n and p
+# halves share ma and mb in neighbouring rows, and the legs' gate row is last.
 COLUMNS = [
-    dict(above=[("n", ["bias_n", "amp_n"]), ("n", ["tail_n"]), ("n", ["pair_n"])],
-         below=[("p", ["top", "casc_p"]), ("p", ["return_casc"]), ("p", ["return"]), ("p", ["bias_p", "amp_p"])]),
-    dict(above=[("c", ["cap"]), ("r", ["rf"]), ("p", ["tail_p"]), ("n", ["pair_p"])],
-         below=[("n", ["bottom", "casc_n", "follow_n"]), ("n", ["leg_casc"]), ("n", ["leg"]), ("n", ["follow_p"])]),
+    dict(above=[("c", ["cap"]), ("n", ["bias_n", "amp_n"]), ("n", ["tail_n"])],
+         below=[("p", ["return"]), ("p", ["bias_p", "amp_p"]), ("n", ["follow_n"]), ("n", ["follow_p"])]),
+    dict(above=[("r", ["rf"]), ("p", ["tail_p"]), ("n", ["pair_n"]), ("n", ["pair_p"])],
+         below=[("n", ["bottom", "casc_n"]), ("p", ["casc_p", "top"]), ("p", ["return_casc"]), ("n", ["leg_casc"]),
+                ("n", ["leg"])]),
 ]
 
 # nodes inside the master's loops: outermost spines on their side
@@ -81,7 +83,8 @@ PITCH = 1.4        # track pitch
 MARGIN = 1.2       # row to channel
 RING = 2.5         # region edge to ring centre
 SPINE = 1.4        # spine pitch
-ISLAND = 8.0       # row space either side of an own-well island
+ISLAND = 4.0       # row space either side of an own-well island
+WELL = 1.5         # island devices to their ring's centre
 
 
 def fail(message):
@@ -202,7 +205,7 @@ def arrange(devices, spec):
         device["units"] = split(device, spec)
         for unit in device["units"]:
             unit["device"] = device["name"]
-    devices = sorted(devices, key=lambda d: d["name"])
+    devices = sorted(devices, key=lambda d: d["name"], reverse=spec.get("reverse", False))
     if spec["order"] == "name":
         islands = []
         for unit in [u for d in devices for u in d["units"]]:
@@ -410,7 +413,7 @@ def main():
 
     top = gdstk.Cell("ddta_core")
     # devices, stubs, tracks
-    tracks = []
+    tracks, stubs = [], []
     for row in rows:
         for unit in [u for *_, units in row["groups"] for u in units]:
             cell, pins = cells[unit["cell"]]
@@ -423,6 +426,7 @@ def main():
                     via1(top, x, y0)
                     rect(top, M2, x - 0.15, y0, x + 0.15, ty_track)
                     via2(top, x, ty_track)
+                    stubs.append((unit["nets"][terminal], x, min(y0, ty_track), max(y0, ty_track)))
                 else:
                     rect(top, M4, x - 0.3, y0 + 0.2, x + 0.3, ty_track)
                     via3(top, x, ty_track)
@@ -449,12 +453,12 @@ def main():
             x0, x1 = row["clusters"][0]["x0"], row["clusters"][-1]["x1"]
             rect(top, RPM, x0, y0, x1, y1)
             rect(top, PSDM, x0 + 0.18, y0 + 0.09, x1 - 0.18, y1 - 0.09)
-        # own-well islands: an n-tap ring on the well's net around the devices and their down channel
+        # own-well islands: a tight n-tap ring on the well's net around the devices only (the well's
+        # area to the substrate loads the pairs' common sources)
         for cluster in row["clusters"]:
             if cluster["well"]:
-                ybox = (min(row["down_y"].values()) - 1.0, row["top"] + 1.0)
-                regions[("island", cluster["well"], len(regions))] = [cluster["x0"] - 2.5, ybox[0],
-                                                                      cluster["x1"] + 2.5, ybox[1]]
+                regions[("island", cluster["well"], len(regions))] = [cluster["x0"] - WELL, row["bottom"] - 1.0,
+                                                                      cluster["x1"] + WELL, row["top"] + 1.0]
 
     # rings and their taps where a track of their net crosses a side
     rings = {"p": ("n", "vdd", True), "n": ("p", "vss", True), "r": ("p", "vss", False)}
@@ -469,6 +473,14 @@ def main():
         box = (x0 - margin, y0 - margin, x1 + margin, y1 + margin)
         ring(top, box, kind, hv)
         taps = 0
+        if region == "island":
+            # tapped where a stub of the well's net crosses the ring
+            for stub_net, sx, a, b in stubs:
+                if stub_net == net and box[0] < sx < box[2]:
+                    for edge in (box[1], box[3]):
+                        if a <= edge <= b:
+                            via1(top, sx, edge)
+                            taps += 1
         for track_net, ty, a, b in tracks:
             if track_net != net or not box[1] < ty < box[3]:
                 continue
