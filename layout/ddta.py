@@ -38,7 +38,8 @@ GROUPS = [
     (r"XRF$", "res", "rf"),
     (r"XC", "cap", "cap"),
 ]
-# group: widest finger, order, dummy ends; "wells": pfets on their own n-well (bulk = a net of
+# group: widest finger, order, dummy ends; "drains_up": drain stubs to the channel above, so that
+# a cascode's drain (XD, P) and source tracks do not run side by side; "wells": pfets on their own n-well (bulk = a net of
 # theirs), one island a well net; "classes": units of each name stem (XMR1..4 -> XMR) as one
 ARRAYS = {
     "pair_p": dict(wmax=10, order="centroid", dummy=True, wells=True),
@@ -50,9 +51,9 @@ ARRAYS = {
     "casc_p": dict(wmax=2, order="centroid", dummy=True),
     "casc_n": dict(wmax=2, order="centroid", dummy=True),
     "leg": dict(wmax=8, order="centroid", dummy=True, classes=True),
-    "leg_casc": dict(wmax=10, order="name", dummy=True, reverse=True),
+    "leg_casc": dict(wmax=10, order="name", dummy=True, reverse=True, drains_up=True),
     "return": dict(wmax=10, order="centroid", dummy=True, classes=True),
-    "return_casc": dict(wmax=10, order="name", dummy=True, reverse=True),
+    "return_casc": dict(wmax=10, order="name", dummy=True, reverse=True, drains_up=True),
     "amp_p": dict(wmax=2, order="centroid", dummy=True),
     "amp_n": dict(wmax=4, order="centroid", dummy=True),
     "follow_p": dict(wmax=10, order="name", dummy=False, wells=True),
@@ -276,6 +277,8 @@ def main():
             for well, units in arrange(by_group.get(group, []), spec):
                 if units and spec["dummy"]:
                     units = [dummy(units[0], well)] + units + [dummy(units[-1], well)]
+                for unit in units:
+                    unit["up"] = ("d",) if spec.get("drains_up") else ()
                 items.append((group, well, units))
         if any(units for *_, units in items):
             rows.append(dict(column=column, part=part, region=region, groups=items))
@@ -321,6 +324,7 @@ def main():
             for unit in units:
                 pins = cells[unit["cell"]][1]
                 for terminal, (tx, ty, layer, side) in pins.items():
+                    side = "up" if terminal in unit["up"] else side
                     row[side].setdefault(unit["nets"][terminal], []).append(unit["x"] + tx)
     appear, right_side = {}, {}
     for row in rows:
@@ -420,6 +424,7 @@ def main():
             uy = row["bottom"] - unit["low"][1]
             top.add(gdstk.Reference(cell, (unit["x"], uy)))
             for terminal, (tx, ty, layer, side) in pins.items():
+                side = "up" if terminal in unit["up"] else side
                 x, y0 = unit["x"] + tx, uy + ty
                 ty_track = row[side + "_y"][unit["nets"][terminal]]
                 if layer == "m1":
