@@ -7,9 +7,9 @@ a hydrogel electrode pair; a slave DDA unity-gain inverter returns the current a
 common mode at mid-supply (active common-mode reduction); after reset a 6-bit SAR trim (StrongARM
 comparator reading a 100 kOhm calibration resistor, SystemVerilog controller) nulls the master's
 DC current. Every analog block is in transistors, the controller runs inside ngspice, and the
-whole circuit calibrates and then drives its load. The slave's core is drawn (a gdstk script
-placing Magic's kit devices); DRC and LVS pass and every whole-circuit row runs on its extracted
-netlist. A Python model (`model/`, doc/model.md) predicts the load current, its distortion, the
+whole circuit calibrates and then drives its load. The slave's and the master's cores are drawn
+(gdstk scripts placing Magic's kit devices); DRC and LVS pass and every whole-circuit row runs on
+both extracted netlists. A Python model (`model/`, doc/model.md) predicts the load current, its distortion, the
 common mode and the noise from block simulations at each corner and is checked against a
 transistor transient. The controller goes through the stock OpenROAD flow on sky130hd (`flow/`).
 doc/datasheet.md is the user guide.
@@ -29,9 +29,10 @@ doc/datasheet.md is the user guide.
  bias: IREF 5 uA -> IBM, IBS, IBD            dda (slave): Q = 2 VREF - P ------------+--> Q
 ```
 
-Files: `circuit/` (one subcircuit a block: ddta, dda_core with its wrapper dda, bias, trimdac,
-comparator, calsw, and the level shifter lvlshift; `destac_core.sp` wires them), `layout/` (the
-slave core's layout script and its picture script), `rtl/` (calctl.sv and its d_cosim wrapper),
+Files: `circuit/` (one subcircuit a block: ddta_core with its wrapper ddta, dda_core with its
+wrapper dda, bias, trimdac, comparator, calsw, and the level shifter lvlshift; `destac_core.sp`
+wires them), `layout/` (the two cores' layout scripts, their shared drawing helpers and the
+picture script), `rtl/` (calctl.sv and its d_cosim wrapper),
 `benches/` (the row benches; `blk_*.sp` and `blocks/` hold the block benches for sizing and the
 review's tests), `scripts/` (the slave's common-mode ranking, the datasheet's table and curves),
 `gmid/` (gm/ID sweeps), `tb/` (the controller's Icarus benches and their gate-level run),
@@ -52,6 +53,24 @@ ports labelled on metal 4, QD and Q apart. The summing nodes and mirror diodes a
 the pairs they serve and the steering diodes' long spines are spaced (design notes, item 65).
 `signoff run signoff/dda.toml` checks it with Magic's and KLayout's DRC, netgen's LVS and
 Magic's extraction, and holds the slave alone to its row. The GDS is built into `build/layout/`.
+
+## The drawn master
+
+![ddta_core layout](doc/ddta_core_layout.png)
+
+`layout/ddta.py` draws `ddta_core` (269.1 x 280.3 um) from `circuit/ddta_core.sp`, reading every
+device's type, W, L and nf from the netlist (Rf from its subcircuit `ddta_rf`) and stopping on any
+device it cannot place. The input pairs and the sense pairs share one common-centroid array each
+(n with n; p with p, whose two common sources are two n-wells: the input pair's well in halves
+either side of the sense pair's); the replica leg's units are interdigitated with the output leg's
+and the two bias returns' units likewise, with dummies; the folded cascode's top and bottom
+sources, the pairs' tails and the return amplifier's halves are common-centroid; Rf has dummy ends
+and its terminals at its two ends; the own-well devices (p pairs, the follower MPF, the battery's
+MPD) have tight n-tap rings on their wells' nets; guard rings; ports labelled on metal 4; XD apart
+from X and YD apart from Y. The master's loop keeps to the right-hand column so that its nets cross
+no channel (design notes, item C75). `signoff run signoff/ddta.toml` checks it with Magic's and
+KLayout's DRC, netgen's LVS and Magic's extraction, and holds the master alone to its rows
+(benches/master.sp).
 
 ## Curves
 
@@ -189,7 +208,7 @@ Verilator (`ngspice vlnggen`), Icarus Verilog, Magic, netgen and KLayout, OpenRO
 in `$FLOW_HOME` with its OpenROAD and Yosys, Python 3 with NumPy, gdstk, matplotlib and pytest,
 and the sky130A kit under `$PDK_ROOT`. On a fresh machine two commands do all set-up:
 
-    make          # builds the controller for d_cosim, the gm/ID tables and the slave's layout
+    make          # builds the controller for d_cosim, the gm/ID tables and both cores' layouts
                   # into build/, then runs the drive bench at the typical corner
     make check    # the tests, then `signoff run` on every configuration in signoff/, then prints
                   # signoff/pending
@@ -212,7 +231,7 @@ Other targets, none of them in CI:
 | `make curves` | the record benches of `signoff/records/records.toml`, then `scripts/curves.py`: the datasheet's curves `doc/curve_*.png` |
 | `make flow` | the controller through the stock OpenROAD flow into build/flow, and its figures (the flow bench's script) |
 | `make gatesim` | the logic's two benches on the routed netlist, with the kit's cell models at unit delay (runs the flow first if build/flow has no netlist) |
-| `make picture` | `doc/dda_core_layout.png` from the built GDS |
+| `make picture` | `doc/dda_core_layout.png` and `doc/ddta_core_layout.png` from the built GDS |
 | `make model-thd`, `make model-trim`, `make model-cal` | the model's long records into build/model/: THD against amplitude, the trim transfer over 64 codes, calibration yield over 1000 offsets (doc/model.md) |
 | `make gmid`, `make cosim`, `make layout` | the parts of the build |
 

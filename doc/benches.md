@@ -39,9 +39,10 @@ load's common mode includes i (Ron(V_P) - Ron(V_Q)) / 2, so Ron is kept small an
 | loops | Three copies of the core, each with one Tian probe: the replica leg's drain into X (master), the return's output into Y (return), the class-AB drains into Q (slave, both paths of review F8). Load between P and Q. | `master_pm_deg`, `return_pm_deg`, `slave_pm_deg`, DC gains, crossovers, `core_idle_ua` |
 | startup | The core from 0 V with a 10 us ramp of VDD and VDDD, CAL held high, mid-code. Settled is the last time V(P) - V(Q), V(Q) - VREF or the master's bias pin leaves a 10 mV band around its final value, over 40 us. | `settle_us` |
 | noise | `.noise` at the drive's operating point, a noiseless 1 kOhm load; the load's voltage noise over 1 kOhm is the output current noise. ngspice has no periodic noise analysis, so this is an estimate. | `density_125k_pa_rthz` |
-| swing | Trim at mid-code and CAL low (a row about headroom, not offset), into each load. From 0 to 24 us each input side is 12.5 uA times a replica of Rf at the corner (subcircuit ddta_rf carrying 1 uA), so the load current is 50 uA pp at every corner; from 24 to 48 us the fixed 50 mV pp. A leg that runs out of bias current, or an output near a rail, clips a half-wave, which shows as THD. | `rf_ohm`, `input_mvpp`; `thd_pct`, `iload_uapp`, `cm_mvpp` (the 50 uA pp window), `thd_fixed_pct`, `iload_fixed_uapp` (the fixed input) |
+| swing | Trim at mid-code and CAL low (a row about headroom, not offset), into each load. From 0 to 24 us each input side is 12.5 uA times a replica of Rf at the corner (subcircuit ddta_rf carrying 1 uA; destac.toml lists ddta_rf, taken from circuit/ddta_core.sp, because the extracted master holds Rf flat), so the load current is 50 uA pp at every corner; from 24 to 48 us the fixed 50 mV pp. A leg that runs out of bias current, or an output near a rail, clips a half-wave, which shows as THD. | `rf_ohm`, `input_mvpp`; `thd_pct`, `iload_uapp`, `cm_mvpp` (the 50 uA pp window), `thd_fixed_pct`, `iload_fixed_uapp` (the fixed input) |
 | model | A command bench (`model/bench.py`): the model's block decks, the model, and the ratio bench's transient at one corner (doc/model.md). | `amplitude_error_pct`, the model's and the transient's load current, load_ratio, THD and common mode, the noise estimate, the parameters |
 | slave | The drawn slave alone (`signoff/dda.toml`): P driven by a bench current through 100 kOhm to Q. | `cm_mvpp` |
+| master | The drawn master alone (`signoff/ddta.toml`): IBM sinks 5 uA, X joined to XD and Y to YD, FA and FB with no trim current, 40 mV pp at 125 kHz in antiphase about VREF on INP and INN, P held at VREF by a source. One period settles, two are measured. | `iout_uapp` (pp of the current into P) |
 
 The Tian probe of the loops bench gives T = -1 / (1 - 1 / (2 (I1 V2 - V1 I2) + V1 + I2)) from
 two AC runs, voltage then current injection; the phase margin is 180 + phase(T) at abs(T) = 1.
@@ -218,6 +219,9 @@ The ddta alone at the deck's corner, inputs through 1 kOhm, P into 1 kOhm at VRE
 
 **benches/blocks/dda_cm.sp**: slave alone: common mode at 125 kHz, 40 uA pp into 100 kOhm
 P is driven by a 20 uA-peak current source through the load (10 MOhm to mid-supply, 1 pF), Q carries the core's 0.88 pF MIM and 0.15 pF of wiring. One period settles, two are measured. Prints cm_mvpp (peak-to-peak of (P + Q)/2) and cm_mean_mv (its mean against VREF). The models, corner, temperature and VDD come from the header that scripts/cm_rank.py writes.
+
+**benches/master.sp**: load current of the drawn master core for 40 mV pp at 125 kHz
+IBM sinks 5 uA (20 MOhm beside it), VREF is VDD/2 through 1 kOhm, X is joined to XD and Y to YD as in the ddta wrapper, and FA and FB carry no trim current. INP and INN each carry 10 mV peak at 125 kHz in antiphase about VDD/2; P is held at VDD/2 by a source through a 0 V ammeter. One period settles, two are measured. Prints iout_uapp: peak-to-peak of the current into P over the two measured periods.
 
 **benches/slave.sp**: common mode of the drawn slave core on 100 kOhm at 125 kHz
 P is driven by a 20 uA-peak bench current and returns through the 100 kOhm load to Q; QD is joined to Q here as in the dda wrapper. Q carries the core's 0.88 pF MIM and 0.15 pF of wiring. One period settles, two are measured. Prints cm_mvpp: peak-to-peak of (P + Q)/2 over the two measured periods.
