@@ -38,9 +38,11 @@ GROUPS = [
     (r"XRF$", "res", "rf"),
     (r"XC", "cap", "cap"),
 ]
-# group: widest finger, order, dummy ends; "drains_up": drain stubs to the channel above, so that
-# a cascode's drain (XD, P) and source tracks do not run side by side; "wells": pfets on their own n-well (bulk = a net of
-# theirs), one island a well net; "classes": units of each name stem (XMR1..4 -> XMR) as one
+# group: widest finger, order, dummy ends; "drains_up": drain stubs to the channel above, so that a
+# cascode's drain (XD, P) and source tracks do not run side by side; "wells": pfets on their own
+# n-well (bulk = a net of theirs), one island a well net; "classes": units of each name stem
+# (XMR1..4 -> XMR) as one. Units are few and wide: each is a device that every simulation of the
+# extracted master evaluates.
 ARRAYS = {
     "pair_p": dict(wmax=20, order="centroid", dummy=True, wells=True),
     "pair_n": dict(wmax=15, order="centroid", dummy=True),

@@ -1,5 +1,6 @@
 model leg: I(P) against V(P)
 .param vdd=3.3 vddd=1.8 vdstep=13m
+.include ../circuit/ddta.sp
 
 * one master with its bias and trim at mid-code, DC input vd, P at the pin
 .subckt master_copy vdd vddd p params: vd=0

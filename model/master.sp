@@ -1,5 +1,6 @@
 model master: Gm, Rf and the legs' ratio
 .param vdd=3.3 vddd=1.8 vinpp=40m rfw=1.41 rfl=3.14
+.include ../circuit/ddta.sp
 
 * supplies, IREF and VREF as the harness gives them
 Vvdd vdd 0 {vdd}

@@ -58,13 +58,13 @@ Magic's extraction, and holds the slave alone to its row. The GDS is built into 
 
 ![ddta_core layout](doc/ddta_core_layout.png)
 
-`layout/ddta.py` draws `ddta_core` (269.1 x 280.3 um) from `circuit/ddta_core.sp`, reading every
+`layout/ddta.py` draws `ddta_core` (222.9 x 337.0 um) from `circuit/ddta_core.sp`, reading every
 device's type, W, L and nf from the netlist (Rf from its subcircuit `ddta_rf`) and stopping on any
 device it cannot place. The input pairs and the sense pairs share one common-centroid array each
 (n with n; p with p, whose two common sources are two n-wells: the input pair's well in halves
 either side of the sense pair's); the replica leg's units are interdigitated with the output leg's
 and the two bias returns' units likewise, with dummies; the folded cascode's top and bottom
-sources, the pairs' tails and the return amplifier's halves are common-centroid; Rf has dummy ends
+sources and the pairs' tails are common-centroid with dummies; Rf has dummy ends
 and its terminals at its two ends; the own-well devices (p pairs, the follower MPF, the battery's
 MPD) have tight n-tap rings on their wells' nets; guard rings; ports labelled on metal 4; XD apart
 from X and YD apart from Y. The master's loop keeps to the right-hand column so that its nets cross

@@ -1097,3 +1097,148 @@ and the even harmonics (items 67, 68), then the tails' match and the attempts on
     leaves slave_pm at 49.3 deg, 4.3 deg above the row, which is about what half again the n
     tails' area would cost. The steering is unchanged, so no recovery row was needed (the plan
     asks for one only where the steering changes).
+
+## The drawn master (items C72 onwards; renumbered at merge)
+
+C72. **The master's core drawn (layout/ddta.py).** The script reads every device of `ddta_core`
+    from circuit/ddta_core.sp (type, W, L, nf; Rf from the subcircuit `ddta_rf` that XRF
+    instantiates) and stops with the device's name on one it cannot place: an element that is not a
+    kit device, a model it does not draw, m=, a bulk that is neither the rail nor an own well, a name
+    that matches no group. A device of nf fingers is drawn as parallel single-finger units of the
+    same total width, which netgen merges. Matched groups: the input and sense n pairs in one
+    common-centroid array (1A 1B 2A 2B 2B 2A 1B 1A, four units each) and the p pairs likewise, whose
+    two common sources are two own n-wells, so the input pair's array is split in halves either side
+    of the sense pair's well (three islands, each with dummies on its own well net); the replica
+    leg's four units against the output leg's (R O O R R O O R) and the x return's six units against
+    P's (24 units), with dummy ends; the pairs' tails and the folded cascode's top sources (MPTA, MPTB)
+    and bottom sources (MNBA, MNBB), each common-centroid with dummies (the cascodes and the return
+    amplifier's halves sit side by side without dummies); Rf one segment (a split adds head resistance) with dummy resistors
+    either side, X at its top end and Y at its bottom. The generic drawing helpers (layers, vias, tap
+    bars, rings, Magic's device cells) moved from layout/dda.py into layout/drawing.py; the slave's
+    GDS came out byte-identical (md5 before and after) and `signoff run signoff/dda.toml` ended
+    SIGNOFF PASS. Cell: 222.9 x 337.0 um, 75,136 um2 (LVS figure), 79 devices drawn as 117
+    units, 143 devices in the extracted netlist with the dummies (item C77).
+
+C73. **DRC and LVS of the drawn master.** Magic's and KLayout's DRC and netgen's LVS passed on the
+    first run of every version drawn (`signoff run signoff/ddta.toml --only drc,lvs,pex` after each
+    change): no DRC or LVS failure was met. What made that so is the slave's: one implant run over a
+    MOS row, tap bars under the rows (LU.2, LU.3), 3 um between MIMs, the tracks' grids half a pitch
+    apart across the channel (items 50 and 53). New here: own-well islands sit only in n regions
+    (a p region's well is VDD; the script refuses otherwise), get no p-tap bar across them, and take
+    their implant per island; their ring is tapped by a via where a stub of the well's net crosses
+    it, so the ring need not reach a track. nf = 2 devices drawn as units and merged by netgen matched
+    without a size note.
+
+C74. **Rf with the master extracted.** A listed cell's extracted netlist replaces its whole
+    schematic file, so with `ddta_core` extracted the subcircuit `ddta_rf` (the definition of Rf
+    that the swing bench's replica instantiates and the model's parser reads) was no longer
+    supplied. Fix: destac.toml lists `ddta_rf` as a cell of its own with `schematic =
+    "circuit/ddta_core.sp"`; signoff takes that one subcircuit from the file (checked in the swing
+    run's cells.spice), so Rf keeps one definition, drawn by the layout script, instantiated by the
+    swing bench and read by model/bench.py from $SIGNOFF_NETLIST (the model bench's cell list names
+    it). The extracted Rf reads `sky130_fd_pr__res_high_po_1p41 l=3.14`, which the kit defines as
+    res_high_po w=1.41 l=L. The planted fault circuit_rf_width now has `build = "make layout"`
+    (the Makefile's layout target depends on circuit/ddta_core.sp), so the master is redrawn from the
+    patched netlist: the extracted Rf then reads w=1.14 l=3.14 (checked with `signoff extract
+    signoff/ddta.toml` on the patched tree). signoff/ddta.toml needs nothing more: LVS flattens
+    ddta_rf from the same file.
+
+C75. **master_pm on the extracted master.** First layout (commit e8d0cd4, pairs, folded cascode and
+    legs spread over both columns, p-pair wells enclosing their channels): master_pm at ss_cold read
+    36.3 / 42.5 deg (1 kOhm / 100 kOhm) against 53.3 / 61.4 on the schematic (`signoff sim
+    signoff/destac.toml drive loops zout ratio cal --corner tt,ss_cold,ff_hot --samples 0`, and the
+    same with the configuration of b17b956, which lists no layout for the master). Removing one
+    net group's wiring at a time from the extracted netlist in the kept loops deck at ss_cold,
+    1 kOhm (scripts in build/rank/, not committed):
+
+    | Wiring removed | master_pm (deg) | crossover (MHz) |
+    |---|---|---|
+    | none | 36.3 | 11.7 |
+    | all | 52.0 | 12.7 |
+    | ma | 45.8 | 10.7 |
+    | spi, sps (the p pairs' own wells) | 45.1 | 10.5 |
+    | x, xd | 42.7 | 11.7 |
+    | fa, fb | 40.8 | 12.0 |
+    | ta, tb; sni, sns; rx, rp; return nodes; bias gates; p | 37.6; 35.5; 36.8; 38.6; 37.6; 35.9 | |
+    | y, yd | 32.9 (worse) | 12.3 |
+    | mb | 24.8 (worse) | 14.2 |
+
+    The capacitance at the folding nodes (fa, fb sit behind the n cascodes' 1/gm at about 1 uA,
+    a pole near 30 MHz, and ma closes the bottom mirror) and on the p pairs' common sources costs the
+    margin; the schematic has no well under the p pairs (the kit's pfet has no well-to-substrate
+    junction), while the drawn wells put 99 and 80 fF on spi and sps to VSS. Capacitance on mb (the
+    dominant pole) helps. Changes, each with master_pm at ss_cold (1 kOhm / 100 kOhm):
+    - the loop's rows in one column (pairs over the folding sources, the folded cascode's two halves
+      in neighbouring rows, replica leg, x return's cascode and Rf), so that ma, mb, fa, fb, ta, tb,
+      x and xd cross no channel; the wells tight around their devices (ring 1.5 um out, tapped
+      through the stubs): 38.5 / 47.7 (spi 247 to 189 fF, sps 203 to 163, ma 38 to 31);
+    - a MIM of 6 x 6 um on mb (XCMB, commit c90940e): 56.3 / 64.4, but THD into 100 kOhm rose to
+      0.971% at ff_hot (0.743 without it, 0.643 on the schematic): the loop gain at 125 kHz
+      corrects the pairs' distortion, and THD went about as 3 / (crossover in MHz) at ff_hot;
+    - the cascodes' drains (XD, P) routed to the channel above their rows, apart from their sources
+      (xd 100 to 87 fF; xd had coupled 32 fF to rx), with XCMB cut to 3 x 3 um (commit 535450a):
+      49.9 / 59.0, THD 0.851% at ff_hot. Without XCMB at all the same layout read 47.0 deg at
+      ss_cold, 1 kOhm.
+    - wider units and no dummies on the small unmatched arrays (the cascodes, the return
+      amplifier; item C77, commit 8dc6516): 52.5 / 62.0, THD 0.873% at ff_hot; without XCMB this
+      layout reads 42.2 deg at ss_cold, 1 kOhm, so XCMB stays.
+    Kept: the last. Item C76 gives its figures against the schematic's.
+
+C76. **Both cores extracted against the master's schematic.** "Extracted" is `signoff sim
+    signoff/destac.toml drive loops zout ratio cal --corner tt,ss_cold,ff_hot --samples 0 -j 3` at
+    commit 8dc6516 (both cores extracted, capacitance only; every other block its schematic);
+    "schematic" is the same command on the configuration of commit b17b956 (the slave extracted,
+    the master its schematic), with the circuits of 535450a, whose ddta_core.sp is that of
+    8dc6516 (XCMB 3 x 3 um; no wire-load estimates, which this work removed: Cw_mb, Cw_x, Cw_y,
+    5 fF each). Nominal runs; drive_tt and supply are rows at tt only, dc_after_trim is the
+    nominal run's figure (its row has samples).
+
+    | Figure | Limit | tt schematic / extracted | ss_cold schematic / extracted | ff_hot schematic / extracted |
+    |---|---|---|---|---|
+    | master_pm at 1 kOhm (deg) | at least 45 | 67.2 / 65.3 | 56.2 / 52.5 | 74.4 / 73.0 |
+    | master_pm at 100 kOhm (deg) | at least 45 | 73.5 / 72.7 | 63.8 / 62.0 | 76.4 / 75.6 |
+    | master crossover at 1 kOhm (MHz) |  | 8.04 / 6.27 | 11.12 / 8.67 | 5.20 / 4.05 |
+    | return_pm (deg) | at least 45 | 98.7 / 91.6 | 100.8 / 93.7 | 96.6 / 89.9 |
+    | slave_pm at 1 kOhm (deg) | at least 45 | 51.1 / 55.2 | 49.2 / 54.0 | 50.4 / 53.8 |
+    | slave_pm at 100 kOhm (deg) | at least 45 | 61.9 / 65.8 | 67.6 / 72.8 | 54.1 / 57.1 |
+    | zout_125k (MOhm) | at least 1 | 6.1 / 4.89 | 6.05 / 4.86 | 6.14 / 4.89 |
+    | thd_100k (%) | at most 1 | 0.548 / 0.655 | 0.49 / 0.565 | 0.683 / 0.873 |
+    | load_ratio (%) | at most 10 | 0.439 / 0.433 | 0.4 / 0.405 | 0.524 / 0.493 |
+    | load current, drive_tt / drive_all (uA pp) | 38 to 42 at tt; 30 to 50 | 39.7 / 39.7 | 35.9 / 35.9 | 44.7 / 44.7 |
+    | dc_after_trim, nominal (uA) | at most 1 | 0.248 / 0.238 | 0.219 / 0.21 | 0.287 / 0.283 |
+    | supply (uA) | at most 150 at tt | 148.8 / 148.9 | 144.6 / 144.6 | 153.6 / 153.7 |
+    | common mode, nominal (mV pp) |  | 11.8 / 11.8 | 14.7 / 14.7 | 13.4 / 13.4 |
+
+    Every row listed holds at its corners. The drawn master costs master_pm (3.7 deg at ss_cold,
+    1 kOhm: item C75), return_pm (about 7 deg: yd carries the follower MPF's own well, 63 fF, and
+    the return's crossover falls from 5.9 to 4.3 MHz), THD into 100 kOhm (0.07 to 0.19 points:
+    the master's crossover is about 22% lower with XCMB and the wiring on mb) and zout_125k
+    (6.1 to 4.9 MOhm, with 82 fF of the master's wiring on P). slave_pm rises by 4 to 5 deg at
+    every corner; the reason was not traced. The load current, load_ratio, the trim and the common mode move by less
+    than their printed digits.
+
+C77. **CPU time with the master extracted.** One drive run at tt, ngspice alone on the kept deck
+    (`/usr/bin/time ngspice -b run.sp` in the run folders of item C76, the two decks side by side
+    on the shared machine): 79.7 s user with both cores extracted against 64.1 s with the master's
+    schematic (+24%); an earlier pair, the extracted deck of 8dc6516's layout against the same
+    schematic deck, read 56.2 against 48.3 s (+16%); with the first, finer layout (226 extracted
+    devices) 73.9 against 48.3 s (+53%). `signoff sim signoff/destac.toml drive --corner tt
+    --samples 0 -j 1` whole, with the extraction of both cores, took 55.0 s user against 42.9 s
+    for the configuration of b17b956 (commit 535450a's layout). The extracted master holds 143
+    devices (the schematic 79: wide units, and dummies on the matched arrays and Rf) and 326
+    capacitors. The growth of the whole sign-off was not measured; the whole-circuit runs, which
+    make most of its CPU time (item 69), grow by about 16 to 24% each, so the 15% allowed in all is
+    probably exceeded. Not done: fewer dummies (26 of the 143 devices are dummies) or still wider
+    units, each of which the matching or the row heights pay for.
+
+C78. **Checks of the extracted master beyond item C76.** The planted fault circuit_rf_width (Rf
+    1.14 um wide), with the layout rebuilt from the patched netlist: drive_tt read 32.3 uA pp
+    (limit 38 to 42), so it is caught (`signoff run signoff/destac.toml --only faults -j 3` at
+    8dc6516; the fault's own run finished; the run was stopped during the clean tree's samples, so
+    no verdict of the faults check itself was printed). The swing bench with both cores extracted:
+    rf_ohm 1001.1 at tt (the replica of ddta_rf), 50 uA pp, THD 1.095% at tt and 1.259% at ss_cold
+    into 100 kOhm, 0.878% into 1 kOhm, against 0.879% at tt into 100 kOhm on the master's
+    schematic: swing_50u, already pending at ss_cold, now misses at tt too (signoff/pending). The
+    model bench failed with "unknown subckt ... ddta" at tt, both with and without the master's
+    layout: model/master.sp and model/leg.sp instantiate the wrapper ddta, which since b17b956 is
+    no listed cell; both decks now include circuit/ddta.sp.
