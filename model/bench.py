@@ -41,6 +41,19 @@ def rf_geometry(netlist_text):
     return float(match[1]), float(match[2])
 
 
+def rf_instance(netlist_text):
+    """Rf's instance name inside ddta_core (lower case): XRF on the schematic, Magic's number when the
+    master is extracted; the device from X to Y that is ddta_rf or a res_high_po."""
+    match = re.search(r"(?ims)^\.subckt\s+ddta_core\b(.*?)^\.ends", netlist_text)
+    if not match:
+        raise Missing("no .subckt ddta_core in the netlist")
+    found = re.findall(r"(?im)^(X\w+)\s+(?:x\s+y|y\s+x)\s+vss\s+(?:ddta_rf|sky130_fd_pr__res_high_po\w*)\b",
+                       match[1])
+    if len(found) != 1:
+        raise Missing(f"Rf (X to Y in ddta_core): {len(found)} devices found")
+    return found[0].lower()
+
+
 def phasor_angle_deg_of_sine(phasor):
     """The PHASE of an ngspice sin() source whose signal is Re(phasor e^(jwt))."""
     return math.degrees(np.angle(phasor / -1j))
@@ -139,7 +152,8 @@ def noise(corner, m, n_1k):
     master_v, dropped = signals.noise_sum(devices)
     slave_devices, _, _ = decks.noise_contributions(log, "slave")
     slave_v, _ = signals.noise_sum(slave_devices)
-    rf_parts = [value for name, value in devices.items() if ".xm.x1.xrf." in name or "_r.xm.x1.xrf." in name]
+    rf = f".xm.x1.{rf_instance(corner.netlist.read_text())}."
+    rf_parts = [value for name, value in devices.items() if rf in name or "_r" + rf in name]
     kelvin = float(re.findall(r"(?im)^\.temp\s+(\S+)", corner.header_text)[-1]) + KELVIN
     expected = math.sqrt(4 * BOLTZMANN * kelvin * m["rf"]) / m["rf"] * NOISE_LOAD
     rf_ratio = math.sqrt(sum(v * v for v in rf_parts)) / expected if rf_parts else 0.0

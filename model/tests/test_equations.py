@@ -94,6 +94,16 @@ def test_rf_geometry_read_and_missing():
         bench.rf_geometry("XRF x y vss sky130_fd_pr__res_high_po W=1.41 L=3.14")
 
 
+def test_rf_instance_schematic_and_extracted():
+    schematic = ".subckt ddta_core vdd vss x y\nXMR1 dnr mb vss vss m\nXRF x y vss ddta_rf $ Rf\n.ends ddta_core\n"
+    extracted = (".subckt ddta_core vdd vss x y\nX5 vss vss vss sky130_fd_pr__res_high_po_1p41 l=3.14\n"
+                 "X61 x y vss sky130_fd_pr__res_high_po_1p41 l=3.14\n.ends\n")
+    assert bench.rf_instance(schematic) == "xrf"
+    assert bench.rf_instance(extracted) == "x61"
+    with pytest.raises(bench.Missing):
+        bench.rf_instance(schematic.replace("XRF x y", "XRF x z"))
+
+
 def test_sine_phase_for_ngspice():
     # Re(-j A e^(jwt)) = A sin(wt): phase 0; Re(A e^(jwt)) = A cos = sin(wt + 90)
     assert bench.phasor_angle_deg_of_sine(-1j) == pytest.approx(0.0)

@@ -70,7 +70,10 @@ MPD) have tight n-tap rings on their wells' nets; guard rings; ports labelled on
 from X and YD apart from Y. The master's loop keeps to the right-hand column so that its nets cross
 no channel (design notes, item C75). `signoff run signoff/ddta.toml` checks it with Magic's and
 KLayout's DRC, netgen's LVS and Magic's extraction, and holds the master alone to its rows
-(benches/master.sp).
+(benches/master.sp). At commit 8dc6516 it ends SIGNOFF PASS: no DRC violation, 79 devices and 13
+ports matched, 3697 fF of wiring extracted, and the master alone gives 39.89 uA pp at tt and 36.03
+to 44.92 uA pp over the three corners (extracted). Its figures in the whole circuit against its
+schematic are in the design notes, item C76.
 
 ## Curves
 

@@ -1127,7 +1127,9 @@ C73. **DRC and LVS of the drawn master.** Magic's and KLayout's DRC and netgen's
     (a p region's well is VDD; the script refuses otherwise), get no p-tap bar across them, and take
     their implant per island; their ring is tapped by a via where a stub of the well's net crosses
     it, so the ring need not reach a track. nf = 2 devices drawn as units and merged by netgen matched
-    without a size note.
+    without a size note. `signoff run signoff/ddta.toml` at 8dc6516: SIGNOFF PASS, no DRC
+    violation, 79 devices and 13 ports matched, 3697 fF of wiring, master_iout 39.89 uA pp at tt
+    and 36.03 to 44.92 over the corners (benches/master.sp, extracted).
 
 C74. **Rf with the master extracted.** A listed cell's extracted netlist replaces its whole
     schematic file, so with `ddta_core` extracted the subcircuit `ddta_rf` (the definition of Rf
@@ -1241,4 +1243,11 @@ C78. **Checks of the extracted master beyond item C76.** The planted fault circu
     schematic: swing_50u, already pending at ss_cold, now misses at tt too (signoff/pending). The
     model bench failed with "unknown subckt ... ddta" at tt, both with and without the master's
     layout: model/master.sp and model/leg.sp instantiate the wrapper ddta, which since b17b956 is
-    no listed cell; both decks now include circuit/ddta.sp.
+    no listed cell; both decks now include circuit/ddta.sp. It then stopped at "Rf makes 0.00 of
+    its thermal noise": it found Rf's noise by the instance name xrf, which the extracted master
+    numbers (X61); model/bench.py now takes Rf's name from ddta_core in $SIGNOFF_NETLIST (the
+    device from X to Y that is ddta_rf or a res_high_po), with a test. `signoff sim
+    signoff/destac.toml model --corner tt --samples 0` at commit 8dc6516's circuits with these two
+    fixes: model_agreement 0.0145% (limit 3), Rf 1001.1 Ohm from the kit's equations and from the
+    simulator, the model's load current 39.713 against the transient's 39.718 uA pp (both cores
+    extracted). Not run at ss_cold and ff_hot.
