@@ -14,10 +14,12 @@ Rrst rst0 rst_n 50
 Vptrel ptrel 0 {trel}
 
 * amplitude setting AMP[1:0] held at amp; from tamp a bench may count it up by one every tstep
+* AMP1's count starts at tamp1, one step after AMP0's unless a bench sets it: tamp1 = tamp with
+* a long tstep jumps from 00 to 11
 .param amp=0 tamp=1 tstep=1
-.param bit0='amp - 2 * floor(amp / 2)' bit1='floor(amp / 2)'
+.param bit0='amp - 2 * floor(amp / 2)' bit1='floor(amp / 2)' tamp1='tamp + tstep * (1 - bit0)'
 Vamp0 amp0_drive 0 pulse({vddd*bit0} {vddd*(1-bit0)} {tamp} 5n 5n {tstep-5n} {2*tstep})
-Vamp1 amp1_drive 0 pulse({vddd*bit1} {vddd*(1-bit1)} {tamp+tstep*(1-bit0)} 5n 5n {2*tstep-5n} {4*tstep})
+Vamp1 amp1_drive 0 pulse({vddd*bit1} {vddd*(1-bit1)} {tamp1} 5n 5n {2*tstep-5n} {4*tstep})
 Ramp0 amp0_drive amp0 50
 Ramp1 amp1_drive amp1 50
 

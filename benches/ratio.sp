@@ -4,6 +4,12 @@ ratio: load current into 100 kOhm against 1 kOhm
 .include ../circuit/destac_core.sp
 .include harness.sp
 
+* the model's copy alone sets ampto (1 to 3): AMP jumps from 00 to ampto at ton + 48 us, after the
+* 100 kOhm window, and the run lasts one settle (1 us) and one period (8 us) longer
+.param ampto=0
+.param abit0='ampto - 2 * floor(ampto / 2)' abit1='floor(ampto / 2)'
+.param tamp='ton + 48u + (1 - abit0)' tamp1='ton + 48u + (1 - abit1)' tstep=1
+
 Vinp inp0 0 sin({vdd/2} 10m 125k {ton} 0 0)
 Vinn inn0 0 sin({vdd/2} -10m 125k {ton} 0 0)
 Rinp inp0 inp 1k
@@ -22,8 +28,8 @@ XK1n la k1 lk 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=40 nf=1 ad=20 as=20 pd=81 p
 XK1p la k1b lk vdd sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=120 nf=1 ad=60 as=60 pd=241 ps=241
 R1k lk lsense 1.0101k
 
-.save v(vddd) v(pton) v(done) v(la) v(lb) i(vsense) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5)
-.tran 20n {ton+48u}
+.save v(vddd) v(pton) v(done) v(la) v(lb) i(vsense) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(amp0) v(amp1)
+.tran 20n {ton+48u+min(ampto,1)*9u}
 .option method=trap klu
 .control
 set num_threads=1

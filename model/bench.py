@@ -13,6 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import decks  # noqa: E402
 import equations as eq  # noqa: E402
 import kit  # noqa: E402
+import setting  # noqa: E402
 import signals  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
@@ -26,6 +27,15 @@ NOISE_LOAD = 1e3
 WINDOW_1K = 26.5e-6
 WINDOW_100K = 50.5e-6
 SETTLED = 8e-6
+# the decks' two input sources, 1 kOhm each (master.sp, node.sp, ratio.sp)
+SOURCE_OHM = 1e3
+# the reduced setting that the model's copy of the ratio bench steps to (AMP = 11, 1/8), and its
+# window: the step at ton + 48 us, 1 us to settle, one period
+AMP_CODE = 3
+WINDOW_AMP = 67.5e-6
+STEP_TIME = 66.5e-6
+# the master deck's pins against the attenuator's loading of the sources
+INPUT_TOLERANCE = 5e-4
 
 
 class Missing(RuntimeError):
@@ -68,6 +78,45 @@ def master(corner, input_pp=INPUT_PP):
     return {"rf": rf, "rf_head": head, "rf_body": body, "rf_sim": rf_sim, "v_in": v_in, "gm_ddta": gm_ddta,
             "leg_ratio": leg_ratio, "i_held": i_p, "i_o": eq.master_current(v_in, gm_ddta, rf, leg_ratio),
             "held_samples": held}
+
+
+def amplitude_setting(corner, m, code=AMP_CODE, input_pp=INPUT_PP):
+    """The attenuator's string and taps from the netlist, its resistors from the kit, and I_o at
+    full scale and at setting code by the attenuator's equation and eq. (7)."""
+    att = setting.attenuator(corner.netlist.read_text())
+    ohms = setting.string_ohms(att, corner.header_text)
+    r_string = sum(ohms)
+    ratios = {k: setting.tap_ratio(att, k, ohms) for k in (0, code)}
+    if abs(ratios[0] - 1) > 1e-9:
+        raise Missing(f"AMP = 00 takes {ratios[0]:.4f} of the string, not all of it: the master deck's Gm is not the gates'")
+    # the master deck's differential source: input_pp peak to peak, a sine from t = 0
+    v_source = -1j * input_pp / 2
+    pins = eq.attenuator_gain(1, r_string, SOURCE_OHM) * v_source
+    if abs(m["v_in"] / pins - 1) > INPUT_TOLERANCE:
+        raise Missing(f"input pins read {abs(m['v_in']) * 2e3:.4f} mV pp, the string of {r_string / 1e6:.4f} MOhm "
+                      f"on the 1 kOhm sources gives {abs(pins) * 2e3:.4f}")
+    i_o = {k: eq.setting_current(v_source, a, r_string, SOURCE_OHM, m["gm_ddta"], m["rf"], m["leg_ratio"])
+           for k, a in ratios.items()}
+    return {"code": code, "r_string": r_string, "units": len(ohms), "ratio": ratios[code], "pins": pins, "i_o": i_o}
+
+
+def reduced(m, n, s, legs_curves, vref):
+    """The master and the node at the reduced setting from their full-scale runs: I_o by the
+    attenuator's equation; the master's and the other loads' harmonics scaled as a_k^n; Z_P and
+    A_CL those of the full scale's swing, except the output leg's conductance, which the leg
+    curves scale from the full scale's trajectory to the reduced one."""
+    ratio = abs(s["i_o"][s["code"]] / s["i_o"][0])
+    held = signals.scale_harmonics(m["held_samples"], ratio)
+    r_eff = float(np.real(n["z_l"] / (1 - n["a_cl"])))
+    full = signals.leg_conductance(m["held_samples"], r_eff, vref, legs_curves)
+    small = signals.leg_conductance(held, r_eff, vref, legs_curves)
+    if full <= 0 or small <= 0:
+        raise Missing(f"the leg curves give a conductance of {full:.3g} and {small:.3g} S at the two swings")
+    y_leg = n["y_leg"].real * small / full
+    return ({"i_o": s["i_o"][s["code"]], "held_samples": held},
+            n | {"y_p": n["y_p"] - n["y_leg"].real + y_leg, "other": signals.scale_phasors(n["other"], ratio),
+                 "cm": signals.scale_phasors(n["cm"], ratio)},
+            {"leg_static_full": full, "leg_static": small, "y_leg": y_leg})
 
 
 def legs(corner, step=0.013):
@@ -151,20 +200,35 @@ def noise(corner, m, n_1k):
             "ngspice_total": total / NOISE_LOAD, "rf_ratio": rf_ratio, "patched": patched, "dropped": dropped}
 
 
+def amp_bits(t, amp0, amp1, at, threshold):
+    """The AMP code that the two bit pins hold at time at (each pin read against threshold)."""
+    return int(np.interp(at, t, amp0) > threshold) + 2 * int(np.interp(at, t, amp1) > threshold)
+
+
 def transient(corner, result):
-    """The ratio bench's sequence on the whole circuit: calibration, 1 kOhm, then 100 kOhm."""
+    """The ratio bench's sequence on the whole circuit: calibration, 1 kOhm, then 100 kOhm; in
+    the model's copy AMP then steps to the reduced setting for one settle and one period."""
     try:
-        log = decks.run(decks.BENCHES / "ratio.sp", corner, "ratio",
-                        before_endc=["wrdata ratio_cm.txt v(la) v(lb)"])
+        log = decks.run(decks.BENCHES / "ratio.sp", corner, "ratio", {"ampto": AMP_CODE},
+                        before_endc=["wrdata ratio_cm.txt v(la) v(lb) v(amp0) v(amp1)"])
         result["code"] = decks.figures(log, ["code_at_done"])["code_at_done"]
         data = decks.table(corner.folder / "ratio_wave.txt", ["time", "iload"])
-        cm = decks.table(corner.folder / "ratio_cm.txt", ["time", "v(la)", "v(lb)"])
+        cm = decks.table(corner.folder / "ratio_cm.txt", ["time", "v(la)", "v(lb)", "v(amp0)", "v(amp1)"])
+        threshold = corner.params["vddd"] / 2
+        held = {when: amp_bits(cm["time"], cm["v(amp0)"], cm["v(amp1)"], when, threshold)
+                for when in (WINDOW_1K, STEP_TIME - 0.1e-6, WINDOW_AMP, WINDOW_AMP + 1 / signals.F_DRIVE)}
+        if list(held.values()) != [0, 0, AMP_CODE, AMP_CODE]:
+            raise Missing(f"AMP read {list(held.values())} at {', '.join(f'{w * 1e6:.1f}' for w in held)} us, "
+                          f"not 0, 0, {AMP_CODE}, {AMP_CODE}")
         wave = signals.waveform
         _, i_1k = wave.window(data["time"], data["iload"], WINDOW_1K, 2)
         _, i_100k = wave.window(data["time"], data["iload"], WINDOW_100K, 2)
+        _, i_amp = wave.window(data["time"], data["iload"], WINDOW_AMP, 1)
         _, v_cm = wave.window(cm["time"], (cm["v(la)"] + cm["v(lb)"]) / 2, WINDOW_100K, 2)
+        _, v_cm_amp = wave.window(cm["time"], (cm["v(la)"] + cm["v(lb)"]) / 2, WINDOW_AMP, 1)
         result |= {"pp_1k": wave.pp(i_1k), "pp_100k": wave.pp(i_100k), "thd": wave.thd_pct(i_100k, 2),
-                   "cm_pp": wave.pp(v_cm)}
+                   "cm_pp": wave.pp(v_cm), "pp_amp": wave.pp(i_amp), "thd_amp": wave.thd_pct(i_amp, 1),
+                   "cm_amp_pp": wave.pp(v_cm_amp)}
     except (decks.DeckError, Missing, ValueError) as error:
         result["error"] = str(error)
 
@@ -183,11 +247,15 @@ def main(argv=None):
         worker.start()
 
     m = master(corner)
+    s = amplitude_setting(corner, m)
+    m = m | {"i_o": s["i_o"][0]}
     curves = legs(corner)
     n_100k = node(corner, m, LOAD_100K, "node_100k")
     n_1k = node(corner, m, LOAD_1K, "node_1k")
     at_100k = predict(m, n_100k, curves, corner.vdd / 2)
     at_1k = predict(m, n_1k, curves, corner.vdd / 2)
+    m_amp, n_amp, leg_amp = reduced(m, n_100k, s, curves, corner.vdd / 2)
+    at_amp = predict(m_amp, n_amp, curves, corner.vdd / 2)
     if not at_100k["covered"]:
         print("model: I_o leaves the leg curves' input range; the leg's change is held at their edge", flush=True)
     z = noise(corner, m, n_1k)
@@ -210,6 +278,13 @@ def main(argv=None):
         "model_noise_pa_rthz": z["total"] * 1e12, "noise_master_pa_rthz": z["master"] * 1e12,
         "noise_slave_pa_rthz": z["slave"] * 1e12, "noise_ngspice_master_pa_rthz": z["ngspice_total"] * 1e12,
         "rf_noise_ratio": z["rf_ratio"],
+        "string_units": s["units"], "string_kohm": s["r_string"] / 1e3, "amp_code": s["code"],
+        "amp_tap_ratio": s["ratio"], "input_pins_error_pct": (abs(m["v_in"] / s["pins"]) - 1) * 100,
+        "model_iload_amp_uapp": at_amp["pp"] * 1e6, "model_thd_amp_pct": at_amp["thd"],
+        "leg_r_amp_mohm": 1 / leg_amp["y_leg"] / 1e6,
+        "leg_static_r_100k_mohm": 1 / leg_amp["leg_static_full"] / 1e6,
+        "leg_static_r_amp_mohm": 1 / leg_amp["leg_static"] / 1e6,
+        "rp_amp_mohm": 1 / n_amp["y_p"].real / 1e6,
     }
     if worker:
         worker.join()
@@ -220,6 +295,10 @@ def main(argv=None):
                     "tran_load_ratio_pct": abs(tran["pp_100k"] / tran["pp_1k"] - 1) * 100,
                     "tran_thd_pct": tran["thd"], "tran_cm_mvpp": tran["cm_pp"] * 1e3}
         figures["amplitude_error_pct"] = abs(at_100k["pp"] - tran["pp_100k"]) / tran["pp_100k"] * 100
+        figures |= {"tran_iload_amp_uapp": tran["pp_amp"] * 1e6, "tran_thd_amp_pct": tran["thd_amp"],
+                    "tran_cm_amp_mvpp": tran["cm_amp_pp"] * 1e3,
+                    "tran_amp_step_ratio": tran["pp_amp"] / tran["pp_100k"]}
+        figures["amplitude_error_amp_pct"] = abs(at_amp["pp"] - tran["pp_amp"]) / tran["pp_amp"] * 100
     for name, value in figures.items():
         if not math.isfinite(value):
             raise Missing(f"{name} is not a number")

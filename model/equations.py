@@ -30,6 +30,26 @@ def master_current(v_in, gm_ddta, rf, leg_ratio):
     return leg_ratio * master_gm(gm_ddta, rf) * v_in
 
 
+def attenuator_gain(tap_ratio, r_string, r_source):
+    """Input attenuator of the amplitude setting, from the two sources' open-circuit differential
+    voltage v_s to the master's input gates: v_in = a_k v_s R_string / (R_string + 2 R_source).
+    The string across INP and INN loads the two sources of R_source each; the selected taps feed
+    gates that draw no current, so the switches carry none and a_k is the string's own ratio
+    (1, 1/2, 1/4, 1/8)."""
+    if r_string <= 0 or r_source < 0:
+        raise ValueError(f"the string ({r_string} Ohm) must be positive and the sources ({r_source} Ohm) not negative")
+    if not 0 < tap_ratio <= 1:
+        raise ValueError(f"a tap ratio lies in (0, 1], not {tap_ratio}")
+    return tap_ratio * r_string / (r_string + 2 * r_source)
+
+
+def setting_current(v_source, tap_ratio, r_string, r_source, gm_ddta, rf, leg_ratio):
+    """Current into P held at VREF at amplitude setting k: eq. (7) with the attenuator before the
+    master, I_o = k_leg Gm_M a_k v_in, v_in = v_s R_string / (R_string + 2 R_source). The setting
+    is a step of the master's Gm; the master's loop, legs and Rf are those of the full scale."""
+    return master_current(attenuator_gain(tap_ratio, r_string, r_source) * v_source, gm_ddta, rf, leg_ratio)
+
+
 def load_current(i_o, z_p, z_l, a_cl):
     """Load current, "A 199 uW ... Tactile Sensors" eq. (1): I_L = I_o Z_P / (Z_P + Z_L / (1 - A_CL)).
     z_p = inf stands for a node that loses nothing."""

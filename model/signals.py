@@ -41,6 +41,21 @@ def synthesise(harmonics, points=waveform.N_POINTS, periods=2):
     return np.real(np.exp(1j * np.outer(theta, k)) @ harmonics)
 
 
+def scale_harmonics(samples, ratio, periods=2):
+    """A waveform over whole periods with its drive scaled by ratio: harmonic n of the drive
+    scaled by ratio**n (a weak, memoryless nonlinearity to its leading order), the mean kept,
+    bins between harmonics scaled by ratio."""
+    c = np.fft.rfft(np.asarray(samples, dtype=float))
+    for b in range(1, len(c)):
+        c[b] *= ratio ** (b // periods) if b % periods == 0 else ratio
+    return np.fft.irfft(c, len(samples))
+
+
+def scale_phasors(harmonics, ratio):
+    """Harmonics c_0..c_N of the drive (complex amplitudes) with harmonic n scaled by ratio**n."""
+    return np.asarray(harmonics, dtype=complex) * ratio ** np.arange(len(harmonics))
+
+
 class LegCurves:
     """The output leg's I(P) against V(P) at a few input levels (the leg deck's ramps).
     delta(v, i) is the change of the current out of P from its value at VREF."""
@@ -86,6 +101,18 @@ def load_waveform(i_o, r_eff, vref, legs, other, iterations=6):
         v_p = vref + r_eff * i_l
         i_l = i_o + legs.delta(v_p, i_o) - other
     return i_l
+
+
+def leg_conductance(i_o, r_eff, vref, legs, periods=2):
+    """The output leg's conductance at the drive frequency along one trajectory of the load
+    current (quasi-static, from the leg curves): -Re(dI_leg / V_P) at the fundamental."""
+    i_l = load_waveform(i_o, r_eff, vref, legs, np.zeros(len(i_o)))
+    v_p = vref + r_eff * i_l
+    change = np.fft.rfft(legs.delta(v_p, i_o))[periods]
+    swing = np.fft.rfft(v_p)[periods]
+    if swing == 0:
+        raise ValueError("no swing at P: the leg's conductance is undefined")
+    return -float(np.real(change / swing))
 
 
 def thd_pct(samples, periods=2):
