@@ -146,6 +146,13 @@ def node(corner, m, load, name, input_pp=INPUT_PP):
             "i_l": i_l, "other": other, "cm": (h["v(la)"] + h["v(lb)"]) / 2, "y_leg": (m["i_held"] + h["i(vmst)"][1]) / v_p}
 
 
+def agreement_pct(model_pp, tran_pp):
+    """abs(I_model - I_tran) / I_tran x 100, peak-to-peak."""
+    if not tran_pp > 0:
+        raise Missing(f"the transient's load current is {tran_pp}: no agreement can be read")
+    return abs(model_pp - tran_pp) / tran_pp * 100
+
+
 def z_of(y):
     return math.inf if y == 0 else 1 / y
 
@@ -294,11 +301,11 @@ def main(argv=None):
                     "tran_iload_1k_uapp": tran["pp_1k"] * 1e6,
                     "tran_load_ratio_pct": abs(tran["pp_100k"] / tran["pp_1k"] - 1) * 100,
                     "tran_thd_pct": tran["thd"], "tran_cm_mvpp": tran["cm_pp"] * 1e3}
-        figures["amplitude_error_pct"] = abs(at_100k["pp"] - tran["pp_100k"]) / tran["pp_100k"] * 100
+        figures["amplitude_error_pct"] = agreement_pct(at_100k["pp"], tran["pp_100k"])
         figures |= {"tran_iload_amp_uapp": tran["pp_amp"] * 1e6, "tran_thd_amp_pct": tran["thd_amp"],
                     "tran_cm_amp_mvpp": tran["cm_amp_pp"] * 1e3,
                     "tran_amp_step_ratio": tran["pp_amp"] / tran["pp_100k"]}
-        figures["amplitude_error_amp_pct"] = abs(at_amp["pp"] - tran["pp_amp"]) / tran["pp_amp"] * 100
+        figures["amplitude_error_amp_pct"] = agreement_pct(at_amp["pp"], tran["pp_amp"])
     for name, value in figures.items():
         if not math.isfinite(value):
             raise Missing(f"{name} is not a number")

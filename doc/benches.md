@@ -16,7 +16,7 @@ and the cells, and judges the figures. Block benches for sizing (`benches/blk_*.
 | VREF | VDD/2 through 1 kOhm |
 | CLK, RST_N | on VDDD through 50 Ohm with 5 ns edges; 1 MHz; RST_N released at `trel` = 2 us, after start-up (the supplies are flat from an operating point; design notes, item 69) |
 | Controller | `rtl/calctl.sv` built by Verilator into `build/cosim/`, run in d_cosim; its outputs restored by kit sky130_fd_sc_hd cells on VDDD, as the routed logic would drive them |
-| AMP1, AMP0 | on VDDD through 50 Ohm with 5 ns edges, at the setting `amp` (0 to 3, default 0: full scale); from `tamp` a bench may count the setting up by one every `tstep` (the amp bench) |
+| AMP1, AMP0 | on VDDD through 50 Ohm with 5 ns edges, at the setting `amp` (0 to 3, default 0: full scale); from `tamp` a bench may count the setting up by one every `tstep` (the amp bench); AMP1's count starts at `tamp1`, one `tstep` after AMP0's unless the bench sets it (the model's ratio run sets both to one time to jump from 00 to 11) |
 
 The deck that includes the harness defines `trel` and the input sources on INP and INN. Control
 sections read VDDD and the release time from the nodes `vddd` and `ptrel`, because braces are not
@@ -35,7 +35,7 @@ load's common mode includes i (Ron(V_P) - Ron(V_Q)) / 2, so Ron is kept small an
 |---|---|---|
 | cal | Input at mid-scale, only Rcal across P and Q. RST_N released at 2 us; the run stops 1 us after DONE, before CAL falls. | `done_us`, `idc_before_ua` (mid-code, before the first trial), `idc_after_ua` (final code, CAL high) |
 | drive | Calibration, then the electrode switches close at DONE (through the project's level shifter) and a 40 mV pp differential sine at 125 kHz starts at `ton` = 18.5 us; the deck checks DONE against `ton`. One period settles, two are measured. | `idd_ua`; `benches/waveform.py --split` adds `iload_uapp`, `thd_pct`, `cm_mvpp` and the CM's parts: `cm_h1_inphase_mvpp` and `cm_h1_quad_mvpp` (the fundamental in phase with V(P) - VREF and in quadrature, signed, + where the CM rises with P or leads it), `cm_h2_mvpp` (second harmonic), `cm_even_mvpp` (pp of harmonics 2, 4, ... 10 together) |
-| ratio | One calibration, then 1 kOhm (1 + 2 periods) and 100 kOhm (1 + 2 periods) in one transient: a 1.0101 kOhm load beside the 100 kOhm one is switched out at `ton` + 24 us. | `code_at_done` (the code at the DAC's pins); `deviation_pct` = abs(I100k / I1k - 1) x 100 |
+| ratio | One calibration, then 1 kOhm (1 + 2 periods) and 100 kOhm (1 + 2 periods) in one transient: a 1.0101 kOhm load beside the 100 kOhm one is switched out at `ton` + 24 us. The parameter `ampto` (default 0, off) is set by the model's copy alone: AMP then jumps from 00 to `ampto` at `ton` + 48 us and the run lasts 9 us longer (1 us to settle, one period). | `code_at_done` (the code at the DAC's pins); `deviation_pct` = abs(I100k / I1k - 1) x 100 |
 | zout | `.ac` on the core, CAL low, mid-code. A 1 A test current enters P and leaves Q; the DC path (100 kOhm) carries a 0 V sense source, and Z = V(P,Q) / (I_test - I_path), so the path's value does not enter the figure (review F7). Then the same over 10 kHz to 1 MHz (20 points a decade) into `zout_curve.txt` for the datasheet's curve; last, 125 kHz at AMP = 01, 10 and 11. | `zdiff_125k_mohm`, `zdiff_300k_kohm` (AMP = 00); `zdiff_125k_half_mohm`, `zdiff_125k_quarter_mohm`, `zdiff_125k_eighth_mohm`, `zdiff_125k_amp_mohm` (the least of the four) |
 | loops | Three copies of the core, each with one Tian probe: the replica leg's drain into X (master), the return's output into Y (return), the class-AB drains into Q (slave, both paths of review F8). Load between P and Q. | `master_pm_deg`, `return_pm_deg`, `slave_pm_deg`, DC gains, crossovers, `core_idle_ua` |
 | startup | The core from 0 V with a 10 us ramp of VDD and VDDD, CAL held high, mid-code. Settled is the last time V(P) - V(Q), V(Q) - VREF or the master's bias pin leaves a 10 mV band around its final value, over 40 us. | `settle_us` |
@@ -43,7 +43,7 @@ load's common mode includes i (Ron(V_P) - Ron(V_Q)) / 2, so Ron is kept small an
 | amp | The amplitude setting (doc/datasheet.md). Calibration at AMP = 00, then the electrode switches close at DONE into 100 kOhm and the input starts at `ton` = 18.5 us, each side 12.5 uA times a replica of Rf at the corner (50 uA pp at full scale, 50 mV pp at 1 kOhm). AMP counts 00, 01, 10, 11 at `ton` + 12, 21 and 30 us; each setting is read over the one period before the next step (4 us after DONE and 1 us after each step settle it). | `input_mvpp`; `benches/waveform.py --step` adds for each setting (full, half, quarter, eighth) `iload_*_uapp`, `thd_*_pct`, `idc_*_ua` (mean over the period), `idd_*_ua`, and `step_*_pct` (the fundamental times 2, 4 or 8 over the full scale's, less 1); then `step_error_pct`, `thd_worst_pct`, `idc_worst_ua`, `idc_change_ua` (largest DC less smallest), `idd_worst_ua`. The script checks that AMP is at the named setting in each window. |
 | loops_amp | The loops bench's master and slave probes (`benches/lcore.sp`, the core that loops uses) at AMP = 01, 10, 11: AMP and the injections are altered in the control block without a reset, 100 kHz to 1 GHz, 20 points a decade. AMP = 00 is the loops bench. | `master_pm_*_deg`, `slave_pm_*_deg` for half, quarter, eighth; `master_pm_amp_deg`, `slave_pm_amp_deg` (the worst) |
 | swing | Trim at mid-code and CAL low (a row about headroom, not offset), into each load. From 0 to 24 us each input side is 12.5 uA times a replica of Rf at the corner (subcircuit ddta_rf carrying 1 uA), so the load current is 50 uA pp at every corner; from 24 to 48 us the fixed 50 mV pp. A leg that runs out of bias current, or an output near a rail, clips a half-wave, which shows as THD. | `rf_ohm`, `input_mvpp`; `thd_pct`, `iload_uapp`, `cm_mvpp` (the 50 uA pp window), `thd_fixed_pct`, `iload_fixed_uapp` (the fixed input) |
-| model | A command bench (`model/bench.py`): the model's block decks, the model, and the ratio bench's transient at one corner (doc/model.md). | `amplitude_error_pct`, the model's and the transient's load current, load_ratio, THD and common mode, the noise estimate, the parameters |
+| model | A command bench (`model/bench.py`): the model's block decks, the model, and the ratio bench's transient at one corner, which in the model's copy steps AMP to 11 after the 100 kOhm window (doc/model.md). | `amplitude_error_pct`, `amplitude_error_amp_pct` (the same at AMP = 11), the model's and the transient's load current, load_ratio, THD and common mode, the noise estimate, the parameters |
 | slave | The drawn slave alone (`signoff/dda.toml`): P driven by a bench current through 100 kOhm to Q. | `cm_mvpp` |
 
 The Tian probe of the loops bench gives T = -1 / (1 - 1 / (2 (I1 V2 - V1 I2) + V1 + I2)) from

@@ -1264,3 +1264,47 @@ B80. **The model's master and leg decks lost their subcircuit.** With the attenu
     failed there too (not rerun). Fix: both decks include ../circuit/ddta.sp. The model bench at
     tt then reads amplitude_error_pct 0.0107 (transistors 39.639, model 39.635 uA pp; input
     39.92 mV pp at the gates after the string's 0.2%), against 0.0102 at 2fa753c; 119.7 s of CPU.
+
+## The model at the amplitude setting
+
+Items D90 to D93 add the amplitude setting to the model (doc/model.md, "The amplitude setting").
+The figures are from `signoff sim signoff/destac.toml model --corner C --samples 0` on the
+schematic of every block except the slave core, which runs extracted, at nominal.
+
+D90. **The reduced setting read 0.17% low with the full scale's Z_P.** The first version took
+    A_CL, Z_L and all of Z_P at AMP = 11 from the node deck at the full scale's swing. At tt it
+    read 4.9584 uA pp against the transistors' 4.9666 (0.166%; a run of the working copy before
+    commit ec2e744, tt only). The transistors' own step was 0.12530, 0.24% above 1/8. The cause
+    is the output leg: at the full scale's swing its current runs from 10 to 50 uA and the node
+    deck reads it as 16.2 MOhm (item 60), but at an eighth of the swing it stays near its
+    resting current. The leg curves' quasi-static conductance along the two trajectories gives
+    14.6 and 27.5 MOhm at tt. Fix: the node deck's leg conductance is scaled by that ratio (16.2
+    to 30.6 MOhm; P's parallel R 16.1 to 30.3 MOhm), which needs no new run. At ec2e744 the error
+    is 0.021, 0.002 and 0.083% at tt, ss_cold and ff_hot.
+
+D91. **The harness could not jump from AMP = 00 to 11.** Its AMP sources count up by one every
+    `tstep` from `tamp`, so reaching 11 after the 100 kOhm window would have passed 01 and 10 for
+    a step each, two more settled periods of the whole circuit. Fix: AMP1's count starts at a
+    parameter `tamp1`, by default one step after AMP0's as before; the ratio deck's `ampto`, set
+    by the model's copy alone, puts both starts at `ton` + 48 us. With `ampto` at 0 the pulses
+    start about 1 s later, past the end of the run, and the ratio row read the same figures as
+    before to the digits printed at tt (deviation_pct 0.43917, code_at_done 32, `signoff sim
+    signoff/destac.toml ratio --corner tt --samples 0` on the benches of ec2e744).
+
+D92. **No common mode at the reduced setting.** The model's common mode is eq. (5) for the
+    fundamental plus the slave's terms that the node deck measures at the full scale's swing.
+    Scaled as a_k^n they gave 0.37 mV pp at AMP = 11 at tt, against the transistors' 1.02
+    (ss_cold 1.58, ff_hot 0.83 on transistors). So most of the common mode at an eighth of the
+    swing does not shrink with the swing as a weak nonlinearity would; where it comes from was
+    not traced. The model prints only the transistors' figure there (`tran_cm_amp_mvpp`).
+
+D93. **The run time of the reduced setting.** Only the model's copy of the ratio transient grows,
+    by 9 us (1 us to settle, one period) on 66.5 us. The model bench at tt took 169.4 s of CPU at
+    f401dcd and 184.4 s with the change (/usr/bin/time around `signoff sim signoff/destac.toml
+    model --corner tt --samples 0`, user and system, one run each on the shared machine). The
+    composed ratio deck run by plain ngspice with `ampto` 0 and 3 side by side, three pairs,
+    took 91.8 / 118.0, 76.9 / 76.4 and 68.6 / 84.3 s, so the machine's load spreads single runs
+    by more than the change; the time points, which do not depend on the load, are 9920 and
+    11129 (+12.2%). That is about 10 s a corner of the ratio transient's 80 s, about 30 s for the
+    sign-off's three model runs, under 1% of the check's 3664 s at 331f539 (item 69). No second
+    master or node run was added.

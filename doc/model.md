@@ -18,12 +18,20 @@ switch, wiring, and the bench's electrode switches). The reference calls Z_P the
 | Open-loop Gm of the DDTA | Gm_DDTA = I_Rf / (v_in - I_Rf Rf) | eq. (6) |
 | Master's transconductance | Gm_M = Gm_DDTA / (1 + Gm_DDTA Rf) | eq. (7) |
 | Current into P | I_o = k_leg Gm_M v_in, with k_leg the output leg's copy of the replica leg | eq. (7) |
+| Input attenuator (amplitude setting) | v_in = a_k v_s R_string / (R_string + 2 R_s), a_k = 1, 1/2, 1/4, 1/8 | before eq. (7) |
+| Current into P at setting k | I_o = k_leg Gm_M a_k v_s R_string / (R_string + 2 R_s) | eq. (7) |
 | Load current | I_L = I_o Z_P / (Z_P + Z_L / (1 - A_CL)) | eq. (1) |
 | Output impedance | R_out = (1 - A_CL) Z_P | eq. (2) |
 | Signal at P | V_P = I_o Z_P Z_L / (Z_L + (1 - A_CL) Z_P) | eq. (4) |
 | Common mode, fundamental | V_cm = (1 + A_CL) V_P / 2 | eq. (5) |
 | Slave's gain from its open loop | A_CL = A_OL / (1 - A_OL) | eq. (12) |
 | Slave's output noise into the load | I_L = -v_nq / (Z_L + (1 - A_CL) Z_P) | KCL at P, eq. (3) |
+
+Here v_s is the open-circuit differential voltage of the two input sources, R_s each (1 kOhm in
+the decks), R_string the attenuator's string across INP and INN, and a_k the share of the string
+between the two taps that AMP selects. The selected taps feed the input pairs' gates, which draw
+no current, so the switches carry none and a_k is a ratio of resistors. The setting is therefore a
+step of the master's Gm: Gm_DDTA, Rf, k_leg and the loop are those of the full scale.
 
 Every quantity is a complex amplitude at 125 kHz, so Z_P carries the capacitance on P as well as
 its resistance. Rf is computed from the kit's model of res_high_po at the corner: the sheet
@@ -53,6 +61,46 @@ makes its thermal noise at the output, between 0.8 and 1.25 times sqrt(4kT/Rf); 
 to 0.999. ngspice has no periodic noise analysis, so the figure is an estimate at the drive's
 operating point with the input at rest.
 
+## The amplitude setting
+
+The model takes the attenuator as an equation, not as a second master deck at the reduced
+setting. The master deck already holds the attenuator at AMP = 00 (design notes, item B80), so
+its Gm_DDTA and k_leg are measured with the string on the two 1 kOhm sources, and the
+differential voltage that it reads at the input pins checks the equation's loading: the model
+stops when the pins differ from v_s R_string / (R_string + 2 R_s) by more than 0.05% (the loading
+is 0.2%, so a string off by a factor of 2 stops it). A run at AMP = 11 would add the tap's
+departure from its ratio, which benches/blk_atten.sp puts within 0.015% of 1/8 at every corner
+(item B72), and Gm_DDTA at an eighth of the signal, whose whole effect through eq. (7),
+1/(1 + Gm_DDTA Rf), is -0.08 to -0.31% at the full scale, so its change with the signal's size is
+a fraction of that. It would cost a run of the master deck a corner and tell nothing that the
+transistor transient does not check.
+
+The string and the taps come from the netlist that signoff hands the bench, as Rf does:
+`model/setting.py` walks the string of cell `atten` from INP to INN (its resistors, or cells that
+hold one res_high_po each), follows the switch tree for each AMP code from the two level
+shifters' outputs (an n-channel switch conducts when its gate is high), and finds the string node
+that reaches INA and INB. Each resistor's value comes from the kit's equations at the corner
+(`model/kit.py`, head and body), and a_k is the share of the string's resistance between the two
+taps, so unequal units would give their own ratio. The model stops if a code reaches no string
+node or more than one, if the string branches or breaks, or if AMP = 00 does not take the whole
+string.
+
+At the reduced setting (AMP = 11) the model reuses the full scale's runs:
+
+- I_o from the equation above with a_k = 1/8; the full scale's I_o comes from the same equation
+  with a_k = 1 (the records of `model/records.py` keep the measured pins).
+- The master's held waveform i_o(t) and the other loads' harmonics on P with harmonic n scaled by
+  a_k^n (a weak, memoryless nonlinearity to its leading order); the mean is kept.
+- A_CL, Z_L and Z_P from the node deck at the full scale's swing, except the output leg's
+  conductance: the node deck measures it at the full scale's swing, where the leg's current runs
+  from 10 to 50 uA and its output conductance is about twice its value at a small swing (design
+  notes, item 60). The leg curves give its quasi-static conductance along the full scale's
+  trajectory and along the reduced one, and the node deck's value is scaled by their ratio (at
+  tt 14.6 and 27.5 MOhm, so 16.2 becomes 30.6 MOhm). Without that step the model read 0.17% low
+  at tt (design notes, item D90).
+
+The model prints no common mode at the reduced setting (item D92).
+
 ## Where the parameters come from
 
 Every deck runs at the bench's corner through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so the
@@ -66,6 +114,7 @@ trim sits at mid-code with the half-LSB unit on.
 | Gm_DDTA, k_leg, I_o, i_o(t) | `model/master.sp`, transient, P held at VREF by a 0 V source | fundamentals of v(inp) - v(inn), v(xm.x) - v(xm.y) (across Rf) and i(vp) over two periods after one |
 | dI_leg(V_P, i_o) | `model/leg.sp`, five masters at DC inputs 0, +-13 and +-26 mV | i(vp1..5) while P ramps from 0.2 V to VDD - 0.2 V over 200 us |
 | Z_P, A_CL, Z_L, i_other, common-mode terms | `model/node.sp`, master, slave, calibration switch, wiring and the ratio bench's electrode network; P forced by a sine in phase with I_o at the swing I_o Z_L / 2 | i(vsrc) (into P), i(vmst) (into the master's pin), i(vsense) (load), v(p), v(q), v(la), v(lb); run once with 100 kOhm and once with the 1 kOhm share switched in |
+| R_string, a_k | the netlist's cell `atten` and the kit's res_high_po at the corner | the string's resistors and the switch tree; the pins' voltage in the master deck as a check |
 | Noise | `model/noise.sp`, `.noise` at 125 kHz | the master's contributions across a noiseless 1 kOhm at P; the slave's output noise at Q with P held |
 
 Z_P comes from the lost current at swing: Z_P = V_P / (I_src - I_L + I_o), where I_src is the
@@ -83,12 +132,22 @@ The command bench runs at each corner in CI (`signoff run signoff/destac.toml`) 
 
 It runs the four block decks, then the model, and beside them one transistor transient:
 `benches/ratio.sp` on the whole circuit (calibration, 1 kOhm, then 100 kOhm, 40 mV pp at
-125 kHz), read with the ratio bench's windows. It prints these figures, and exits non-zero when a
+125 kHz), read with the ratio bench's windows. The model's copy sets the deck's `ampto` to 3: after
+the 100 kOhm window AMP jumps from 00 to 11 at `ton` + 48 us, and one period from `ton` + 49 us is
+read at the reduced setting (the run is 9 us longer; the ratio row's own run is not). The bench
+stops unless AMP reads 00 in the 1 kOhm window and just before the step, and 11 over the period
+read. It prints these figures, and exits non-zero when a
 simulation fails or a figure is missing:
 
 | Figure | Meaning |
 |---|---|
 | `amplitude_error_pct` | abs(I_model - I_tran) / I_tran x 100, peak-to-peak into 100 kOhm (row model_agreement, at most 3) |
+| `amplitude_error_amp_pct` | the same at AMP = 11 (row model_agreement_amp, a project's own row, at most 3) |
+| `model_iload_amp_uapp`, `tran_iload_amp_uapp` | load current into 100 kOhm at AMP = 11, model and transistors |
+| `model_thd_amp_pct`, `tran_thd_amp_pct`, `tran_cm_amp_mvpp` | THD at AMP = 11, and the transistors' common mode there |
+| `tran_amp_step_ratio` | the transistors' load current at AMP = 11 over the full scale's, peak-to-peak |
+| `string_units`, `string_kohm`, `amp_code`, `amp_tap_ratio`, `input_pins_error_pct` | the attenuator from the netlist and the kit, and the pins' voltage in the master deck against the equation's loading |
+| `leg_r_amp_mohm`, `leg_static_r_100k_mohm`, `leg_static_r_amp_mohm`, `rp_amp_mohm` | the output leg's parallel resistance at AMP = 11 (scaled), the leg curves' quasi-static values at the two swings, and P's parallel resistance at AMP = 11 |
 | `model_iload_uapp`, `tran_iload_uapp` | load current into 100 kOhm, model and transistors |
 | `model_load_ratio_pct`, `tran_load_ratio_pct` | abs(I100k / I1k - 1) x 100, model and transistors (review R5) |
 | `model_thd_pct`, `tran_thd_pct` | THD into 100 kOhm |
@@ -140,6 +199,37 @@ Two figures are not comparable with a row. The noise figure agrees with the nois
 47.49 and 74.65 pA/rtHz in the README's run) because it is the same `.noise` of the same master.
 R_out from eq. (2) with this Z_P, about 3.3 MOhm, includes the bench's electrode switches and the
 1 kOhm share's switch on P, which the zout bench leaves out.
+
+## Model against transistors at the amplitude setting
+
+From `signoff sim signoff/destac.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 1` at
+commit ec2e744, 100 kOhm, 40 mV pp input. "Model" figures are from the model; "transistors" are
+the model's copy of the ratio bench's transient on the whole circuit with the extracted slave and
+every other block on the schematic. The full scale's figures of the same run are beside them.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Load current at AMP = 11, model / transistors (uA pp) | 4.9656 / 4.9666 | 4.4844 / 4.4843 | 5.5927 / 5.5973 |
+| amplitude_error_amp_pct (limit 3) | 0.021 | 0.002 | 0.083 |
+| Transistors at AMP = 11 over the full scale | 0.12530 | 0.12519 | 0.12553 |
+| Load current at full scale, model / transistors (uA pp) | 39.635 / 39.640 | 35.819 / 35.821 | 44.578 / 44.590 |
+| amplitude_error_pct (limit 3) | 0.010 | 0.005 | 0.026 |
+| THD at AMP = 11, model / transistors (%) | 0.065 / 0.052 | 0.057 / 0.088 | 0.076 / 0.033 |
+| Common mode at AMP = 11, transistors (mV pp) | 1.02 | 1.58 | 0.83 |
+| String from the kit (kOhm) | 1000.1 | 1097.1 | 895.2 |
+| Pins against the equation's loading (%) | -0.0005 | -0.0005 | -0.0005 |
+| Output leg's parallel R: full scale (node deck) / AMP = 11 (scaled) (MOhm) | 16.19 / 30.57 | 18.20 / 29.04 | 12.93 / 29.35 |
+| P's parallel R: full scale / AMP = 11 (MOhm) | 16.12 / 30.33 | 18.04 / 28.63 | 12.92 / 29.31 |
+
+The step on transistors is 0.15 to 0.42% above 1/8, because the full scale loses more of its
+current on P (the leg's conductance at swing), and the model follows it through the scaled leg.
+The model's THD at the reduced setting is within a factor of 2.3 of the transistors' and is an
+estimate only: its harmonics are the full scale's scaled as a_k^n.
+
+Run time: the model bench at tt took 169.4 s of CPU before the change (commit f401dcd) and 184.4 s
+after it (/usr/bin/time around `signoff sim signoff/destac.toml model --corner tt --samples 0`, user
+and system, on a shared machine). The difference is the ratio transient's 9 us more (design notes,
+item D93).
 
 ## Records
 
@@ -217,7 +307,8 @@ within 0.57 uA.
 
 ## What the model leaves out
 
-The model runs without mismatch samples. The common mode on the worst sample (row cm_100k) comes
+The model runs without mismatch samples. At the reduced setting it has no common mode, its THD
+is an estimate, and it is compared at one setting (AMP = 11) only. The common mode on the worst sample (row cm_100k) comes
 from the slave's tails and mirrors, which the node deck would show only with the kit's mismatch
 on. The THD trajectory takes V(P) as real and in phase with the load current, and the leg curves
 are quasi-static; the dynamic part of the leg's loss enters only the fundamental, through Z_P.
