@@ -156,7 +156,8 @@ run, the transistor side with the extracted slave and every other block on the s
 doc/model.md): load current into 100 kOhm 39.714 / 39.718 (tt), 35.884 / 35.886 (ss_cold),
 44.676 / 44.688 uA pp (ff_hot); load_ratio 0.468 / 0.441, 0.425 / 0.401, 0.568 / 0.527%; THD
 0.540 / 0.553, 0.473 / 0.499, 0.680 / 0.679%; common mode without mismatch 11.8 / 11.9, 15.1 /
-14.8, 13.2 / 13.5 mV pp. `make gatesim` (commit a3d4a5a) runs the logic's two
+14.8, 13.2 / 13.5 mV pp. The model's row at the amplitude setting (model_agreement_amp,
+AMP = 11) came after that run; doc/model.md gives its figures. `make gatesim` (commit a3d4a5a) runs the logic's two
 benches on the routed netlist: 0 failures, 0 unknown outputs.
 
 The slave's rows side by side, schematic against extracted layout. "Schematic" is `signoff sim

@@ -1300,7 +1300,7 @@ D92. **No common mode at the reduced setting.** The model's common mode is eq. (
 
 D93. **The run time of the reduced setting.** Only the model's copy of the ratio transient grows,
     by 9 us (1 us to settle, one period) on 66.5 us. The model bench at tt took 169.4 s of CPU at
-    f401dcd and 184.4 s with the change (/usr/bin/time around `signoff sim signoff/destac.toml
+    f401dcd and 184.4 s with the decks of the change (the working copy before ec2e744; /usr/bin/time around `signoff sim signoff/destac.toml
     model --corner tt --samples 0`, user and system, one run each on the shared machine). The
     composed ratio deck run by plain ngspice with `ampto` 0 and 3 side by side, three pairs,
     took 91.8 / 118.0, 76.9 / 76.4 and 68.6 / 84.3 s, so the machine's load spreads single runs
