@@ -1299,12 +1299,13 @@ D92. **No common mode at the reduced setting.** The model's common mode is eq. (
     not traced. The model prints only the transistors' figure there (`tran_cm_amp_mvpp`).
 
 D93. **The run time of the reduced setting.** Only the model's copy of the ratio transient grows,
-    by 9 us (1 us to settle, one period) on 66.5 us. The model bench at tt took 169.4 s of CPU at
-    f401dcd and 184.4 s with the decks of the change (the working copy before ec2e744; /usr/bin/time around `signoff sim signoff/destac.toml
-    model --corner tt --samples 0`, user and system, one run each on the shared machine). The
-    composed ratio deck run by plain ngspice with `ampto` 0 and 3 side by side, three pairs,
-    took 91.8 / 118.0, 76.9 / 76.4 and 68.6 / 84.3 s, so the machine's load spreads single runs
-    by more than the change; the time points, which do not depend on the load, are 9920 and
-    11129 (+12.2%). That is about 10 s a corner of the ratio transient's 80 s, about 30 s for the
-    sign-off's three model runs, under 1% of the check's 3664 s at 331f539 (item 69). No second
-    master or node run was added.
+    by 9 us (1 us to settle, one period) on 66.5 us. CPU of the model bench at tt (/usr/bin/time
+    around `signoff sim signoff/destac.toml model --corner tt --samples 0`, user and system, on
+    the shared machine): 169.4 and 164.4 s with the files of f401dcd, 184.4 s with the decks of
+    the change (the working copy before ec2e744) and 137.6 s at fd74aff. The composed ratio deck
+    run by plain ngspice with `ampto` 0 and 3 side by side, three pairs, took 91.8 / 118.0,
+    76.9 / 76.4 and 68.6 / 84.3 s. So the machine's load spreads single runs by more than the
+    change; the time points, which do not depend on the load, are 9920 and 11129 (+12.2%). That
+    is about 10 s a corner of the ratio transient's 80 s, about 30 s for the sign-off's three
+    model runs, under 1% of the check's 3664 s at 331f539 (item 69). No second master or node run
+    was added.

@@ -203,7 +203,7 @@ R_out from eq. (2) with this Z_P, about 3.3 MOhm, includes the bench's electrode
 ## Model against transistors at the amplitude setting
 
 From `signoff sim signoff/destac.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 1` at
-commit ec2e744, 100 kOhm, 40 mV pp input. "Model" figures are from the model; "transistors" are
+commit fd74aff (the same figures to the digits printed as at ec2e744), 100 kOhm, 40 mV pp input. "Model" figures are from the model; "transistors" are
 the model's copy of the ratio bench's transient on the whole circuit with the extracted slave and
 every other block on the schematic. The full scale's figures of the same run are beside them.
 
@@ -224,12 +224,13 @@ every other block on the schematic. The full scale's figures of the same run are
 The step on transistors is 0.15 to 0.42% above 1/8, because the full scale loses more of its
 current on P (the leg's conductance at swing), and the model follows it through the scaled leg.
 The model's THD at the reduced setting is within a factor of 2.3 of the transistors' and is an
-estimate only: its harmonics are the full scale's scaled as a_k^n.
+estimate only: its harmonics are the full scale's scaled as a_k^n. The full scale's I_o now comes
+from the attenuator's equation rather than from the pins' measured voltage, which moved
+amplitude_error_pct at tt from 0.0107 (f401dcd) to 0.0102.
 
-Run time: the model bench at tt took 169.4 s of CPU before the change (commit f401dcd) and 184.4 s
-after it (/usr/bin/time around `signoff sim signoff/destac.toml model --corner tt --samples 0`, user
-and system, on a shared machine). The difference is the ratio transient's 9 us more (design notes,
-item D93).
+Run time: the model's ratio transient at tt takes 11129 time points against 9920 before (+12.2%),
+about 10 s of CPU a corner; CPU seconds of whole runs on the shared machine spread by more than
+that (design notes, item D93).
 
 ## Records
 
