@@ -1289,7 +1289,10 @@ D91. **The harness could not jump from AMP = 00 to 11.** Its AMP sources count u
     by the model's copy alone, puts both starts at `ton` + 48 us. With `ampto` at 0 the pulses
     start about 1 s later, past the end of the run, and the ratio row read the same figures as
     before to the digits printed at tt (deviation_pct 0.43917, code_at_done 32, `signoff sim
-    signoff/destac.toml ratio --corner tt --samples 0` on the benches of ec2e744).
+    signoff/destac.toml ratio --corner tt --samples 0` on the benches of ec2e744). The amp bench,
+    which counts with the default `tamp1`, repeated its figures of item B76 at tt at commit
+    00935ca (DC 0.29355, 0.25515, 0.25157, 0.25075 uA; step_error_pct 0.40639; full-scale THD
+    0.855%).
 
 D92. **No common mode at the reduced setting.** The model's common mode is eq. (5) for the
     fundamental plus the slave's terms that the node deck measures at the full scale's swing.
