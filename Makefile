@@ -115,16 +115,18 @@ review: build
 # reads the runs and never simulates. CURVES_RUN names the commit the figures say they come from;
 # CM_VALUES is a full sign-off run's values.csv and CM_RUN its command and commit. The model's
 # two curves need build/model/thd_amplitude.csv and trim_transfer.csv (make model-thd,
-# make model-trim); without them the script makes the others and exits 1.
+# make model-trim); without them the script makes the others and exits 1. SETTING_DIR is a full
+# sign-off run's folder, whose amp runs give the setting's curve.
 CURVES_RUN ?= $(shell git rev-parse --abbrev-ref HEAD) branch at $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD || echo ' with uncommitted changes')
 CM_VALUES ?= build/signoff/destac/spec/values.csv
 CM_RUN ?= signoff run signoff/destac.toml; $(CURVES_RUN)
+SETTING_DIR ?= build/signoff/destac
 curves: build
 	$(SIGNOFF) sim signoff/records/records.toml response zout --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/curves/frequency
 	$(SIGNOFF) sim signoff/records/records.toml sequence --corner tt --samples 0 -j 1 --out build/curves/calibration
 	$(PYTHON) scripts/curves.py --run "$(CURVES_RUN)" --frequency build/curves/frequency \
 	  --calibration build/curves/calibration --values "$(CM_VALUES)" --values-run "$(CM_RUN)" \
-	  --model build/model --out doc
+	  --model build/model --setting "$(SETTING_DIR)" --setting-run "$(CURVES_RUN)" --out doc
 
 # The controller through the stock OpenROAD flow on sky130hd into build/flow (the flow bench's
 # script; about a minute on 2 threads), and its benches on the routed netlist.

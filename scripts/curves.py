@@ -17,7 +17,8 @@ import datasheet  # noqa: E402
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 RECORDS = "signoff/records/records.toml"
-FIGURES = ("frequency", "cm_samples", "calibration", "thd_amplitude", "trim_transfer")
+FIGURES = ("frequency", "cm_samples", "calibration", "thd_amplitude", "trim_transfer", "setting")
+SETTINGS = (("full", 1.0), ("half", 0.5), ("quarter", 0.25), ("eighth", 0.125))
 
 # 700 x 450 px
 SIZE_IN = (7.0, 4.5)
@@ -78,6 +79,9 @@ def number(path, rec, key):
 def run_source(run_folder):
     """Which netlists a signoff run simulated, from its netlists/ folder."""
     netlists = Path(run_folder) / "netlists"
+    if (netlists / "dda_core.spice").is_file() and (netlists / "ddta_core.spice").is_file():
+        return ("analog core on transistors: the slave and master cores extracted from their layouts, "
+                "the other blocks on their schematics")
     if (netlists / "dda_core.spice").is_file():
         return "analog core on transistors: the slave core extracted from its layout, the other blocks on their schematics"
     if (netlists / "dda_core.schematic.spice").is_file():
@@ -108,6 +112,28 @@ def read_frequency(run_folder, corners=CORNERS):
             "100 kOhm": (hi["frequency"], hi["iload_ms"] * INPUT_MVPP),
             "zout": (z["frequency"], z["zdiff_ohm"]),
         }
+    return data
+
+
+def read_setting(run_folder, corners=CORNERS):
+    """{corner: [(full-scale fraction, uA pp, THD %)]} from the amp bench's post logs of one run."""
+    folders = corner_folders(run_folder, "amp", corners)
+    data = {}
+    for c in corners:
+        path = folders[c] / "post.log"
+        figures = {}
+        for line in path.read_text().splitlines():
+            name, sep, value = line.partition(" = ")
+            if sep:
+                figures[name.strip()] = value.strip()
+        points = []
+        for setting, fraction in SETTINGS:
+            current = number(path, figures, f"iload_{setting}_uapp") if f"iload_{setting}_uapp" in figures else None
+            thd = number(path, figures, f"thd_{setting}_pct") if f"thd_{setting}_pct" in figures else None
+            if current is None or thd is None:
+                raise ValueError(f"{path}: no iload_{setting}_uapp or thd_{setting}_pct")
+            points.append((fraction, current, thd))
+        data[c] = points
     return data
 
 
@@ -432,6 +458,39 @@ def draw_trim_transfer(data, path, run, out):
 
 # ---- command line ----------------------------------------------------------------------------
 
+def draw_setting(data, source, command, run, out):
+    plt = pyplot()
+    fig, (left, right) = plt.subplots(1, 2, figsize=SIZE_IN)
+    for c in ordered(data):
+        fraction = [f for f, _, _ in data[c]]
+        left.loglog(fraction, [i for _, i, _ in data[c]], "o-", color=COLOURS.get(c), label=c)
+        right.semilogx(fraction, [t for _, _, t in data[c]], "o-", color=COLOURS.get(c), label=c)
+    fractions = [f for _, f in SETTINGS]
+    for ax in (left, right):
+        ax.set_xticks(fractions)
+        ax.set_xticklabels(["00", "01", "10", "11"])
+        ax.minorticks_off()
+        ax.set_xlabel("AMP[1:0] (full scale 1, 1/2, 1/4, 1/8)")
+        ax.grid(True, which="both", alpha=0.3)
+    left.set_xticks(fractions)
+    left.set_yticks([50, 25, 12.5, 6.25])
+    left.set_yticklabels(["50", "25", "12.5", "6.25"])
+    left.set_title("Load current into 100 kOhm at each full scale")
+    left.set_ylabel("load current (uA pp)")
+    left.legend(loc="lower left")
+    right.axhline(THD_LIMIT_PCT, color="k", lw=0.8, ls="--")
+    right.annotate(f"limit {THD_LIMIT_PCT:g}%", (0.125, THD_LIMIT_PCT), textcoords="offset points", xytext=(2, 3), fontsize=6.5)
+    right.set_title("Load-current THD at each full scale")
+    right.set_ylabel("THD (%)")
+    right.legend(loc="upper left")
+    n = caption(fig, [
+        f"Run: {command}; {run}.",
+        f"Source: {source}. Calibrated once at AMP = 00, then AMP stepped 00, 01, 10, 11 into 100 kOhm with "
+        "the input set from a replica of Rf for 50 uA pp at full scale; one period a setting.",
+    ])
+    return save(fig, plt, out, n)
+
+
 def make(name, args):
     """Read one figure's inputs in full, then draw it; a missing or garbled input raises before drawing."""
     out = Path(args.out) / f"curve_{name}.png"
@@ -454,6 +513,9 @@ def make(name, args):
     if name == "trim_transfer":
         path = Path(args.model) / "trim_transfer.csv"
         return draw_trim_transfer(read_trim_transfer(path), path, args.model_run or args.run, out)
+    if name == "setting":
+        data = read_setting(args.setting)
+        return draw_setting(data, run_source(args.setting), args.setting_command, args.setting_run or args.run, out)
     raise ValueError(f"no figure {name}")
 
 
@@ -468,6 +530,9 @@ def main(argv=None):
     ap.add_argument("--values-run", help="the command and commit of that sign-off run (default: --run)")
     ap.add_argument("--model", default="build/model", help="folder of the model's CSV records")
     ap.add_argument("--model-run", help="the commit of the model's records (default: --run)")
+    ap.add_argument("--setting", default="build/signoff/destac", help="signoff run folder whose spec/amp/CORNER/post.log it reads")
+    ap.add_argument("--setting-command", default="signoff run signoff/destac.toml", help="the command of that run")
+    ap.add_argument("--setting-run", help="the commit of that run (default: --run)")
     ap.add_argument("--out", default="doc")
     args = ap.parse_args(argv)
     unknown = [f for f in args.figures if f not in FIGURES]

@@ -216,3 +216,56 @@ def test_record_figures_are_small(tmp_path):
 def test_values_path_named_from_the_runs_build_folder():
     assert curves.run_path("/work/clone/build/signoff/destac/spec/values.csv") == "build/signoff/destac/spec/values.csv"
     assert curves.run_path("values.csv") == "values.csv"
+
+
+# ---- the amplitude setting ----
+
+def write_amp_run(root, corner, text):
+    folder = root / "spec" / "amp" / corner
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text(text)
+
+
+AMP_LOG = ("iload_full_uapp = 49.32\nthd_full_pct = 1.06\niload_half_uapp = 24.82\nthd_half_pct = 0.352\n"
+           "iload_quarter_uapp = 12.41\nthd_quarter_pct = 0.148\niload_eighth_uapp = 6.21\nthd_eighth_pct = 0.074\n"
+           "thd_worst_pct = 1.06\n")
+
+
+def test_setting_points_in_order(tmp_path):
+    write_amp_run(tmp_path, "tt", AMP_LOG)
+    data = curves.read_setting(tmp_path, corners=("tt",))
+    assert data["tt"] == [(1.0, 49.32, 1.06), (0.5, 24.82, 0.352), (0.25, 12.41, 0.148), (0.125, 6.21, 0.074)]
+
+
+def test_setting_missing_figure_fails(tmp_path):
+    write_amp_run(tmp_path, "tt", AMP_LOG.replace("thd_quarter_pct = 0.148\n", ""))
+    with pytest.raises(ValueError, match="thd_quarter_pct"):
+        curves.read_setting(tmp_path, corners=("tt",))
+
+
+def test_setting_garbled_figure_fails(tmp_path):
+    write_amp_run(tmp_path, "tt", AMP_LOG.replace("24.82", "nan"))
+    with pytest.raises(ValueError, match="iload_half_uapp"):
+        curves.read_setting(tmp_path, corners=("tt",))
+
+
+def test_setting_missing_corner_fails(tmp_path):
+    write_amp_run(tmp_path, "tt", AMP_LOG)
+    with pytest.raises(FileNotFoundError, match="ss_cold"):
+        curves.read_setting(tmp_path, corners=("tt", "ss_cold"))
+
+
+def test_setting_curve_is_drawn(tmp_path):
+    write_amp_run(tmp_path, "tt", AMP_LOG)
+    out = curves.draw_setting(curves.read_setting(tmp_path, corners=("tt",)), "a source", "a command", "a run",
+                              tmp_path / "curve_setting.png")
+    assert png_size(out) == (700, 450)
+
+
+def test_source_names_both_drawn_cores(tmp_path):
+    netlists = tmp_path / "netlists"
+    netlists.mkdir()
+    (netlists / "dda_core.spice").write_text("")
+    assert "slave core extracted" in curves.run_source(tmp_path)
+    (netlists / "ddta_core.spice").write_text("")
+    assert "slave and master cores extracted" in curves.run_source(tmp_path)

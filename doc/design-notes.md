@@ -1098,176 +1098,9 @@ and the even harmonics (items 67, 68), then the tails' match and the attempts on
     tails' area would cost. The steering is unchanged, so no recovery row was needed (the plan
     asks for one only where the steering changes).
 
-## The amplitude setting
-
-Items B72 to B79 build the plan's amplitude setting (the plan, section 6; review T3 and T4). The
-figures below are on the schematic of every block except the slave core, which runs extracted,
-at nominal (no mismatch), from `signoff sim signoff/destac.toml BENCH --corner C --samples 0 -j 1`
-on the circuits and benches of commit d095355 unless an item names another.
-
-B72. **The input attenuator.** AMP[1:0] selects 50, 25, 12.5 or 6.25 uA pp for the same input.
-    The plan's way was taken and no other was tried: a string of equal res_high_po units across
-    INP and INN, whose symmetric taps feed the master's input gates through switches. The gates
-    draw no current, so the switches do not enter the gain, the steps are ratios of units, and the
-    master's loop, legs, Rf and DC point are those of the full scale, so one calibration serves
-    every setting.
-    - String: 16 units of W 0.69, L 131.6 um, each 62.5 kOhm with its head (1.000 MOhm in all,
-      checked with an operating point at tt). The taps sit 4, 6 and 7 units from each end, at
-      1/2, 1/4 and 1/8 of the differential input. The kit's Pelgrom term gives 0.37% a unit, so
-      the 1/8 tap's ratio has a sigma near 0.35%, a tenth of the 3% the rows allow.
-    - Load on the input pair's gates: differential Thevenin resistance 125, 94 and 55 kOhm a
-      side at the half, quarter and eighth taps. The half tap's phase against the full scale,
-      1.9 deg at 125 kHz (tt), puts about 0.33 pF on each gate node (both input pairs, the
-      switches and 20 fF of wire), a pole near 4 MHz.
-    - Selection: AMP0 and AMP1 come on VDDD and the project's level shifter takes each to VDD
-      with both polarities. A two-level tree of n-channel switches a side selects the tap, AMP0
-      in the first level and AMP1 in the second, so no decoder is needed (item B73). At VREF
-      +- 12.5 mV one n-channel switch with its gate at VDD has 2.5 kOhm at ss, -20 C, 3.0 V
-      (W 4, L 0.5, operating point), so no p-channel half is needed.
-    - benches/blk_atten.sp (the attenuator and the master with its bias, `.ac` at 125 kHz, each
-      corner's kit sections in a copy of the deck, as blk_trim's text describes) gives each
-      step's gain against its ratio:
-
-      | Corner | Half | Quarter | Eighth | Phase at the half tap | Full-scale gain |
-      |---|---|---|---|---|---|
-      | tt | -0.052% | -0.030% | -0.011% | -1.90 deg | 0.99800 |
-      | ss_cold | -0.067% | -0.038% | -0.015% | -2.14 deg | 0.99818 |
-      | ff_hot | -0.039% | -0.022% | -0.008% | -1.65 deg | 0.99777 |
-
-      The full-scale gain is the string's load on the two 1 kOhm sources (item B75).
-
-B73. **The first selection cost a quarter of every whole-circuit transient.** The first cut
-    decoded the two bits on VDD into four one-hot selects (four NOR2 with an inverter each) and
-    used eight kit transmission gates (n W 2, p W 4), as calsw does: 60 devices with the two
-    level shifters, taking destac_core from 463 to 523 MOS devices. Its amp figures were the
-    final cell's within 0.002% on the steps, with the same load currents and THD to four digits,
-    but the drive bench's deck at tt, run side by side with the deck of b17b956 by plain ngspice,
-    took 52.3 s of CPU against 41.8 s, and the cal deck 24.3 s against 20.8 s.
-    Two variants of the same drive deck, run side by side with the reference (55.7 s): the string
-    alone with the gates tied to INP and INN took 56.2 s, the switches and decoder without the
-    string 64.0 s. So the devices, not the string, cost the time, and every whole-circuit run
-    of the sign-off carries them. Fix: the tree of item B72, 12 n-channel switches and the two
-    shifters, 32 devices, which the shifters' two polarities drive with no decoder.
-
-B74. **The full scale's THD: 50 mV pp is 55 uA pp at ff_hot, and ss_cold misses 1%.** The
-    first amp bench applied a fixed 50 mV pp. At ff_hot (Rf 887 Ohm) that is 54.98 uA pp at full
-    scale and the THD read 1.83% (ss_cold 44.63 uA pp, 0.64%; tt 49.31 uA pp, 0.85%). That input
-    lies above the 46 mV pp that the datasheet allows at every corner, and the setting's full scale
-    is a current, so the bench now sets its input from a replica of Rf, as the swing bench does:
-    12.5 uA times Rf a side, 55.47 mV pp at ss_cold and 44.37 at ff_hot. The full scale then reads
-    0.855, 1.017 and 0.891% at tt, ss_cold and ff_hot. The ss_cold figure misses the project's 1%
-    by the mechanism of row swing_50u (1.047% there, trim at mid-code): P's low crest near 0.28 V
-    at 3.0 V, where the output leg compresses (items 38 and 70). The attenuator plays no part in
-    it (the reduced settings read 0.380, 0.227 and 0.121% there), so no attempt was made here, and
-    row amp_thd stands in signoff/pending with its figure.
-
-B75. **The string's load on the sources at full scale.** The plan gave 0.1% for about 1 MOhm
-    differential; the two 1 kOhm sources are 2 kOhm differential, so the full scale falls by 0.2%.
-    Every other figure at AMP = 00 moves by that much or less, except the noise. The rows' benches at tt, the circuits of b17b956
-    against those of d095355 (`signoff sim ... --corner tt --samples 0`):
-
-    | Bench | Figure | b17b956 | d095355 |
-    |---|---|---|---|
-    | drive | iload_uapp (uA pp) | 39.723 | 39.644 |
-    | drive | thd_pct (%) | 0.52786 | 0.52653 |
-    | drive | cm_mvpp (mV pp) | 11.800 | 11.772 |
-    | drive | idd_ua (uA) | 148.781 | 148.758 |
-    | ratio | deviation_pct (%) | 0.44103 | 0.43917 |
-    | ratio | code_at_done | 32 | 32 |
-    | cal | done_us (us) | 16.506 | 16.506 |
-    | cal | idc_after_ua (uA) | 0.24763 | 0.24763 |
-    | cal | idc_before_ua (uA) | 0.01510 | 0.01510 |
-    | zout | zdiff_125k_mohm (MOhm) | 6.1044 | 6.1044 |
-    | zout | zdiff_300k_kohm (kOhm) | 2535.28 | 2535.29 |
-    | loops, 1 kOhm | master_pm_deg, slave_pm_deg (deg) | 65.821, 51.134 | 65.692, 51.184 |
-    | loops, 100 kOhm | master_pm_deg, slave_pm_deg (deg) | 72.743, 61.879 | 72.620, 61.861 |
-    | loops | return_pm_deg, core_idle_ua | 98.661, 141.562 | 98.657, 141.562 |
-    | startup | settle_us (us) | 0.015 | 0.025 |
-    | swing, 100 kOhm | thd_pct (%), iload_uapp (uA pp) | 0.83911, 49.439 | 0.83258, 49.346 |
-    | swing, 1 kOhm | thd_pct (%), iload_uapp (uA pp) | 0.60042, 49.874 | 0.59482, 49.776 |
-    | noise | density_125k_pa_rthz (pA/rtHz) | 58.624 | 59.301 |
-
-    The noise rises by the four conducting switches (9 pA/rtHz in quadrature, read from the
-    noise deck's contributions, all positive; the first cut's transmission gates gave 59.15 and
-    n-channel switches of W 1 gave 61.56). The start-up figure is a single 10 ns step of the
-    bench's band test at tt either way.
-
-B76. **AMP changed after DONE (review T4).** The amp bench calibrates once at AMP = 00, closes
-    the electrodes (100 kOhm) at DONE with the input running and then steps AMP through 01, 10
-    and 11, each 9 us, reading each setting over the period before the next step. The DC load
-    current (mean over the period) at each setting, uA:
-
-    | Corner | 00 | 01 | 10 | 11 | Largest change |
-    |---|---|---|---|---|---|
-    | tt | 0.2936 | 0.2552 | 0.2516 | 0.2508 | 0.0428 |
-    | ss_cold | 0.2798 | 0.2248 | 0.2226 | 0.2222 | 0.0576 |
-    | ff_hot | 0.3305 | 0.2957 | 0.2908 | 0.2896 | 0.0409 |
-
-    The reduced settings agree within 7 nA, and at tt they equal the cal bench's trim residual
-    (0.2476 uA) within 4 nA; the full scale's excess grows faster than its amplitude (0.004 uA at
-    the half, 0.043 at the full scale, tt), so it is the rectified even-order distortion of the
-    largest swing, not a move of the master's DC point. The bound judged by is 0.25 uA (row
-    amp_dc_change), a quarter of dc_after_trim's 1 uA and about half the trim's LSB at tt: a change
-    under it cannot be told from a trim residual, and a calibration could not improve on it. The
-    largest change is 0.058 uA, so AMP need not be sampled at reset release; the datasheet says it
-    may change at any time. The settling after a step: one period read from 0.5, 1 and 2 us after
-    the step gave the same DC within 0.4 nA and THD within 0.01% (tt, first amp run), so the bench
-    leaves 1 us, and 4 us after DONE (2 us already gave the same figures).
-
-B77. **Loops and output impedance at each setting (review T3).** zout steps AMP after its curve
-    and reads 6.1044 to 6.1046 MOhm at tt (the same to 0.0002 MOhm at ss_cold and ff_hot). The
-    loops_amp bench (the loops bench's master and slave probes in `benches/lcore.sp`, shared with
-    loops) alters AMP and the injections without a reset, 100 kHz to 1 GHz at the loops bench's
-    20 points a decade (the same frequencies). Against the loops bench at AMP = 00 the slave's
-    margin moves by at most 0.4 deg and the master's by -0.9 to +2.6 deg, most at ss_cold into
-    1 kOhm (53.5 deg at 00; 56.1, 55.7 and 54.9 at 01, 10 and 11), its crossover by 2 to 4%. The
-    only change is the impedance behind the input gates (1 kOhm at full scale, 55 to 125 kOhm at
-    the taps); its path into the loop was not traced. The least margins over the settings are
-    the full scale's: 53.5 deg (master) and 49.4 deg (slave), both at ss_cold into 1 kOhm. At
-    ss_cold the loops bench's reference copy reads core_idle_ua 220.1 at both loads, the
-    comparator latch's metastable operating point that the tool notes describe (there seen with
-    1 kOhm only; the first cut of item B73 read 138.1 with 1 kOhm). It is not a row, and the
-    probed copies sit at its operating point (op_dev_mv under 1 uV).
-
-B78. **Noise at the reduced settings.** The noise bench steps AMP after its figure: 59.3 pA/rtHz
-    at full scale, 87.2, 81.0 and 72.6 at 01, 10 and 11 (tt, an estimate from .noise). The
-    string's thermal noise at the tap joins at the gates and is not divided: its differential
-    Thevenin resistance of 250, 188 and 110 kOhm gives 64, 56 and 43 pA/rtHz at the output, which
-    added in quadrature to 59 accounts for the figures. A string of 250 kOhm would halve that
-    noise but take 0.8% off the full scale through the 1 kOhm sources; the plan's 1 MOhm is kept,
-    and the datasheet gives the figures.
-
-B79. **The run time the setting adds.** CPU seconds of the new runs, one process each, from
-    /usr/bin/time around `signoff sim` (d095355): amp 65.1 (tt), 68.2 (ss_cold), 66.7 (ff_hot);
-    loops_amp 44.5 (tt, both loads), 51.9 (ss_cold), 35.5 (ff_hot); zout's AMP steps are three
-    one-point `.ac` runs (12.9 s a run against 13.9 before, within the spread). That is 332 s,
-    9.1% of the 3664 s that the destac spec check took at 331f539 (item 69). The attenuator's 32
-    devices (destac_core from 463 to 495 MOS devices) also slow every whole-circuit run. The drive
-    and cal decks of b17b956 and d095355 at tt, run by plain ngspice in pairs side by side, four
-    pairs each on the shared machine: drive 46.3, 39.9, 36.3, 38.8 s against 44.1, 44.9, 38.7,
-    44.1 s, cal 25.4, 23.5, 21.9, 21.7 s against 26.7, 26.5, 22.9, 23.3 s. The fastest of each
-    gives +6% for drive and +5.5% for cal; pair by pair the change is -5 to +14%. Counted from
-    this item's per-run times (drive 33 runs, cal 33, ratio 3, swing 6 and the model's ratio
-    transient 3), the transients make about 2900 s of the check, so +6% is about 170 s, and the
-    setting adds about 500 s, 14% of the check (an estimate: the check was not rerun whole),
-    against the 15% that the sign-off may grow by in all. Little is left for the master's
-    extraction. The first cut (item B73) would have added about 25% to those runs alone. A last
-    `signoff sim signoff/destac.toml amp loops_amp zout --corner tt,ss_cold,ff_hot --samples 0
-    -j 3` at commit 36f8008 repeated every figure of the setting's rows to the printed digits
-    (353 s of CPU for its 12 runs, zout included); only amp_thd misses, at ss_cold.
-
-B80. **The model's master and leg decks lost their subcircuit.** With the attenuator in its
-    decks the model bench stopped at tt with "unknown subckt: xm ... ddta". model/master.sp and
-    model/leg.sp name the wrapper `ddta`, which since b17b956 lives in circuit/ddta.sp around the
-    listed cell ddta_core, and neither deck included it (node.sp and noise.sp reach it through
-    destac_core.sp). b17b956's decks and cell list are the same in this respect, so the bench
-    failed there too (not rerun). Fix: both decks include ../circuit/ddta.sp. The model bench at
-    tt then reads amplitude_error_pct 0.0107 (transistors 39.639, model 39.635 uA pp; input
-    39.92 mV pp at the gates after the string's 0.2%), against 0.0102 at 2fa753c; 119.7 s of CPU.
-
 ## The master's second harmonic under mismatch
 
-A72. **Baseline: THD over the drive's mismatch samples, nearly all second harmonic.** thd_100k is
+72. **Baseline: THD over the drive's mismatch samples, nearly all second harmonic.** thd_100k is
     judged at the nominal point; over the samples four runs exceeded 1%. Rerun on the circuits of
     commit b17b956 (`signoff sim signoff/destac.toml drive --corner tt,ss_cold,ff_hot -j 3`,
     nominal plus 10 fixed-seed samples a corner, slave extracted, the rest schematic). The
@@ -1294,11 +1127,11 @@ A72. **Baseline: THD over the drive's mismatch samples, nearly all second harmon
     to 1.1%, and the two add as squares. The content between the harmonics is under 0.001%: the
     window is settled.
 
-A73. **Decomposition on the worst samples: the replica leg against the output leg.** Whole
+73. **Decomposition on the worst samples: the replica leg against the output leg.** Whole
     circuit, the drive deck of the sample's own run (same seed, so the same draws), with every
     device outside the kept groups given mult = 1e8 (the kit uses mult only in its mismatch term;
     the slave, the other blocks, the bench switches and the logic cells included), so calibration
-    and drive run with only the kept groups' mismatch. Scratch decks from the runs of item A72; tt:
+    and drive run with only the kept groups' mismatch. Scratch decks from the runs of item 72; tt:
 
     | Kept | Sample 7: iload uA pp / H2 static / H2 quad (%) | Sample 10 | Sample 6 |
     |---|---|---|---|
@@ -1325,7 +1158,7 @@ A73. **Decomposition on the worst samples: the replica leg against the output le
     hence "high-gain samples"), but the gain has other parts: sample 6's legs lower the gain while its whole
     draw raises it.
 
-A74. **Cause: the output leg copies the replica with an error of -dVt gm(I), and the legs' gm is
+74. **Cause: the output leg copies the replica with an error of -dVt gm(I), and the legs' gm is
     curved over the swing.** The legs are class A: 30 uA each, 10 to 50 uA at 40 uA pp. The copy
     error of a threshold offset dVt between the legs is -dVt gm of the legs at the instant's
     current; its part linear in the current is the gain error, its curvature a static second
@@ -1361,10 +1194,10 @@ A74. **Cause: the output leg copies the replica with an error of -dVt gm(I), and
     0.26% here); the rest is outside the master (P and Q's junction capacitance at 2 V pp) and
     was not traced further.
 
-A75. **Attempts on the legs (block benches).** Each on a copy of ddta_core: ddta_hd2 (replica
+75. **Attempts on the legs (block benches).** Each on a copy of ddta_core: ddta_hd2 (replica
     leg plus one sigma, H2 static change a sigma and the nominal quadrature part), blk_ddta_loop
     (master_pm at 1 kOhm; its crossover at tt) and blk_ddta_leg's I(P) deviation at P = 0.3 V,
-    3.3 V (tt). Corners as in item A74 (process section, temperature, supply; resistors typical).
+    3.3 V (tt). Corners as in item 74 (process section, temperature, supply; resistors typical).
 
     | Attempt | Static H2 a sigma (%) tt / ss_cold / ff_hot | Nominal quadrature (%) | master_pm 1k (deg) | Crossover tt (MHz) | I(P) at 0.3 V (%) |
     |---|---|---|---|---|---|
@@ -1399,7 +1232,7 @@ A75. **Attempts on the legs (block benches).** Each on a copy of ddta_core: ddta
     100 kOhm, `signoff sim signoff/destac.toml swing --corner ss_cold --at rload=100k`) read 1.047%
     at b17b956, 1.458% with 12, 1.375% with 11 and 1.230% with 13.
 
-A76. **The fix: 1.87 kOhm under each leg, the leg cascode gate from two L = 4 diodes (attempt
+76. **The fix: 1.87 kOhm under each leg, the leg cascode gate from two L = 4 diodes (attempt
     12; commit 5caa6a7).** New devices in ddta_core: XRSR (under the four replica units, source
     node snr) and XRSO (under the four output units, sno), res_high_po W 2.82 L 15 each, 1.87 kOhm
     with its head (0.100 V at 53.6 uA, tt); XMNGO and XMNGO2 go from L 2 to L 4 (vcno 1.12 to
@@ -1470,19 +1303,19 @@ A76. **The fix: 1.87 kOhm under each leg, the leg cascode gate from two L = 4 di
     of every sample from the drive runs that cm_100k already makes: `signoff sim` of drive made
     33 runs (3 nominal, 30 samples) before and after the row was added.
 
-A77. **The model's decks lost the master's wrapper (model_agreement could not run).** Since the
+77. **The model's decks lost the master's wrapper (model_agreement could not run).** Since the
     master core moved into its own listed cell (commit b17b956), `ddta` is a wrapper in
     circuit/ddta.sp that signoff does not supply, and model/master.sp, leg.sp, node.sp and
     noise.sp, which instantiate `ddta`, stopped with "unknown subckt" (`signoff sim
     signoff/destac.toml model`, seen on the circuits of 5caa6a7; the cause is the same at
     b17b956, not rerun there). Fix: each of the four decks includes ../circuit/ddta.sp, as the
-    block benches do. On the circuits of A76: model_agreement 0.005 to 0.022% (3%); a run of
+    block benches do. On the circuits of 76: model_agreement 0.005 to 0.022% (3%); a run of
     startup and noise on the same circuits read startup 0.025 / 2.645 / 0.325 us and noise 58.1 / 46.7 / 74.4 pA/rtHz (tt / ss_cold / ff_hot;
     the clean-clone run at 2fa753c read startup at most 2.635 us and noise 58.6 at tt).
 
-## The drawn master (items C72 onwards; renumbered at merge)
+## The drawn master
 
-C72. **The master's core drawn (layout/ddta.py).** The script reads every device of `ddta_core`
+78. **The master's core drawn (layout/ddta.py).** The script reads every device of `ddta_core`
     from circuit/ddta_core.sp (type, W, L, nf; Rf from the subcircuit `ddta_rf` that XRF
     instantiates) and stops with the device's name on one it cannot place: an element that is not a
     kit device, a model it does not draw, m=, a bulk that is neither the rail nor an own well, a name
@@ -1499,9 +1332,9 @@ C72. **The master's core drawn (layout/ddta.py).** The script reads every device
     bars, rings, Magic's device cells) moved from layout/dda.py into layout/drawing.py; the slave's
     GDS came out byte-identical (md5 before and after) and `signoff run signoff/dda.toml` ended
     SIGNOFF PASS. Cell: 222.9 x 337.0 um, 75,136 um2 (LVS figure), 79 devices drawn as 117
-    units, 143 devices in the extracted netlist with the dummies (item C77).
+    units, 143 devices in the extracted netlist with the dummies (item 83).
 
-C73. **DRC and LVS of the drawn master.** Magic's and KLayout's DRC and netgen's LVS passed on the
+79. **DRC and LVS of the drawn master.** Magic's and KLayout's DRC and netgen's LVS passed on the
     first run of every version drawn (`signoff run signoff/ddta.toml --only drc,lvs,pex` after each
     change): no DRC or LVS failure was met. What made that so is the slave's: one implant run over a
     MOS row, tap bars under the rows (LU.2, LU.3), 3 um between MIMs, the tracks' grids half a pitch
@@ -1513,7 +1346,7 @@ C73. **DRC and LVS of the drawn master.** Magic's and KLayout's DRC and netgen's
     violation, 79 devices and 13 ports matched, 3697 fF of wiring, master_iout 39.89 uA pp at tt
     and 36.03 to 44.92 over the corners (benches/master.sp, extracted).
 
-C74. **Rf with the master extracted.** A listed cell's extracted netlist replaces its whole
+80. **Rf with the master extracted.** A listed cell's extracted netlist replaces its whole
     schematic file, so with `ddta_core` extracted the subcircuit `ddta_rf` (the definition of Rf
     that the swing bench's replica instantiates and the model's parser reads) was no longer
     supplied. Fix: destac.toml lists `ddta_rf` as a cell of its own with `schematic =
@@ -1527,7 +1360,7 @@ C74. **Rf with the master extracted.** A listed cell's extracted netlist replace
     signoff/ddta.toml` on the patched tree). signoff/ddta.toml needs nothing more: LVS flattens
     ddta_rf from the same file.
 
-C75. **master_pm on the extracted master.** First layout (commit e8d0cd4, pairs, folded cascode and
+81. **master_pm on the extracted master.** First layout (commit e8d0cd4, pairs, folded cascode and
     legs spread over both columns, p-pair wells enclosing their channels): master_pm at ss_cold read
     36.3 / 42.5 deg (1 kOhm / 100 kOhm) against 53.3 / 61.4 on the schematic (`signoff sim
     signoff/destac.toml drive loops zout ratio cal --corner tt,ss_cold,ff_hot --samples 0`, and the
@@ -1564,11 +1397,11 @@ C75. **master_pm on the extracted master.** First layout (commit e8d0cd4, pairs,
       49.9 / 59.0, THD 0.851% at ff_hot. Without XCMB at all the same layout read 47.0 deg at
       ss_cold, 1 kOhm.
     - wider units and no dummies on the small unmatched arrays (the cascodes, the return
-      amplifier; item C77, commit 8dc6516): 52.5 / 62.0, THD 0.873% at ff_hot; without XCMB this
+      amplifier; item 83, commit 8dc6516): 52.5 / 62.0, THD 0.873% at ff_hot; without XCMB this
       layout reads 42.2 deg at ss_cold, 1 kOhm, so XCMB stays.
-    Kept: the last. Item C76 gives its figures against the schematic's.
+    Kept: the last. Item 82 gives its figures against the schematic's.
 
-C76. **Both cores extracted against the master's schematic.** "Extracted" is `signoff sim
+82. **Both cores extracted against the master's schematic.** "Extracted" is `signoff sim
     signoff/destac.toml drive loops zout ratio cal --corner tt,ss_cold,ff_hot --samples 0 -j 3` at
     commit 8dc6516 (both cores extracted, capacitance only; every other block its schematic);
     "schematic" is the same command on the configuration of commit b17b956 (the slave extracted,
@@ -1594,15 +1427,15 @@ C76. **Both cores extracted against the master's schematic.** "Extracted" is `si
     | common mode, nominal (mV pp) |  | 11.8 / 11.8 | 14.7 / 14.7 | 13.4 / 13.4 |
 
     Every row listed holds at its corners. The drawn master costs master_pm (3.7 deg at ss_cold,
-    1 kOhm: item C75), return_pm (about 7 deg: yd carries the follower MPF's own well, 63 fF, and
+    1 kOhm: item 81), return_pm (about 7 deg: yd carries the follower MPF's own well, 63 fF, and
     the return's crossover falls from 5.9 to 4.3 MHz), THD into 100 kOhm (0.07 to 0.19 points:
     the master's crossover is about 22% lower with XCMB and the wiring on mb) and zout_125k
     (6.1 to 4.9 MOhm, with 82 fF of the master's wiring on P). slave_pm rises by 4 to 5 deg at
     every corner; the reason was not traced. The load current, load_ratio, the trim and the common mode move by less
     than their printed digits.
 
-C77. **CPU time with the master extracted.** One drive run at tt, ngspice alone on the kept deck
-    (`/usr/bin/time ngspice -b run.sp` in the run folders of item C76, the two decks side by side
+83. **CPU time with the master extracted.** One drive run at tt, ngspice alone on the kept deck
+    (`/usr/bin/time ngspice -b run.sp` in the run folders of item 82, the two decks side by side
     on the shared machine): 79.7 s user with both cores extracted against 64.1 s with the master's
     schematic (+24%); an earlier pair, the extracted deck of 8dc6516's layout against the same
     schematic deck, read 56.2 against 48.3 s (+16%); with the first, finer layout (226 extracted
@@ -1615,7 +1448,7 @@ C77. **CPU time with the master extracted.** One drive run at tt, ngspice alone 
     probably exceeded. Not done: fewer dummies (26 of the 143 devices are dummies) or still wider
     units, each of which the matching or the row heights pay for.
 
-C78. **Checks of the extracted master beyond item C76.** The planted fault circuit_rf_width (Rf
+84. **Checks of the extracted master beyond item 82.** The planted fault circuit_rf_width (Rf
     1.14 um wide), with the layout rebuilt from the patched netlist: drive_tt read 32.3 uA pp
     (limit 38 to 42), so it is caught (`signoff run signoff/destac.toml --only faults -j 3` at
     8dc6516; the fault's own run finished; the run was stopped during the clean tree's samples, so
@@ -1634,13 +1467,180 @@ C78. **Checks of the extracted master beyond item C76.** The planted fault circu
     simulator, the model's load current 39.713 against the transient's 39.718 uA pp (both cores
     extracted). Not run at ss_cold and ff_hot.
 
+## The amplitude setting
+
+Items 85 to 92 build the plan's amplitude setting (the plan, section 6; review T3 and T4). The
+figures below are on the schematic of every block except the slave core, which runs extracted,
+at nominal (no mismatch), from `signoff sim signoff/destac.toml BENCH --corner C --samples 0 -j 1`
+on the circuits and benches of commit d095355 unless an item names another.
+
+85. **The input attenuator.** AMP[1:0] selects 50, 25, 12.5 or 6.25 uA pp for the same input.
+    The plan's way was taken and no other was tried: a string of equal res_high_po units across
+    INP and INN, whose symmetric taps feed the master's input gates through switches. The gates
+    draw no current, so the switches do not enter the gain, the steps are ratios of units, and the
+    master's loop, legs, Rf and DC point are those of the full scale, so one calibration serves
+    every setting.
+    - String: 16 units of W 0.69, L 131.6 um, each 62.5 kOhm with its head (1.000 MOhm in all,
+      checked with an operating point at tt). The taps sit 4, 6 and 7 units from each end, at
+      1/2, 1/4 and 1/8 of the differential input. The kit's Pelgrom term gives 0.37% a unit, so
+      the 1/8 tap's ratio has a sigma near 0.35%, a tenth of the 3% the rows allow.
+    - Load on the input pair's gates: differential Thevenin resistance 125, 94 and 55 kOhm a
+      side at the half, quarter and eighth taps. The half tap's phase against the full scale,
+      1.9 deg at 125 kHz (tt), puts about 0.33 pF on each gate node (both input pairs, the
+      switches and 20 fF of wire), a pole near 4 MHz.
+    - Selection: AMP0 and AMP1 come on VDDD and the project's level shifter takes each to VDD
+      with both polarities. A two-level tree of n-channel switches a side selects the tap, AMP0
+      in the first level and AMP1 in the second, so no decoder is needed (item 86). At VREF
+      +- 12.5 mV one n-channel switch with its gate at VDD has 2.5 kOhm at ss, -20 C, 3.0 V
+      (W 4, L 0.5, operating point), so no p-channel half is needed.
+    - benches/blk_atten.sp (the attenuator and the master with its bias, `.ac` at 125 kHz, each
+      corner's kit sections in a copy of the deck, as blk_trim's text describes) gives each
+      step's gain against its ratio:
+
+      | Corner | Half | Quarter | Eighth | Phase at the half tap | Full-scale gain |
+      |---|---|---|---|---|---|
+      | tt | -0.052% | -0.030% | -0.011% | -1.90 deg | 0.99800 |
+      | ss_cold | -0.067% | -0.038% | -0.015% | -2.14 deg | 0.99818 |
+      | ff_hot | -0.039% | -0.022% | -0.008% | -1.65 deg | 0.99777 |
+
+      The full-scale gain is the string's load on the two 1 kOhm sources (item 88).
+
+86. **The first selection cost a quarter of every whole-circuit transient.** The first cut
+    decoded the two bits on VDD into four one-hot selects (four NOR2 with an inverter each) and
+    used eight kit transmission gates (n W 2, p W 4), as calsw does: 60 devices with the two
+    level shifters, taking destac_core from 463 to 523 MOS devices. Its amp figures were the
+    final cell's within 0.002% on the steps, with the same load currents and THD to four digits,
+    but the drive bench's deck at tt, run side by side with the deck of b17b956 by plain ngspice,
+    took 52.3 s of CPU against 41.8 s, and the cal deck 24.3 s against 20.8 s.
+    Two variants of the same drive deck, run side by side with the reference (55.7 s): the string
+    alone with the gates tied to INP and INN took 56.2 s, the switches and decoder without the
+    string 64.0 s. So the devices, not the string, cost the time, and every whole-circuit run
+    of the sign-off carries them. Fix: the tree of item 85, 12 n-channel switches and the two
+    shifters, 32 devices, which the shifters' two polarities drive with no decoder.
+
+87. **The full scale's THD: 50 mV pp is 55 uA pp at ff_hot, and ss_cold misses 1%.** The
+    first amp bench applied a fixed 50 mV pp. At ff_hot (Rf 887 Ohm) that is 54.98 uA pp at full
+    scale and the THD read 1.83% (ss_cold 44.63 uA pp, 0.64%; tt 49.31 uA pp, 0.85%). That input
+    lies above the 46 mV pp that the datasheet allows at every corner, and the setting's full scale
+    is a current, so the bench now sets its input from a replica of Rf, as the swing bench does:
+    12.5 uA times Rf a side, 55.47 mV pp at ss_cold and 44.37 at ff_hot. The full scale then reads
+    0.855, 1.017 and 0.891% at tt, ss_cold and ff_hot. The ss_cold figure misses the project's 1%
+    by the mechanism of row swing_50u (1.047% there, trim at mid-code): P's low crest near 0.28 V
+    at 3.0 V, where the output leg compresses (items 38 and 70). The attenuator plays no part in
+    it (the reduced settings read 0.380, 0.227 and 0.121% there), so no attempt was made here, and
+    row amp_thd stands in signoff/pending with its figure.
+
+88. **The string's load on the sources at full scale.** The plan gave 0.1% for about 1 MOhm
+    differential; the two 1 kOhm sources are 2 kOhm differential, so the full scale falls by 0.2%.
+    Every other figure at AMP = 00 moves by that much or less, except the noise. The rows' benches at tt, the circuits of b17b956
+    against those of d095355 (`signoff sim ... --corner tt --samples 0`):
+
+    | Bench | Figure | b17b956 | d095355 |
+    |---|---|---|---|
+    | drive | iload_uapp (uA pp) | 39.723 | 39.644 |
+    | drive | thd_pct (%) | 0.52786 | 0.52653 |
+    | drive | cm_mvpp (mV pp) | 11.800 | 11.772 |
+    | drive | idd_ua (uA) | 148.781 | 148.758 |
+    | ratio | deviation_pct (%) | 0.44103 | 0.43917 |
+    | ratio | code_at_done | 32 | 32 |
+    | cal | done_us (us) | 16.506 | 16.506 |
+    | cal | idc_after_ua (uA) | 0.24763 | 0.24763 |
+    | cal | idc_before_ua (uA) | 0.01510 | 0.01510 |
+    | zout | zdiff_125k_mohm (MOhm) | 6.1044 | 6.1044 |
+    | zout | zdiff_300k_kohm (kOhm) | 2535.28 | 2535.29 |
+    | loops, 1 kOhm | master_pm_deg, slave_pm_deg (deg) | 65.821, 51.134 | 65.692, 51.184 |
+    | loops, 100 kOhm | master_pm_deg, slave_pm_deg (deg) | 72.743, 61.879 | 72.620, 61.861 |
+    | loops | return_pm_deg, core_idle_ua | 98.661, 141.562 | 98.657, 141.562 |
+    | startup | settle_us (us) | 0.015 | 0.025 |
+    | swing, 100 kOhm | thd_pct (%), iload_uapp (uA pp) | 0.83911, 49.439 | 0.83258, 49.346 |
+    | swing, 1 kOhm | thd_pct (%), iload_uapp (uA pp) | 0.60042, 49.874 | 0.59482, 49.776 |
+    | noise | density_125k_pa_rthz (pA/rtHz) | 58.624 | 59.301 |
+
+    The noise rises by the four conducting switches (9 pA/rtHz in quadrature, read from the
+    noise deck's contributions, all positive; the first cut's transmission gates gave 59.15 and
+    n-channel switches of W 1 gave 61.56). The start-up figure is a single 10 ns step of the
+    bench's band test at tt either way.
+
+89. **AMP changed after DONE (review T4).** The amp bench calibrates once at AMP = 00, closes
+    the electrodes (100 kOhm) at DONE with the input running and then steps AMP through 01, 10
+    and 11, each 9 us, reading each setting over the period before the next step. The DC load
+    current (mean over the period) at each setting, uA:
+
+    | Corner | 00 | 01 | 10 | 11 | Largest change |
+    |---|---|---|---|---|---|
+    | tt | 0.2936 | 0.2552 | 0.2516 | 0.2508 | 0.0428 |
+    | ss_cold | 0.2798 | 0.2248 | 0.2226 | 0.2222 | 0.0576 |
+    | ff_hot | 0.3305 | 0.2957 | 0.2908 | 0.2896 | 0.0409 |
+
+    The reduced settings agree within 7 nA, and at tt they equal the cal bench's trim residual
+    (0.2476 uA) within 4 nA; the full scale's excess grows faster than its amplitude (0.004 uA at
+    the half, 0.043 at the full scale, tt), so it is the rectified even-order distortion of the
+    largest swing, not a move of the master's DC point. The bound judged by is 0.25 uA (row
+    amp_dc_change), a quarter of dc_after_trim's 1 uA and about half the trim's LSB at tt: a change
+    under it cannot be told from a trim residual, and a calibration could not improve on it. The
+    largest change is 0.058 uA, so AMP need not be sampled at reset release; the datasheet says it
+    may change at any time. The settling after a step: one period read from 0.5, 1 and 2 us after
+    the step gave the same DC within 0.4 nA and THD within 0.01% (tt, first amp run), so the bench
+    leaves 1 us, and 4 us after DONE (2 us already gave the same figures).
+
+90. **Loops and output impedance at each setting (review T3).** zout steps AMP after its curve
+    and reads 6.1044 to 6.1046 MOhm at tt (the same to 0.0002 MOhm at ss_cold and ff_hot). The
+    loops_amp bench (the loops bench's master and slave probes in `benches/lcore.sp`, shared with
+    loops) alters AMP and the injections without a reset, 100 kHz to 1 GHz at the loops bench's
+    20 points a decade (the same frequencies). Against the loops bench at AMP = 00 the slave's
+    margin moves by at most 0.4 deg and the master's by -0.9 to +2.6 deg, most at ss_cold into
+    1 kOhm (53.5 deg at 00; 56.1, 55.7 and 54.9 at 01, 10 and 11), its crossover by 2 to 4%. The
+    only change is the impedance behind the input gates (1 kOhm at full scale, 55 to 125 kOhm at
+    the taps); its path into the loop was not traced. The least margins over the settings are
+    the full scale's: 53.5 deg (master) and 49.4 deg (slave), both at ss_cold into 1 kOhm. At
+    ss_cold the loops bench's reference copy reads core_idle_ua 220.1 at both loads, the
+    comparator latch's metastable operating point that the tool notes describe (there seen with
+    1 kOhm only; the first cut of item 86 read 138.1 with 1 kOhm). It is not a row, and the
+    probed copies sit at its operating point (op_dev_mv under 1 uV).
+
+91. **Noise at the reduced settings.** The noise bench steps AMP after its figure: 59.3 pA/rtHz
+    at full scale, 87.2, 81.0 and 72.6 at 01, 10 and 11 (tt, an estimate from .noise). The
+    string's thermal noise at the tap joins at the gates and is not divided: its differential
+    Thevenin resistance of 250, 188 and 110 kOhm gives 64, 56 and 43 pA/rtHz at the output, which
+    added in quadrature to 59 accounts for the figures. A string of 250 kOhm would halve that
+    noise but take 0.8% off the full scale through the 1 kOhm sources; the plan's 1 MOhm is kept,
+    and the datasheet gives the figures.
+
+92. **The run time the setting adds.** CPU seconds of the new runs, one process each, from
+    /usr/bin/time around `signoff sim` (d095355): amp 65.1 (tt), 68.2 (ss_cold), 66.7 (ff_hot);
+    loops_amp 44.5 (tt, both loads), 51.9 (ss_cold), 35.5 (ff_hot); zout's AMP steps are three
+    one-point `.ac` runs (12.9 s a run against 13.9 before, within the spread). That is 332 s,
+    9.1% of the 3664 s that the destac spec check took at 331f539 (item 69). The attenuator's 32
+    devices (destac_core from 463 to 495 MOS devices) also slow every whole-circuit run. The drive
+    and cal decks of b17b956 and d095355 at tt, run by plain ngspice in pairs side by side, four
+    pairs each on the shared machine: drive 46.3, 39.9, 36.3, 38.8 s against 44.1, 44.9, 38.7,
+    44.1 s, cal 25.4, 23.5, 21.9, 21.7 s against 26.7, 26.5, 22.9, 23.3 s. The fastest of each
+    gives +6% for drive and +5.5% for cal; pair by pair the change is -5 to +14%. Counted from
+    this item's per-run times (drive 33 runs, cal 33, ratio 3, swing 6 and the model's ratio
+    transient 3), the transients make about 2900 s of the check, so +6% is about 170 s, and the
+    setting adds about 500 s, 14% of the check (an estimate: the check was not rerun whole),
+    against the 15% that the sign-off may grow by in all. Little is left for the master's
+    extraction. The first cut (item 86) would have added about 25% to those runs alone. A last
+    `signoff sim signoff/destac.toml amp loops_amp zout --corner tt,ss_cold,ff_hot --samples 0
+    -j 3` at commit 36f8008 repeated every figure of the setting's rows to the printed digits
+    (353 s of CPU for its 12 runs, zout included); only amp_thd misses, at ss_cold.
+
+93. **The model's master and leg decks lost their subcircuit.** With the attenuator in its
+    decks the model bench stopped at tt with "unknown subckt: xm ... ddta". model/master.sp and
+    model/leg.sp name the wrapper `ddta`, which since b17b956 lives in circuit/ddta.sp around the
+    listed cell ddta_core, and neither deck included it (node.sp and noise.sp reach it through
+    destac_core.sp). b17b956's decks and cell list are the same in this respect, so the bench
+    failed there too (not rerun). Fix: both decks include ../circuit/ddta.sp. The model bench at
+    tt then reads amplitude_error_pct 0.0107 (transistors 39.639, model 39.635 uA pp; input
+    39.92 mV pp at the gates after the string's 0.2%), against 0.0102 at 2fa753c; 119.7 s of CPU.
+
 ## The model at the amplitude setting
 
-Items D90 to D93 add the amplitude setting to the model (doc/model.md, "The amplitude setting").
+Items 94 to 97 add the amplitude setting to the model (doc/model.md, "The amplitude setting").
 The figures are from `signoff sim signoff/destac.toml model --corner C --samples 0` on the
 schematic of every block except the slave core, which runs extracted, at nominal.
 
-D90. **The reduced setting read 0.17% low with the full scale's Z_P.** The first version took
+94. **The reduced setting read 0.17% low with the full scale's Z_P.** The first version took
     A_CL, Z_L and all of Z_P at AMP = 11 from the node deck at the full scale's swing. At tt it
     read 4.9584 uA pp against the transistors' 4.9666 (0.166%; a run of the working copy before
     commit ec2e744, tt only). The transistors' own step was 0.12530, 0.24% above 1/8. The cause
@@ -1651,7 +1651,7 @@ D90. **The reduced setting read 0.17% low with the full scale's Z_P.** The first
     to 30.6 MOhm; P's parallel R 16.1 to 30.3 MOhm), which needs no new run. At ec2e744 the error
     is 0.021, 0.002 and 0.083% at tt, ss_cold and ff_hot.
 
-D91. **The harness could not jump from AMP = 00 to 11.** Its AMP sources count up by one every
+95. **The harness could not jump from AMP = 00 to 11.** Its AMP sources count up by one every
     `tstep` from `tamp`, so reaching 11 after the 100 kOhm window would have passed 01 and 10 for
     a step each, two more settled periods of the whole circuit. Fix: AMP1's count starts at a
     parameter `tamp1`, by default one step after AMP0's as before; the ratio deck's `ampto`, set
@@ -1659,18 +1659,18 @@ D91. **The harness could not jump from AMP = 00 to 11.** Its AMP sources count u
     start about 1 s later, past the end of the run, and the ratio row read the same figures as
     before to the digits printed at tt (deviation_pct 0.43917, code_at_done 32, `signoff sim
     signoff/destac.toml ratio --corner tt --samples 0` on the benches of ec2e744). The amp bench,
-    which counts with the default `tamp1`, repeated its figures of item B76 at tt at commit
+    which counts with the default `tamp1`, repeated its figures of item 89 at tt at commit
     00935ca (DC 0.29355, 0.25515, 0.25157, 0.25075 uA; step_error_pct 0.40639; full-scale THD
     0.855%).
 
-D92. **No common mode at the reduced setting.** The model's common mode is eq. (5) for the
+96. **No common mode at the reduced setting.** The model's common mode is eq. (5) for the
     fundamental plus the slave's terms that the node deck measures at the full scale's swing.
     Scaled as a_k^n they gave 0.37 mV pp at AMP = 11 at tt, against the transistors' 1.02
     (ss_cold 1.58, ff_hot 0.83 on transistors). So most of the common mode at an eighth of the
     swing does not shrink with the swing as a weak nonlinearity would; where it comes from was
     not traced. The model prints only the transistors' figure there (`tran_cm_amp_mvpp`).
 
-D93. **The run time of the reduced setting.** Only the model's copy of the ratio transient grows,
+97. **The run time of the reduced setting.** Only the model's copy of the ratio transient grows,
     by 9 us (1 us to settle, one period) on 66.5 us. CPU of the model bench at tt (/usr/bin/time
     around `signoff sim signoff/destac.toml model --corner tt --samples 0`, user and system, on
     the shared machine): 169.4 and 164.4 s with the files of f401dcd, 184.4 s with the decks of
