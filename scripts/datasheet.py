@@ -19,9 +19,12 @@ ROWS = [
     ("load_ratio", "Amplitude 100 kOhm against 1 kOhm", "abs(I100k/I1k - 1), 40 uA pp", "X"),
     ("thd_100k", "Load-current THD", "40 uA pp, 125 kHz, 100 kOhm", "X"),
     ("thd_100k_tt", "Load-current THD, typical (stretch)", "40 uA pp, 125 kHz, 100 kOhm", "X"),
+    ("thd_100k_samples", "Load-current THD, every sample (stretch)", "40 uA pp, 125 kHz, 100 kOhm, 10 mismatch samples a corner", "X"),
     ("swing_50u", "THD at 50 uA pp", "input set from a replica of Rf for 50 uA pp, trim mid-code", "X"),
     ("cm_100k", "Load common mode", "40 uA pp, 100 kOhm, 10 mismatch samples a corner", "X"),
     ("slave_cm", "Load common mode, slave alone", "40 uA pp, 100 kOhm", "L"),
+    ("master_iout_tt", "Load current, master alone, typical", "40 mV pp in, 125 kHz, P held near VREF", "D"),
+    ("master_iout", "Load current, master alone, every corner", "40 mV pp in, 125 kHz, P held near VREF", "D"),
     ("zout_125k", "Differential output impedance", "125 kHz", "X"),
     ("zout_300k", "Differential output impedance (stretch)", "300 kHz", "X"),
     ("noise", "Output current noise density (estimate)", "125 kHz, .noise", "X"),
@@ -42,6 +45,7 @@ ROWS = [
     ("amp_master_pm", "Amplitude setting: master loop phase margin", "AMP = 01, 10, 11, worst setting", "X"),
     ("amp_slave_pm", "Amplitude setting: slave loop phase margin", "AMP = 01, 10, 11, worst setting", "X"),
     ("model_agreement", "Model against transistors", "amplitude into 100 kOhm, 40 uA pp", "M"),
+    ("model_agreement_amp", "Model against transistors, AMP = 11", "amplitude into 100 kOhm, 40 mV pp in", "M"),
     ("logic_bench", "Controller bench: failed checks", "Icarus, RTL", "R"),
     ("logic_reset", "Controller reset test: unknown outputs", "Icarus, RTL", "R"),
     ("flow_violations", "Controller layout: routing and antenna violations", "OpenROAD, sky130hd", "F"),
@@ -50,8 +54,9 @@ ROWS = [
 ]
 
 SOURCES = {
-    "X": "whole circuit on transistors, the slave core extracted from its layout, the other blocks on the schematic",
+    "X": "whole circuit on transistors, the slave and master cores extracted from their layouts, the other blocks on the schematic",
     "L": "the slave core alone, extracted from its layout",
+    "D": "the master core alone, extracted from its layout",
     "M": "the Python model against the transistor transient at the same corner",
     "R": "the controller's RTL in Icarus",
     "F": "the controller routed by the stock OpenROAD flow, timed at the kit's slow and fast libraries",
@@ -235,7 +240,7 @@ def splice(doc_text, block, begin=BEGIN, end=END):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--values", nargs="+", required=True, help="values.csv of each configuration's run")
-    ap.add_argument("--limits", nargs="+", default=["signoff/destac.limits.toml", "signoff/destac.toml", "signoff/dda.toml"])
+    ap.add_argument("--limits", nargs="+", default=["signoff/destac.limits.toml", "signoff/destac.toml", "signoff/dda.toml", "signoff/ddta.toml"])
     ap.add_argument("--run", required=True, help="the run that made the figures: command and commit")
     ap.add_argument("--doc", default="doc/datasheet.md")
     ap.add_argument("--pending", default="signoff/pending")

@@ -39,7 +39,7 @@ def test_status_against_both_bounds():
 
 def test_unmet_row_is_marked_in_the_table():
     root = os.path.join(os.path.dirname(__file__), "..", "signoff")
-    specs = datasheet.read_limits([os.path.join(root, n) for n in ("destac.limits.toml", "destac.toml", "dda.toml")])
+    specs = datasheet.read_limits([os.path.join(root, n) for n in ("destac.limits.toml", "destac.toml", "dda.toml", "ddta.toml")])
     text = datasheet.table(specs, datasheet.read_values([VALUES]), "test run")
     line = next(l for l in text.splitlines() if l.startswith("| Load common mode |"))
     assert "**unmet**" in line and "| 30.0 | 40.0 | 60.0 |" in line
