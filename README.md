@@ -1,0 +1,270 @@
+# Destac
+
+Destac is a self-calibrating differential excitation current driver for the impedance readout of
+a tactile-sensor chip, built as SKY130 IP on the 3.3 V rail with g5v0d10v5 devices (3.0 to 3.6 V,
+-20 to 85 C). A master DDTA sources up to 50 uA pp at 125 kHz through Rf = 1 kOhm (Gm = 1/Rf) into
+a hydrogel electrode pair; a slave DDA unity-gain inverter returns the current and holds the load's
+common mode at mid-supply (active common-mode reduction); after reset a 6-bit SAR trim (StrongARM
+comparator reading a 100 kOhm calibration resistor, SystemVerilog controller) nulls the master's
+DC current. AMP[1:0] divides the full scale by 1, 2, 4 or 8 through an input attenuator
+(doc/datasheet.md, "Amplitude setting"). Every analog block is in transistors, the controller
+runs inside ngspice, and the whole circuit calibrates and then drives its load. The slave's and
+the master's cores are drawn (gdstk scripts placing Magic's kit devices); DRC and LVS pass and
+every whole-circuit row runs on both extracted netlists. A Python model (`model/`, doc/model.md) predicts the load current, its distortion, the
+common mode and the noise from block simulations at each corner and is checked against a
+transistor transient. The controller goes through the stock OpenROAD flow on sky130hd (`flow/`).
+doc/datasheet.md is the user guide.
+
+## Block diagram
+
+```
+  AMP[1:0]       +----------------------- ddta (master) ------------------------+
+ INP,INN -atten->| n+p input pairs --+                    +-> M_rep -> X -[Rf]- Y |  Y held at VREF
+                 | n+p sense pairs --+-> folded cascode --+         (local return)|
+ trimdac -FA,FB->| (X, Y)            |   (dominant pole)  +-> M_out -----------------+--> P
+   ^ T[5:0], TH  +-------------------+--------------------+----------------------+  |
+   |                                                                                | load
+ calctl (SAR, d_cosim) <- CMP <- comparator (StrongARM + SR latch) <- CA, CB        | 1k..100k
+   ^ CLK, RST_N -> DONE, CAL, EN             calsw: CAL closes P -S1- CA -[Rcal 100k]- CB -S2- Q
+                                                                                    |
+ bias: IREF 5 uA -> IBM, IBS, IBD            dda (slave): Q = 2 VREF - P ------------+--> Q
+```
+
+Files: `circuit/` (one subcircuit a block: ddta_core with its wrapper ddta, dda_core with its
+wrapper dda, bias, trimdac, comparator, calsw, the amplitude setting's input attenuator atten
+(AMP[1:0]), and the level shifter lvlshift; `destac_core.sp` wires them), `layout/` (the two
+cores' layout scripts, their shared drawing helpers and the picture script), `rtl/` (calctl.sv and its d_cosim wrapper),
+`benches/` (the row benches; `blk_*.sp` and `blocks/` hold the block benches for sizing and the
+review's tests), `scripts/` (the slave's common-mode ranking, the datasheet's table and curves),
+`gmid/` (gm/ID sweeps), `tb/` (the controller's Icarus benches and their gate-level run),
+`flow/` (the controller's OpenROAD flow: configuration, SDC, run script), `signoff/` (sign-off
+configurations, locked limits, pending list; `crossings/`, `review/` and `records/` hold once-only
+runs), `doc/` (datasheet, design notes, review table, benches), `tests/` (script tests and planted faults),
+`model/` (the model, its decks, command bench and tests).
+
+## The drawn slave
+
+![dda_core layout](doc/dda_core_layout.png)
+
+`layout/dda.py` draws `dda_core` (288.9 x 491.5 um) from `circuit/dda_core.sp`: the two pairs'
+signal and VREF devices in common-centroid arrays with dummies, RS interdigitated, tail,
+steering and summing mirrors one array each, pair 1's phase-lead network (two 68 fF MIMs in a
+row above RS, their 1 MOhm resistors common-centroid with dummy ends beside RS), guard rings,
+ports labelled on metal 4, QD and Q apart. The summing nodes and mirror diodes are wired toward
+the pairs they serve and the steering diodes' long spines are spaced (design notes, item 65).
+`signoff run signoff/dda.toml` checks it with Magic's and KLayout's DRC, netgen's LVS and
+Magic's extraction, and holds the slave alone to its row. The GDS is built into `build/layout/`.
+
+## The drawn master
+
+![ddta_core layout](doc/ddta_core_layout.png)
+
+`layout/ddta.py` draws `ddta_core` (222.9 x 337.0 um) from `circuit/ddta_core.sp`, reading every
+device's type, W, L and nf from the netlist (Rf from its subcircuit `ddta_rf`) and stopping on any
+device it cannot place. The input pairs and the sense pairs share one common-centroid array each
+(n with n; p with p, whose two common sources are two n-wells: the input pair's well in halves
+either side of the sense pair's); the replica leg's units are interdigitated with the output leg's
+and the two bias returns' units likewise, with dummies; the folded cascode's top and bottom
+sources and the pairs' tails are common-centroid with dummies; Rf has dummy ends
+and its terminals at its two ends; the own-well devices (p pairs, the follower MPF, the battery's
+MPD) have tight n-tap rings on their wells' nets; guard rings; ports labelled on metal 4; XD apart
+from X and YD apart from Y. The master's loop keeps to the right-hand column so that its nets cross
+no channel (design notes, item 81). `signoff run signoff/ddta.toml` checks it with Magic's and
+KLayout's DRC, netgen's LVS and Magic's extraction, and holds the master alone to its rows
+(benches/master.sp). At commit 8dc6516 it ends SIGNOFF PASS: no DRC violation, 79 devices and 13
+ports matched, 3697 fF of wiring extracted, and the master alone gives 39.89 uA pp at tt and 36.03
+to 44.92 uA pp over the three corners (extracted). Its figures in the whole circuit against its
+schematic are in the design notes, item 82.
+
+## Curves
+
+`make curves` runs the record benches of `signoff/records/records.toml` and then
+`scripts/curves.py`, which draws the datasheet's curves from the runs' outputs; each figure names
+its command, commit and source at its foot.
+
+| Figure | What | Run |
+|---|---|---|
+| [doc/curve_frequency.png](doc/curve_frequency.png) | load current into 1 kOhm and 100 kOhm, and the differential output impedance, 10 kHz to 1 MHz, at tt, ss_cold and ff_hot | `make curves` at commit 894f500, extracted slave |
+| [doc/curve_cm_samples.png](doc/curve_cm_samples.png) | the load's common mode of each mismatch sample (row cm_100k) against its 50 mV pp limit | the clean-clone CI run at 2fa753c, extracted slave |
+| [doc/curve_calibration.png](doc/curve_calibration.png) | RST_N, the trim code, CMP, DONE, CAL, the current through Rcal and then the load current, at tt | `make curves` at commit 894f500, extracted slave |
+| [doc/curve_thd_amplitude.png](doc/curve_thd_amplitude.png) | THD against load current, 5 to 50 uA pp into 100 kOhm, model at three corners and transistors at tt | `make model-thd` at commit f894fe3 |
+| [doc/curve_trim_transfer.png](doc/curve_trim_transfer.png) | DC current against trim code at tt, ss_cold and ff_hot | `make model-trim` at commit f894fe3, schematic |
+
+The two model records were not rerun for the slave's third revision: they show the circuits of
+f894fe3 (the THD is the master's; the trim transfer does not involve the slave).
+
+## Results
+
+The rows of the specification and the project's own rows (return_pm, swing_50u), from `.ci/run` on
+a clean clone at commit 2fa753c (11.3 min on 8 cores), whose `signoff run signoff/destac.toml` wrote
+build/signoff/destac/spec/table.md: corners tt, ss_cold and ff_hot, 10 fixed-seed mismatch samples
+a corner where the row asks. The slave core runs as its extracted layout (capacitance only), every
+other block as its schematic, a hand-written netlist with estimated wire loads; signoff marks such
+a figure "on the schematic", because not every block is extracted. The model's row compares the
+model with the ratio bench's transient at each corner; the logic's rows are the RTL in Icarus; the
+flow's rows are the controller routed by the stock OpenROAD flow and timed at the kit's slow and
+fast libraries with 5% derates (the flow's `make lvs` fails as installed and is not called; no
+figure rests on it). The verdict is SIGNOFF OPEN: swing_50u (the project's own row) is missed at
+ss_cold and stands in `signoff/pending` with its attempts; every row of the specification is met,
+and everything it asks for is built.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Differential output impedance at 125 kHz, with the extracted slave | at least 1 | 6.0551 | MOhm | ss_cold | 6.0551 | 6.1362 | met |
+| Common mode on 100 kOhm at 125 kHz, 40 uA pp, worst mismatch sample (pp) | at most 50 | 40.613 | mV | ss_cold sample 7 | 14.847 | 40.613 | met |
+| Load-current THD at 40 uA pp into 100 kOhm at 125 kHz | at most 1 | 0.65509 | % | ff_hot | 0.47266 | 0.65509 | met |
+| Load-current amplitude into 100 kOhm against 1 kOhm, at 125 kHz and 40 uA pp: \|I100k/I1k - 1\| | at most 10 | 0.52692 | % | ff_hot | 0.40076 | 0.52692 | met |
+| DC current through the calibration resistor when calibration ends, every mismatch sample (magnitude) | at most 1 | 0.44519 | uA | ff_hot sample 1 | 0.0058162 | 0.44519 | met |
+| DC current through the calibration resistor before trim, printed beside the trimmed value (magnitude) | no limit | 4.3878 | uA | tt sample 1 | 0.0098279 | 10.261 | measured (stretch) |
+| Calibration done after reset release, 1 MHz clock, whole circuit | at most 50 | 16.506 | us | ss_cold | 16.506 | 16.506 | met |
+| Supply current from the 3.3 V rail with 40 uA pp running, reference current included | at most 150 | 148.78 | uA | tt | 148.78 | 148.78 | met |
+| Stretch: differential output impedance at 300 kHz, with the extracted slave | at least 500 | 2515.6 | kOhm | ff_hot | 2515.6 | 2535.3 | met (stretch) |
+| Stretch: THD into 100 kOhm at typical | at most 0.4 | 0.52786 | % | tt | 0.52786 | 0.52786 | missed (stretch) |
+| Load current into 100 kOhm for a 40 mV pp differential input at 125 kHz, typical (pp) | at least 38, at most 42 | 39.723 | uA | tt | 39.723 | 39.723 | met |
+| Load current into 100 kOhm for a 40 mV pp differential input at 125 kHz, every corner (pp) | at least 30, at most 50 | 44.692 | uA | ff_hot | 35.892 | 44.692 | met |
+| Phase margin of the master's loop through Rf, with the slave in place, at each load | at least 45 | 53.738 | deg | ss_cold rload=1k | 53.738 | 76.213 | met |
+| Phase margin of the slave inverter's loop, at each load | at least 45 | 49.275 | deg | ss_cold rload=1k | 49.275 | 67.545 | met |
+| From the end of a supply ramp to the bias, P and Q settled (bias, cascodes, class-AB loop start) | at most 20 | 2.635 | us | ss_cold | 0.015 | 2.635 | met |
+| Model against transistors: load-current amplitude into 100 kOhm at 125 kHz, 40 uA pp | at most 3 | 0.027082 | % | ff_hot | 0.0055218 | 0.027082 | met |
+| Output current noise density at 125 kHz, an estimate from .noise | no limit | 58.624 | pA/rtHz | tt | 47.496 | 74.656 | measured (stretch) |
+| Self-checking bench of the calibration controller against the model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Reset test in Icarus: outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Stock OpenROAD flow on sky130hd: routing and antenna violations | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack at the slow and fast corners, 5 percent derate | at least 0 | 9.7678 | ns | tt | 9.7678 | 9.7678 | met |
+| Worst hold slack at the slow and fast corners, 5 percent derate | at least 0 | 0.1503 | ns | tt | 0.1503 | 0.1503 | met |
+| Phase margin of the master's local return amplifier that holds Y at VREF (its own probe) | at least 45 | 96.526 | deg | ff_hot | 96.526 | 100.81 | met |
+| 50 uA pp into each load at 125 kHz without clipping: load-current THD, trim at mid-code | at most 1 | 1.0473 | % | ss_cold rload=100k | 0.55576 | 1.0473 | missed |
+
+The slave's common mode (row cm_100k) in parts, from the drive bench's post script in the same
+run (mV pp; in phase and quadrature are the fundamental's parts against V(P) - VREF, signed):
+
+| Corner | Sample | cm_mvpp | In phase | Quadrature | 2nd harmonic | Even harmonics |
+|---|---|---|---|---|---|---|
+| tt | worst, 7 | 32.9 | +31.4 | -4.0 | 6.6 | 9.8 |
+| ss_cold | worst, 7 | 40.6 | +36.1 | -8.1 | 7.1 | 9.2 |
+| ff_hot | worst, 7 | 29.5 | +27.0 | +0.9 | 5.3 | 11.0 |
+| tt | nominal | 11.8 | -2.8 | -0.5 | 4.7 | 7.0 |
+| ss_cold | nominal | 14.7 | -3.6 | -4.0 | 5.5 | 7.7 |
+| ff_hot | nominal | 13.4 | -1.8 | +4.0 | 3.5 | 7.3 |
+
+At 0d96467 the worst samples read 52.7, 59.7 and 57.6 mV pp and the nominal held 20 to 22 mV pp
+in quadrature (the slave's lag at 125 kHz) and 10 to 17 mV pp of even harmonics. The slave's
+third revision (doc/design-notes.md, items 64 to 71): a phase-lead network on pair 1 (68 fF MIM in
+series with 1 MOhm from each signal-side source to its VREF side) with the output gates'
+compensation retuned cancels the lag; wider, shorter p input devices give the p tails their
+headroom at ss_cold (review R3) and smaller p tails hand over as fast as the n tails, which takes
+the even harmonics down; the summing nodes, mirror diodes and steering diodes are rewired for the
+loop's margin. What is left at the worst samples is the in-phase fundamental, the tails'
+side-to-side mismatch, whose offset flips between the half cycles.
+
+`signoff run signoff/dda.toml` (the drawn slave alone) at the same commit: SIGNOFF PASS, with DRC
+(Magic and KLayout) clean, LVS matched, the layout fault and the phase-lead fault caught and
+slave_cm (40 uA pp into 100 kOhm, limit 50 mV pp) at 11.4, 15.8 and 11.3 mV pp at tt,
+ss_cold and ff_hot (33.6, 35.4 and 35.1 at 0d96467).
+
+Planted faults, each a patch applied by signoff to a copy (tests/faults/), all caught in that run:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| logic_half_lsb_off | the controller never raises the half-LSB unit | logic_bench: 2006 failed checks |
+| circuit_rf_width | Rf's width with its digits transposed (1.14 for 1.41 um), moving the model's Gm_M = 1/Rf | drive_tt: 32.3 uA pp (38 to 42) |
+| circuit_q_cap_dropped | the slave's output capacitor on Q left out of the top level | slave_pm: -0.04 deg at ss_cold, 1 kOhm |
+| layout_resistor_end (dda.toml) | the layout script ends the last segment of each split resistor on its body net (VSS) | LVS |
+| circuit_lead_on_pair2 (dda.toml) | pair 1's phase-lead networks wired across pair 2's RS instead (the layout rebuilt from the patched netlist) | slave_cm: 55.7 to 72.9 mV pp (limit 50) |
+
+The model against the transistors at the same corners (the model bench's own figures in the same
+run, the transistor side with the extracted slave and every other block on the schematic;
+doc/model.md): load current into 100 kOhm 39.714 / 39.718 (tt), 35.884 / 35.886 (ss_cold),
+44.676 / 44.688 uA pp (ff_hot); load_ratio 0.468 / 0.441, 0.425 / 0.401, 0.568 / 0.527%; THD
+0.540 / 0.553, 0.473 / 0.499, 0.680 / 0.679%; common mode without mismatch 11.8 / 11.9, 15.1 /
+14.8, 13.2 / 13.5 mV pp. The model's row at the amplitude setting (model_agreement_amp,
+AMP = 11) came after that run; doc/model.md gives its figures. `make gatesim` (commit a3d4a5a) runs the logic's two
+benches on the routed netlist: 0 failures, 0 unknown outputs.
+
+The slave's rows side by side, schematic against extracted layout. "Schematic" is `signoff sim
+signoff/destac.toml drive zout loops --corner tt,ss_cold,ff_hot --schematic` at commit 894f500
+(the circuits and benches of 2fa753c); "extracted" is the clean-clone run above. Every other block
+is its schematic in both.
+
+| Figure | Limit | tt schematic / extracted | ss_cold schematic / extracted | ff_hot schematic / extracted |
+|---|---|---|---|---|
+| cm_100k, worst of 10 samples (mV pp) | at most 50 | 36.8 / 32.9 | 40.3 / 40.6 | 38.6 / 29.5 |
+| Common mode, nominal (mV pp) |  | 10.3 / 11.8 | 12.5 / 14.7 | 14.8 / 13.4 |
+| thd_100k (%) | at most 1 | 0.524 / 0.528 | 0.470 / 0.473 | 0.651 / 0.655 |
+| zout_125k (MOhm) | at least 1 | 7.41 / 6.10 | 7.33 / 6.06 | 7.46 / 6.14 |
+| zout_300k (kOhm, stretch) | at least 500 | 3067 / 2535 | 3064 / 2535 | 3041 / 2516 |
+| slave_pm at 1 kOhm (deg) | at least 45 | 65.4 / 51.1 | 52.5 / 49.3 | 64.4 / 50.5 |
+| slave_pm at 100 kOhm (deg) | at least 45 | 65.8 / 61.9 | 75.4 / 67.5 | 54.3 / 54.2 |
+| master_pm at 1 kOhm (deg) | at least 45 | 66.0 / 65.8 | 53.7 / 53.7 | 73.6 / 73.8 |
+| master_pm at 100 kOhm (deg) | at least 45 | 72.6 / 72.7 | 62.1 / 61.8 | 74.6 / 76.2 |
+| drive_all (uA pp) | 30 to 50 | 39.73 / 39.72 | 35.90 / 35.89 | 44.70 / 44.69 |
+
+The drawn slave costs phase margin (its summing nodes and mirror diodes carry wiring where the
+schematic has none; 14 deg at tt, 1 kOhm), output impedance (about 60 fF more on P) and 1.5 to
+2.2 mV pp of nominal common mode at tt and ss_cold; the design notes (items 52 to 55, 65) say
+where it comes from. The worst mismatch samples differ between the two because the extracted
+netlist's devices draw their mismatch in another order.
+
+## Set-up and use
+
+You need `signoff`, the project's sign-off tool installed on these machines (`signoff help`). Its
+last line is the verdict, and only SIGNOFF PASS is signed off. You also need ngspice 45 with
+Verilator (`ngspice vlnggen`), Icarus Verilog, Magic, netgen and KLayout, OpenROAD-flow-scripts
+in `$FLOW_HOME` with its OpenROAD and Yosys, Python 3 with NumPy, gdstk, matplotlib and pytest,
+and the sky130A kit under `$PDK_ROOT`. On a fresh machine two commands do all set-up:
+
+    make          # builds the controller for d_cosim, the gm/ID tables and both cores' layouts
+                  # into build/, then runs the drive bench at the typical corner
+    make check    # the tests, then `signoff run` on every configuration in signoff/, then prints
+                  # signoff/pending
+
+`.ci/run` installs what these use (make from apt; pytest, numpy, gdstk and matplotlib from pip),
+checks the tools, and calls `make check`. It exits non-zero when a sign-off run ends in SIGNOFF
+FAIL or ERROR. SIGNOFF OPEN means that everything that failed stands on the pending list
+(`signoff/pending`), which `make check` prints: the design is OPEN, not signed off.
+
+Other targets, none of them in CI:
+
+| Target | What it runs |
+|---|---|
+| `make blocks` | the block benches `benches/blk_*.sp` at typical in the kit's hsa mode (sizing and the review's checks) |
+| `make cm-rank` | the slave's common mode with one matched group moved by one Pelgrom sigma, at ff_hot and ss_cold |
+| `make steer-loop` | the slave's loop with each steering gate cut to a DC copy, and each steering path's own return ratio (`benches/blocks/steer_loop.sp`), at both loads, tt, ss_cold and ff_hot, on the extracted slave (`STEER_SOURCE=circuit/dda_core.sp` for the schematic) |
+| `make supply-split` | each block's current from the 3.3 V rail at tt with 40 uA pp running (`benches/blocks/supply.sp`, 0 V sources in the deck's own copy of the top level's wiring) |
+| `make review` | the review's once-only tests: reset at the ramp's end and mid-SAR (F4), bench switches at half width (F11) |
+| `make crossings` | drive and cal with 10 samples at the crossings of review F10 |
+| `make curves` | the record benches of `signoff/records/records.toml`, then `scripts/curves.py`: the datasheet's curves `doc/curve_*.png` |
+| `make flow` | the controller through the stock OpenROAD flow into build/flow, and its figures (the flow bench's script) |
+| `make gatesim` | the logic's two benches on the routed netlist, with the kit's cell models at unit delay (runs the flow first if build/flow has no netlist) |
+| `make picture` | `doc/dda_core_layout.png` and `doc/ddta_core_layout.png` from the built GDS |
+| `make model-thd`, `make model-trim`, `make model-cal` | the model's long records into build/model/: THD against amplitude, the trim transfer over 64 codes, calibration yield over 1000 offsets (doc/model.md) |
+| `make gmid`, `make cosim`, `make layout` | the parts of the build |
+
+## Run times
+
+Judge the sign-off's cost by CPU time summed over its runs: wall time differs almost threefold
+between machines, and a later machine may have 2 cores, where CI must finish within 120 minutes.
+CPU times are from /usr/bin/time (every process a command started). On 8 cores:
+
+| Run | Wall time | CPU time |
+|---|---|---|
+| `.ci/run` on a clean clone at 2fa753c, empty HOME, CI=true, nothing else running (tests, both sign-off runs with the model and flow benches, pending list) | 680 s (11.3 min), ending SIGNOFF PASS (dda) and SIGNOFF OPEN (destac), exit 0 | 4628 s (77 core-min): about 39 min on 2 such cores, and about 104 min on 2 cores of a machine 2.7 times slower |
+| the same at 695a1cf (documents and the post script's one-spectrum split; the same circuits, benches and table) | 586 s (9.8 min), the same verdicts, exit 0 | 3871 s (65 core-min) |
+| the same at 4ad296c (the same circuits, benches and table) | 539 s (9.0 min), the same verdicts, exit 0 | 3540 s (59 core-min) |
+| the destac spec check, `signoff run signoff/destac.toml --only spec -j 4`, at 331f539 (this revision's circuits and benches), beside the next row | 900 s | 3664 s |
+| the same check at 5bf6233 (0d96467's circuits and benches), beside the row above | 1668 s | 6794 s: the spec check's CPU time fell by 46% (design notes, item 69) |
+| the same check at 5bf6233, -j 3, beside three other simulation jobs | 2283 s | 6609 s |
+
+Earlier runs, on 8 cores, at commit 1b286e2 unless the row names another:
+
+| Run | Wall time |
+|---|---|
+| `.ci/run` on a clean clone, empty HOME (tests, both sign-off runs with the model and flow benches, pending list), at commit dbad12d with nothing else running | 1012 s (16.9 min), ending SIGNOFF OPEN, exit 0, the same table as at f894fe3 |
+| its `signoff run signoff/destac.toml` spec check (every bench, 10 samples a corner) | 867 s; faults 94 s |
+| `.ci/run` on a clean clone at 9877116 | 977 s (16.3 min); spec 830 s |
+| `.ci/run` on a clean clone at f894fe3, with the model's records running beside it | 1322 s (22.0 min); spec 1154 s |
+| `.ci/run` on a clean clone at a9e7cc7 (before the model and flow benches) with nothing else running | 821 s (13.7 min) |
+| `.ci/run` on a clean clone at 1b286e2, with the block benches running beside it | 1229 s (20.5 min) |
+| its `signoff run signoff/dda.toml` (DRC, LVS, extraction, the slave's row, the layout fault) | about 30 s |
+| `signoff sim signoff/destac.toml flow logic` at commit a3d4a5a, the flow on 2 threads | 73 s (the flow itself 70 to 76 s) |
+| `signoff sim signoff/destac.toml drive --corner tt --samples 0 --schematic --at esw=0.5,1` (two nominal runs side by side, at commit 7a3d68f) | 71 s (the plan's aim of 45 s a run is missed) |
