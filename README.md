@@ -59,21 +59,22 @@ Magic's extraction, and holds the slave alone to its row. The GDS is built into 
 
 ![ddta_core layout](doc/ddta_core_layout.png)
 
-`layout/ddta.py` draws `ddta_core` (222.9 x 337.0 um) from `circuit/ddta_core.sp`, reading every
+`layout/ddta.py` draws `ddta_core` (225.7 x 373.1 um) from `circuit/ddta_core.sp`, reading every
 device's type, W, L and nf from the netlist (Rf from its subcircuit `ddta_rf`) and stopping on any
 device it cannot place. The input pairs and the sense pairs share one common-centroid array each
 (n with n; p with p, whose two common sources are two n-wells: the input pair's well in halves
 either side of the sense pair's); the replica leg's units are interdigitated with the output leg's
 and the two bias returns' units likewise, with dummies; the folded cascode's top and bottom
-sources and the pairs' tails are common-centroid with dummies; Rf has dummy ends
+sources and the pairs' tails are common-centroid with dummies; the legs' two source resistors
+(design notes, item 76) lie side by side in one row with dummy ends; Rf has dummy ends
 and its terminals at its two ends; the own-well devices (p pairs, the follower MPF, the battery's
 MPD) have tight n-tap rings on their wells' nets; guard rings; ports labelled on metal 4; XD apart
 from X and YD apart from Y. The master's loop keeps to the right-hand column so that its nets cross
 no channel (design notes, item 81). `signoff run signoff/ddta.toml` checks it with Magic's and
 KLayout's DRC, netgen's LVS and Magic's extraction, and holds the master alone to its rows
-(benches/master.sp). At commit 8dc6516 it ends SIGNOFF PASS: no DRC violation, 79 devices and 13
-ports matched, 3697 fF of wiring extracted, and the master alone gives 39.89 uA pp at tt and 36.03
-to 44.92 uA pp over the three corners (extracted). Its figures in the whole circuit against its
+(benches/master.sp). At commit f806820 it ends SIGNOFF PASS: DRC clean in both tools, LVS
+matched with the legs' source resistors drawn, and the master alone gives 39.82 uA pp at tt and
+35.97 to 44.84 uA pp over the three corners (extracted). Its figures in the whole circuit against its
 schematic are in the design notes, item 82.
 
 ## Curves
