@@ -53,9 +53,8 @@ XMNBA  fa   ma   vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=2 nf=1 ad=1 as=1 pd=
 XMNBB  fb   ma   vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=2 nf=1 ad=1 as=1 pd=5 ps=5          $ output side (b)
 
 *** replica leg: M_rep (4 units, same gate and size as M_out), n cascode, p return 30 uA, Rf to y
-* mb is the loop's dominant pole: the eight leg units' gate (64 um2) and XCMB, which pays for the drawn
-* p pairs' own wells and the folding nodes' wiring (ma, fa, fb)
-XCMB   mb   vss  sky130_fd_pr__cap_mim_m3_1 W=3 L=3                                              $ ~20 fF, with its wiring ~50 fF: more costs THD (loop gain at 125 kHz)
+* No capacitor at mb: the eight leg units' gate (64 um2) is the loop's dominant pole. The legs'
+* source resistors lower the loop's gain enough to pay for the drawn wells and folding nodes.
 XMR1   dnr  mb   snr vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=8 nf=1 ad=2 as=4 pd=9 ps=18   $ unit of M_rep; 4 units = W32 L1: the legs' gate is the dominant pole at mb and their match is the gain's
 XMR2   dnr  mb   snr vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=8 nf=1 ad=2 as=4 pd=9 ps=18
 XMR3   dnr  mb   snr vss sky130_fd_pr__nfet_g5v0d10v5 L=1 W=8 nf=1 ad=2 as=4 pd=9 ps=18

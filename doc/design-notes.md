@@ -1681,3 +1681,42 @@ schematic of every block except the slave core, which runs extracted, at nominal
     is about 10 s a corner of the ratio transient's 80 s, about 30 s for the sign-off's three
     model runs, under 1% of the check's 3664 s at 331f539 (item 69). No second master or node run
     was added.
+
+## Both cores drawn: the integration
+
+98. **The legs' source resistors drawn.** The layout of items 78 to 84 was drawn before the legs'
+    source resistors of item 76, so layout/ddta.py stopped on XRSR ("matches no group"). The two
+    resistors now form one row of their own below the legs' units, side by side with a dummy at
+    each end, so that they match each other as the leg units do. `signoff run signoff/ddta.toml`
+    at commit f806820 ended SIGNOFF PASS (DRC clean in Magic and KLayout, LVS matched), the cell
+    225.7 x 373.1 um.
+
+99. **The full scale's THD with both cores extracted, and XCMB taken out.** The clean-clone CI at
+    951fe7f (both cores extracted, the legs' source resistors in, XCMB 3 x 3 um on mb) read the
+    amp bench's full scale at 1.062 / 1.513 / 1.230% (tt / ss_cold / ff_hot; 50 uA pp into
+    100 kOhm), swing_50u at 1.028 / 1.584 / 1.169% into 100 kOhm, thd_100k at 0.593 / 0.498 /
+    0.883%, and THD over the drive's samples up to 1.168% (ff_hot sample 7) and 1.112% (sample 8).
+    XCMB was added to the drawn master (item 81) because the first layout lost 17 deg of
+    master_pm; the legs' source resistors have since lowered the loop's gain and given back that
+    margin (master_pm 64.6 deg at ss_cold, 1 kOhm in the same run), and XCMB's cost is loop gain
+    at 125 kHz, which is the THD. Without XCMB (`signoff sim signoff/destac.toml loops drive amp
+    --corner tt,ss_cold,ff_hot --samples 0` on the circuits of this item's commit, both cores
+    extracted):
+
+    | Figure | with XCMB (CI at 951fe7f) | without XCMB |
+    |---|---|---|
+    | master_pm, worst (ss_cold, 1 kOhm) | 64.6 deg | 55.8 deg |
+    | slave_pm, worst | 51.8 deg | 52.1 deg |
+    | return_pm, worst | 89.9 deg | 91.0 deg |
+    | thd_100k, tt / ss_cold / ff_hot | 0.593 / 0.498 / 0.883% | 0.446 / ... / 0.753% (worst ff_hot) |
+    | amp_thd at full scale, tt / ss_cold / ff_hot | 1.062 / 1.513 / 1.230% | 0.912 / 1.416 / 1.048% |
+
+    XCMB is taken out. The full scale at 50 uA pp still misses 1% at ss_cold and ff_hot (row
+    amp_thd, in signoff/pending with swing_50u's attempts): at ss_cold P's low crest sits at about
+    0.28 V at 3.0 V, where the output leg compresses, and the legs' source resistors take 0.13 V
+    of that headroom (item 76).
+
+100. **THD over the samples at one corner only.** The stretch row thd_100k_samples first had no
+    `corners`, so signoff judged it on the tt samples alone and printed 0.964% as its worst while
+    ff_hot samples 7 and 8 read 1.168 and 1.112% in the same run (951fe7f). The row now lists
+    tt, ss_cold and ff_hot, as cm_100k does.
