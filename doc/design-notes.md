@@ -1708,7 +1708,7 @@ schematic of every block except the slave core, which runs extracted, at nominal
     | master_pm, worst (ss_cold, 1 kOhm) | 64.6 deg | 55.8 deg |
     | slave_pm, worst | 51.8 deg | 52.1 deg |
     | return_pm, worst | 89.9 deg | 91.0 deg |
-    | thd_100k, tt / ss_cold / ff_hot | 0.593 / 0.498 / 0.883% | 0.446 / ... / 0.753% (worst ff_hot) |
+    | thd_100k, tt / ss_cold / ff_hot | 0.593 / 0.498 / 0.883% | 0.518 / 0.446 / 0.753% |
     | amp_thd at full scale, tt / ss_cold / ff_hot | 1.062 / 1.513 / 1.230% | 0.912 / 1.416 / 1.048% |
 
     XCMB is taken out. The full scale at 50 uA pp still misses 1% at ss_cold and ff_hot (row
