@@ -1720,3 +1720,38 @@ schematic of every block except the slave core, which runs extracted, at nominal
     `corners`, so signoff judged it on the tt samples alone and printed 0.964% as its worst while
     ff_hot samples 7 and 8 read 1.168 and 1.112% in the same run (951fe7f). The row now lists
     tt, ss_cold and ff_hot, as cm_100k does.
+
+101. **The sign-off's cost: 43% more CPU time, against an aim of 15% (not met).** The destac spec
+    check, `signoff run signoff/destac.toml --only spec`, on this 8-core machine, timed with
+    /usr/bin/time (user + system, every process): 3521 s at aec0adc (the circuits and benches of
+    8efafdd, -j 2, beside other simulation jobs) and 5050 s at 951fe7f (both cores drawn, the
+    attenuator, the setting's benches and the model's reduced setting; -j 4 in a clean clone,
+    nothing else running but a few single runs), +43%. Each bench's runs, summed from their run
+    folders' file times (the runs are single-threaded, so wall time a run stands for its CPU
+    time; the model runs two processes at once):
+
+    | Bench | runs / seconds at aec0adc | runs / seconds at 951fe7f | change |
+    |---|---|---|---|
+    | drive | 33 / 1674 | 33 / 2024 | +21% |
+    | cal | 33 / 793 | 33 / 946 | +19% |
+    | loops | 9 / 253 | 9 / 388 | +53% |
+    | model | 3 / 216 | 3 / 335 | +55% |
+    | amp | - | 3 / 268 | new |
+    | ratio | 3 / 167 | 3 / 260 | +56% |
+    | loops_amp | - | 6 / 165 | new |
+    | flow | 1 / 92 | 1 / 96 | +4% |
+    | swing | 6 / 55 | 6 / 85 | +55% |
+    | startup | 3 / 53 | 3 / 72 | +36% |
+    | zout | 3 / 24 | 3 / 38 | +58% |
+    | noise | 3 / 6 | 3 / 16 | |
+
+    About 430 s are the setting's two new benches, and about 1100 s are the extracted master
+    (147 devices and 335 capacitors against the schematic's 79 devices; the whole-circuit
+    transients grow by about 20%, the decks with several copies of the core, loops and zout, by
+    more) and the attenuator's 32 devices (about 6% on each transient, item 92). The whole
+    `.ci/run` took 5695 s of CPU at 951fe7f: on 2 cores of a machine 2.7 times slower that is
+    about 128 minutes, over CI's 120. One cheaper setting was tried: the drive deck with a
+    50 ns largest time step instead of 20 ns saves 8% of its CPU time at tt and ff_hot (120 s
+    against 131 s for the pair) and moves cm_mvpp by 1.1% at ff_hot; it was not kept. What is
+    left to try: the cal runs repeat the start of the drive runs; the master's drawn units
+    (the return cascodes are eight units each); the loops decks' four copies of the core.
