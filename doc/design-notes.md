@@ -1755,3 +1755,9 @@ schematic of every block except the slave core, which runs extracted, at nominal
     against 131 s for the pair) and moves cm_mvpp by 1.1% at ff_hot; it was not kept. What is
     left to try: the cal runs repeat the start of the drive runs; the master's drawn units
     (the return cascodes are eight units each); the loops decks' four copies of the core.
+
+102. **return_pm at each load.** The row had no `at`, so signoff ran the loops bench a third time
+    at each corner, at the deck's own 100 kOhm, beside the two loads that master_pm and slave_pm
+    ask for. With `at = {rload = ["1k", "100k"]}` it is judged on those two runs (92.5 and
+    92.6 deg at tt, `signoff sim signoff/destac.toml loops --corner tt`), which is stricter and
+    takes three runs, about 130 s of CPU, off the spec check.
