@@ -477,7 +477,7 @@ def draw_setting(data, source, command, run, out):
     left.set_yticklabels(["50", "25", "12.5", "6.25"])
     left.set_title("Load current into 100 kOhm at each full scale")
     left.set_ylabel("load current (uA pp)")
-    left.legend(loc="lower left")
+    left.legend(loc="upper left")
     right.axhline(THD_LIMIT_PCT, color="k", lw=0.8, ls="--")
     right.annotate(f"limit {THD_LIMIT_PCT:g}%", (0.125, THD_LIMIT_PCT), textcoords="offset points", xytext=(2, 3), fontsize=6.5)
     right.set_title("Load-current THD at each full scale")

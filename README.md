@@ -89,6 +89,7 @@ its command, commit and source at its foot.
 | [doc/curve_cm_samples.png](doc/curve_cm_samples.png) | the load's common mode of each mismatch sample (row cm_100k) against its 50 mV pp limit | the clean-clone CI run at 2fa753c, extracted slave |
 | [doc/curve_calibration.png](doc/curve_calibration.png) | RST_N, the trim code, CMP, DONE, CAL, the current through Rcal and then the load current, at tt | `make curves` at commit 894f500, extracted slave |
 | [doc/curve_thd_amplitude.png](doc/curve_thd_amplitude.png) | THD against load current, 5 to 50 uA pp into 100 kOhm, model at three corners and transistors at tt | `make model-thd` at commit f894fe3 |
+| [doc/curve_setting.png](doc/curve_setting.png) | load current and THD into 100 kOhm at each amplitude setting's full scale, at tt, ss_cold and ff_hot | the clean-clone CI run at 407e653, both cores extracted |
 | [doc/curve_trim_transfer.png](doc/curve_trim_transfer.png) | DC current against trim code at tt, ss_cold and ff_hot | `make model-trim` at commit f894fe3, schematic |
 
 The two model records were not rerun for the slave's third revision: they show the circuits of
@@ -230,6 +231,7 @@ Other targets, none of them in CI:
 |---|---|
 | `make blocks` | the block benches `benches/blk_*.sp` at typical in the kit's hsa mode (sizing and the review's checks) |
 | `make cm-rank` | the slave's common mode with one matched group moved by one Pelgrom sigma, at ff_hot and ss_cold |
+| `make ddta-hd2` | the master's second harmonic against one sigma of each matched group (`benches/blocks/ddta_hd2.sp`) at tt, ss_cold and ff_hot (design notes, items 73 to 76) |
 | `make steer-loop` | the slave's loop with each steering gate cut to a DC copy, and each steering path's own return ratio (`benches/blocks/steer_loop.sp`), at both loads, tt, ss_cold and ff_hot, on the extracted slave (`STEER_SOURCE=circuit/dda_core.sp` for the schematic) |
 | `make supply-split` | each block's current from the 3.3 V rail at tt with 40 uA pp running (`benches/blocks/supply.sp`, 0 V sources in the deck's own copy of the top level's wiring) |
 | `make review` | the review's once-only tests: reset at the ramp's end and mid-SAR (F4), bench switches at half width (F11) |
@@ -249,6 +251,9 @@ CPU times are from /usr/bin/time (every process a command started). On 8 cores:
 
 | Run | Wall time | CPU time |
 |---|---|---|
+| `.ci/run` on a clean clone at 951fe7f (both cores drawn, the amplitude setting), empty HOME, CI=true, nothing else running | 866 s (14.4 min), SIGNOFF PASS (dda, ddta) and SIGNOFF OPEN (destac), exit 0 | 5695 s (95 core-min): about 128 min on 2 cores of a machine 2.7 times slower, over CI's 120 (design notes, item 101) |
+| the destac spec check, `signoff run signoff/destac.toml --only spec -j 4`, at 951fe7f in that clone, nothing else running but a few single runs | 1187 s | 5050 s: 43% over the row below (item 101) |
+| the same check at aec0adc (the circuits and benches of 8efafdd), -j 2, beside other simulation jobs | 1677 s | 3521 s |
 | `.ci/run` on a clean clone at 2fa753c, empty HOME, CI=true, nothing else running (tests, both sign-off runs with the model and flow benches, pending list) | 680 s (11.3 min), ending SIGNOFF PASS (dda) and SIGNOFF OPEN (destac), exit 0 | 4628 s (77 core-min): about 39 min on 2 such cores, and about 104 min on 2 cores of a machine 2.7 times slower |
 | the same at 695a1cf (documents and the post script's one-spectrum split; the same circuits, benches and table) | 586 s (9.8 min), the same verdicts, exit 0 | 3871 s (65 core-min) |
 | the same at 4ad296c (the same circuits, benches and table) | 539 s (9.0 min), the same verdicts, exit 0 | 3540 s (59 core-min) |
