@@ -80,7 +80,7 @@ passes the controller's two benches with the kit's cell models at unit delay (`m
 | Temperature | -20 | 27 | 85 | C | corners ss_cold (-20 C, 3.0 V) and ff_hot (85 C, 3.6 V) |
 | IREF | | 5 | | uA | sunk by the IP |
 | VREF | | VDD/2 | | V | |
-| Input differential amplitude | | 40 | 46 | mV pp | 1 uA pp per mV pp at tt; 46 mV pp is the largest input that keeps THD within 1% at every corner (ff_hot into 100 kOhm sets it, 51.2 uA pp there; copies of the swing bench, circuits of 71e6ec4, extracted slave) |
+| Input differential amplitude | | 40 | 40 | mV pp | 1 uA pp per mV pp at tt; 40 mV pp keeps THD within 1% at every corner into 100 kOhm (thd_100k); 50 uA pp reads 1.50% at ss_cold (swing_50u, clean-clone CI at 407e653, both cores extracted) |
 | Input common mode | | VREF | | V | |
 | Drive frequency | | 125 | | kHz | the rows are taken at 125 kHz; curves below 10 kHz to 1 MHz |
 | CLK frequency | | 1 | | MHz | calibration takes 16.5 cycles after release, at most 50 us |
@@ -180,15 +180,17 @@ setting's attenuator draws 0.00005 uA (the same bench at commit d095355: 148.81 
 `model/` predicts the load current, its THD, the common mode and the noise from block
 simulations at the same corner (eqs. (1), (2), (4), (5), (7) and (12) of the reference, section II
 and III; doc/model.md). Against the ratio bench's transient on the whole circuit it reads (model /
-transistors; the model bench of the clean-clone CI at 2fa753c, extracted slave, other
+transistors; the model bench of the clean-clone CI at 407e653, both cores extracted, the other
 blocks on the schematic):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Load current into 100 kOhm (uA pp) | 39.714 / 39.718 | 35.884 / 35.886 | 44.676 / 44.688 |
-| Amplitude error (%, limit 3) | 0.010 | 0.006 | 0.027 |
-| Amplitude 100 kOhm against 1 kOhm (%) | 0.468 / 0.441 | 0.425 / 0.401 | 0.568 / 0.527 |
-| THD into 100 kOhm (%) | 0.540 / 0.553 | 0.473 / 0.499 | 0.680 / 0.679 |
+| Load current into 100 kOhm (uA pp) | 39.646 / 39.650 | 35.811 / 35.813 | 44.622 / 44.635 |
+| Amplitude error (%, limit 3) | 0.012 | 0.005 | 0.028 |
+| Load current at AMP = 11 (uA pp) | 4.9605 / 4.9618 | 4.4797 / 4.4799 | 5.5879 / 5.5926 |
+| Amplitude error at AMP = 11 (%, limit 3) | 0.026 | 0.004 | 0.084 |
+| Amplitude 100 kOhm against 1 kOhm (%) | 0.276 / 0.244 | 0.299 / 0.272 | 0.282 / 0.237 |
+| THD into 100 kOhm (%) | 0.522 / 0.544 | 0.440 / 0.472 | 0.762 / 0.777 |
 | Common mode on 100 kOhm, no mismatch (mV pp) | 11.8 / 11.9 | 15.1 / 14.8 | 13.2 / 13.5 |
 
 Use the model for what the benches do not cover: other amplitudes (the THD curve below),
@@ -199,14 +201,14 @@ calibration over many offsets, the trim transfer.
 1. Power up VDD and VDDD with RST_N low. Reset holds CAL high, so the calibration resistor lies
    across P and Q, and the trim at mid-code (T = 32, TH = 0); P and Q have a DC path from the first
    moment. Keep the electrodes disconnected and the input at mid-scale (INP = INN = VREF). The
-   core settles within 2.7 us of the end of a 10 us supply ramp (startup row; clean-clone CI at 2fa753c, extracted slave, other blocks on the schematic).
+   core settles within 2.7 us of the end of a 10 us supply ramp (startup row; clean-clone CI at 407e653, both cores extracted, other blocks on the schematic).
 2. Release RST_N (synchronised to CLK by two flops). The controller waits four cycles at
    mid-code, then decides one bit every two cycles, MSB first: a trial bit rises on a rising CLK
    edge, the comparator decides on the next falling edge, and the controller reads it on the
    rising edge after that. CMP = 1 means the DC current out of P is positive, and the trial bit
    is dropped.
 3. With the last bit the half-LSB unit TH is switched on, which centres the residual to +-LSB/2.
-   DONE rises 16.5 us after the release at 1 MHz, with CAL still high (cal_time row; clean-clone CI at 2fa753c, extracted slave, other blocks on the schematic).
+   DONE rises 16.5 us after the release at 1 MHz, with CAL still high (cal_time row; clean-clone CI at 407e653, both cores extracted, other blocks on the schematic).
 4. Connect the electrodes when DONE rises; CAL falls one cycle later (make before break), which
    opens the calibration switches. Start the input signal then.
 5. To calibrate again, pull RST_N low: it acts at once, without a clock edge, also in the middle
@@ -220,9 +222,9 @@ under 0.04 LSB and a TH step of 0.49 to 0.51 LSB without mismatch. Over 1000 off
 uniformly over 1.1 times the range at each corner (`make model-cal`, the model's SAR on the
 measured transfer with drawn DAC and comparator mismatch, seed 20240101), every offset inside the
 range ends within 0.57 uA, and the 18 to 43 calibrations a corner that end above 1 uA all start
-outside it. On transistors the residual after trim is at most 0.45 uA over 10 mismatch samples
-at each corner, and the largest offset before trim is 10.3 uA (dc_after_trim and dc_before_trim;
-clean-clone CI at 2fa753c, extracted slave, other blocks on the schematic).
+outside it. On transistors the residual after trim is at most 0.42 uA over 10 mismatch samples
+at each corner, and the largest offset before trim is 5.0 uA (dc_after_trim and dc_before_trim;
+clean-clone CI at 407e653, both cores extracted, other blocks on the schematic).
 
 ![trim transfer](curve_trim_transfer.png)
 
@@ -307,18 +309,18 @@ setting.
 ## Application notes: a hydrogel electrode pair
 
 - **Amplitude.** The current is set by Rf, a kit poly resistor, so it follows the resistor's
-  corner: 35.9 uA pp at ss_cold (res high) to 44.7 uA pp at ff_hot (res low) for 40 mV pp in (drive_all; clean-clone CI at 2fa753c, extracted slave, other blocks on the schematic). If
+  corner: 35.9 uA pp at ss_cold (res high) to 44.7 uA pp at ff_hot (res low) for 40 mV pp in (drive_all; clean-clone CI at 407e653, both cores extracted, other blocks on the schematic). If
   your readout needs the absolute current, measure it against an on-chip reference resistor of
   the same kind (the ratio cancels the sheet resistance) rather than trusting the nominal 1 uA per
   mV.
-- **Load range.** From 1 kOhm to 100 kOhm the current changes by less than 0.6% (load_ratio; clean-clone CI at 2fa753c, extracted slave, other blocks on the schematic). The
+- **Load range.** From 1 kOhm to 100 kOhm the current changes by less than 0.3% (load_ratio; clean-clone CI at 407e653, both cores extracted, other blocks on the schematic). The
   electrodes' impedance at 125 kHz must keep the swing inside 0.3 V of each rail: each terminal
   swings I_peak |Z_L| / 2 about VREF, so at 3.0 V and 40 uA pp |Z_L| can reach 100 kOhm (P and Q
-  at VREF +- 1.0 V). At 50 uA pp into 100 kOhm the THD reaches 1.05% at ss_cold and 3.0 V, where
+  at VREF +- 1.0 V). At 50 uA pp into 100 kOhm the THD reaches 1.50% at ss_cold and 3.0 V, where
   P's low crest comes to about 0.28 V (swing_50u; see Limitations).
 - **DC path.** P is a current-source node and Q follows it, so the load must carry DC: the gel's
   resistance, or a shunt across the electrodes. A purely capacitive electrode interface would
-  integrate the residual DC (up to 0.45 uA, dc_after_trim above) until P reaches a rail. A shunt of R_sh across P and
+  integrate the residual DC (up to 0.42 uA, dc_after_trim above) until P reaches a rail. A shunt of R_sh across P and
   Q takes |Z_L| / R_sh of the signal current and sets a DC voltage of I_residual R_sh across the
   electrodes (for example 0.45 V with 1 MOhm); this is arithmetic from the figures above, not a
   simulated case.
@@ -327,24 +329,25 @@ setting.
   level shifter. Their on-resistance mismatch adds i (Ron(V_P) - Ron(V_Q)) / 2 to the common
   mode, so keep them at least that size and flat over 0.3 to 3.0 V.
 - **Common mode.** The slave holds the load's common mode near VREF: 11.8 to 14.7 mV pp at
-  40 uA pp into 100 kOhm without mismatch, and 29.5 to 40.6 mV pp at the worst of 10 mismatch
-  samples a corner, within the 50 mV pp limit (clean-clone CI at 2fa753c, extracted slave, other
-  blocks on the schematic). What is left at the worst sample is a fundamental in phase with P
-  (27 to 36 mV pp): the offsets of the slave's active halves, which differ between the two half
-  cycles. Into 1 kOhm at 50 uA pp the swing bench of the same run reads 20 to 26 mV pp (CAL low,
+  40 uA pp into 100 kOhm without mismatch, and 31.2 to 47.2 mV pp at the worst of 10 mismatch
+  samples a corner, within the 50 mV pp limit (clean-clone CI at 407e653, both cores extracted,
+  other blocks on the schematic). What is left at the worst samples is the mismatch of the
+  slave's halves: a fundamental in phase with P (their offsets, which differ between the two
+  half cycles) or a second harmonic (26 to 30 mV pp at the worst tt and ss_cold samples, the
+  half cycles' gains). Into 1 kOhm at 50 uA pp the swing bench of the same run reads 20 to 26 mV pp (CAL low,
   trim at mid-code, no mismatch); no other load was simulated for this row.
 - **Amplitude above 40 uA pp.** The model's THD (`make model-thd`, commit f894fe3) rises from
   0.54% at 40 uA pp to 0.88% (tt), 1.04% (ss_cold) and 0.92% (ff_hot) at 50 uA pp into 100 kOhm,
-  where P's low crest comes within 0.25 V of VSS at ss_cold (the model's record). On transistors
-  the swing bench, which sets 50 uA pp at each corner from a replica of Rf, reads 0.84% (tt),
-  1.05% (ss_cold) and 0.86% (ff_hot) into 100 kOhm, and 0.56 to 0.71% into 1 kOhm (clean-clone CI
-  at 2fa753c, extracted slave). The largest input that keeps THD within 1% at every corner is
-  46 mV pp: at ff_hot it drives 51.2 uA pp into 100 kOhm at 0.997%, and 47 and 48 mV pp read 1.11
-  and 1.25% (copies of the swing bench's ff_hot deck with its fixed input at 46, 47 and 48 mV pp,
-  the circuits of 71e6ec4, extracted slave; 0.85, 0.96 and 1.10% into 1 kOhm). Keep I_pp |Z_L| under about
-  4.5 V pp at 3.0 V if THD matters.
+  where P's low crest comes within 0.25 V of VSS at ss_cold (the model's record; the circuits before
+  the legs' source resistors). On transistors the swing bench, which sets 50 uA pp at each corner
+  from a replica of Rf, reads 0.89% (tt), 1.50% (ss_cold) and 1.00% (ff_hot) into 100 kOhm, and
+  0.61 to 0.87% into 1 kOhm (clean-clone CI at 407e653, both cores extracted). Its fixed 50 mV pp
+  input reads 1.98% at ff_hot (54.9 uA pp). The largest input that kept THD within 1% at every
+  corner was 46 mV pp on the circuits of 71e6ec4 (the master on its schematic); it was not
+  rerun for this revision, and at ss_cold 50 uA pp is now over 1%, so keep I_pp |Z_L| under about
+  4 V pp at 3.0 V if THD matters (40 uA pp into 100 kOhm reads at most 0.75%).
 - **Noise.** The output current noise density at 125 kHz is about 59 pA/rtHz at tt (47 to 75 over
-  corners; noise row, clean-clone CI at 2fa753c, extracted slave, other blocks on the schematic), an estimate from .noise at the drive's operating point: ngspice has no periodic
+  corners; noise row, clean-clone CI at 407e653, both cores extracted, other blocks on the schematic), an estimate from .noise at the drive's operating point: ngspice has no periodic
   noise analysis and the trim and switches' clocked behaviour is not in it.
 - **Temperature and supply changes.** The trim nulls the offset at the conditions of the last
   calibration. Recalibrate after a large change of temperature or supply.
