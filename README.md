@@ -97,115 +97,93 @@ f894fe3 (the THD is the master's; the trim transfer does not involve the slave).
 
 ## Results
 
-The rows of the specification and the project's own rows (return_pm, swing_50u), from `.ci/run` on
-a clean clone at commit 2fa753c (11.3 min on 8 cores), whose `signoff run signoff/destac.toml` wrote
-build/signoff/destac/spec/table.md: corners tt, ss_cold and ff_hot, 10 fixed-seed mismatch samples
-a corner where the row asks. The slave core runs as its extracted layout (capacitance only), every
-other block as its schematic, a hand-written netlist with estimated wire loads; signoff marks such
-a figure "on the schematic", because not every block is extracted. The model's row compares the
-model with the ratio bench's transient at each corner; the logic's rows are the RTL in Icarus; the
-flow's rows are the controller routed by the stock OpenROAD flow and timed at the kit's slow and
-fast libraries with 5% derates (the flow's `make lvs` fails as installed and is not called; no
-figure rests on it). The verdict is SIGNOFF OPEN: swing_50u (the project's own row) is missed at
-ss_cold and stands in `signoff/pending` with its attempts; every row of the specification is met,
-and everything it asks for is built.
+The rows of the specification and the project's own rows, from `.ci/run` on a clean clone at
+commit 407e653 (15.2 min on 8 cores, 6082 s of CPU), whose `signoff run signoff/destac.toml`
+wrote build/signoff/destac/spec/table.md: corners tt, ss_cold and ff_hot, 10 fixed-seed mismatch
+samples a corner where the row asks. The slave and master cores run as their extracted layouts
+(capacitance only), every other block (bias, trim DAC, comparator, switches, attenuator, level
+shifters) as its schematic with estimated wire loads; signoff marks every figure "on the
+schematic", because not every block is extracted. The model's rows compare the model with the
+ratio bench's transient at each corner; the logic's rows are the RTL in Icarus; the flow's rows
+are the controller routed by the stock OpenROAD flow and timed at the kit's slow and fast
+libraries with 5% derates (the flow's `make lvs` fails as installed and is not called; no figure
+rests on it). The verdict is SIGNOFF OPEN: swing_50u and amp_thd (the project's own rows, 50 uA pp
+into 100 kOhm) are missed at ss_cold (and amp_thd at ff_hot) and stand in `signoff/pending` with
+their attempts; every row of the specification is met.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Differential output impedance at 125 kHz, with the extracted slave | at least 1 | 6.0551 | MOhm | ss_cold | 6.0551 | 6.1362 | met |
-| Common mode on 100 kOhm at 125 kHz, 40 uA pp, worst mismatch sample (pp) | at most 50 | 40.613 | mV | ss_cold sample 7 | 14.847 | 40.613 | met |
-| Load-current THD at 40 uA pp into 100 kOhm at 125 kHz | at most 1 | 0.65509 | % | ff_hot | 0.47266 | 0.65509 | met |
-| Load-current amplitude into 100 kOhm against 1 kOhm, at 125 kHz and 40 uA pp: \|I100k/I1k - 1\| | at most 10 | 0.52692 | % | ff_hot | 0.40076 | 0.52692 | met |
-| DC current through the calibration resistor when calibration ends, every mismatch sample (magnitude) | at most 1 | 0.44519 | uA | ff_hot sample 1 | 0.0058162 | 0.44519 | met |
-| DC current through the calibration resistor before trim, printed beside the trimmed value (magnitude) | no limit | 4.3878 | uA | tt sample 1 | 0.0098279 | 10.261 | measured (stretch) |
+| Differential output impedance at 125 kHz, with the extracted slave | at least 1 | 4.903 | MOhm | ss_cold | 4.903 | 4.971 | met |
+| Common mode on 100 kOhm at 125 kHz, 40 uA pp, worst mismatch sample (pp) | at most 50 | 47.226 | mV | ss_cold sample 6 | 13.428 | 47.226 | met |
+| Load-current THD at 40 uA pp into 100 kOhm at 125 kHz | at most 1 | 0.7533 | % | ff_hot | 0.44578 | 0.7533 | met |
+| Load-current amplitude into 100 kOhm against 1 kOhm, at 125 kHz and 40 uA pp: \|I100k/I1k - 1\| | at most 10 | 0.27244 | % | ss_cold | 0.23717 | 0.27244 | met |
+| DC current through the calibration resistor when calibration ends, every mismatch sample (magnitude) | at most 1 | 0.41997 | uA | ff_hot sample 8 | 0.008256 | 0.41997 | met |
+| DC current through the calibration resistor before trim, printed beside the trimmed value (magnitude) | no limit | 2.5381 | uA | tt sample 1 | 0.69456 | 5.0169 | measured (stretch) |
 | Calibration done after reset release, 1 MHz clock, whole circuit | at most 50 | 16.506 | us | ss_cold | 16.506 | 16.506 | met |
 | Supply current from the 3.3 V rail with 40 uA pp running, reference current included | at most 150 | 148.78 | uA | tt | 148.78 | 148.78 | met |
-| Stretch: differential output impedance at 300 kHz, with the extracted slave | at least 500 | 2515.6 | kOhm | ff_hot | 2515.6 | 2535.3 | met (stretch) |
-| Stretch: THD into 100 kOhm at typical | at most 0.4 | 0.52786 | % | tt | 0.52786 | 0.52786 | missed (stretch) |
-| Load current into 100 kOhm for a 40 mV pp differential input at 125 kHz, typical (pp) | at least 38, at most 42 | 39.723 | uA | tt | 39.723 | 39.723 | met |
-| Load current into 100 kOhm for a 40 mV pp differential input at 125 kHz, every corner (pp) | at least 30, at most 50 | 44.692 | uA | ff_hot | 35.892 | 44.692 | met |
-| Phase margin of the master's loop through Rf, with the slave in place, at each load | at least 45 | 53.738 | deg | ss_cold rload=1k | 53.738 | 76.213 | met |
-| Phase margin of the slave inverter's loop, at each load | at least 45 | 49.275 | deg | ss_cold rload=1k | 49.275 | 67.545 | met |
-| From the end of a supply ramp to the bias, P and Q settled (bias, cascodes, class-AB loop start) | at most 20 | 2.635 | us | ss_cold | 0.015 | 2.635 | met |
-| Model against transistors: load-current amplitude into 100 kOhm at 125 kHz, 40 uA pp | at most 3 | 0.027082 | % | ff_hot | 0.0055218 | 0.027082 | met |
-| Output current noise density at 125 kHz, an estimate from .noise | no limit | 58.624 | pA/rtHz | tt | 47.496 | 74.656 | measured (stretch) |
+| Stretch: differential output impedance at 300 kHz, with the extracted slave | at least 500 | 2017.1 | kOhm | ff_hot | 2017.1 | 2030.8 | met (stretch) |
+| Stretch: THD into 100 kOhm at typical | at most 0.4 | 0.51824 | % | tt | 0.51824 | 0.51824 | missed (stretch) |
+| Load current into 100 kOhm for a 40 mV pp differential input at 125 kHz, typical (pp) | at least 38, at most 42 | 39.656 | uA | tt | 39.656 | 39.656 | met |
+| Load current into 100 kOhm for a 40 mV pp differential input at 125 kHz, every corner (pp) | at least 30, at most 50 | 44.64 | uA | ff_hot | 35.819 | 44.64 | met |
+| Phase margin of the master's loop through Rf, with the slave in place, at each load | at least 45 | 55.831 | deg | ss_cold rload=1k | 55.831 | 74.637 | met |
+| Phase margin of the slave inverter's loop, at each load | at least 45 | 52.145 | deg | ss_cold rload=1k | 52.145 | 72.17 | met |
+| From the end of a supply ramp to the bias, P and Q settled (bias, cascodes, class-AB loop start) | at most 20 | 2.695 | us | ss_cold | 0.065 | 2.695 | met |
+| Model against transistors: load-current amplitude into 100 kOhm at 125 kHz, 40 uA pp | at most 3 | 0.027763 | % | ff_hot | 0.0045524 | 0.027763 | met |
+| Output current noise density at 125 kHz, an estimate from .noise | no limit | 58.319 | pA/rtHz | tt | 46.938 | 74.814 | measured (stretch) |
 | Self-checking bench of the calibration controller against the model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Reset test in Icarus: outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Stock OpenROAD flow on sky130hd: routing and antenna violations | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack at the slow and fast corners, 5 percent derate | at least 0 | 9.7678 | ns | tt | 9.7678 | 9.7678 | met |
 | Worst hold slack at the slow and fast corners, 5 percent derate | at least 0 | 0.1503 | ns | tt | 0.1503 | 0.1503 | met |
-| Phase margin of the master's local return amplifier that holds Y at VREF (its own probe) | at least 45 | 96.526 | deg | ff_hot | 96.526 | 100.81 | met |
-| 50 uA pp into each load at 125 kHz without clipping: load-current THD, trim at mid-code | at most 1 | 1.0473 | % | ss_cold rload=100k | 0.55576 | 1.0473 | missed |
+| Phase margin of the master's local return amplifier that holds Y at VREF (its own probe), at each load | at least 45 | 91.009 | deg | ff_hot rload=100k | 91.009 | 94.47 | met |
+| 50 uA pp into each load at 125 kHz without clipping: load-current THD, trim at mid-code | at most 1 | 1.5014 | % | ss_cold rload=100k | 0.61173 | 1.5014 | missed |
+| Amplitude setting: load current's fundamental into 100 kOhm at AMP = 01, 10, 11 against 1/2, 1/4, 1/8 of the full scale's, 50 mV pp input (worst setting) | at most 3 | 0.92667 | % | ss_cold | 0.22575 | 0.92667 | met |
+| Amplitude setting: load-current THD into 100 kOhm at each setting's full scale, 50 mV pp input, after calibration (worst setting) | at most 1 | 1.416 | % | ss_cold | 0.91151 | 1.416 | missed |
+| Amplitude setting: DC load current after the one calibration, at each setting with the input running, mean over a period (worst setting, magnitude) | at most 1 | 0.33678 | uA | ff_hot | 0.30229 | 0.33678 | met |
+| Amplitude setting changed after DONE with the electrodes on and the input running: largest change of the DC load current between settings (review T4) | at most 0.25 | 0.081991 | uA | ss_cold | 0.0028998 | 0.081991 | met |
+| Amplitude setting: supply current from the VDD rail at each setting's full scale, reference current included (greatest setting) | no limit | 151.84 | uA | tt | 148.34 | 155.02 | measured (stretch) |
+| Amplitude setting: differential output impedance at 125 kHz, worst of the four settings | at least 1 | 4.903 | MOhm | ss_cold | 4.903 | 4.971 | met |
+| Amplitude setting: phase margin of the master's loop at AMP = 01, 10, 11, at each load (worst setting; AMP = 00 is row master_pm) | at least 45 | 58.079 | deg | ss_cold rload=1k | 58.079 | 75.516 | met |
+| Amplitude setting: phase margin of the slave's loop at AMP = 01, 10, 11, at each load (worst setting; AMP = 00 is row slave_pm) | at least 45 | 52.381 | deg | ss_cold rload=1k | 52.381 | 71.939 | met |
+| Load-current THD at 40 uA pp into 100 kOhm at 125 kHz, every mismatch sample (the drive runs of cm_100k) | at most 1 | 1.0656 | % | ff_hot sample 10 | 0.37387 | 1.0656 | missed (stretch) |
+| Model against transistors at AMP = 11 (1/8): load-current amplitude into 100 kOhm at 125 kHz, 40 mV pp input, after the 100 kOhm window of the model's ratio transient | at most 3 | 0.083922 | % | ff_hot | 0.0040213 | 0.083922 | met |
 
 The slave's common mode (row cm_100k) in parts, from the drive bench's post script in the same
-run (mV pp; in phase and quadrature are the fundamental's parts against V(P) - VREF, signed):
+run (mV pp; in phase and quadrature are the fundamental's parts against V(P) - VREF, signed),
+with the sample's THD:
 
-| Corner | Sample | cm_mvpp | In phase | Quadrature | 2nd harmonic | Even harmonics |
-|---|---|---|---|---|---|---|
-| tt | worst, 7 | 32.9 | +31.4 | -4.0 | 6.6 | 9.8 |
-| ss_cold | worst, 7 | 40.6 | +36.1 | -8.1 | 7.1 | 9.2 |
-| ff_hot | worst, 7 | 29.5 | +27.0 | +0.9 | 5.3 | 11.0 |
-| tt | nominal | 11.8 | -2.8 | -0.5 | 4.7 | 7.0 |
-| ss_cold | nominal | 14.7 | -3.6 | -4.0 | 5.5 | 7.7 |
-| ff_hot | nominal | 13.4 | -1.8 | +4.0 | 3.5 | 7.3 |
+| Corner | Sample | cm_mvpp | In phase | Quadrature | 2nd harmonic | Even harmonics | THD (%) |
+|---|---|---|---|---|---|---|---|
+| tt | worst, 6 | 39.5 | -9.5 | -0.6 | 26.1 | 26.2 | 0.569 |
+| ss_cold | worst, 6 | 47.2 | -13.8 | -4.1 | 29.8 | 29.3 | 0.538 |
+| ff_hot | worst, 1 | 31.2 | +21.2 | +4.6 | 6.9 | 10.5 | 0.670 |
+| tt | nominal | 11.8 | -2.8 | -0.5 | 4.7 | 7.0 | 0.518 |
+| ss_cold | nominal | 14.7 | -3.6 | -4.0 | 5.5 | 7.7 | 0.446 |
+| ff_hot | nominal | 13.3 | -1.8 | +3.9 | 3.5 | 7.3 | 0.753 |
 
-At 0d96467 the worst samples read 52.7, 59.7 and 57.6 mV pp and the nominal held 20 to 22 mV pp
-in quadrature (the slave's lag at 125 kHz) and 10 to 17 mV pp of even harmonics. The slave's
-third revision (doc/design-notes.md, items 64 to 71): a phase-lead network on pair 1 (68 fF MIM in
-series with 1 MOhm from each signal-side source to its VREF side) with the output gates'
-compensation retuned cancels the lag; wider, shorter p input devices give the p tails their
-headroom at ss_cold (review R3) and smaller p tails hand over as fast as the n tails, which takes
-the even harmonics down; the summing nodes, mirror diodes and steering diodes are rewired for the
-loop's margin. What is left at the worst samples is the in-phase fundamental, the tails'
-side-to-side mismatch, whose offset flips between the half cycles.
+The kit draws each sample from the devices in the netlist, so the drawn master and the legs'
+source resistors draw other circuits than the clean-clone run at 2fa753c (worst samples 32.9,
+40.6 and 29.5 mV pp there); compare the spread and the worst, not sample n with sample n.
 
-`signoff run signoff/dda.toml` (the drawn slave alone) at the same commit: SIGNOFF PASS, with DRC
-(Magic and KLayout) clean, LVS matched, the layout fault and the phase-lead fault caught and
-slave_cm (40 uA pp into 100 kOhm, limit 50 mV pp) at 11.4, 15.8 and 11.3 mV pp at tt,
-ss_cold and ff_hot (33.6, 35.4 and 35.1 at 0d96467).
+`signoff run signoff/dda.toml` (the drawn slave alone) and `signoff run signoff/ddta.toml` (the
+drawn master alone) in the same run: SIGNOFF PASS each, with DRC (Magic and KLayout) clean, LVS
+matched, slave_cm at 11.4, 15.8 and 11.3 mV pp and master_iout at 39.8 uA pp (tt) and 36.0 to
+44.9 uA pp over the corners.
 
 Planted faults, each a patch applied by signoff to a copy (tests/faults/), all caught in that run:
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| logic_half_lsb_off | the controller never raises the half-LSB unit | logic_bench: 2006 failed checks |
-| circuit_rf_width | Rf's width with its digits transposed (1.14 for 1.41 um), moving the model's Gm_M = 1/Rf | drive_tt: 32.3 uA pp (38 to 42) |
-| circuit_q_cap_dropped | the slave's output capacitor on Q left out of the top level | slave_pm: -0.04 deg at ss_cold, 1 kOhm |
+| logic_half_lsb_off | the controller never raises the half-LSB unit | logic_bench |
+| circuit_rf_width | Rf's width with its digits transposed (1.14 for 1.41 um), moving the model's Gm_M = 1/Rf; the master's layout is rebuilt from the patched netlist | drive_tt |
+| circuit_q_cap_dropped | the slave's output capacitor on Q left out of the top level | slave_pm |
 | layout_resistor_end (dda.toml) | the layout script ends the last segment of each split resistor on its body net (VSS) | LVS |
-| circuit_lead_on_pair2 (dda.toml) | pair 1's phase-lead networks wired across pair 2's RS instead (the layout rebuilt from the patched netlist) | slave_cm: 55.7 to 72.9 mV pp (limit 50) |
+| circuit_lead_on_pair2 (dda.toml) | pair 1's phase-lead networks wired across pair 2's RS instead (the layout rebuilt from the patched netlist) | slave_cm |
 
-The model against the transistors at the same corners (the model bench's own figures in the same
-run, the transistor side with the extracted slave and every other block on the schematic;
-doc/model.md): load current into 100 kOhm 39.714 / 39.718 (tt), 35.884 / 35.886 (ss_cold),
-44.676 / 44.688 uA pp (ff_hot); load_ratio 0.468 / 0.441, 0.425 / 0.401, 0.568 / 0.527%; THD
-0.540 / 0.553, 0.473 / 0.499, 0.680 / 0.679%; common mode without mismatch 11.8 / 11.9, 15.1 /
-14.8, 13.2 / 13.5 mV pp. The model's row at the amplitude setting (model_agreement_amp,
-AMP = 11) came after that run; doc/model.md gives its figures. `make gatesim` (commit a3d4a5a) runs the logic's two
-benches on the routed netlist: 0 failures, 0 unknown outputs.
-
-The slave's rows side by side, schematic against extracted layout. "Schematic" is `signoff sim
-signoff/destac.toml drive zout loops --corner tt,ss_cold,ff_hot --schematic` at commit 894f500
-(the circuits and benches of 2fa753c); "extracted" is the clean-clone run above. Every other block
-is its schematic in both.
-
-| Figure | Limit | tt schematic / extracted | ss_cold schematic / extracted | ff_hot schematic / extracted |
-|---|---|---|---|---|
-| cm_100k, worst of 10 samples (mV pp) | at most 50 | 36.8 / 32.9 | 40.3 / 40.6 | 38.6 / 29.5 |
-| Common mode, nominal (mV pp) |  | 10.3 / 11.8 | 12.5 / 14.7 | 14.8 / 13.4 |
-| thd_100k (%) | at most 1 | 0.524 / 0.528 | 0.470 / 0.473 | 0.651 / 0.655 |
-| zout_125k (MOhm) | at least 1 | 7.41 / 6.10 | 7.33 / 6.06 | 7.46 / 6.14 |
-| zout_300k (kOhm, stretch) | at least 500 | 3067 / 2535 | 3064 / 2535 | 3041 / 2516 |
-| slave_pm at 1 kOhm (deg) | at least 45 | 65.4 / 51.1 | 52.5 / 49.3 | 64.4 / 50.5 |
-| slave_pm at 100 kOhm (deg) | at least 45 | 65.8 / 61.9 | 75.4 / 67.5 | 54.3 / 54.2 |
-| master_pm at 1 kOhm (deg) | at least 45 | 66.0 / 65.8 | 53.7 / 53.7 | 73.6 / 73.8 |
-| master_pm at 100 kOhm (deg) | at least 45 | 72.6 / 72.7 | 62.1 / 61.8 | 74.6 / 76.2 |
-| drive_all (uA pp) | 30 to 50 | 39.73 / 39.72 | 35.90 / 35.89 | 44.70 / 44.69 |
-
-The drawn slave costs phase margin (its summing nodes and mirror diodes carry wiring where the
-schematic has none; 14 deg at tt, 1 kOhm), output impedance (about 60 fF more on P) and 1.5 to
-2.2 mV pp of nominal common mode at tt and ss_cold; the design notes (items 52 to 55, 65) say
-where it comes from. The worst mismatch samples differ between the two because the extracted
-netlist's devices draw their mismatch in another order.
+The model against the transistors, the amplitude setting's figures at each setting and the
+schematic-against-extracted figures of the master are in doc/datasheet.md ("The model",
+"Amplitude setting") and the design notes (items 82 and 99). `make gatesim` (commit a3d4a5a)
+runs the logic's two benches on the routed netlist: 0 failures, 0 unknown outputs.
 
 ## Set-up and use
 
