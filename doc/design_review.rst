@@ -190,18 +190,18 @@ clean-clone run that the README's results table names, with the slave extracted.
      - Input attenuator with gate-only taps preferred; master_pm and slave_pm rows at every setting
      - loops at every setting
      - Input attenuator built (circuit/atten.sp, design notes items 85 to 92). loops_amp and zout
-       at AMP = 01, 10, 11 (commit d095355, nominal, extracted slave): master_pm at least 54.9 deg
-       and slave_pm at least 49.7 deg over the reduced settings and both loads at every corner
-       (53.5 and 49.4 at AMP = 00, ss_cold, 1 kOhm); zout_125k 6.055 MOhm or more at every
-       setting; the steps within 0.67% of 1/2, 1/4, 1/8 (amp bench, limit 3%)
+       at AMP = 01, 10, 11 (clean-clone CI at 407e653, nominal, both cores extracted): master_pm
+       at least 58.1 deg and slave_pm at least 52.4 deg over the reduced settings and both loads
+       at every corner (55.8 and 52.1 at AMP = 00, ss_cold, 1 kOhm); zout_125k 4.90 MOhm or more
+       at every setting; the steps within 0.93% of 1/2, 1/4, 1/8 (amp bench, limit 3%)
    * - T4
      - dc_after_trim after AMP changes with the electrodes on: a calibration restarted against the
        signal
      - medium
      - AMP sampled at reset release only wherever the DC current depends on the setting
      - a bench that changes AMP after DONE
-     - The amp bench (commit d095355) steps AMP after DONE with 100 kOhm on and the input running:
-       the DC load current moves by at most 0.043 / 0.058 / 0.041 uA (tt / ss_cold / ff_hot;
+     - The amp bench (clean-clone CI at 407e653) steps AMP after DONE with 100 kOhm on and the
+       input running: the DC load current moves by at most 0.018 / 0.082 / 0.003 uA (tt / ss_cold / ff_hot;
        row amp_dc_change, at most 0.25 uA), so AMP is not sampled at reset release (design notes
        item 89)
    * - T5
