@@ -229,6 +229,7 @@ CPU times are from /usr/bin/time (every process a command started). On 8 cores:
 
 | Run | Wall time | CPU time |
 |---|---|---|
+| `.ci/run` on a clean clone at 1844a3a (407e653's circuits and benches; documents), empty HOME, CI=true, nothing else running | 716 s (11.9 min), the same verdicts, exit 0 | 4581 s (76 core-min); the same work took 6082 s at 407e653, so one run's CPU time on this machine is good to about a quarter: compare runs made side by side |
 | `.ci/run` on a clean clone at 407e653 (the same, XCMB out, return_pm on the loops runs of the two loads), empty HOME, CI=true, nothing else running | 914 s (15.2 min), SIGNOFF PASS (dda, ddta) and SIGNOFF OPEN (destac), exit 0 | 6082 s (101 core-min): about 137 min on 2 cores of a machine 2.7 times slower, over CI's 120 (design notes, item 101) |
 | `.ci/run` on a clean clone at 951fe7f (both cores drawn, the amplitude setting), empty HOME, CI=true, nothing else running | 866 s (14.4 min), SIGNOFF PASS (dda, ddta) and SIGNOFF OPEN (destac), exit 0 | 5695 s (95 core-min): about 128 min on 2 cores of a machine 2.7 times slower, over CI's 120 (design notes, item 101) |
 | the destac spec check, `signoff run signoff/destac.toml --only spec -j 4`, at 951fe7f in that clone, nothing else running but a few single runs | 1187 s | 5050 s: 43% over the row below (item 101) |
