@@ -1761,3 +1761,11 @@ schematic of every block except the slave core, which runs extracted, at nominal
     ask for. With `at = {rload = ["1k", "100k"]}` it is judged on those two runs (92.5 and
     92.6 deg at tt, `signoff sim signoff/destac.toml loops --corner tt`), which is stricter and
     takes three runs, about 130 s of CPU, off the spec check.
+
+103. **The legs' source resistors were not checked on a larger draw.** Item 76 sized them on the
+    CI's fixed draw (10 samples at each of tt, ss_cold and ff_hot) and on the one-sigma block
+    bench (`make ddta-hd2`); no make target runs the drive on other seeds, so whether THD over
+    the samples holds on any draw is not shown. With both cores extracted the CI's own draw
+    already has one sample over 1% (ff_hot sample 10, 1.066%; row thd_100k_samples, a stretch row,
+    listed in signoff/pending). The attenuator's string units (0.4% a unit, item 85) were sized
+    by hand from Pelgrom's coefficient and likewise checked on the CI's draw only at nominal.
