@@ -1767,5 +1767,5 @@ schematic of every block except the slave core, which runs extracted, at nominal
     bench (`make ddta-hd2`); no make target runs the drive on other seeds, so whether THD over
     the samples holds on any draw is not shown. With both cores extracted the CI's own draw
     already has one sample over 1% (ff_hot sample 10, 1.066%; row thd_100k_samples, a stretch row,
-    listed in signoff/pending). The attenuator's string units (0.4% a unit, item 85) were sized
-    by hand from Pelgrom's coefficient and likewise checked on the CI's draw only at nominal.
+    listed in signoff/pending). The attenuator's string units (0.4% sigma a unit, as its netlist
+    comment gives it) were not simulated under mismatch at all: the setting's rows run at nominal.
