@@ -166,6 +166,31 @@ clean:
 cm-rank:
 	$(PYTHON) scripts/cm_rank.py --out build/cm-rank
 
+# The slave's common mode on a larger draw, for sizing: the slave alone (benches/blocks/dda_cm.sp,
+# 40 uA pp into 100 kOhm) at each corner, nominal and CM_SAMPLES fixed-seed samples; prints each
+# sample, then the mean, sigma and worst a corner (build/cm-samples/ranking.md).
+.PHONY: cm-samples
+CM_SAMPLES ?= 100
+cm-samples:
+	$(PYTHON) scripts/cm_rank.py --nominal --samples $(CM_SAMPLES) --corners tt,ss_cold,ff_hot --jobs 8 --out build/cm-samples
+
+# Row cm_100k on another draw than the CI's: the drive bench, both cores extracted, with
+# DRAW_SAMPLES samples of seed DRAW_SEED at DRAW_CORNERS; prints each run's load current, common
+# mode and its parts, and exits 1 where a run prints no cm_mvpp. Logs go to build/cm-draw/.
+.PHONY: cm-draw
+DRAW_SEED ?= 2
+DRAW_SAMPLES ?= 10
+DRAW_CORNERS ?= ss_cold,tt
+cm-draw: build
+	@mkdir -p build/cm-draw; \
+	$(SIGNOFF) sim signoff/destac.toml drive --corner $(DRAW_CORNERS) --samples $(DRAW_SAMPLES) \
+	  --seed $(DRAW_SEED) --out build/cm-draw/seed$(DRAW_SEED) > build/cm-draw/seed$(DRAW_SEED).log 2>&1; \
+	grep -E '^row (cm_100k|thd_100k_samples)' build/cm-draw/seed$(DRAW_SEED).log; rc=0; \
+	for d in build/cm-draw/seed$(DRAW_SEED)/spec/drive/*; do \
+	  grep -q '^cm_mvpp = ' $$d/post.log 2>/dev/null || { echo "$$(basename $$d): no cm_mvpp"; rc=1; continue; }; \
+	  echo "$$(basename $$d): $$(grep -hE '^(iload_set_uapp|cm_mvpp|cm_h1_inphase_mvpp|cm_h1_quad_mvpp|cm_even_mvpp|thd_pct) = ' $$d/post.log | tr '\n' ' ')"; \
+	done; exit $$rc
+
 # The slave's steering paths inside its loop (benches/blocks/steer_loop.sp): the main loop's gain
 # with each steering gate cut to a DC copy, and each path's own return ratio, at both loads.
 # STEER_SOURCE=circuit/dda_core.sp probes the schematic instead of the extracted slave.

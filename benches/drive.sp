@@ -1,12 +1,16 @@
-drive: calibration, then 40 uA pp into 100 kOhm
+drive: calibration, then 40 uA pp and 40 mV pp into 100 kOhm
 .param vdd=3.3 vddd=1.8
 .param trel=2u ton=18.5u rload=100k
 .include ../circuit/destac_core.sp
 .include harness.sp
 
-* input: 40 mV pp differential at 125 kHz about VREF, each side through 1 kOhm
-Vinp inp0 0 sin({vdd/2} 10m 125k {ton} 0 0)
-Vinn inn0 0 sin({vdd/2} -10m 125k {ton} 0 0)
+* input from ton at 125 kHz about VREF, each side through 1 kOhm: 40 uA pp set from a replica of
+* Rf at this corner (10 uA Rf a side) to ton + 24 us, then the fixed 40 mV pp (10 mV a side);
+* the step falls on a zero crossing
+Irf 0 rrf 1u
+XRFrep rrf 0 0 ddta_rf
+Binp inp0 0 V = {vdd/2} + (time < {ton} ? 0 : (time < {ton+24u} ? 10 * v(rrf) : 10m)) * sin(2 * pi * 125k * (time - {ton}))
+Binn inn0 0 V = {vdd/2} - (time < {ton} ? 0 : (time < {ton+24u} ? 10 * v(rrf) : 10m)) * sin(2 * pi * 125k * (time - {ton}))
 Rinp inp0 inp 1k
 Rinn inn0 inn 1k
 
@@ -18,8 +22,8 @@ Vpton pton 0 {ton}
 Rload la lsense {rload}
 Vsense lsense lb 0
 
-.save v(vddd) v(pton) v(done) v(la) v(lb) v(p) v(vref) i(vsense) i(vvdd)
-.tran 20n {ton+24u}
+.save v(vddd) v(pton) v(done) v(la) v(lb) v(p) v(vref) v(rrf) i(vsense) i(vvdd)
+.tran 20n {ton+36u}
 .option method=trap klu
 .control
 set num_threads=1
@@ -35,6 +39,8 @@ if t_done > 0
   if abs(t_done - ton) < 0.1u
     let idd_ua = abs(idd) * 1e6
     echo "idd_ua = $&idd_ua"
+    let input_set_mvpp = 40u * v(rrf)[0] / 1u * 1e3
+    echo "input_set_mvpp = $&input_set_mvpp"
     let iload = i(vsense)
     set wr_singlescale
     set wr_vecnames

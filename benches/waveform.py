@@ -142,6 +142,10 @@ def main(argv=None):
     ap.add_argument("--vref", default="v(vref)")
     ap.add_argument("--fixed-start", type=float,
                     help="swing bench: start of a second window, at the fixed input")
+    ap.add_argument("--input-start", type=float,
+                    help="drive bench: start of a second window, at the fixed input, whose load "
+                         "current is iload_uapp (the first window's is then iload_set_uapp)")
+    ap.add_argument("--input-periods", type=int, default=1)
     ap.add_argument("--step", type=float,
                     help="amplitude bench: time from one setting's window to the next one's")
     ap.add_argument("--vddd", type=float, default=float(os.environ.get("SIGNOFF_VDDD", "nan")),
@@ -163,7 +167,12 @@ def main(argv=None):
         _, la = window(t, column(tab, args.la), t0, args.periods)
         _, lb = window(t, column(tab, args.lb), t0, args.periods)
         cm = (la + lb) / 2
-        print(f"iload_uapp = {pp(iw) * 1e6:.6g}")
+        if args.input_start is not None:
+            _, i2 = window(t, i, args.input_start, args.input_periods)
+            print(f"iload_set_uapp = {pp(iw) * 1e6:.6g}")
+            print(f"iload_uapp = {pp(i2) * 1e6:.6g}")
+        else:
+            print(f"iload_uapp = {pp(iw) * 1e6:.6g}")
         print(f"thd_pct = {thd_pct(iw, args.periods):.6g}")
         print(f"cm_mvpp = {pp(cm) * 1e3:.6g}")
         if args.split:

@@ -35,6 +35,8 @@ GROUPS = [
     (r"XRB", "res", "deg_n"),
     (r"XB9R$", "res", "replica_r"),
     (r"XR[12][NP]$", "res", "rs"),
+    (r"XH[12]N", "res", "tdeg_n"),
+    (r"XH[12]P", "res", "tdeg_p"),
     (r"XQ1[NP]$", "res", "lead_r"),
     (r"XRLN$", "res", "rl_n"),
     (r"XRLP$", "res", "rl_p"),
@@ -61,6 +63,8 @@ ARRAYS = {
     "bias_n": dict(wmax=5, order="name", dummy=False),
     "rs": dict(segments=8, order="centroid", dummy=True, ends="bottom"),
     "lead_r": dict(segments=8, order="centroid", dummy=True, ends="bottom"),
+    "tdeg_n": dict(segments=2, order="centroid", dummy=True),
+    "tdeg_p": dict(segments=2, order="centroid", dummy=True, body="vdd"),
     "lead_c": dict(order="name", dummy=False),
     "deg_p": dict(segments=4, order="centroid", dummy=True, body="vdd"),
     "deg_n": dict(segments=4, order="centroid", dummy=True),
@@ -74,11 +78,12 @@ ARRAYS = {
 # into (pair_p over sum_n, pair_n over sum_p), so the summing nodes cross one row gap only; each
 # mirror's degeneration sits in the row right under it, inside the same ring.
 COLUMNS = [
-    dict(above=[("p", ["bias_p"]), ("p", ["floor"]), ("p", ["steer"]), ("p", ["tail_p1"]), ("p", ["tail_p2"]),
-                ("p", ["pair_p"])],
+    dict(above=[("p", ["bias_p"]), ("p", ["floor"]), ("p", ["steer"]), ("p", ["tdeg_p"]), ("p", ["tail_p1"]),
+                ("p", ["tail_p2"]), ("p", ["pair_p"])],
          below=[("n", ["out_n", "sum_n", "casc_n"]), ("n", ["replica_r", "deg_n"]), ("c", ["cap"]),
                 ("n", ["bias_n"])]),
-    dict(above=[("c", ["lead_c"]), ("r", ["rs", "lead_r"]), ("n", ["tail_n1"]), ("n", ["tail_n2"]), ("n", ["pair_n"])],
+    dict(above=[("c", ["lead_c"]), ("r", ["rs", "lead_r"]), ("n", ["tdeg_n"]), ("n", ["tail_n1"]), ("n", ["tail_n2"]),
+                ("n", ["pair_n"])],
          below=[("p", ["casc_p", "sum_p", "out_p"]), ("p", ["deg_p"]), ("r", ["rl_n", "rl_p"])]),
 ]
 

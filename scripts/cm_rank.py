@@ -29,6 +29,10 @@ GROUPS = [
     ("pair 1 p tail, signal side", r"XT1PA\d+$"),
     ("pair 2 n tail, signal side", r"XT2NA\d+$"),
     ("pair 2 p tail, signal side", r"XT2PA\d+$"),
+    ("pair 1 n tail resistors, signal side", r"XH1NA\d+$"),
+    ("pair 1 p tail resistors, signal side", r"XH1PA\d+$"),
+    ("pair 2 n tail resistors, signal side", r"XH2NA\d+$"),
+    ("pair 2 p tail resistors, signal side", r"XH2PA\d+$"),
     ("pair 1 p fold", r"XT1PX$"),
     ("pair 2 p fold", r"XT2PX$"),
     ("pair 1 steering pair", r"XS1A$"),
@@ -129,6 +133,18 @@ def perturb(netlist, pattern, coefficients):
         words[2] = shifted
         copy[index] = " ".join(words) + f"\nV{name}_shift {shifted} {gate} DC {sigma:.6g}"
     return copy, sigma, "dVt"
+
+
+def spread(values):
+    """Mean, sigma and the worst (largest) value of the samples' figures, with its sample number."""
+    if not values:
+        raise ValueError("no samples")
+    if not all(math.isfinite(v) for v in values):
+        raise ValueError("a sample's figure is not finite")
+    mean = sum(values) / len(values)
+    sigma = math.sqrt(sum((v - mean) ** 2 for v in values) / len(values))
+    worst = max(range(len(values)), key=lambda k: values[k])
+    return mean, sigma, values[worst], worst + 1
 
 
 def run_case(folder):
@@ -254,6 +270,13 @@ def main():
         cells = " | ".join(f"{results[(c, group)]['cm_mvpp']:.1f} | {results[(c, group)]['cm_mean_mv']:+.1f}"
                            for c in corners)
         lines.append(f"| {group} | {shown} | {cells} |")
+    if args.nominal and args.samples:
+        for c in corners:
+            mean, sigma, worst, number = spread([results[(c, f"sample {n}")]["cm_mvpp"]
+                                                 for n in range(1, args.samples + 1)])
+            lines.append("")
+            lines.append(f"{c}: {args.samples} samples, cm_mvpp mean {mean:.1f}, sigma {sigma:.1f}, "
+                         f"worst {worst:.1f} (sample {number})")
     table = "\n".join(lines)
     print(table)
     (out / "ranking.md").write_text(table + "\n")

@@ -202,6 +202,39 @@ def test_swing_fixed_window(tmp_path, monkeypatch, capsys):
     assert out["thd_fixed_pct"] < 0.01
 
 
+def test_drive_input_window(tmp_path, monkeypatch, capsys):
+    # 20 uA amplitude to 42.5 us (40 uA pp set from Rf), then 17.9 uA (40 mV pp at a high Rf)
+    i = lambda t: np.where(t < 42.5e-6, 20e-6, 17.9e-6) * np.sin(2 * math.pi * F * t)
+    la = lambda t: 1.5 + 1.0 * np.sin(2 * math.pi * F * t) + 4e-3 * np.sign(np.sin(2 * math.pi * F * t))
+    lb = lambda t: 1.5 - 1.0 * np.sin(2 * math.pi * F * t) + 4e-3 * np.sign(np.sin(2 * math.pi * F * t))
+    name = record(tmp_path, i, la, lb, t_end=54.5e-6, n=9000)
+    argv = [name, "--start", "26.5e-6", "--input-start", "46.5e-6"]
+    out = run(tmp_path, monkeypatch, capsys, argv)
+    assert out["iload_set_uapp"] == pytest.approx(40.0, rel=1e-3)
+    assert out["iload_uapp"] == pytest.approx(35.8, rel=1e-3)
+    assert out["cm_mvpp"] == pytest.approx(8.0, rel=0.02)
+    assert out["thd_pct"] < 0.01
+
+
+def test_drive_input_window_larger(tmp_path, monkeypatch, capsys):
+    # the other order: the fixed input drives more than the set 40 uA pp (a low Rf)
+    i = lambda t: np.where(t < 42.5e-6, 20e-6, 22.3e-6) * np.sin(2 * math.pi * F * t)
+    z = lambda t: 1.65 + 0 * t
+    name = record(tmp_path, i, z, z, t_end=54.5e-6, n=9000)
+    out = run(tmp_path, monkeypatch, capsys, [name, "--start", "26.5e-6", "--input-start", "46.5e-6"])
+    assert out["iload_set_uapp"] == pytest.approx(40.0, rel=1e-3)
+    assert out["iload_uapp"] == pytest.approx(44.6, rel=1e-3)
+
+
+def test_drive_input_window_past_record_fails(tmp_path, monkeypatch, capsys):
+    i = lambda t: 20e-6 * np.sin(2 * math.pi * F * t)
+    z = lambda t: 1.65 + 0 * t
+    name = record(tmp_path, i, z, z, t_end=50e-6, n=9000)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(ValueError):
+        wave.main([name, "--start", "26.5e-6", "--input-start", "46.5e-6"])
+
+
 def amp_record(tmp_path, amplitudes, dcs, thirds=(0, 0, 0, 0), idd=(150e-6, 145e-6, 143e-6, 142e-6),
                bits=None, vddd=1.8, name="a.txt"):
     # four settings of 9 us each from 13.5 us (the amplitude bench's timing), AMP counting 00..11
