@@ -2,7 +2,8 @@ Destac: design review table
 ===========================
 
 Every finding of the reviews of the plan (Destac: design review of the plan, first round F1 to
-F11, second round R1 to R5, third round T1 to T5) and the three cases of the second reading of the plan (S1 to S3),
+F11, second round R1 to R5, third round T1 to T5), the three cases of the second reading of the plan (S1 to S3)
+and the case found on other mismatch draws than the CI's (W1),
 with the failing case, its severity, the fix or the reason for none, the test or run that shows
 it, and the result. Severity: *high* means a locked row would fail, *medium* a margin or a check
 that could not be trusted, *low* a cost in run time or a bench's accuracy.
@@ -13,7 +14,8 @@ asks), with the slave core extracted from its layout and every other block on th
 "Block" means a block bench in plain ngspice in the kit's hsa mode; ``make review`` and ``make
 crossings`` are the once-only runs of the review's tests outside CI.
 The third round's results (T1 to T5), and the third-revision figures in F2 and R3, come from the
-clean-clone run that the README's results table names, with the slave extracted.
+clean-clone run that the README's results table names (commit 3e0a398, both cores extracted) unless
+a cell names another run.
 
 .. list-table::
    :header-rows: 1
@@ -39,7 +41,7 @@ clean-clone run that the README's results table names, with the slave extracted.
      - high
      - Steered, degenerated complementary pairs with a tail floor; the p halves' RS 3% longer
      - blk_dda_dc ((P+Q)/2 - VREF over P = 0.3 to 2.7 V); drive.cm_mvpp nominal and with samples
-     - Third revision (see T1, T2; design notes, items 64 to 71): CM nominal 11.8 (tt), 14.8 (ss_cold), 13.3 mV pp (ff_hot); worst sample 32.8, 40.5, 29.5 mV pp: cm_100k met (clean-clone run named in the README). Before: nominal 34.0, 31.2, 41.7; worst 52.7, 59.7, 57.6 mV pp after four attempts (items 43, 44). blk_dda_dc (schematic): (P+Q)/2 - VREF within 3.0 mV at tt, 12.8 mV at ss_cold and 3.0 V, 4.6 mV at ff_hot
+     - Third revision and the tail resistors (see T1, T2, W1; design notes, items 64 to 71 and 104 to 107), 40 uA pp set at every corner: CM nominal 12.5 (tt), 13.3 (ss_cold), 15.2 mV pp (ff_hot); worst sample 40.2, 44.3, 36.6 mV pp: cm_100k met (clean-clone run named in the README). Before the third revision: nominal 34.0, 31.2, 41.7; worst 52.7, 59.7, 57.6 mV pp after four attempts (items 43, 44). blk_dda_dc (schematic of 3e0a398): see R3
    * - F3
      - dc_after_trim at ff_hot, worst sample: a sign-only SAR truncates and the LSB scales with
        the corner
@@ -132,13 +134,13 @@ clean-clone run that the README's results table names, with the slave extracted.
      - high
      - Range by current at fixed RS, the current from the bias chains
      - blk_dda_dc prints (I_half / 2) RS at each corner; supply at tt
-     - (I_half / 2) RS: 2.01 (tt), 2.14 (ss_cold), 1.85 V (ff_hot) for the n halves, against 1.71 V needed at ff_hot; supply 148.75 uA at tt: met (plan 145)
+     - With the tail resistors (items 106, 107; blk_dda_dc on the schematic of 3e0a398): (I_half / 2) RS 1.61 (tt), 1.60 (ss_cold), 1.58 V (ff_hot) for the n halves, 1.67, 1.70, 1.62 V for the p halves, against 1.56 V needed at ff_hot now that the drive sets 40 uA pp at every corner (1.5 times 1.04 V, the highest-gain sample and the mean shift included; 1.71 V for the 44.8 uA pp of 40 mV pp in); supply 146.95 uA at tt: met. Before: 2.01, 2.14, 1.85 V (n halves)
    * - R3
      - The clipped p half's tail has no headroom at ss_cold, 3.0 V
      - high
      - Floor current at 0.23 uA from a strong-inversion reference; p tails sized for headroom
      - blk_dda_dc prints every tail's Vds - Vdsat at ss_cold over P = 0.3 to 2.7 V
-     - Third revision (p inputs W 48 L 0.5, design notes item 67; blk_dda_dc on the schematic at the final commit): at ss_cold, 3.0 V every tail keeps at least 105.6 mV (p tails 105.6 and 195.5, n tails 171 and 275 mV) and (P+Q)/2 - VREF stays within 2.8 mV: met there. Not whichever way the process leans: at sf, -20 C, 3.0 V the clipped p tail keeps 31.8 mV and the DC deviation reaches 8.0 mV, at fs 7.2 mV; listed in signoff/pending (blk_dda_dc). Before: 2 mV (signal side) and 64 mV (VREF side), 12.8 mV
+     - With the tail resistors (blk_dda_dc on the schematic of 3e0a398): at ss_cold, 3.0 V every tail keeps at least 134.4 mV (p tails 134.4 and 189.3, n tails 203.1 and 270.5 mV): met there; (P+Q)/2 - VREF stays within 4.3 mV at ss_cold and reaches 4.9 mV at tt and 5.9 mV at ff_hot over P = 0.3 to 2.7 V at 3.3 V (plan 4 mV, listed in signoff/pending, blk_dda_dc). Third revision before them (p inputs W 48 L 0.5, item 67): 105.6 mV and 2.8 mV at ss_cold; at sf, -20 C, 3.0 V the clipped p tail kept 31.8 mV and the DC deviation 8.0 mV, at fs 7.2 mV (not rerun with the tail resistors). First: 2 mV (signal side) and 64 mV (VREF side), 12.8 mV
    * - R4
      - Extracting ``dda`` joins QD and Q, so loops cannot break the slave's loop
      - high
@@ -166,11 +168,11 @@ clean-clone run that the README's results table names, with the slave extracted.
        sides, and the gates' compensation retuned (C_L 0.66 pF, R_L 73 kOhm; item 66); the p
        tails sized against slave_pm at both loads (item 71)
      - loops at both loads, every corner, extracted slave; ``make steer-loop``
-     - slave_pm at least 49.3 deg (ss_cold, 1 kOhm; limit 45, aim 50) against 47.6 before; pair 2's
+     - slave_pm at least 55.1 deg (ff_hot, 1 kOhm; limit 45, aim 50); pair 2's
        steering carries 6 to 21% of the loop gain at the crossover and 1.3 to 1.8% at 125 kHz
        (``make steer-loop`` on the extracted slave of 0d96467, design notes item 64);
-       the nominal CM's quadrature part -0.5 / -4.0 / +4.0 mV pp (tt / ss_cold / ff_hot) against
-       20.9 / 20.3 / 22.3
+       the nominal CM's quadrature part +1.9 / -1.5 / +5.3 mV pp (tt / ss_cold / ff_hot; budget 5,
+       missed by 0.3 at ff_hot) against 20.9 / 20.3 / 22.3 before the phase lead
    * - T2
      - cm_100k at ss_cold, worst sample: the budget added the common mode's parts as if they were
        in phase, and gave the nominal even harmonics nothing
@@ -180,28 +182,28 @@ clean-clone run that the README's results table names, with the slave extracted.
        there (items 67, 68); the tails' match balanced against slave_pm (item 71)
      - drive with ``--split`` at every sample (cm_h1_inphase_mvpp, cm_h1_quad_mvpp, cm_h2_mvpp,
        cm_even_mvpp); tests/test_waveform.py on synthetic records
-     - cm_100k worst sample 32.8 / 40.5 / 29.5 mV pp (limit 50): met at every corner. Nominal even
-       harmonics 7.0 / 7.7 / 7.3 (budget 10); worst sample's second harmonic at most 7.1 (budget
-       15); worst sample's in-phase part 31.4 / 36.1 / 27.0 (budget 20, missed: the tails'
-       flipping offset, item 71)
+     - cm_100k worst sample 40.2 / 44.3 / 36.6 mV pp (limit 50): met at every corner. Nominal even
+       harmonics 5.4 / 5.7 / 7.4 (budget 10); worst sample's second harmonic at most 7.9 (budget
+       15); worst sample's in-phase part 38.7 / 43.6 / 33.7 (budget 20, missed: each half cycle's
+       own offset from the tails, items 105 to 107)
    * - T3
      - master_pm at the lower amplitude settings, and the 1/8 setting's ratio under mismatch
      - high
      - Input attenuator with gate-only taps preferred; master_pm and slave_pm rows at every setting
      - loops at every setting
      - Input attenuator built (circuit/atten.sp, design notes items 85 to 92). loops_amp and zout
-       at AMP = 01, 10, 11 (clean-clone CI at 407e653, nominal, both cores extracted): master_pm
-       at least 58.1 deg and slave_pm at least 52.4 deg over the reduced settings and both loads
-       at every corner (55.8 and 52.1 at AMP = 00, ss_cold, 1 kOhm); zout_125k 4.90 MOhm or more
-       at every setting; the steps within 0.93% of 1/2, 1/4, 1/8 (amp bench, limit 3%)
+       at AMP = 01, 10, 11 (nominal, both cores extracted): master_pm at least 58.2 deg and
+       slave_pm at least 54.9 deg over the reduced settings and both loads at every corner (55.9
+       at ss_cold and 55.1 at ff_hot, 1 kOhm, at AMP = 00); zout_125k 4.78 MOhm or more at every
+       setting; the steps within 0.96% of 1/2, 1/4, 1/8 (amp bench, limit 3%)
    * - T4
      - dc_after_trim after AMP changes with the electrodes on: a calibration restarted against the
        signal
      - medium
      - AMP sampled at reset release only wherever the DC current depends on the setting
      - a bench that changes AMP after DONE
-     - The amp bench (clean-clone CI at 407e653) steps AMP after DONE with 100 kOhm on and the
-       input running: the DC load current moves by at most 0.018 / 0.082 / 0.003 uA (tt / ss_cold / ff_hot;
+     - The amp bench steps AMP after DONE with 100 kOhm on and the
+       input running: the DC load current moves by at most 0.019 / 0.087 / 0.003 uA (tt / ss_cold / ff_hot;
        row amp_dc_change, at most 0.25 uA), so AMP is not sampled at reset release (design notes
        item 89)
    * - T5
@@ -213,4 +215,12 @@ clean-clone run that the README's results table names, with the slave extracted.
      - ``make supply-split`` with the circuits of 71e6ec4, slave extracted: ddta 91.16, dda 50.37,
        trimdac 2.25, comparator 0.0001, calsw 0.00004, IREF 5.05 uA; 148.83 in all against the
        drive's 148.78 uA (supply row, limit 150). With the slave of 0d96467 the same bench read
-       dda 50.33 and 148.80 in all: the phase lead, the headroom and the tails draw no current
+       dda 50.33 and 148.80 in all: the phase lead, the headroom and the tails draw no current.
+       With the tail resistors and 2.2 uA of steering (3e0a398): dda 48.49, 146.91 in all against
+       the drive's 146.95 uA at 40 uA pp
+   * - W1
+     - cm_100k on another draw: 63.0 mV pp at ss_cold (seed 2)
+     - high
+     - Tail units over 21 kOhm, steering for range, top mirror over 25 kOhm (items 104 to 107)
+     - ``make cm-draw``, ``make cm-samples``
+     - Seeds 1, 2, 3: worst 44.3, 29.1, 28.9 mV pp

@@ -46,9 +46,10 @@ runs), `doc/` (datasheet, design notes, review table, benches), `tests/` (script
 
 ![dda_core layout](doc/dda_core_layout.png)
 
-`layout/dda.py` draws `dda_core` (288.9 x 491.5 um) from `circuit/dda_core.sp`: the two pairs'
+`layout/dda.py` draws `dda_core` (311.3 x 569.9 um) from `circuit/dda_core.sp`: the two pairs'
 signal and VREF devices in common-centroid arrays with dummies, RS interdigitated, tail,
-steering and summing mirrors one array each, pair 1's phase-lead network (two 68 fF MIMs in a
+steering and summing mirrors one array each, the tail units' degeneration resistors in one
+common-centroid row with dummy ends beside the n tails and one beside the p tails, pair 1's phase-lead network (two 68 fF MIMs in a
 row above RS, their 1 MOhm resistors common-centroid with dummy ends beside RS), guard rings,
 ports labelled on metal 4, QD and Q apart. The summing nodes and mirror diodes are wired toward
 the pairs they serve and the steering diodes' long spines are spaced (design notes, item 65).
@@ -86,10 +87,10 @@ its command, commit and source at its foot.
 | Figure | What | Run |
 |---|---|---|
 | [doc/curve_frequency.png](doc/curve_frequency.png) | load current into 1 kOhm and 100 kOhm, and the differential output impedance, 10 kHz to 1 MHz, at tt, ss_cold and ff_hot | `make curves` at commit 894f500, extracted slave |
-| [doc/curve_cm_samples.png](doc/curve_cm_samples.png) | the load's common mode of each mismatch sample (row cm_100k) against its 50 mV pp limit | the clean-clone CI run at 2fa753c, extracted slave |
+| [doc/curve_cm_samples.png](doc/curve_cm_samples.png) | the load's common mode of each mismatch sample (row cm_100k) against its 50 mV pp limit | the clean-clone CI run at 3e0a398, both cores extracted |
 | [doc/curve_calibration.png](doc/curve_calibration.png) | RST_N, the trim code, CMP, DONE, CAL, the current through Rcal and then the load current, at tt | `make curves` at commit 894f500, extracted slave |
 | [doc/curve_thd_amplitude.png](doc/curve_thd_amplitude.png) | THD against load current, 5 to 50 uA pp into 100 kOhm, model at three corners and transistors at tt | `make model-thd` at commit f894fe3 |
-| [doc/curve_setting.png](doc/curve_setting.png) | load current and THD into 100 kOhm at each amplitude setting's full scale, at tt, ss_cold and ff_hot | the clean-clone CI run at 407e653, both cores extracted |
+| [doc/curve_setting.png](doc/curve_setting.png) | load current and THD into 100 kOhm at each amplitude setting's full scale, at tt, ss_cold and ff_hot | the clean-clone CI run at 3e0a398, both cores extracted |
 | [doc/curve_trim_transfer.png](doc/curve_trim_transfer.png) | DC current against trim code at tt, ss_cold and ff_hot | `make model-trim` at commit f894fe3, schematic |
 
 The two model records were not rerun for the slave's third revision: they show the circuits of
@@ -98,12 +99,14 @@ f894fe3 (the THD is the master's; the trim transfer does not involve the slave).
 ## Results
 
 The rows of the specification and the project's own rows, from `.ci/run` on a clean clone at
-commit 407e653 (15.2 min on 8 cores, 6082 s of CPU), whose `signoff run signoff/destac.toml`
+commit 3e0a398 (16.2 min on 8 cores, 6247 s of CPU), whose `signoff run signoff/destac.toml`
 wrote build/signoff/destac/spec/table.md: corners tt, ss_cold and ff_hot, 10 fixed-seed mismatch
 samples a corner where the row asks. The slave and master cores run as their extracted layouts
 (capacitance only), every other block (bias, trim DAC, comparator, switches, attenuator, level
 shifters) as its schematic with estimated wire loads; signoff marks every figure "on the
-schematic", because not every block is extracted. The model's rows compare the model with the
+schematic", because not every block is extracted. The rows stated at 40 uA pp (cm_100k, thd_100k,
+supply) set the input from a replica of Rf for 40 uA pp at each corner; drive_tt and drive_all
+apply 40 mV pp. The model's rows compare the model with the
 ratio bench's transient at each corner; the logic's rows are the RTL in Icarus; the flow's rows
 are the controller routed by the stock OpenROAD flow and timed at the kit's slow and fast
 libraries with 5% derates (the flow's `make lvs` fails as installed and is not called; no figure
@@ -113,40 +116,40 @@ their attempts; every row of the specification is met.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Differential output impedance at 125 kHz, with the extracted slave | at least 1 | 4.903 | MOhm | ss_cold | 4.903 | 4.971 | met |
-| Common mode on 100 kOhm at 125 kHz, 40 uA pp, worst mismatch sample (pp) | at most 50 | 47.226 | mV | ss_cold sample 6 | 13.428 | 47.226 | met |
-| Load-current THD at 40 uA pp into 100 kOhm at 125 kHz | at most 1 | 0.7533 | % | ff_hot | 0.44578 | 0.7533 | met |
-| Load-current amplitude into 100 kOhm against 1 kOhm, at 125 kHz and 40 uA pp: \|I100k/I1k - 1\| | at most 10 | 0.27244 | % | ss_cold | 0.23717 | 0.27244 | met |
-| DC current through the calibration resistor when calibration ends, every mismatch sample (magnitude) | at most 1 | 0.41997 | uA | ff_hot sample 8 | 0.008256 | 0.41997 | met |
-| DC current through the calibration resistor before trim, printed beside the trimmed value (magnitude) | no limit | 2.5381 | uA | tt sample 1 | 0.69456 | 5.0169 | measured (stretch) |
+| Differential output impedance at 125 kHz, with the extracted slave | at least 1 | 4.7789 | MOhm | ss_cold | 4.7789 | 4.8371 | met |
+| Common mode on 100 kOhm at 125 kHz, 40 uA pp, worst mismatch sample (pp) | at most 50 | 44.291 | mV | ss_cold sample 3 | 13.525 | 44.291 | met |
+| Load-current THD at 40 uA pp into 100 kOhm at 125 kHz | at most 1 | 0.57249 | % | ff_hot | 0.48438 | 0.57249 | met |
+| Load-current amplitude into 100 kOhm against 1 kOhm, at 125 kHz and 40 uA pp: \|I100k/I1k - 1\| | at most 10 | 0.27545 | % | ss_cold | 0.23908 | 0.27545 | met |
+| DC current through the calibration resistor when calibration ends, every mismatch sample (magnitude) | at most 1 | 0.50336 | uA | ff_hot sample 10 | 0.003425 | 0.50336 | met |
+| DC current through the calibration resistor before trim, printed beside the trimmed value (magnitude) | no limit | 2.6176 | uA | tt sample 1 | 0.66052 | 4.8997 | measured (stretch) |
 | Calibration done after reset release, 1 MHz clock, whole circuit | at most 50 | 16.506 | us | ss_cold | 16.506 | 16.506 | met |
-| Supply current from the 3.3 V rail with 40 uA pp running, reference current included | at most 150 | 148.78 | uA | tt | 148.78 | 148.78 | met |
-| Stretch: differential output impedance at 300 kHz, with the extracted slave | at least 500 | 2017.1 | kOhm | ff_hot | 2017.1 | 2030.8 | met (stretch) |
-| Stretch: THD into 100 kOhm at typical | at most 0.4 | 0.51824 | % | tt | 0.51824 | 0.51824 | missed (stretch) |
-| Load current into 100 kOhm for a 40 mV pp differential input at 125 kHz, typical (pp) | at least 38, at most 42 | 39.656 | uA | tt | 39.656 | 39.656 | met |
-| Load current into 100 kOhm for a 40 mV pp differential input at 125 kHz, every corner (pp) | at least 30, at most 50 | 44.64 | uA | ff_hot | 35.819 | 44.64 | met |
-| Phase margin of the master's loop through Rf, with the slave in place, at each load | at least 45 | 55.831 | deg | ss_cold rload=1k | 55.831 | 74.637 | met |
-| Phase margin of the slave inverter's loop, at each load | at least 45 | 52.145 | deg | ss_cold rload=1k | 52.145 | 72.17 | met |
+| Supply current from the 3.3 V rail with 40 uA pp running, reference current included | at most 150 | 146.95 | uA | tt | 146.95 | 146.95 | met |
+| Stretch: differential output impedance at 300 kHz, with the extracted slave | at least 500 | 1964 | kOhm | ff_hot | 1964 | 1980.2 | met (stretch) |
+| Stretch: THD into 100 kOhm at typical | at most 0.4 | 0.50931 | % | tt | 0.50931 | 0.50931 | missed (stretch) |
+| Load current into 100 kOhm for a 40 mV pp differential input at 125 kHz, typical (pp) | at least 38, at most 42 | 39.655 | uA | tt | 39.655 | 39.655 | met |
+| Load current into 100 kOhm for a 40 mV pp differential input at 125 kHz, every corner (pp) | at least 30, at most 50 | 44.639 | uA | ff_hot | 35.819 | 44.639 | met |
+| Phase margin of the master's loop through Rf, with the slave in place, at each load | at least 45 | 55.917 | deg | ss_cold rload=1k | 55.917 | 74.838 | met |
+| Phase margin of the slave inverter's loop, at each load | at least 45 | 55.074 | deg | ff_hot rload=1k | 55.074 | 72.281 | met |
 | From the end of a supply ramp to the bias, P and Q settled (bias, cascodes, class-AB loop start) | at most 20 | 2.695 | us | ss_cold | 0.065 | 2.695 | met |
-| Model against transistors: load-current amplitude into 100 kOhm at 125 kHz, 40 uA pp | at most 3 | 0.027763 | % | ff_hot | 0.0045524 | 0.027763 | met |
-| Output current noise density at 125 kHz, an estimate from .noise | no limit | 58.319 | pA/rtHz | tt | 46.938 | 74.814 | measured (stretch) |
+| Model against transistors: load-current amplitude into 100 kOhm at 125 kHz, 40 uA pp | at most 3 | 0.025282 | % | ff_hot | 0.00013645 | 0.025282 | met |
+| Output current noise density at 125 kHz, an estimate from .noise | no limit | 58.321 | pA/rtHz | tt | 46.94 | 74.816 | measured (stretch) |
 | Self-checking bench of the calibration controller against the model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Reset test in Icarus: outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Stock OpenROAD flow on sky130hd: routing and antenna violations | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack at the slow and fast corners, 5 percent derate | at least 0 | 9.7678 | ns | tt | 9.7678 | 9.7678 | met |
 | Worst hold slack at the slow and fast corners, 5 percent derate | at least 0 | 0.1503 | ns | tt | 0.1503 | 0.1503 | met |
-| Phase margin of the master's local return amplifier that holds Y at VREF (its own probe), at each load | at least 45 | 91.009 | deg | ff_hot rload=100k | 91.009 | 94.47 | met |
-| 50 uA pp into each load at 125 kHz without clipping: load-current THD, trim at mid-code | at most 1 | 1.5014 | % | ss_cold rload=100k | 0.61173 | 1.5014 | missed |
-| Amplitude setting: load current's fundamental into 100 kOhm at AMP = 01, 10, 11 against 1/2, 1/4, 1/8 of the full scale's, 50 mV pp input (worst setting) | at most 3 | 0.92667 | % | ss_cold | 0.22575 | 0.92667 | met |
-| Amplitude setting: load-current THD into 100 kOhm at each setting's full scale, 50 mV pp input, after calibration (worst setting) | at most 1 | 1.416 | % | ss_cold | 0.91151 | 1.416 | missed |
-| Amplitude setting: DC load current after the one calibration, at each setting with the input running, mean over a period (worst setting, magnitude) | at most 1 | 0.33678 | uA | ff_hot | 0.30229 | 0.33678 | met |
-| Amplitude setting changed after DONE with the electrodes on and the input running: largest change of the DC load current between settings (review T4) | at most 0.25 | 0.081991 | uA | ss_cold | 0.0028998 | 0.081991 | met |
-| Amplitude setting: supply current from the VDD rail at each setting's full scale, reference current included (greatest setting) | no limit | 151.84 | uA | tt | 148.34 | 155.02 | measured (stretch) |
-| Amplitude setting: differential output impedance at 125 kHz, worst of the four settings | at least 1 | 4.903 | MOhm | ss_cold | 4.903 | 4.971 | met |
-| Amplitude setting: phase margin of the master's loop at AMP = 01, 10, 11, at each load (worst setting; AMP = 00 is row master_pm) | at least 45 | 58.079 | deg | ss_cold rload=1k | 58.079 | 75.516 | met |
-| Amplitude setting: phase margin of the slave's loop at AMP = 01, 10, 11, at each load (worst setting; AMP = 00 is row slave_pm) | at least 45 | 52.381 | deg | ss_cold rload=1k | 52.381 | 71.939 | met |
-| Load-current THD at 40 uA pp into 100 kOhm at 125 kHz, every mismatch sample (the drive runs of cm_100k) | at most 1 | 1.0656 | % | ff_hot sample 10 | 0.37387 | 1.0656 | missed (stretch) |
-| Model against transistors at AMP = 11 (1/8): load-current amplitude into 100 kOhm at 125 kHz, 40 mV pp input, after the 100 kOhm window of the model's ratio transient | at most 3 | 0.083922 | % | ff_hot | 0.0040213 | 0.083922 | met |
+| Phase margin of the master's local return amplifier that holds Y at VREF (its own probe), at each load | at least 45 | 91.002 | deg | ff_hot rload=100k | 91.002 | 94.465 | met |
+| 50 uA pp into each load at 125 kHz without clipping: load-current THD, trim at mid-code | at most 1 | 1.5423 | % | ss_cold rload=100k | 0.61186 | 1.5423 | missed |
+| Amplitude setting: load current's fundamental into 100 kOhm at AMP = 01, 10, 11 against 1/2, 1/4, 1/8 of the full scale's, 50 mV pp input (worst setting) | at most 3 | 0.95711 | % | ss_cold | 0.22916 | 0.95711 | met |
+| Amplitude setting: load-current THD into 100 kOhm at each setting's full scale, 50 mV pp input, after calibration (worst setting) | at most 1 | 1.4518 | % | ss_cold | 0.90845 | 1.4518 | missed |
+| Amplitude setting: DC load current after the one calibration, at each setting with the input running, mean over a period (worst setting, magnitude) | at most 1 | 0.3371 | uA | ff_hot | 0.30343 | 0.3371 | met |
+| Amplitude setting changed after DONE with the electrodes on and the input running: largest change of the DC load current between settings (review T4) | at most 0.25 | 0.087043 | uA | ss_cold | 0.0032024 | 0.087043 | met |
+| Amplitude setting: supply current from the VDD rail at each setting's full scale, reference current included (greatest setting) | no limit | 150.05 | uA | tt | 146.03 | 153.86 | measured (stretch) |
+| Amplitude setting: differential output impedance at 125 kHz, worst of the four settings | at least 1 | 4.7789 | MOhm | ss_cold | 4.7789 | 4.8371 | met |
+| Amplitude setting: phase margin of the master's loop at AMP = 01, 10, 11, at each load (worst setting; AMP = 00 is row master_pm) | at least 45 | 58.163 | deg | ss_cold rload=1k | 58.163 | 75.68 | met |
+| Amplitude setting: phase margin of the slave's loop at AMP = 01, 10, 11, at each load (worst setting; AMP = 00 is row slave_pm) | at least 45 | 54.923 | deg | ff_hot rload=1k | 54.923 | 72.197 | met |
+| Load-current THD at 40 uA pp into 100 kOhm at 125 kHz, every mismatch sample (the drive runs of cm_100k) | at most 1 | 0.89738 | % | ff_hot sample 10 | 0.45038 | 0.89738 | met (stretch) |
+| Model against transistors at AMP = 11 (1/8): load-current amplitude into 100 kOhm at 125 kHz, 40 mV pp input, after the 100 kOhm window of the model's ratio transient | at most 3 | 0.086114 | % | ff_hot | 0.0081872 | 0.086114 | met |
 
 The slave's common mode (row cm_100k) in parts, from the drive bench's post script in the same
 run (mV pp; in phase and quadrature are the fundamental's parts against V(P) - VREF, signed),
@@ -154,21 +157,26 @@ with the sample's THD:
 
 | Corner | Sample | cm_mvpp | In phase | Quadrature | 2nd harmonic | Even harmonics | THD (%) |
 |---|---|---|---|---|---|---|---|
-| tt | worst, 6 | 39.5 | -9.5 | -0.6 | 26.1 | 26.2 | 0.569 |
-| ss_cold | worst, 6 | 47.2 | -13.8 | -4.1 | 29.8 | 29.3 | 0.538 |
-| ff_hot | worst, 1 | 31.2 | +21.2 | +4.6 | 6.9 | 10.5 | 0.670 |
-| tt | nominal | 11.8 | -2.8 | -0.5 | 4.7 | 7.0 | 0.518 |
-| ss_cold | nominal | 14.7 | -3.6 | -4.0 | 5.5 | 7.7 | 0.446 |
-| ff_hot | nominal | 13.3 | -1.8 | +3.9 | 3.5 | 7.3 | 0.753 |
+| tt | worst, 3 | 40.2 | -38.7 | +4.3 | 7.4 | 9.6 | 0.662 |
+| ss_cold | worst, 3 | 44.3 | -43.6 | +1.1 | 7.9 | 10.9 | 0.705 |
+| ff_hot | worst, 3 | 36.6 | -33.7 | +7.7 | 7.0 | 8.7 | 0.692 |
+| tt | nominal | 12.5 | -2.9 | +1.9 | 2.0 | 5.4 | 0.509 |
+| ss_cold | nominal | 13.3 | -4.0 | -1.5 | 3.2 | 5.7 | 0.484 |
+| ff_hot | nominal | 15.2 | -1.7 | +5.3 | 0.6 | 7.4 | 0.572 |
 
-The kit draws each sample from the devices in the netlist, so the drawn master and the legs'
-source resistors draw other circuits than the clean-clone run at 2fa753c (worst samples 32.9,
-40.6 and 29.5 mV pp there); compare the spread and the worst, not sample n with sample n.
+The kit draws each sample from the devices of the netlist as extracted, so every change of the
+layout draws other circuits: compare the spread and the worst, not sample n with sample n. The
+same circuits on two other draws (`make cm-draw`, seeds 2 and 3, 10 samples at ss_cold and tt,
+both cores extracted) read a worst of 29.1 and 28.9 mV pp; the slave before its tail resistors
+read 63.0 mV pp on seed 2 (ss_cold, sample 20005) with the same bench. The slave alone over
+100 samples a corner (`make cm-samples`) reads a mean of 19.7 to 21.1, a sigma of 4.8 to 6.3
+and a worst of 37.5 to 40.4 mV pp (before: 22.3 to 25.4, 6.3 to 8.4, 40.6 to 46.7; design notes,
+items 104 to 107).
 
 `signoff run signoff/dda.toml` (the drawn slave alone) and `signoff run signoff/ddta.toml` (the
 drawn master alone) in the same run: SIGNOFF PASS each, with DRC (Magic and KLayout) clean, LVS
-matched, slave_cm at 11.4, 15.8 and 11.3 mV pp and master_iout at 39.8 uA pp (tt) and 36.0 to
-44.9 uA pp over the corners.
+matched, slave_cm at 11.7, 12.4 and 14.6 mV pp (tt, ss_cold, ff_hot) and master_iout at
+39.8 uA pp (tt) and 36.0 to 44.9 uA pp over the corners.
 
 Planted faults, each a patch applied by signoff to a copy (tests/faults/), all caught in that run:
 
@@ -209,6 +217,8 @@ Other targets, none of them in CI:
 |---|---|
 | `make blocks` | the block benches `benches/blk_*.sp` at typical in the kit's hsa mode (sizing and the review's checks) |
 | `make cm-rank` | the slave's common mode with one matched group moved by one Pelgrom sigma, at ff_hot and ss_cold |
+| `make cm-samples` | the slave alone with 100 fixed-seed mismatch samples (`CM_SAMPLES`) at tt, ss_cold and ff_hot, 40 uA pp into 100 kOhm: the common mode of each sample, then its mean, sigma and worst a corner |
+| `make cm-draw` | row cm_100k on another draw than the CI's: the drive bench, both cores extracted, `DRAW_SAMPLES` (10) samples of seed `DRAW_SEED` (2) at `DRAW_CORNERS` (ss_cold, tt), each run's common mode and its parts |
 | `make ddta-hd2` | the master's second harmonic against one sigma of each matched group (`benches/blocks/ddta_hd2.sp`) at tt, ss_cold and ff_hot (design notes, items 73 to 76) |
 | `make steer-loop` | the slave's loop with each steering gate cut to a DC copy, and each steering path's own return ratio (`benches/blocks/steer_loop.sp`), at both loads, tt, ss_cold and ff_hot, on the extracted slave (`STEER_SOURCE=circuit/dda_core.sp` for the schematic) |
 | `make supply-split` | each block's current from the 3.3 V rail at tt with 40 uA pp running (`benches/blocks/supply.sp`, 0 V sources in the deck's own copy of the top level's wiring) |
@@ -229,6 +239,7 @@ CPU times are from /usr/bin/time (every process a command started). On 8 cores:
 
 | Run | Wall time | CPU time |
 |---|---|---|
+| `.ci/run` on a clean clone at 3e0a398 (the slave's tail resistors, the drive at 40 uA pp and then 40 mV pp), empty HOME, CI=true, a single-thread block bench and at most two slave-alone runs beside it | 973 s (16.2 min), SIGNOFF PASS (dda, ddta) and SIGNOFF OPEN (destac), exit 0 | 6247 s (104 core-min), 3% over 407e653's: the drive's runs are 12 us of transient longer (design notes, item 107) |
 | `.ci/run` on a clean clone at 1844a3a (407e653's circuits and benches; documents), empty HOME, CI=true, nothing else running | 716 s (11.9 min), the same verdicts, exit 0 | 4581 s (76 core-min); the same work took 6082 s at 407e653, so one run's CPU time on this machine is good to about a quarter: compare runs made side by side |
 | `.ci/run` on a clean clone at 407e653 (the same, XCMB out, return_pm on the loops runs of the two loads), empty HOME, CI=true, nothing else running | 914 s (15.2 min), SIGNOFF PASS (dda, ddta) and SIGNOFF OPEN (destac), exit 0 | 6082 s (101 core-min): about 137 min on 2 cores of a machine 2.7 times slower, over CI's 120 (design notes, item 101) |
 | `.ci/run` on a clean clone at 951fe7f (both cores drawn, the amplitude setting), empty HOME, CI=true, nothing else running | 866 s (14.4 min), SIGNOFF PASS (dda, ddta) and SIGNOFF OPEN (destac), exit 0 | 5695 s (95 core-min): about 128 min on 2 cores of a machine 2.7 times slower, over CI's 120 (design notes, item 101) |

@@ -34,7 +34,7 @@ load's common mode includes i (Ron(V_P) - Ron(V_Q)) / 2, so Ron is kept small an
 | Bench | Circuit and sequence | Prints |
 |---|---|---|
 | cal | Input at mid-scale, only Rcal across P and Q. RST_N released at 2 us; the run stops 1 us after DONE, before CAL falls. | `done_us`, `idc_before_ua` (mid-code, before the first trial), `idc_after_ua` (final code, CAL high) |
-| drive | Calibration, then the electrode switches close at DONE (through the project's level shifter) and a 40 mV pp differential sine at 125 kHz starts at `ton` = 18.5 us; the deck checks DONE against `ton`. One period settles, two are measured. | `idd_ua`; `benches/waveform.py --split` adds `iload_uapp`, `thd_pct`, `cm_mvpp` and the CM's parts: `cm_h1_inphase_mvpp` and `cm_h1_quad_mvpp` (the fundamental in phase with V(P) - VREF and in quadrature, signed, + where the CM rises with P or leads it), `cm_h2_mvpp` (second harmonic), `cm_even_mvpp` (pp of harmonics 2, 4, ... 10 together) |
+| drive | Calibration, then the electrode switches close at DONE (through the project's level shifter) and a differential sine at 125 kHz starts at `ton` = 18.5 us; the deck checks DONE against `ton`. For three periods the input is set from a replica of Rf at the corner for 40 uA pp (`input_set_mvpp`); one period settles and two are measured, and `idd_ua` is their mean supply current. On the next zero crossing the input steps to the fixed 40 mV pp; half a period settles and one is measured. | `idd_ua`, `input_set_mvpp`; `benches/waveform.py --split --input-start` adds `iload_uapp` (the fixed 40 mV pp input's load current, rows drive_tt and drive_all), `iload_set_uapp` (the set 40 uA pp), and from the 40 uA pp window `thd_pct`, `cm_mvpp` and the CM's parts: `cm_h1_inphase_mvpp` and `cm_h1_quad_mvpp` (the fundamental in phase with V(P) - VREF and in quadrature, signed, + where the CM rises with P or leads it), `cm_h2_mvpp` (second harmonic), `cm_even_mvpp` (pp of harmonics 2, 4, ... 10 together) |
 | ratio | One calibration, then 1 kOhm (1 + 2 periods) and 100 kOhm (1 + 2 periods) in one transient: a 1.0101 kOhm load beside the 100 kOhm one is switched out at `ton` + 24 us. The parameter `ampto` (default 0, off) is set by the model's copy alone: AMP then jumps from 00 to `ampto` at `ton` + 48 us and the run lasts 9 us longer (1 us to settle, one period). | `code_at_done` (the code at the DAC's pins); `deviation_pct` = abs(I100k / I1k - 1) x 100 |
 | zout | `.ac` on the core, CAL low, mid-code. A 1 A test current enters P and leaves Q; the DC path (100 kOhm) carries a 0 V sense source, and Z = V(P,Q) / (I_test - I_path), so the path's value does not enter the figure (review F7). Then the same over 10 kHz to 1 MHz (20 points a decade) into `zout_curve.txt` for the datasheet's curve; last, 125 kHz at AMP = 01, 10 and 11. | `zdiff_125k_mohm`, `zdiff_300k_kohm` (AMP = 00); `zdiff_125k_half_mohm`, `zdiff_125k_quarter_mohm`, `zdiff_125k_eighth_mohm`, `zdiff_125k_amp_mohm` (the least of the four) |
 | loops | Three copies of the core, each with one Tian probe: the replica leg's drain into X (master), the return's output into Y (return), the class-AB drains into Q (slave, both paths of review F8). Load between P and Q. | `master_pm_deg`, `return_pm_deg`, `slave_pm_deg`, DC gains, crossovers, `core_idle_ua` |
@@ -76,12 +76,15 @@ synchronising flops; the reset state is T = 32, TH = 0, CAL = 1, EN = 0, DONE = 
 release it waits with the trim at mid-code, then decides one bit every two cycles, MSB first. The
 trial bit rises on a rising edge, the comparator decides on the next falling edge, and its
 latched decision CMP is read on the rising edge after that. CMP = 1 means V(CA) > V(CB), i.e. the
-DC current out of P is positive, so the trial bit is dropped.
+DC current out of P is above the comparator's decision point, so the trial bit is dropped.
 
 A SAR of sign decisions truncates, so the search ends on the largest code whose current is still
-negative. The half-LSB unit TH is held off during the trials and raised with the final code,
-which centres the residual to +-LSB/2. DONE rises with CAL still high, so the electrodes can
-connect first, and CAL falls one cycle later.
+below the comparator's decision point. The half-LSB unit TH is held off during the trials and
+raised with the final code. In place the decision point is a small positive current, not zero,
+because the comparator's kickback moves CA (on P, a current-source node) more than CB (on Q, a
+driven node), so the residual after trim is not centred: it reaches 0.50 uA over the samples
+run (dc_after_trim, clean-clone CI at 3e0a398). DONE rises with CAL still high, so the
+electrodes can connect first, and CAL falls one cycle later.
 
 In ngspice the controller runs as `rtl/calctl_cosim.sv` through Verilator (`ngspice vlnggen`),
 which reorders ports, so the wrapper has one input vector {cmp, rst_n, clk} and one output vector
@@ -162,7 +165,10 @@ gatesim` under a second.
   With `--split` (drive) it also splits the CM against V(P) - VREF: the fundamental's phasor
   rotated by the reference's phase gives the in-phase and quadrature parts, then the second
   harmonic and the even harmonics 2 to 10 rebuilt as one waveform (its pp). With
-  `--fixed-start` (swing) it takes a second window and prints its load current and THD.
+  `--fixed-start` (swing) it takes a second window and prints its load current and THD. With
+  `--input-start` (drive) it takes a second window of `--input-periods` (one) at the fixed
+  40 mV pp input and prints its load current as `iload_uapp`; the first window's is then
+  `iload_set_uapp`.
   A missing file, column or short record raises, so the figure is missing and its row fails.
 - `scripts/curves.py` (`make curves`) draws the datasheet's curves into `doc/curve_*.png`
   (700 x 450 px) from run outputs only: the record benches' tables, a full sign-off run's
@@ -227,7 +233,7 @@ The ddta alone at the deck's corner, inputs through 1 kOhm, P into 1 kOhm at VRE
 The ddta alone, 40 mV pp at 125 kHz on INP/INN (each through 1 kOhm about VREF), P into 50 kOhm to VREF (the system's 100 kOhm to Q = 2 VREF - P) with 0.5 pF on P (the slave's gates and the wiring). A DC current from FA to FB stands in for the trim DAC: before each transient a secant step on it nulls the DC load current, as calibration does. Each case raises one matched group's threshold by its Pelgrom sigma (all its units together; the kit's sw_mm_vth0 over the square root of the group's gate area): output leg, replica leg, one device of each input and sense pair (n and p), the X and P returns, the folding mirror's output side and one top source. Two periods settle, two are measured. Prints one line a case: sigma_mv, gain_pct (the load current's fundamental against the nominal case), h2_static_pct (the second harmonic's part in phase with a memoryless nonlinearity of the load current, sign kept), h2_quadrature_pct (the rest), h3_pct, idc_ua (DC load current left) and trim_ua. `make ddta-hd2` runs it at the process section, temperature and supply of tt, ss_cold and ff_hot (resistors typical) and fails unless all 11 cases print at each.
 
 **benches/blocks/dda_cm.sp**: slave alone: common mode at 125 kHz, 40 uA pp into 100 kOhm
-P is driven by a 20 uA-peak current source through the load (10 MOhm to mid-supply, 1 pF), Q carries the core's 0.88 pF MIM and 0.15 pF of wiring. One period settles, two are measured. Prints cm_mvpp (peak-to-peak of (P + Q)/2) and cm_mean_mv (its mean against VREF). The models, corner, temperature and VDD come from the header that scripts/cm_rank.py writes.
+P is driven by a 20 uA-peak current source through the load (10 MOhm to mid-supply, 1 pF), Q carries the core's 0.88 pF MIM and 0.15 pF of wiring. One period settles, two are measured. Prints cm_mvpp (peak-to-peak of (P + Q)/2) and cm_mean_mv (its mean against VREF). The models, corner, temperature and VDD come from the header that scripts/cm_rank.py writes. `make cm-rank` runs it with one matched group moved at a time; `make cm-samples` runs it nominal and with 100 fixed-seed samples a corner and prints each corner's mean, sigma and worst.
 
 **benches/master.sp**: load current of the drawn master core for 40 mV pp at 125 kHz
 IBM sinks 5 uA (20 MOhm beside it), VREF is VDD/2 through 1 kOhm, X is joined to XD and Y to YD as in the ddta wrapper, and FA and FB carry no trim current. INP and INN each carry 10 mV peak at 125 kHz in antiphase about VDD/2; P is held at VDD/2 by a source through a 0 V ammeter. One period settles, two are measured. Prints iout_uapp: peak-to-peak of the current into P over the two measured periods.
