@@ -1845,6 +1845,7 @@ layout draws other circuits: sample n before a change is not sample n after it.
     | 7 | as 6, diodes and folds over 43 kOhm as well, steering W 13 | in phase 11.0 (30) against 12.9 | 13.3 | ss_cold, 1 kOhm 58.2 to 48.2 | no |
     | 8 | as 6, diodes and folds at twice the area | in phase 11.7 (30) | 17.1 | | no |
 
+    Attempt 5's slave-alone figures were taken with R_L at 190 um, the others' at 158 um.
     R_L (the gates' lag-lead) was tried at 165, 175 and 190 um with attempt 5: 190 gave the
     extracted slave_pm 48.3 deg at 1 kOhm, 158 (as before) 55.7, so it stays at 158. The bottom
     mirror's degeneration raised with the top's (20 and 25 kOhm, its replica XB9R with it) read
