@@ -176,7 +176,9 @@ cm-samples:
 
 # Row cm_100k on another draw than the CI's: the drive bench, both cores extracted, with
 # DRAW_SAMPLES samples of seed DRAW_SEED at DRAW_CORNERS; prints each run's load current, common
-# mode and its parts, and exits 1 where a run prints no cm_mvpp. Logs go to build/cm-draw/.
+# mode and its parts, and exits 1 where a run prints no cm_mvpp or signoff's cm_100k line is not
+# met. Other rows are judged at corners they do not name here, so signoff's own exit status is not
+# used. Logs go to build/cm-draw/.
 .PHONY: cm-draw
 DRAW_SEED ?= 2
 DRAW_SAMPLES ?= 10
@@ -186,6 +188,7 @@ cm-draw: build
 	$(SIGNOFF) sim signoff/destac.toml drive --corner $(DRAW_CORNERS) --samples $(DRAW_SAMPLES) \
 	  --seed $(DRAW_SEED) --out build/cm-draw/seed$(DRAW_SEED) > build/cm-draw/seed$(DRAW_SEED).log 2>&1; \
 	grep -E '^row (cm_100k|thd_100k_samples)' build/cm-draw/seed$(DRAW_SEED).log; rc=0; \
+	grep -q '^row cm_100k, met' build/cm-draw/seed$(DRAW_SEED).log || { echo "cm-draw: cm_100k not met on seed $(DRAW_SEED)"; rc=1; }; \
 	for d in build/cm-draw/seed$(DRAW_SEED)/spec/drive/*; do \
 	  grep -q '^cm_mvpp = ' $$d/post.log 2>/dev/null || { echo "$$(basename $$d): no cm_mvpp"; rc=1; continue; }; \
 	  echo "$$(basename $$d): $$(grep -hE '^(iload_set_uapp|cm_mvpp|cm_h1_inphase_mvpp|cm_h1_quad_mvpp|cm_even_mvpp|thd_pct) = ' $$d/post.log | tr '\n' ' ')"; \

@@ -191,11 +191,16 @@ def test_cm_split_garbled_record_fails(tmp_path, monkeypatch):
         wave.main([name, "--start", "8e-6", "--split"])
 
 
+def step_record(tmp_path, first, second, t_step, t_end, n):
+    # a sine of amplitude `first` to t_step, then `second`; the load's ends held at 1.65 V
+    i = lambda t: np.where(t < t_step, first, second) * np.sin(2 * math.pi * F * t)
+    z = lambda t: 1.65 + 0 * t
+    return record(tmp_path, i, z, z, t_end=t_end, n=n)
+
+
 def test_swing_fixed_window(tmp_path, monkeypatch, capsys):
     # 25 uA amplitude to 24 us, then 28 uA (the fixed input at a low Rf)
-    i = lambda t: np.where(t < 24e-6, 25e-6, 28e-6) * np.sin(2 * math.pi * F * t)
-    z = lambda t: 1.65 + 0 * t
-    name = record(tmp_path, i, z, z, t_end=48e-6, n=6000)
+    name = step_record(tmp_path, 25e-6, 28e-6, 24e-6, 48e-6, 6000)
     out = run(tmp_path, monkeypatch, capsys, [name, "--start", "8e-6", "--fixed-start", "32e-6"])
     assert out["iload_uapp"] == pytest.approx(50.0, rel=1e-3)
     assert out["iload_fixed_uapp"] == pytest.approx(56.0, rel=1e-3)
@@ -218,18 +223,15 @@ def test_drive_input_window(tmp_path, monkeypatch, capsys):
 
 def test_drive_input_window_larger(tmp_path, monkeypatch, capsys):
     # the other order: the fixed input drives more than the set 40 uA pp (a low Rf)
-    i = lambda t: np.where(t < 42.5e-6, 20e-6, 22.3e-6) * np.sin(2 * math.pi * F * t)
-    z = lambda t: 1.65 + 0 * t
-    name = record(tmp_path, i, z, z, t_end=54.5e-6, n=9000)
+    name = step_record(tmp_path, 20e-6, 22.3e-6, 42.5e-6, 54.5e-6, 9000)
     out = run(tmp_path, monkeypatch, capsys, [name, "--start", "26.5e-6", "--input-start", "46.5e-6"])
     assert out["iload_set_uapp"] == pytest.approx(40.0, rel=1e-3)
     assert out["iload_uapp"] == pytest.approx(44.6, rel=1e-3)
 
 
 def test_drive_input_window_past_record_fails(tmp_path, monkeypatch, capsys):
-    i = lambda t: 20e-6 * np.sin(2 * math.pi * F * t)
-    z = lambda t: 1.65 + 0 * t
-    name = record(tmp_path, i, z, z, t_end=50e-6, n=9000)
+    # the record ends at 50 us, before the fixed window's period from 46.5 us does
+    name = step_record(tmp_path, 20e-6, 20e-6, 42.5e-6, 50e-6, 9000)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(ValueError):
         wave.main([name, "--start", "26.5e-6", "--input-start", "46.5e-6"])

@@ -166,12 +166,13 @@ with the sample's THD:
 
 The kit draws each sample from the devices of the netlist as extracted, so every change of the
 layout draws other circuits: compare the spread and the worst, not sample n with sample n. The
-same circuits on two other draws (`make cm-draw`, seeds 2 and 3, 10 samples at ss_cold and tt,
-both cores extracted) read a worst of 29.1 and 28.9 mV pp; the slave before its tail resistors
-read 63.0 mV pp on seed 2 (ss_cold, sample 20005) with the same bench. The slave alone over
-100 samples a corner (`make cm-samples`) reads a mean of 19.7 to 21.1, a sigma of 4.8 to 6.3
-and a worst of 37.5 to 40.4 mV pp (before: 22.3 to 25.4, 6.3 to 8.4, 40.6 to 46.7; design notes,
-items 104 to 107).
+circuits of 3e0a398 on two other draws (`make cm-draw`, seeds 2 and 3, 10 samples at ss_cold and
+tt, both cores extracted) read a worst of 29.1 and 28.9 mV pp; the circuits of 3ba8eff, the slave
+before its tail resistors, read 63.0 mV pp on seed 2 (ss_cold, sample 20005) with the same bench
+and both cores extracted. The slave of 3e0a398 alone, on its schematic, over 100 samples a corner
+(`make cm-samples`) reads a mean of 19.7 to 21.1, a sigma of 4.8 to 6.3 and a worst of 37.5 to
+40.4 mV pp (the slave of 3ba8eff the same way: 22.3 to 25.4, 6.3 to 8.4, 40.6 to 46.7; design
+notes, items 104 to 107).
 
 `signoff run signoff/dda.toml` (the drawn slave alone) and `signoff run signoff/ddta.toml` (the
 drawn master alone) in the same run: SIGNOFF PASS each, with DRC (Magic and KLayout) clean, LVS
@@ -218,7 +219,7 @@ Other targets, none of them in CI:
 | `make blocks` | the block benches `benches/blk_*.sp` at typical in the kit's hsa mode (sizing and the review's checks) |
 | `make cm-rank` | the slave's common mode with one matched group moved by one Pelgrom sigma, at ff_hot and ss_cold |
 | `make cm-samples` | the slave alone with 100 fixed-seed mismatch samples (`CM_SAMPLES`) at tt, ss_cold and ff_hot, 40 uA pp into 100 kOhm: the common mode of each sample, then its mean, sigma and worst a corner |
-| `make cm-draw` | row cm_100k on another draw than the CI's: the drive bench, both cores extracted, `DRAW_SAMPLES` (10) samples of seed `DRAW_SEED` (2) at `DRAW_CORNERS` (ss_cold, tt), each run's common mode and its parts |
+| `make cm-draw` | row cm_100k on another draw than the CI's: the drive bench, both cores extracted, `DRAW_SAMPLES` (10) samples of seed `DRAW_SEED` (2) at `DRAW_CORNERS` (ss_cold, tt), each run's common mode and its parts; exits 1 where cm_100k is missed |
 | `make ddta-hd2` | the master's second harmonic against one sigma of each matched group (`benches/blocks/ddta_hd2.sp`) at tt, ss_cold and ff_hot (design notes, items 73 to 76) |
 | `make steer-loop` | the slave's loop with each steering gate cut to a DC copy, and each steering path's own return ratio (`benches/blocks/steer_loop.sp`), at both loads, tt, ss_cold and ff_hot, on the extracted slave (`STEER_SOURCE=circuit/dda_core.sp` for the schematic) |
 | `make supply-split` | each block's current from the 3.3 V rail at tt with 40 uA pp running (`benches/blocks/supply.sp`, 0 V sources in the deck's own copy of the top level's wiring) |

@@ -337,9 +337,10 @@ setting.
   other blocks on the schematic). What is left at the worst samples is the mismatch of the
   slave's halves: a fundamental in phase with P, because each half cycle has its own offset
   (38.7, 43.6 and 33.7 mV pp of it at tt, ss_cold and ff_hot, one sample worst at all three). On
-  two other draws of the drive bench with the same circuits (`make cm-draw`, seeds 2 and 3,
-  10 samples at ss_cold and tt) the worst reads 29.1 and 28.9 mV pp, and the slave alone over
-  100 samples a corner (`make cm-samples`) reads at most 37.5 to 40.4 mV pp. Into 1 kOhm at
+  two other draws of the drive bench with the circuits of 3e0a398 (`make cm-draw`, seeds 2 and
+  3, 10 samples at ss_cold and tt, both cores extracted) the worst reads 29.1 and 28.9 mV pp, and
+  the slave alone on its schematic over 100 samples a corner (`make cm-samples`, the same
+  circuits) reads at most 37.5 to 40.4 mV pp. Into 1 kOhm at
   50 uA pp the swing bench of the CI run reads 22 to 30 mV pp (CAL low, trim at mid-code, no
   mismatch); no other load was simulated for this row.
 - **Amplitude above 40 uA pp.** The model's THD (`make model-thd`, commit f894fe3) rises from

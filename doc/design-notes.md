@@ -1829,8 +1829,10 @@ layout draws other circuits: sample n before a change is not sample n after it.
     I_side RS its linear range, so it scales with the range that the review's R2 sets at 1.5 times
     the largest excursion.
 
-106. **cm_100k on any draw: attempts.** Slave alone at ss_cold (samples in brackets); slave_pm
-    from the loops bench on the schematic (`--schematic`) unless named extracted.
+106. **cm_100k on any draw: attempts.** Slave alone at ss_cold on the schematic (samples in
+    brackets); slave_pm from the loops bench on the schematic (`--schematic`) unless named
+    extracted. Each attempt's netlist and layout were copies outside the project, not committed;
+    only attempt 6 was (3e0a398).
 
     | Attempt | Change | Slave alone, ss_cold | Nominal | slave_pm | Kept |
     |---|---|---|---|---|---|
@@ -1882,7 +1884,8 @@ layout draws other circuits: sample n before a change is not sample n after it.
     | zout_125k, worst | 4.90 MOhm | 4.78 MOhm |
 
     The figures of the CI's draw come from the clean-clone CI at 3e0a398; the draws of seeds 2 and
-    3 and the slave-alone draws were run on the same circuits before that commit. Sample 3 is the
+    3 (both cores extracted) and the slave-alone draws (schematic) were run on the same circuits
+    before that commit, the "before" column on the circuits of 3ba8eff. Sample 3 is the
     worst of the CI's draw at all three corners (40.2 / 44.3 / 36.6 mV pp), nearly all of it in
     phase (-38.7 / -43.6 / -33.7): one draw of the tails, as item 105 expects. THD over the
     samples (stretch row thd_100k_samples) reads at most 0.897% on the CI's draw, 0.994% (ss_cold
@@ -1901,7 +1904,9 @@ layout draws other circuits: sample n before a change is not sample n after it.
     The drive's 33 runs took 2795 s of the CI's 6247 s of CPU (the cal runs 1062 s), against
     2024 s (cal 946 s) at 951fe7f (item 101): about a quarter more, the 12 us of the fixed-input
     window. The whole CI is 3% over 407e653's 6082 s, inside the quarter that one run's CPU time
-    varies on this machine.
+    varies on this machine. The fixed-input window also runs in the 30 mismatch samples, where no
+    row reads it; leaving it out there would save about a tenth of the CI's CPU time, and was not
+    done.
 
 108. **What is left of the common mode's spread.** Slave alone at ss_cold, 30 samples, only one
     set of devices keeping its mismatch, the in-phase fundamental's sigma: tail units with their
