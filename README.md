@@ -240,6 +240,7 @@ CPU times are from /usr/bin/time (every process a command started). On 8 cores:
 
 | Run | Wall time | CPU time |
 |---|---|---|
+| `.ci/run` on a clean clone at 4359eeb (3e0a398's circuits and benches; tests and documents), empty HOME, CI=true, nothing else running | 920 s (15.3 min), the same table and verdicts, exit 0 | 5880 s (98 core-min): about 132 min on 2 cores of a machine 2.7 times slower, over CI's 120; the same work read 6432 s at f69955e, so one run's CPU time varies by about a tenth here |
 | `.ci/run` on a clean clone at f69955e (3e0a398's circuits and benches; documents), empty HOME, CI=true, nothing else running | 949 s (15.8 min), the same table and verdicts, exit 0 | 6432 s (107 core-min): about 145 min on 2 cores of a machine 2.7 times slower, over CI's 120, as at 407e653 |
 | `.ci/run` on a clean clone at 3e0a398 (the slave's tail resistors, the drive at 40 uA pp and then 40 mV pp), empty HOME, CI=true, other simulation jobs beside it (up to eight single-thread runs at times) | 973 s (16.2 min), SIGNOFF PASS (dda, ddta) and SIGNOFF OPEN (destac), exit 0 | 6247 s (104 core-min), 3% over 407e653's: the drive's runs are 12 us of transient longer (design notes, item 107) |
 | `.ci/run` on a clean clone at 1844a3a (407e653's circuits and benches; documents), empty HOME, CI=true, nothing else running | 716 s (11.9 min), the same verdicts, exit 0 | 4581 s (76 core-min); the same work took 6082 s at 407e653, so one run's CPU time on this machine is good to about a quarter: compare runs made side by side |
